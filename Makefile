@@ -1,0 +1,45 @@
+# Pufra build: leaf netlists from xschem, the calibration logic for d_cosim
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl test check receive noise-check clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends, so restore them for plain ngspice
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+
+rtl: build/rtl/pufra_cal.vvp
+
+build/rtl/pufra_cal.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s pufra_cal_cosim -o $@ $(RTL)
+
+clean:
+	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration is run whole, then the worst verdict decides
+check: test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+receive: all
+	signoff sim signoff/pufra.toml receiver --corner tt
+
+noise-check:
+	$(PYTHON) benches/noise_check.py build/noise_check

@@ -1,0 +1,131 @@
+"""Known-answer cases for the receiver bench's measurement."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import receiver_post  # noqa: E402
+
+VDD = 1.8
+STEP = 10e-9
+STOP = 30e-6
+EN_AT = 1.0e-6
+DONE_AT = 8.0e-6
+START = 8.93e-6
+SENT = [0, 1, 0, 1, 1, 1, 0, 1]
+
+
+def square(edges, when):
+    """High after each odd-numbered edge, low after each even one."""
+    return VDD if sum(1 for edge in edges if edge <= when) % 2 else 0.0
+
+
+def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_zero=-0.02, drop=()):
+    """Write a receiver.dat whose answer is known."""
+    bit = 2e-6
+    if received is None:
+        received = [(START + (slot + 1) * bit - 0.3e-6, value) for slot, value in enumerate(SENT, start=1)]
+    envelope_edges = []
+    level = 0
+    for slot, value in enumerate([1] + SENT):
+        if value != level:
+            envelope_edges.append(START + slot * bit + 2e-9)
+            level = value
+    if level:
+        envelope_edges.append(START + 9 * bit + 2e-9)
+    names = ["time", "v(en)", "v(done)", "v(calerr)", "v(data)", "v(dvalid)", "v(strobe)",
+             "v(xrx.intp)", "v(xrx.intn)", "v(tx_env)", "v(vdd)"] + ["v(code%d)" % b for b in range(6)]
+    rows = []
+    count = int(STOP / STEP)
+    for index in range(count):
+        now = index * STEP
+        phase = now % 0.5e-6
+        strobe = VDD if 187.5e-9 <= phase < 250e-9 else 0.0
+        envelope = 1e-4 * square(envelope_edges, now) / VDD
+        window_start = now - phase
+        in_one = square(envelope_edges, window_start) > 0 and square(envelope_edges, window_start + 125e-9) > 0
+        intp = 0.9 + (intp_one if in_one else intp_zero) * min(phase / 187.5e-9, 1.0)
+        dvalid, data = 0.0, 0.0
+        for when, value in received:
+            if when <= now < when + 0.5e-6:
+                dvalid, data = VDD, VDD * value
+        codes = [VDD * ((code >> b) & 1) if now > DONE_AT else VDD * ((32 >> b) & 1) for b in range(6)]
+        row = [now, VDD if now > EN_AT else 0.0, VDD if now > DONE_AT else 0.0,
+               VDD if (calerr and now > DONE_AT) else 0.0, data, dvalid, strobe,
+               intp, 0.9, envelope, VDD] + codes
+        rows.append([value for position, value in enumerate(row) if position not in drop])
+    names = [name for position, name in enumerate(names) if position not in drop]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join("%.9e" % value for value in row) + "\n")
+    return path
+
+
+def test_clean_pattern(tmp_path):
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat"))
+    assert figures["bit_errors"] == 0
+    assert figures["code"] == 37
+    assert figures["calibration_us"] == pytest.approx(7.0, abs=0.02)
+    assert figures["step_mv"] == pytest.approx(70.0, rel=0.05)
+
+
+def test_step_sign_follows_intp(tmp_path):
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", intp_one=-0.02, intp_zero=0.05))
+    assert figures["step_mv"] == pytest.approx(-70.0, rel=0.05)
+
+
+def test_wrong_bit(tmp_path):
+    received = [(START + (slot + 1) * 2e-6 - 0.3e-6, value ^ (slot == 4)) for slot, value in enumerate(SENT, start=1)]
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", received=received))
+    assert figures["bit_errors"] == 1
+
+
+def test_missing_and_late_bits(tmp_path):
+    on_time = [(START + (slot + 1) * 2e-6 - 0.3e-6, value) for slot, value in enumerate(SENT, start=1)]
+    missing = on_time[:3] + on_time[4:]
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", received=missing))
+    assert figures["bit_errors"] == 1
+    late = on_time[:3] + [(on_time[3][0] + 1.4e-6, on_time[3][1])] + on_time[4:]
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "b.dat", received=late))
+    assert figures["bit_errors"] == 2
+
+
+def test_nothing_received_is_all_errors(tmp_path):
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", received=[]))
+    assert figures["bit_errors"] == len(SENT)
+
+
+def test_calibration_time_withheld(tmp_path):
+    figures, notes = receiver_post.measure(synthesize(tmp_path / "a.dat", calerr=True))
+    assert "calibration_us" not in figures
+    assert any("CALERR" in note for note in notes)
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "b.dat", code=63))
+    assert "calibration_us" not in figures
+    assert figures["code"] == 63
+
+
+def run_script(path):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "receiver_post.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    result = run_script(synthesize(tmp_path / "a.dat"))
+    assert result.returncode == 0
+    assert "bit_errors = 0" in result.stdout
+
+
+def test_missing_input_fails(tmp_path):
+    assert run_script(tmp_path / "absent.dat").returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    assert run_script(synthesize(tmp_path / "a.dat", drop=(4,))).returncode != 0
+
+
+def test_garbled_input_fails():
+    assert run_script(os.path.join(ROOT, "tests", "cases", "receiver_garbled.dat")).returncode != 0
