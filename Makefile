@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test check receive noise-check clean
+.PHONY: all netlists rtl noise test check receive noise-check clean
 
-all: netlists rtl
+all: netlists rtl noise
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,11 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 
 rtl: build/rtl/pufra_cal.vvp
+
+noise: build/noise/source_noise.txt
+
+build/noise/source_noise.txt: benches/source_noise.py
+	$(PYTHON) $< $@
 
 build/rtl/pufra_cal.vvp: $(RTL)
 	@mkdir -p $(dir $@)
@@ -41,5 +46,5 @@ check: test
 receive: all
 	signoff sim signoff/pufra.toml receiver --corner tt
 
-noise-check:
+noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check

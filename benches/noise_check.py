@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power spectral density of the trrandom source near the carrier, against .noise."""
+"""Power spectral density of the bench's source noise near the carrier, against .noise."""
 import math
 import os
 import re
@@ -36,6 +36,14 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/noise_check"
     os.makedirs(folder, exist_ok=True)
     deck = os.path.abspath("benches/noise_check.sp")
+    samples = os.path.abspath("build/noise/source_noise.txt")
+    if not os.path.isfile(samples):
+        print("noise_check: no %s, run make first" % samples, file=sys.stderr)
+        return 1
+    link = os.path.join(folder, "source_noise.txt")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(samples, link)
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     if run.returncode != 0:
         print(run.stdout[-2000:], run.stderr[-2000:], file=sys.stderr)
@@ -47,10 +55,10 @@ def main():
     expected = float(found.group(1))
     data = numpy.loadtxt(os.path.join(folder, "noise_check.dat"), skiprows=1)
     frequency, density = one_sided_psd(data[:, 1], data[1, 0] - data[0, 0])
-    measured = band_mean(frequency, density, 900e6, 930e6)
+    measured = band_mean(frequency, density, 880e6, 950e6)
     print("noise_density_v2hz = %.4g" % expected)
-    print("trrandom_density_v2hz = %.4g" % measured)
-    print("trrandom_error_db = %.3f" % (10 * math.log10(measured / expected)))
+    print("source_density_v2hz = %.4g" % measured)
+    print("source_error_db = %.3f" % (10 * math.log10(measured / expected)))
     return 0
 
 

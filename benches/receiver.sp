@@ -37,17 +37,22 @@ vtx tx_env 0 pwl(0 0 {t0} 0 {t0+edge} 1
 rtx tx_env 0 1meg
 btx carrier 0 v = {carrier_peak} * v(tx_env) * sin(6.283185307 * 915e6 * time)
 
-* thermal noise of the 50 ohm source: 2kTR/ts per sample at 300.15 K,
-* divided by the 0.2 ns hold's sinc at 915 MHz (checked against .noise in benches/noise_check.py)
-vunit unit 0 dc 0 trrandom(2 0.2n {noise_delay} 1 0)
+* thermal noise of the 50 ohm source: seeded samples every 0.2 ns, linearly interpolated,
+* 2kTR/ts per sample at 300.15 K divided by the interpolation's sinc^2 at 915 MHz
+* (checked against .noise by benches/noise_check.py)
+aunit %v([unit]) source_samples
+.model source_samples filesource(file="$ROOT/build/noise/source_noise.txt" amploffset=[0] amplscale=[1]
++ timeoffset={noise_delay} timescale=1 timerelative=false amplstep=false)
 runit unit 0 1meg
-bnoise noisy carrier v = 4.8127e-05 * v(unit) * sqrt((temper + 273.15) / 300.15)
+bnoise noisy carrier v = 5.0884e-05 * v(unit) * sqrt((temper + 273.15) / 300.15)
 rsource noisy rfin 50
 
 .save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
 
 .control
+* XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
+set xtrtol=7
 tran 2n $&stopc
 let t1c = t0c + 9 * bitc
 let supply = -i(vsupply)

@@ -92,8 +92,6 @@ def falling_edges(time, wave, level):
 def transmitted_bits(time, envelope):
     """Start time and bits of the pattern, read from the transmitter's envelope."""
     peak = max(envelope)
-    if peak <= 0:
-        raise WaveError("the transmitter envelope never rises")
     starts = rising_edges(time, envelope, peak / 2)
     if not starts:
         raise WaveError("the transmitter envelope has no rising edge")
@@ -165,10 +163,15 @@ def measure(path):
     figures = {}
     notes = []
 
-    start, sent = transmitted_bits(time, waves["tx_env"])
-    received = received_bits(time, waves, level)
-    figures["bit_errors"] = count_bit_errors(start, sent, received)
-    notes.append("sent %s, received %s" % ("".join(map(str, sent)), "".join(str(value) for _, value in received) or "nothing"))
+    start = None
+    if max(waves["tx_env"]) > 0:
+        start, sent = transmitted_bits(time, waves["tx_env"])
+        received = received_bits(time, waves, level)
+        figures["bit_errors"] = count_bit_errors(start, sent, received)
+        notes.append("sent %s, received %s" % ("".join(map(str, sent)),
+                                               "".join(str(value) for _, value in received) or "nothing"))
+    else:
+        notes.append("bit_errors and step_mv not given: the run ends before the pattern")
 
     done = rising_edges(time, waves["done"], level)
     enable = rising_edges(time, waves["en"], level)
@@ -187,8 +190,10 @@ def measure(path):
     else:
         notes.append("calibration_us and code not given: DONE never rises")
 
-    step = accumulated_step(time, waves, level, start)
-    if step is None:
+    step = None if start is None else accumulated_step(time, waves, level, start)
+    if start is None:
+        pass
+    elif step is None:
         notes.append("step_mv not given: fewer than %d clean windows of each kind" % MIN_WINDOWS)
     else:
         figures["step_mv"] = step

@@ -23,10 +23,10 @@ module pufra_cal #(
     output logic       calerr
 );
 
-  // Tail current of code 0 in LSBs (0.2 mA over 22 uA), and the back-off as a
+  // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
   // right shift: the code drops by (code + TAIL_BASE) / 16, rounded to nearest
-  // with halves up, so code 37 goes to 34 and code 63 to 58.
-  localparam int TAIL_BASE = 9;
+  // with halves up, so code 37 goes to 34 and code 63 to 59.
+  localparam int TAIL_BASE = 4;
   localparam int BACKOFF_SHIFT = 4;
 
   // enable synchroniser, asserts reset asynchronously

@@ -129,3 +129,17 @@ def test_missing_column_fails(tmp_path):
 
 def test_garbled_input_fails():
     assert run_script(os.path.join(ROOT, "tests", "cases", "receiver_garbled.dat")).returncode != 0
+
+
+def test_run_without_pattern_gives_no_bit_errors(tmp_path):
+    path = synthesize(tmp_path / "a.dat")
+    lines = open(path).read().splitlines()
+    column = lines[0].split().index("v(tx_env)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    with open(path, "w") as handle:
+        handle.write("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures, notes = receiver_post.measure(path)
+    assert "bit_errors" not in figures and "step_mv" not in figures
+    assert figures["code"] == 37

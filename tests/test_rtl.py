@@ -20,8 +20,8 @@ FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def expected_code(sar):
-    """Back-off by (sar + 9) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
-    margin = (sar + 9 + 8) // 16
+    """Back-off by (sar + 4) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
+    margin = (sar + 4 + 8) // 16
     if margin > sar:
         return CODE_MIN, True
     code = sar - margin
