@@ -55,10 +55,13 @@ rsource noisy rfin 50
 set xtrtol=7
 tran 2n $&stopc
 let t1c = t0c + 9 * bitc
-let supply = -i(vsupply)
-meas tran supply_avg avg supply from=$&t0c to=$&t1c
-let supply_ma = supply_avg * 1000
-echo "supply_ma = $&supply_ma"
+* a short run (the calibration alone) gives no supply figure
+if t1c < stopc
+  let supply = -i(vsupply)
+  meas tran supply_avg avg supply from=$&t0c to=$&t1c
+  let supply_ma = supply_avg * 1000
+  echo "supply_ma = $&supply_ma"
+end
 linearize v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 set wr_vecnames
 set wr_singlescale

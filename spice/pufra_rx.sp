@@ -11,12 +11,6 @@ xdet OUTP OUTN ENV ENVREF IDET VDD VSS pufra_det
 xint ENV ENVREF INTP INTN RST ITH IINT VDD VSS pufra_int
 xcmp INTP INTN STROBE DEC VDD VSS pufra_cmp
 
-* wiring between the baseband blocks, estimates
-cenv ENV VSS 15f
-cenvref ENVREF VSS 15f
-cintp INTP VSS 10f
-cintn INTN VSS 10f
-
 * clock and enable pins
 xclkin CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__buf_2
 xenin EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_2
