@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise test check receive noise-check clean
+.PHONY: all netlists rtl noise test check receive noise-check timing sar-spread records plots clean
 
 all: netlists rtl noise
 
@@ -48,3 +48,20 @@ receive: all
 
 noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check
+
+# recorded runs, not part of CI
+timing: all
+	signoff sim signoff/pufra.toml receiver --corner tt --samples 0 --at stop_us=2
+
+sar-spread: all
+	signoff sim signoff/pufra.toml receiver --corner tt --samples 0 --at noise_delay=0,1.1e-6,2.3e-6,3.7e-6,5.3e-6 --at stop_us=9.2
+
+records: all
+	signoff sim benches/records.toml growth --corner tt --samples 0 --at code=37
+	signoff sim benches/records.toml kick --corner tt --samples 0 --at code=37
+	signoff sim benches/records.toml noise_start --corner tt --samples 0
+	signoff sim benches/records.toml noise_floor --corner tt --samples 0
+	signoff sim benches/records.toml baseband --corner tt --samples 0
+
+plots:
+	$(PYTHON) doc/plots.py

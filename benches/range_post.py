@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Critical tail code from the range bench's admittance sweep."""
-import math
 import os
 import sys
+
+from table import numeric_rows
 
 CODES = 64
 FILE = "range_admittance.txt"
@@ -15,27 +16,11 @@ class RangeError(Exception):
 
 def read_sweep(path):
     """Return {code: [(frequency, g, b), ...]} from the appended wrdata blocks."""
-    if not os.path.isfile(path):
-        raise RangeError("no sweep file %s" % path)
     sweep = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if [field.lower() for field in fields] == HEADER:
-                continue
-            if len(fields) != 4:
-                raise RangeError("line %d of %s has %d fields" % (number, path, len(fields)))
-            try:
-                frequency, code, g, b = (float(field) for field in fields)
-            except ValueError:
-                raise RangeError("line %d of %s is not numeric" % (number, path))
-            if not all(math.isfinite(value) for value in (frequency, code, g, b)):
-                raise RangeError("line %d of %s is not finite" % (number, path))
-            if code != int(code) or not 0 <= code < CODES:
-                raise RangeError("line %d of %s has code %g" % (number, path, code))
-            sweep.setdefault(int(code), []).append((frequency, g, b))
+    for number, (frequency, code, g, b) in numeric_rows(path, HEADER, RangeError):
+        if code != int(code) or not 0 <= code < CODES:
+            raise RangeError("line %d of %s has code %g" % (number, path, code))
+        sweep.setdefault(int(code), []).append((frequency, g, b))
     missing = [code for code in range(CODES) if code not in sweep]
     if missing:
         raise RangeError("%s lacks codes %s" % (path, " ".join(str(code) for code in missing)))

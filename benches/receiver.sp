@@ -4,6 +4,7 @@
 .include spice/pufra_rx.sp
 
 .param stop_us=28.5
+* the noise file is read from noise_delay on, for other realisations of the same source
 .param noise_delay=0
 * -70 dBm available from 50 ohm is 200 uV peak open-circuit
 .param carrier_peak=200u
@@ -42,7 +43,7 @@ btx carrier 0 v = {carrier_peak} * v(tx_env) * sin(6.283185307 * 915e6 * time)
 * (checked against .noise by benches/noise_check.py)
 aunit %v([unit]) source_samples
 .model source_samples filesource(file="$ROOT/build/noise/source_noise.txt" amploffset=[0] amplscale=[1]
-+ timeoffset={noise_delay} timescale=1 timerelative=false amplstep=false)
++ timeoffset={-noise_delay} timescale=1 timerelative=false amplstep=false)
 runit unit 0 1meg
 bnoise noisy carrier v = 5.0884e-05 * v(unit) * sqrt((temper + 273.15) / 300.15)
 rsource noisy rfin 50

@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+from table import numeric_rows
+
 CODES = 64
 STATES = (0, 1)
 BAND_HZ = (902e6, 928e6)
@@ -17,27 +19,11 @@ class PortError(Exception):
 
 def read_port(path):
     """Return {(state, code): [(frequency, complex v(rfin)), ...]}."""
-    if not os.path.isfile(path):
-        raise PortError("no port file %s" % path)
     sweep = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if [field.lower() for field in fields] == HEADER:
-                continue
-            if len(fields) != len(HEADER):
-                raise PortError("line %d of %s has %d fields" % (number, path, len(fields)))
-            try:
-                frequency, state, code, real, imaginary = (float(field) for field in fields)
-            except ValueError:
-                raise PortError("line %d of %s is not numeric" % (number, path))
-            if not all(math.isfinite(value) for value in (frequency, state, code, real, imaginary)):
-                raise PortError("line %d of %s is not finite" % (number, path))
-            if state not in STATES or code != int(code) or not 0 <= code < CODES:
-                raise PortError("line %d of %s has Q %g, code %g" % (number, path, state, code))
-            sweep.setdefault((int(state), int(code)), []).append((frequency, complex(real, imaginary)))
+    for number, (frequency, state, code, real, imaginary) in numeric_rows(path, HEADER, PortError):
+        if state not in STATES or code != int(code) or not 0 <= code < CODES:
+            raise PortError("line %d of %s has Q %g, code %g" % (number, path, state, code))
+        sweep.setdefault((int(state), int(code)), []).append((frequency, complex(real, imaginary)))
     missing = [key for key in ((state, code) for state in STATES for code in range(CODES)) if key not in sweep]
     if missing:
         raise PortError("%s lacks %d of the %d Q and code pairs, first Q %d code %d"

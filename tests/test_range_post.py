@@ -66,7 +66,7 @@ def test_no_resonance_in_sweep_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(range_post.RangeError, match="no sweep file"):
+    with pytest.raises(range_post.RangeError, match="no file"):
         range_post.measure(tmp_path / "absent.txt")
 
 

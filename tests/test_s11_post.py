@@ -91,7 +91,7 @@ def test_missing_q_state_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(s11_post.PortError, match="no port file"):
+    with pytest.raises(s11_post.PortError, match="no file"):
         s11_post.measure(tmp_path / "absent.txt")
 
 

@@ -1,0 +1,162 @@
+Pufra datasheet
+===============
+
+Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. Every figure in this sheet comes from the schematic, with junction areas and estimated wire loads, and names the run that made it. No block is drawn yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RFIN
+     - input
+     - antenna, 50 ohm to VSS through the termination, DC blocked
+   * - IREF
+     - input
+     - 10 uA reference current, sunk by the IP
+   * - CLK
+     - input
+     - 32 MHz clock
+   * - EN
+     - input
+     - enable; must rise only after VDD and IREF are valid. Low holds the logic in reset and parks the DAC off
+   * - DATA, DVALID
+     - output
+     - received bit, valid while DVALID is high for one quench period (500 ns)
+   * - DONE
+     - output
+     - calibration finished
+   * - CALERR
+     - output
+     - calibration ended at 0 or 63, underflowed in the back-off, or left the plausible range 12 to 58; the code is then clamped
+   * - CODE[5:0]
+     - output
+     - calibrated tail code
+
+Operation
+---------
+
+The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is high for the first 4 clock periods (125 ns), the integrator integrates over counts 0 to 11, the comparator is strobed in counts 6 and 7, and DEC is taken at the start of count 8. The integrator is cleared in counts 12 to 15.
+
+After EN rises and is synchronised, one quench period clears the integrator, and a successive-approximation search then sets the tail code in 13 windows (1, 1, 2, 2, 3 and 4 windows for bits 5 to 0). A step clears its bit when any of its windows crosses. The result is backed off by (code + 4 + 8) >> 4, about a sixteenth of its own tail current, and DONE rises 7.04 us after EN.
+
+The slicer then waits for a window decided 1. It takes it as a start bit when two of the next three windows are 1, frames 8 data bits of four windows from it, and votes each bit: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie gives 1 only when both middle windows are 1. After the eighth bit it waits for the next start.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Circuit
+   * - pufra_inj
+     - two res_high_po 5.73/0.5 um in parallel (50.5 ohm), 1.6 pF MIM DC block, 41 kohm gate bias from a replica diode on VBI, common-source nfet 210/0.15 um (0.253 mA, 5.25 mS at tt) with a 105/0.15 um cascode into OUTP, and an equal cascode into OUTN over a degenerated sink carrying 0.254 mA
+   * - pufra_sro
+     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 1.0 pF halves
+   * - pufra_dac
+     - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch on TAIL driven from Q through two RC stages (5.8 ns edge at tt)
+   * - pufra_coil
+     - two halves of 6 nH and 4.3 ohm from the center tap (12 nH, Q = 8), a lumped model outside the IP
+   * - pufra_det
+     - two nfet followers (4/1 um) on OUTP and OUTN onto a 54 fF MIM, 4 uA sink, and an idle replica for ENVREF
+   * - pufra_int
+     - nfet pair 20/1 um on ENV and ENVREF with a 5 uA tail into two 0.98 pF MIMs cleared to VDD, 1 uA threshold current on INTP
+   * - pufra_cmp
+     - StrongARM latch with an nfet 8/1 um input pair and output inverters (offset sigma 1.8 mV in 40 instances at tt)
+   * - pufra_bias
+     - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 10 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
+
+Performance
+-----------
+
+Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - bit errors of 8
+     - 0
+     - 3
+     - 0
+     - 0
+   * - calibrated code
+     - 37
+     - 45
+     - 56
+     - 24
+   * - calibration time, us
+     - 7.04
+     - 7.04
+     - 7.04
+     - 7.04
+   * - accumulated-output step at -70 dBm, mV
+     - 157
+     - 60
+     - 98
+     - 174
+   * - supply current over the pattern, mA
+     - 0.82
+     - 0.70
+     - 0.83
+     - 0.90
+
+The three mismatch samples at tt received with no error, at codes 37, 45 and 39, and drew 0.82 to 0.84 mA.
+
+Core benches, same run and block runs at single corners (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - critical tail code (range bench, nominal)
+     - 10.5
+     - 10.7
+     - 15.7
+     - 6.4
+   * - codes inside the range, worst of 40 samples (range bench)
+     -
+     - 9.2
+     - 14.1
+     -
+   * - tank resonance, MHz (range bench, nominal)
+     - 915.9
+     - 870.1
+     - 870.7
+     - 967.1
+   * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
+     - -28.3
+     - -23.2
+     - -22.1
+     - -22.2
+
+At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a signal 40 MHz off loses 2.6 dB (``benches/growth.sp``). The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noise-check``).
+
+.. figure:: receiver_tt.png
+
+   Receiver at tt, from the sign-off run's receiver.dat: the transmitted carrier, and INTP minus INTN just before each strobe. Windows that saturate early end near +70 mV, quiet windows far below zero. The plot is made by ``doc/plots.py`` (``make plots``).
+
+.. figure:: range.png
+
+   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench in the sign-off run. The critical code is where it falls through zero. Made by ``doc/plots.py``.
+
+Limits of this release
+----------------------
+
+The core's own device noise is 20.5 dB above the 50 ohm source's share at the tank (``benches/noise_floor.sp``, tt), and ngspice's transient devices are silent, so reception at -70 dBm is shown against the source noise alone. The receiver misses 3 bits at ss_cold. Both stand on ``signoff/pending``.
