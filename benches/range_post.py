@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Critical tail code from the range bench's admittance sweep."""
-import os
 import sys
 
-from table import numeric_rows
+from table import numeric_rows, print_figures
 
 CODES = 64
 FILE = "range_admittance.txt"
@@ -64,15 +63,7 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(os.path.join(folder, FILE))
-    except RangeError as error:
-        print("range_post: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.4g" % (name, value))
-    return 0
+    return print_figures("range_post", measure, FILE, RangeError)
 
 
 if __name__ == "__main__":

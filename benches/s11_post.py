@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Worst input reflection from the s11 bench's port voltages."""
 import math
-import os
 import sys
 
-from table import numeric_rows
+from table import numeric_rows, print_figures
 
 CODES = 64
 STATES = (0, 1)
@@ -61,15 +60,7 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(os.path.join(folder, FILE))
-    except PortError as error:
-        print("s11_post: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.4g" % (name, value))
-    return 0
+    return print_figures("s11_post", measure, FILE, PortError)
 
 
 if __name__ == "__main__":

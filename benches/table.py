@@ -1,6 +1,7 @@
 """Numeric rows of an ngspice wrdata file, appended block by block with its header."""
 import math
 import os
+import sys
 
 
 def numeric_rows(path, header, error):
@@ -21,3 +22,16 @@ def numeric_rows(path, header, error):
             if not all(math.isfinite(value) for value in values):
                 raise error("line %d of %s is not finite" % (number, path))
             yield number, values
+
+
+def print_figures(script, measure, filename, error):
+    """Measure the named file in $SIGNOFF_DIR and print its figures; 1 on failure."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(os.path.join(folder, filename))
+    except error as failure:
+        print("%s: %s" % (script, failure), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
+    return 0
