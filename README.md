@@ -48,7 +48,7 @@ make receive     # builds the netlists, the logic and the noise file, runs the r
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 633 s (10.5 minutes) of wall time on 8 cores, 72 CPU minutes in all.
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 630 s (10.5 minutes) of wall time on 8 cores, 71 CPU minutes in all.
 
 Recorded runs that are not part of CI are make targets: `make noise-check` (the bench's source noise against `.noise`), `make timing` (the 2 us receiver deck), `make sar-spread` (the calibrated code over five noise realisations at tt) and `make records` (growth rate, detuning loss, kick, noise start and the source-to-device noise ratio at tt). Their results are written down in `doc/design_review.rst`.
 
