@@ -43,8 +43,10 @@ test: all
 check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# signoff prints the figures, and the post's own log says which bits were sent and received
 receive: all
-	signoff sim signoff/pufra.toml receiver --corner tt
+	signoff sim signoff/pufra.toml receiver --corner tt --samples 0
+	cat build/signoff/pufra.sim.receiver/spec/receiver/tt/post.log
 
 noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check

@@ -52,6 +52,8 @@ The slicer then waits for a window decided 1. It takes it as a start bit when tw
 Blocks
 ------
 
+The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs.
+
 .. list-table::
    :header-rows: 1
 
@@ -115,7 +117,7 @@ Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic):
 
 The three mismatch samples at tt received with no error, at codes 37, 45 and 39, and drew 0.82 to 0.84 mA.
 
-Core benches, same run and block runs at single corners (schematic):
+Core benches on the schematic. The nominal range figures come from ``signoff sim signoff/pufra.toml range --corner C --samples 0`` at each corner, the worst of 40 samples and the S11 figures from the sign-off run:
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation and small Monte Carlo scripts of the plan's charge model. A second reading of the plan and the specification added four more cases. The table keeps each finding that held for the plan, its severity, what the design does about it, and the run that covers it. Figures are from the schematic.
+The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation and small Monte Carlo scripts of the plan's charge model. A second reading of the plan and the specification added four more cases. The table keeps each finding that held for the plan, its severity, what the design does about it, and the run that covers it. Figures are from the schematic. Those of the circuit fixes (injector currents, edge time, pair mismatch, gm/Id) come from block runs made while sizing, whose development decks are not in the tree; the others name their run.
 
 .. list-table::
    :header-rows: 1

@@ -15,6 +15,9 @@ XSPICE tightened the truncation tolerance
 Failed measures in a short run
    A run that stops before the pattern ends made ``meas avg`` of the supply return exactly 0, which voids the run. The supply is now measured only when the run covers the whole pattern.
 
+Noise realisations started late
+   The first SAR spread run shifted the noise file later in time, so the first microseconds of calibration saw no noise at all and the calibrated codes went up to 56. The file is now read from ``noise_delay`` on (a negative time offset), and the rerun landed at 35 to 39.
+
 RF core
 -------
 
