@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise test check receive noise-check timing sar-spread records plots clean
+.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records plots clean
 
 all: netlists rtl noise
 
@@ -30,6 +30,16 @@ build/noise/source_noise.txt: benches/source_noise.py
 build/rtl/pufra_cal.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s pufra_cal_cosim -o $@ $(RTL)
+
+# Magic exits 0 after a Tcl error, so every leaf's GDS is looked for
+LAYOUT_CELLS := pufra_sro
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pufra_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
 
 clean:
 	rm -rf build
