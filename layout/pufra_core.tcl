@@ -62,23 +62,22 @@ proc write_cell {name} {
 # Generated nfet geometry (sky130_fd_pr__nfet_01v8_draw, guard ring on). With nf
 # fingers at pitch p the contact strips sit at (j - nf/2) * p, j = 0 .. nf, and the
 # metal1 strips span the finger width. Gates under 0.26 um alternate their poly
-# contacts, bottom on even fingers and top on odd ones, with metal1 pads 0.16 um
-# beyond the strips. The ring centre line lies on the cell's fixed bounding box.
-set finger_pitch 0.48
-
-proc strip_x {cx nf j} {
-    global finger_pitch
-    return [expr {$cx + ($j - $nf / 2.0) * $finger_pitch}]
+# contacts, bottom on even fingers and top on odd ones, with metal1 pads centred
+# 0.275 um beyond the strips. The ring centre line lies on the cell's fixed bounding
+# box, 0.57 um outside the outer strips. A single finger has pitch l + 0.29 and
+# contacts on both sides.
+proc strip_x {cx nf j {pitch 0.48}} {
+    return [expr {$cx + ($j - $nf / 2.0) * $pitch}]
 }
 
-proc finger_x {cx nf i} {
-    global finger_pitch
-    return [expr {$cx + ($i - ($nf - 1) / 2.0) * $finger_pitch}]
+proc finger_x {cx nf i {pitch 0.48}} {
+    return [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
 }
 
-# metal1 bar over the gate pads of one side, with vias up to a metal2 bar
-proc gate_bar {cx cy nf w side} {
-    set first [expr {$side > 0 ? 1 : 0}]
+# metal1 bar over the gate pads of one side, with vias up to a metal2 bar that
+# reaches from x1 to x2 at least
+proc gate_bar {cx cy nf w side {x1 ""} {x2 ""}} {
+    set first [expr {($side > 0 && $nf > 1) ? 1 : 0}]
     set y [expr {$cy + $side * ($w / 2.0 + 0.275)}]
     set xl [finger_x $cx $nf $first]
     set xr $xl
@@ -87,18 +86,33 @@ proc gate_bar {cx cy nf w side} {
         via via1 $xr $y 0.26 0.26
     }
     rect m1 [expr {$xl - 0.145}] [expr {$y - 0.115}] [expr {$xr + 0.145}] [expr {$y + 0.115}]
-    rect m2 [expr {$xl - 0.3}] [expr {$y - 0.2}] [expr {$xr + 0.3}] [expr {$y + 0.2}]
+    set bl [expr {$xl - 0.3}]
+    set br [expr {$xr + 0.3}]
+    if {$x1 ne ""} { set bl [expr {min($bl, $x1)}] }
+    if {$x2 ne ""} { set br [expr {max($br, $x2)}] }
+    rect m2 $bl [expr {$y - 0.2}] $br [expr {$y + 0.2}]
     return $y
 }
 
-# vias from every other contact strip to a metal2 bus between y1 and y2
-proc strip_bus {cx nf parity y1 y2} {
+# vias from every other contact strip to a metal2 bus between y1 and y2, which
+# reaches from x1 to x2 at least
+proc strip_bus {cx nf parity y1 y2 {pitch 0.48} {x1 ""} {x2 ""}} {
     for {set j $parity} {$j <= $nf} {incr j 2} {
-        via via1 [strip_x $cx $nf $j] [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
+        via via1 [strip_x $cx $nf $j $pitch] [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
     }
-    set xl [strip_x $cx $nf $parity]
-    set xr [strip_x $cx $nf [expr {$nf - (($nf - $parity) % 2)}]]
-    rect m2 [expr {$xl - 0.2}] $y1 [expr {$xr + 0.2}] $y2
+    set bl [expr {[strip_x $cx $nf $parity $pitch] - 0.2}]
+    set br [expr {[strip_x $cx $nf [expr {$nf - (($nf - $parity) % 2)}] $pitch] + 0.2}]
+    if {$x1 ne ""} { set bl [expr {min($bl, $x1)}] }
+    if {$x2 ne ""} { set br [expr {max($br, $x2)}] }
+    rect m2 $bl $y1 $br $y2
+}
+
+# metal1 from the left outer strip to the ring, with contacts down to the ring
+proc ring_tie {cx cy nf w {pitch 0.48}} {
+    set strip [strip_x $cx $nf 0 $pitch]
+    set ring [expr {$strip - 0.57}]
+    rect m1 [expr {$ring - 0.1}] [expr {$cy - 0.2}] $strip [expr {$cy + 0.2}]
+    via mcon $ring $cy 0.17 [expr {$w - 0.6}]
 }
 
 # a dummy: metal1 shorts its gate, drain and source, and ties them to its ring
@@ -227,5 +241,327 @@ pin TAIL m2 -22.0 [lindex $tail_bar 0] -20.0 [lindex $tail_bar 1]
 pin VSS m1 -23.5 1.0 -22.0 2.0
 
 write_cell pufra_sro
+
+##################################################################
+# pufra_dac
+##################################################################
+
+load scratch
+set unit_cell [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0]
+# the reference's ring is stretched to the units' so the shared ring contacts line up
+set reference_cell [device sky130_fd_pr__nfet_01v8 w 1.82 l 0.5 nf 1 guard 1 botc 0 set_y_to_guard 0.435]
+set quench_cell [device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 38 guard 1]
+set r1_cell [device sky130_fd_pr__res_high_po_0p35 l 26]
+set r2_cell [device sky130_fd_pr__res_high_po_0p35 l 18]
+set c1_cell [device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+set c2_cell [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+# the MIM generator's dialog stops at 30 um, its drawing routine does not
+set cr_cell [device sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
+
+start_cell pufra_dac
+
+# Unit array: 20 columns by 6 rows, the outer ring of it dummies. A unit's metal1
+# strips span y -1.155 .. 0.845 about its centre, drain left and source right, and
+# its gate pad y 1.005 .. 1.235. The reference's strips end 0.09 um short at both
+# ends.
+set unit_pitch_x 1.93
+set row_pitch 9.2
+set columns 20
+set array_rows 6
+set unit_offset 0.395
+
+proc column_x {c} { global unit_pitch_x; return [expr {$c * $unit_pitch_x}] }
+proc row_y {r} { global row_pitch; return [expr {-$r * $row_pitch}] }
+
+# Channel tracks below each row, bottom up: IDAC takes the gates of the row
+# below, the rest take the drains and sources of the row above.
+set tracks {IDAC Y SB S0 S1 S2 S3 S4 S5 SR}
+proc track_y {r net} {
+    global tracks
+    return [expr {[row_y [expr {$r + 1}]] + 2.3 + 0.6 * [lsearch $tracks $net]}]
+}
+
+# Common centroid: every core position is paired with its point reflection, and
+# the pairs, taken from the centre out, go to the bit furthest behind its share.
+# MU0 and MR share the centre pair, and the two outermost pairs are dummies.
+set core_positions {}
+for {set r 1} {$r <= 4} {incr r} {
+    for {set c 1} {$c <= 18} {incr c} {
+        lappend core_positions [list $r $c]
+    }
+}
+set pairs {}
+set paired {}
+foreach position $core_positions {
+    lassign $position r c
+    set mate [list [expr {5 - $r}] [expr {19 - $c}]]
+    if {[lsearch -exact $paired $position] >= 0} continue
+    lappend paired $position $mate
+    set distance [expr {hypot(($r - 2.5) * $row_pitch, ($c - 9.5) * $unit_pitch_x)}]
+    lappend pairs [list $position $mate $distance]
+}
+set pairs [lsort -real -index 2 $pairs]
+
+set unit_net [dict create]
+set centre [lindex $pairs 0]
+dict set unit_net [lindex $centre 0] S0
+dict set unit_net [lindex $centre 1] SR
+foreach outer [lrange $pairs end-1 end] {
+    dict set unit_net [lindex $outer 0] VSS
+    dict set unit_net [lindex $outer 1] VSS
+}
+set share [dict create SB 2 S1 1 S2 2 S3 4 S4 8 S5 16]
+set given [dict create SB 0 S1 0 S2 0 S3 0 S4 0 S5 0]
+foreach pair [lrange $pairs 1 end-2] {
+    set best ""
+    foreach net [dict keys $share] {
+        if {[dict get $given $net] >= [dict get $share $net]} continue
+        set behind [expr {([dict get $given $net] + 0.5) / [dict get $share $net]}]
+        if {$best eq "" || $behind < $best_behind} {
+            set best $net
+            set best_behind $behind
+        }
+    }
+    dict incr given $best
+    dict set unit_net [lindex $pair 0] $best
+    dict set unit_net [lindex $pair 1] $best
+}
+
+# units, dummies and their stubs to the channels
+for {set r 0} {$r < $array_rows} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [column_x $c]
+        set y [row_y $r]
+        set net VSS
+        if {[dict exists $unit_net [list $r $c]]} { set net [dict get $unit_net [list $r $c]] }
+
+        if {$net eq "SR"} {
+            place $reference_cell $x $y
+            # diode: drain strip joined to the gate pad
+            rect m1 [expr {$x - 0.51}] [expr {$y + 0.655}] $x [expr {$y + 1.145}]
+        } else {
+            place $unit_cell $x $y
+        }
+
+        if {$net eq "VSS"} {
+            rect m1 [expr {$x - 0.51}] [expr {$y - 1.7}] [expr {$x + 0.51}] [expr {$y + 1.235}]
+            via mcon $x [expr {$y - 1.63}] 0.6 0.17
+            continue
+        }
+
+        set gate_track [expr {$y + 2.3}]
+        rect m1 [expr {$x - 0.115}] [expr {$y + 0.9}] [expr {$x + 0.115}] $gate_track
+        via via1 $x $gate_track 0.26 0.26
+
+        set source_track [track_y $r $net]
+        rect m1 [expr {$x + 0.28}] $source_track [expr {$x + 0.51}] [expr {$y - 1.0}]
+        via via1 [expr {$x + $unit_offset}] $source_track 0.26 0.26
+        if {$net ne "SR"} {
+            set drain_track [track_y $r Y]
+            rect m1 [expr {$x - 0.51}] $drain_track [expr {$x - 0.28}] [expr {$y - 1.0}]
+            via via1 [expr {$x - $unit_offset}] $drain_track 0.26 0.26
+        }
+    }
+}
+
+# channel tracks, out to the trunks on the right and IDAC's line on the left
+set array_right [expr {[column_x [expr {$columns - 1}]] + 0.965}]
+set idac_x -2.5
+proc trunk_x {net} {
+    global tracks
+    return [expr {39.0 + 1.0 * ([lsearch $tracks $net] - 1)}]
+}
+set trunk_top [dict create]
+set trunk_bottom [dict create]
+for {set r 0} {$r < $array_rows - 1} {incr r} {
+    set upper_core [expr {$r >= 1 && $r <= 4}]
+    set lower_core [expr {$r + 1 >= 1 && $r + 1 <= 4}]
+    if {$lower_core} {
+        set y [track_y $r IDAC]
+        rect m2 [expr {$idac_x - 0.3}] [expr {$y - 0.15}] [expr {[column_x 18] + 0.4}] [expr {$y + 0.15}]
+        via via2 $idac_x $y 0.3 0.3
+        dict lappend trunk_top IDAC $y
+    }
+    if {$upper_core} {
+        foreach net [lrange $tracks 1 end] {
+            set y [track_y $r $net]
+            set x [trunk_x $net]
+            rect m2 [expr {[column_x 1] - 0.7}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+            via via2 $x $y 0.3 0.3
+            dict lappend trunk_top $net $y
+        }
+    }
+}
+set idac_ys [dict get $trunk_top IDAC]
+rect m3 [expr {$idac_x - 0.3}] [expr {[tcl::mathfunc::min {*}$idac_ys] - 0.3}] [expr {$idac_x + 0.3}] [expr {[tcl::mathfunc::max {*}$idac_ys] + 0.3}]
+pin IDAC m3 [expr {$idac_x - 0.3}] -10.0 [expr {$idac_x + 0.3}] -9.0
+
+# VSS: metal1 down the dummy columns, a metal2 bar along the top and one along the bottom
+set vss_top [list 2.5 3.3]
+set vss_bottom [list -85.0 -84.0]
+set vss_rail_x 65.5
+set vdd_rail_x 66.8
+set gate_line_x 64.2
+foreach c [list 0 [expr {$columns - 1}]] {
+    set x [column_x $c]
+    set low [expr {$c == 0 ? -63.5 : [row_y 5] - 1.2}]
+    rect m1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] 3.2
+    via via1 $x 2.9 0.26 0.5
+}
+rect m2 -30.5 [lindex $vss_top 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_top 1]
+rect m2 -1.0 [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_bottom 1]
+rect m3 [expr {$vss_rail_x - 0.3}] [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.3}] [lindex $vss_top 1]
+via via2 $vss_rail_x 2.9 0.3 0.5
+via via2 $vss_rail_x -84.5 0.3 0.5
+pin VSS m2 -1.0 [lindex $vss_top 0] 1.0 [lindex $vss_top 1]
+
+# Switches, stacked beside the trunks: drain over metal4 to the trunk, because the
+# channel tracks fill metal2 up to the trunks, source bus right to the VSS rail,
+# gates to their own port line or to the VDD rail.
+set drain_stack_x 48.3
+set switches {
+    SB 4 3 VDD
+    S0 3 1 D0
+    S1 3 2 D1
+    S2 4 3 D2
+    S3 4 6 D3
+    S4 4 12 D4
+    S5 4 24 D5
+    SR 2.73 1 VDD
+}
+set top 1.715
+set vdd_ys {}
+foreach {net w nf gate} $switches {
+    set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+    set half_w [expr {[strip_x 0 $nf $nf $pitch] + 0.57}]
+    set half_h [expr {$w / 2.0 + 0.785}]
+    set cx [expr {50.0 + $half_w}]
+    set cy [expr {$top - $half_h}]
+    set top [expr {$cy - $half_h - 1.2}]
+    place [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $nf guard 1] $cx $cy
+
+    set trunk [trunk_x $net]
+    set drain_y [expr {$cy + ($w / 2.0 + 0.15) / 2.0}]
+    strip_bus $cx $nf 1 [expr {$cy + 0.25}] [expr {$cy + $w / 2.0 - 0.1}] $pitch $drain_stack_x
+    via via2 [expr {$drain_stack_x + 0.3}] $drain_y 0.3 0.3
+    rect m3 $drain_stack_x [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
+    via via3 [expr {$drain_stack_x + 0.9}] $drain_y 0.4 0.4
+    rect m4 [expr {$trunk - 0.3}] [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
+    via via3 $trunk $drain_y 0.4 0.4
+    dict lappend trunk_top $net $drain_y
+    strip_bus $cx $nf 0 [expr {$cy - $w / 2.0 + 0.1}] [expr {$cy - 0.25}] $pitch "" [expr {$vss_rail_x + 0.3}]
+    via via2 $vss_rail_x [expr {$cy - ($w / 2.0 + 0.15) / 2.0}] 0.3 0.3
+    ring_tie $cx $cy $nf $w $pitch
+
+    set line_x [expr {$gate eq "VDD" ? $vdd_rail_x : $gate_line_x}]
+    set gate_top [gate_bar $cx $cy $nf $w 1 "" [expr {$line_x + 0.3}]]
+    set gate_bottom [gate_bar $cx $cy $nf $w -1 "" [expr {$line_x + 0.3}]]
+    via via2 $line_x $gate_top 0.3 0.28
+    via via2 $line_x $gate_bottom 0.3 0.28
+    if {$gate eq "VDD"} {
+        lappend vdd_ys $gate_top $gate_bottom
+    } else {
+        rect m3 [expr {$line_x - 0.3}] [expr {$gate_bottom - 0.3}] [expr {$line_x + 0.3}] [expr {$gate_top + 0.3}]
+        pin $gate m3 [expr {$line_x - 0.3}] [expr {$cy - 0.3}] [expr {$line_x + 0.3}] [expr {$cy + 0.3}]
+    }
+}
+rect m3 [expr {$vdd_rail_x - 0.3}] [expr {[tcl::mathfunc::min {*}$vdd_ys] - 0.3}] [expr {$vdd_rail_x + 0.3}] [expr {[tcl::mathfunc::max {*}$vdd_ys] + 0.3}]
+pin VDD m3 [expr {$vdd_rail_x - 0.3}] -20.0 [expr {$vdd_rail_x + 0.3}] -19.0
+
+# Quench switch under the array: drain TAIL, gate QS, source Y
+set q_nf 38
+set q_w 6.0
+set q_x [expr {[column_x [expr {$columns - 1}]] / 2.0}]
+set q_y -54.0
+set qs_x 30.0
+place $quench_cell $q_x $q_y
+strip_bus $q_x $q_nf 1 [expr {$q_y + 0.3}] [expr {$q_y + 2.7}]
+strip_bus $q_x $q_nf 0 [expr {$q_y - 2.7}] [expr {$q_y - 0.3}] 0.48 "" [expr {[trunk_x Y] + 0.3}]
+via via2 [trunk_x Y] [expr {$q_y - 1.5}] 0.3 0.3
+dict lappend trunk_top Y [expr {$q_y - 1.5}]
+set gate_top [gate_bar $q_x $q_y $q_nf $q_w 1 "" [expr {$qs_x + 0.3}]]
+set gate_bottom [gate_bar $q_x $q_y $q_nf $q_w -1 "" [expr {$qs_x + 0.3}]]
+via via2 $qs_x $gate_top 0.3 0.28
+via via2 $qs_x $gate_bottom 0.3 0.28
+pin TAIL m2 [expr {$q_x - 2.0}] [expr {$q_y + 0.4}] [expr {$q_x + 2.0}] [expr {$q_y + 2.6}]
+
+# its ring is VSS, from the left dummy column
+set q_ring [expr {[strip_x $q_x $q_nf 0] - 0.57}]
+rect m1 0.0 [expr {$q_y - 0.2}] [expr {$q_ring + 0.1}] [expr {$q_y + 0.2}]
+via mcon $q_ring $q_y 0.17 [expr {$q_w - 0.6}]
+
+# trunks
+foreach net [lrange $tracks 1 end] {
+    set ys [dict get $trunk_top $net]
+    set x [trunk_x $net]
+    rect m3 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# Smooth turn-on: Q -> R1 -> QA (C1) -> R2 -> QS (C2) -> MQ gate. The resistors lie
+# on their side, and their rotated terminals sit 1.08 um beyond the body's ends.
+set r1_y -60.5
+set r2_y -63.0
+set r_x 17.0
+set r1_end [expr {(26 - 0.16) / 2 + 1.08}]
+set r2_end [expr {(18 - 0.16) / 2 + 1.08}]
+place $r1_cell $r_x $r1_y 90
+place $r2_cell $r_x $r2_y 90
+foreach {x y} [list [expr {$r_x - $r1_end}] $r1_y [expr {$r_x + $r1_end}] $r1_y [expr {$r_x - $r2_end}] $r2_y [expr {$r_x + $r2_end}] $r2_y] {
+    via via1 $x $y 1.6 0.26
+}
+
+# resistor rings to the VSS spine
+foreach {y end} [list $r1_y [expr {$r_x - $r1_end - 1.645}] $r2_y [expr {$r_x - $r2_end - 1.645}]] {
+    rect m1 0.0 [expr {$y - 0.2}] [expr {$end + 0.1}] [expr {$y + 0.2}]
+    via mcon $end $y 0.17 0.8
+}
+
+# Q in from the left
+rect m2 -1.0 [expr {$r1_y - 0.2}] [expr {$r_x - $r1_end}] [expr {$r1_y + 0.2}]
+pin Q m2 -1.0 [expr {$r1_y - 0.2}] 0.0 [expr {$r1_y + 0.2}]
+
+# QA: R1 right end, round under R2 to its left end, and up to C1
+set qa_y -65.5
+set qa_x1 [expr {$r_x - $r2_end}]
+set qa_x2 [expr {$r_x + $r1_end}]
+rect m2 [expr {$qa_x2 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] $r1_y
+rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] [expr {$qa_y + 0.2}]
+rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x1 + 0.2}] $r2_y
+
+# QS: R2 right end across to the QS line
+rect m2 [expr {$r_x + $r2_end}] [expr {$r2_y - 0.15}] [expr {$qs_x + 0.15}] [expr {$r2_y + 0.15}]
+via via2 $qs_x $r2_y 0.3 0.3
+set qs_bottom -66.3
+rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}] [expr {$gate_top + 0.3}]
+
+# C1 (QA) and C2 (QS) under the resistors, bottom plates down to the VSS bar
+set c1_x 9.0
+set c1_y -75.0
+set c2_x 27.0
+set c2_y -73.0
+place $c1_cell $c1_x $c1_y
+place $c2_cell $c2_x $c2_y
+rect m4 9.5 [expr {$qa_y + 0.3}] 10.5 [expr {$c1_y + 7 - 0.2 - 0.5}]
+rect m3 9.7 [expr {$qa_y - 0.3}] 10.3 [expr {$qa_y + 0.3}]
+via via3 10.0 $qa_y 0.4 0.4
+via via2 10.0 $qa_y 0.3 0.3
+rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5 - 0.2 - 0.5}]
+via via3 $qs_x [expr {$qs_bottom - 0.1}] 0.4 0.4
+foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 5.0] {
+    set plate_bottom [expr {$y - $half_l - 0.2}]
+    rect m3 [expr {$x - 5.0}] [lindex $vss_bottom 0] [expr {$x + 5.0}] [expr {$plate_bottom + 0.1}]
+    via via2 $x -84.5 8.0 0.5
+}
+
+# CR on the left, flipped so its top plate faces IDAC's line, bottom plate up to the VSS bar
+set cr_x -21.0
+set cr_y -14.5
+place $cr_cell $cr_x $cr_y h
+rect m4 -5.5 [expr {$cr_y - 0.5}] [expr {$idac_x + 0.3}] [expr {$cr_y + 0.5}]
+via via3 $idac_x $cr_y 0.4 0.6
+rect m3 -30.0 [expr {$cr_y + 15.5}] -12.0 [lindex $vss_top 1]
+via via2 -21.0 2.9 17.0 0.5
+
+write_cell pufra_dac
 
 quit -noprompt
