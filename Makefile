@@ -41,6 +41,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pufra_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
 
+layout-png: layout
+	$(PYTHON) doc/layout_plot.py --out doc/layout.png
+
 clean:
 	rm -rf build
 
