@@ -1,28 +1,28 @@
 # Pufra drawn core: pufra_sro and pufra_dac, one cell each, written as GDS into build/layout
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 snap internal
 
 # Drawing helpers, all in um
 
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc set_box {x1 y1 x2 y2} {
-    set lx [grid [expr {min($x1, $x2)}]]
-    set ly [grid [expr {min($y1, $y2)}]]
-    set ux [grid [expr {max($x1, $x2)}]]
-    set uy [grid [expr {max($y1, $y2)}]]
+    set lx [on_grid [expr {min($x1, $x2)}]]
+    set ly [on_grid [expr {min($y1, $y2)}]]
+    set ux [on_grid [expr {max($x1, $x2)}]]
+    set uy [on_grid [expr {max($y1, $y2)}]]
     box ${lx}um ${ly}um ${ux}um ${uy}um
 }
 
-proc rect {layer x1 y1 x2 y2} {
+proc paint_rect {layer x1 y1 x2 y2} {
     set_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 # a via centred on (x, y), w by h, with the kit's own metal enclosures
-proc via {kind x y w h} {
+proc draw_via {kind x y w h} {
     set_box [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
     switch $kind {
         mcon { sky130::mcon_draw vert }
@@ -32,20 +32,20 @@ proc via {kind x y w h} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc draw_pin {name layer x1 y1 x2 y2} {
     set_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
 
 # kit device cells, made once for each size
-proc device {generator args} {
+proc kit_device {generator args} {
     return [magic::gencell_makecell sky130::$generator {*}$args]
 }
 
-proc place {cell x y {orient ""}} {
+proc place_cell {cell x y {orient ""}} {
     box 0 0 0 0
-    getcell $cell {*}$orient child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell {*}$orient child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
 proc start_cell {name} {
@@ -83,14 +83,14 @@ proc gate_bar {cx cy nf w side {x1 ""} {x2 ""}} {
     set xr $xl
     for {set i $first} {$i < $nf} {incr i 2} {
         set xr [finger_x $cx $nf $i]
-        via via1 $xr $y 0.26 0.26
+        draw_via via1 $xr $y 0.26 0.26
     }
-    rect m1 [expr {$xl - 0.145}] [expr {$y - 0.115}] [expr {$xr + 0.145}] [expr {$y + 0.115}]
+    paint_rect m1 [expr {$xl - 0.145}] [expr {$y - 0.115}] [expr {$xr + 0.145}] [expr {$y + 0.115}]
     set bl [expr {$xl - 0.3}]
     set br [expr {$xr + 0.3}]
     if {$x1 ne ""} { set bl [expr {min($bl, $x1)}] }
     if {$x2 ne ""} { set br [expr {max($br, $x2)}] }
-    rect m2 $bl [expr {$y - 0.2}] $br [expr {$y + 0.2}]
+    paint_rect m2 $bl [expr {$y - 0.2}] $br [expr {$y + 0.2}]
     return $y
 }
 
@@ -98,21 +98,21 @@ proc gate_bar {cx cy nf w side {x1 ""} {x2 ""}} {
 # reaches from x1 to x2 at least
 proc strip_bus {cx nf parity y1 y2 {pitch 0.48} {x1 ""} {x2 ""}} {
     for {set j $parity} {$j <= $nf} {incr j 2} {
-        via via1 [strip_x $cx $nf $j $pitch] [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
+        draw_via via1 [strip_x $cx $nf $j $pitch] [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.2}]
     }
     set bl [expr {[strip_x $cx $nf $parity $pitch] - 0.2}]
     set br [expr {[strip_x $cx $nf [expr {$nf - (($nf - $parity) % 2)}] $pitch] + 0.2}]
     if {$x1 ne ""} { set bl [expr {min($bl, $x1)}] }
     if {$x2 ne ""} { set br [expr {max($br, $x2)}] }
-    rect m2 $bl $y1 $br $y2
+    paint_rect m2 $bl $y1 $br $y2
 }
 
 # metal1 from the left outer strip to the ring, with contacts down to the ring
 proc ring_tie {cx cy nf w {pitch 0.48}} {
     set strip [strip_x $cx $nf 0 $pitch]
     set ring [expr {$strip - 0.57}]
-    rect m1 [expr {$ring - 0.1}] [expr {$cy - 0.2}] $strip [expr {$cy + 0.2}]
-    via mcon $ring $cy 0.17 [expr {$w - 0.6}]
+    paint_rect m1 [expr {$ring - 0.1}] [expr {$cy - 0.2}] $strip [expr {$cy + 0.2}]
+    draw_via mcon $ring $cy 0.17 [expr {$w - 0.6}]
 }
 
 # a dummy: metal1 shorts its gate, drain and source, and ties them to its ring
@@ -120,8 +120,8 @@ proc dummy_short {cx cy nf w ring_x} {
     set half [expr {$w / 2.0 + 0.4}]
     set xl [expr {[strip_x $cx $nf 0] - 0.12}]
     set xr [expr {[strip_x $cx $nf $nf] + 0.12}]
-    rect m1 [expr {min($xl, $ring_x)}] [expr {$cy - $half}] [expr {max($xr, $ring_x)}] [expr {$cy + $half}]
-    via mcon $ring_x $cy 0.17 [expr {$w - 0.4}]
+    paint_rect m1 [expr {min($xl, $ring_x)}] [expr {$cy - $half}] [expr {max($xr, $ring_x)}] [expr {$cy + $half}]
+    draw_via mcon $ring_x $cy 0.17 [expr {$w - 0.4}]
 }
 
 # Generated MIM geometry (sky130_fd_pr__cap_mim_m3_1_draw), w along x, l along y:
@@ -134,9 +134,9 @@ proc dummy_short {cx cy nf w ring_x} {
 ##################################################################
 
 load scratch
-set pair_cell [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
-set pair_dummy_cell [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
-set tank_cell [device sky130_fd_pr__cap_mim_m3_1 w 23 l 21.5]
+set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
+set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
+set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 23 l 21.5]
 
 start_cell pufra_sro
 
@@ -165,7 +165,7 @@ set bar_x 25.3
 
 foreach row $rows cy $row_y {
     foreach kind $row cx $column_x {
-        place $pair_cell $cx $cy
+        place_cell $pair_cell $cx $cy
         set drain [dict get $drain_net $kind]
         set gate [dict get $gate_net $kind]
 
@@ -176,13 +176,13 @@ foreach row $rows cy $row_y {
 
         set side [expr {$cx < 0 ? 1 : -1}]
         set line_x [dict create OUTP [expr {$cx - $side * $line_offset}] OUTN [expr {$cx + $side * $line_offset}] TAIL $cx]
-        via via2 [dict get $line_x $drain] [expr {$cy + 1.4}] 0.4 1.2
-        via via2 [dict get $line_x $gate] $gate_top 0.4 0.28
-        via via2 [dict get $line_x $gate] $gate_bottom 0.4 0.28
-        via via2 $cx [expr {$cy - 1.4}] 0.4 1.2
+        draw_via via2 [dict get $line_x $drain] [expr {$cy + 1.4}] 0.4 1.2
+        draw_via via2 [dict get $line_x $gate] $gate_top 0.4 0.28
+        draw_via via2 [dict get $line_x $gate] $gate_bottom 0.4 0.28
+        draw_via via2 $cx [expr {$cy - 1.4}] 0.4 1.2
     }
     foreach cx [list [expr {-21.48 - $dummy_half}] [expr {21.48 + $dummy_half}]] {
-        place $pair_dummy_cell $cx $cy
+        place_cell $pair_dummy_cell $cx $cy
         set outer [expr {$cx < 0 ? $cx - $dummy_half : $cx + $dummy_half}]
         dummy_short $cx $cy 2 $pair_w $outer
     }
@@ -192,17 +192,17 @@ foreach cx $column_x {
     set side [expr {$cx < 0 ? 1 : -1}]
     set xp [expr {$cx - $side * $line_offset}]
     set xn [expr {$cx + $side * $line_offset}]
-    rect m3 [expr {$xp - $line_w / 2}] $bottom_of_lines [expr {$xp + $line_w / 2}] $top_of_lines
-    rect m3 [expr {$xn - $line_w / 2}] $bottom_of_lines [expr {$xn + $line_w / 2}] $top_of_lines
-    via via2 $xp [expr {([lindex $outp_bar 0] + [lindex $outp_bar 1]) / 2}] 0.4 0.5
-    via via2 $xn [expr {([lindex $outn_bar 0] + [lindex $outn_bar 1]) / 2}] 0.4 0.5
-    rect m3 [expr {$cx - $line_w / 2}] [lindex $tail_bar 0] [expr {$cx + $line_w / 2}] [expr {[lindex $row_y 0] - 0.6}]
-    via via2 $cx [expr {([lindex $tail_bar 0] + [lindex $tail_bar 1]) / 2}] 0.4 0.5
+    paint_rect m3 [expr {$xp - $line_w / 2}] $bottom_of_lines [expr {$xp + $line_w / 2}] $top_of_lines
+    paint_rect m3 [expr {$xn - $line_w / 2}] $bottom_of_lines [expr {$xn + $line_w / 2}] $top_of_lines
+    draw_via via2 $xp [expr {([lindex $outp_bar 0] + [lindex $outp_bar 1]) / 2}] 0.4 0.5
+    draw_via via2 $xn [expr {([lindex $outn_bar 0] + [lindex $outn_bar 1]) / 2}] 0.4 0.5
+    paint_rect m3 [expr {$cx - $line_w / 2}] [lindex $tail_bar 0] [expr {$cx + $line_w / 2}] [expr {[lindex $row_y 0] - 0.6}]
+    draw_via via2 $cx [expr {([lindex $tail_bar 0] + [lindex $tail_bar 1]) / 2}] 0.4 0.5
 }
 
-rect m2 -$bar_x [lindex $outn_bar 0] $bar_x [lindex $outn_bar 1]
-rect m2 -$bar_x [lindex $outp_bar 0] $bar_x [lindex $outp_bar 1]
-rect m2 -22.0 [lindex $tail_bar 0] 22.0 [lindex $tail_bar 1]
+paint_rect m2 -$bar_x [lindex $outn_bar 0] $bar_x [lindex $outn_bar 1]
+paint_rect m2 -$bar_x [lindex $outp_bar 0] $bar_x [lindex $outp_bar 1]
+paint_rect m2 -22.0 [lindex $tail_bar 0] 22.0 [lindex $tail_bar 1]
 
 # tank: C1 (top OUTP) on the left and C2 (top OUTN) on the right, mirrored, so each
 # bottom plate contact lies on the outer side. Every other metal3 keeps 1.34 um from
@@ -211,8 +211,8 @@ set tank_w 23.0
 set tank_l 21.5
 set tank_x 13.18
 set tank_y [expr {11.9 + $tank_l / 2 + 0.2}]
-place $tank_cell -$tank_x $tank_y h
-place $tank_cell $tank_x $tank_y
+place_cell $tank_cell -$tank_x $tank_y h
+place_cell $tank_cell $tank_x $tank_y
 
 # top plates down to the metal3 lines of their own net
 set plate_bottom [expr {$tank_y - $tank_l / 2 + 0.2}]
@@ -220,8 +220,8 @@ set tab_y [expr {$top_of_lines - 0.4}]
 foreach {cx net} {-16.11 OUTP -5.37 OUTP 5.37 OUTN 16.11 OUTN} {
     set side [expr {$cx < 0 ? 1 : -1}]
     set x [expr {$net eq "OUTP" ? $cx - $side * $line_offset : $cx + $side * $line_offset}]
-    rect m4 [expr {$x - 0.5}] [expr {$tab_y - 0.4}] [expr {$x + 0.5}] [expr {$plate_bottom + 0.5}]
-    via via3 $x $tab_y 0.4 0.6
+    paint_rect m4 [expr {$x - 0.5}] [expr {$tab_y - 0.4}] [expr {$x + 0.5}] [expr {$plate_bottom + 0.5}]
+    draw_via via3 $x $tab_y 0.4 0.6
 }
 
 # bottom plate strips down to the far bar of the other net
@@ -229,16 +229,16 @@ set strip_x [expr {$tank_x + $tank_w / 2 + 0.67}]
 set strip_bottom [expr {$tank_y - $tank_l / 2 - 0.14}]
 foreach {x bar} [list -$strip_x $outn_bar $strip_x $outp_bar] {
     set y [expr {([lindex $bar 0] + [lindex $bar 1]) / 2}]
-    rect m4 [expr {$x - 0.24}] [expr {$y - 0.3}] [expr {$x + 0.24}] [expr {$strip_bottom + 1.0}]
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via via3 $x $y 0.4 0.4
-    via via2 $x $y 0.4 0.4
+    paint_rect m4 [expr {$x - 0.24}] [expr {$y - 0.3}] [expr {$x + 0.24}] [expr {$strip_bottom + 1.0}]
+    paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    draw_via via3 $x $y 0.4 0.4
+    draw_via via2 $x $y 0.4 0.4
 }
 
-pin OUTP m2 -$bar_x [lindex $outp_bar 0] -23.5 [lindex $outp_bar 1]
-pin OUTN m2 -$bar_x [lindex $outn_bar 0] -23.5 [lindex $outn_bar 1]
-pin TAIL m2 -22.0 [lindex $tail_bar 0] -20.0 [lindex $tail_bar 1]
-pin VSS m1 -23.5 1.0 -22.0 2.0
+draw_pin OUTP m2 -$bar_x [lindex $outp_bar 0] -23.5 [lindex $outp_bar 1]
+draw_pin OUTN m2 -$bar_x [lindex $outn_bar 0] -23.5 [lindex $outn_bar 1]
+draw_pin TAIL m2 -22.0 [lindex $tail_bar 0] -20.0 [lindex $tail_bar 1]
+draw_pin VSS m1 -23.5 1.0 -22.0 2.0
 
 write_cell pufra_sro
 
@@ -247,16 +247,16 @@ write_cell pufra_sro
 ##################################################################
 
 load scratch
-set unit_cell [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0]
+set unit_cell [kit_device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0]
 # the reference's ring is stretched to the units' so the shared ring contacts line up
-set reference_cell [device sky130_fd_pr__nfet_01v8 w 1.82 l 0.5 nf 1 guard 1 botc 0 set_y_to_guard 0.435]
-set quench_cell [device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 38 guard 1]
-set r1_cell [device sky130_fd_pr__res_high_po_0p35 l 26]
-set r2_cell [device sky130_fd_pr__res_high_po_0p35 l 18]
-set c1_cell [device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
-set c2_cell [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+set reference_cell [kit_device sky130_fd_pr__nfet_01v8 w 1.82 l 0.5 nf 1 guard 1 botc 0 set_y_to_guard 0.435]
+set quench_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 38 guard 1]
+set r1_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 26]
+set r2_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 18]
+set c1_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+set c2_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 # the MIM generator's dialog stops at 30 um, its drawing routine does not
-set cr_cell [device sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
+set cr_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
 
 start_cell pufra_dac
 
@@ -336,30 +336,30 @@ for {set r 0} {$r < $array_rows} {incr r} {
         if {[dict exists $unit_net [list $r $c]]} { set net [dict get $unit_net [list $r $c]] }
 
         if {$net eq "SR"} {
-            place $reference_cell $x $y
+            place_cell $reference_cell $x $y
             # diode: drain strip joined to the gate pad
-            rect m1 [expr {$x - 0.51}] [expr {$y + 0.655}] $x [expr {$y + 1.145}]
+            paint_rect m1 [expr {$x - 0.51}] [expr {$y + 0.655}] $x [expr {$y + 1.145}]
         } else {
-            place $unit_cell $x $y
+            place_cell $unit_cell $x $y
         }
 
         if {$net eq "VSS"} {
-            rect m1 [expr {$x - 0.51}] [expr {$y - 1.7}] [expr {$x + 0.51}] [expr {$y + 1.235}]
-            via mcon $x [expr {$y - 1.63}] 0.6 0.17
+            paint_rect m1 [expr {$x - 0.51}] [expr {$y - 1.7}] [expr {$x + 0.51}] [expr {$y + 1.235}]
+            draw_via mcon $x [expr {$y - 1.63}] 0.6 0.17
             continue
         }
 
         set gate_track [expr {$y + 2.3}]
-        rect m1 [expr {$x - 0.115}] [expr {$y + 0.9}] [expr {$x + 0.115}] $gate_track
-        via via1 $x $gate_track 0.26 0.26
+        paint_rect m1 [expr {$x - 0.115}] [expr {$y + 0.9}] [expr {$x + 0.115}] $gate_track
+        draw_via via1 $x $gate_track 0.26 0.26
 
         set source_track [track_y $r $net]
-        rect m1 [expr {$x + 0.28}] $source_track [expr {$x + 0.51}] [expr {$y - 1.0}]
-        via via1 [expr {$x + $unit_offset}] $source_track 0.26 0.26
+        paint_rect m1 [expr {$x + 0.28}] $source_track [expr {$x + 0.51}] [expr {$y - 1.0}]
+        draw_via via1 [expr {$x + $unit_offset}] $source_track 0.26 0.26
         if {$net ne "SR"} {
             set drain_track [track_y $r Y]
-            rect m1 [expr {$x - 0.51}] $drain_track [expr {$x - 0.28}] [expr {$y - 1.0}]
-            via via1 [expr {$x - $unit_offset}] $drain_track 0.26 0.26
+            paint_rect m1 [expr {$x - 0.51}] $drain_track [expr {$x - 0.28}] [expr {$y - 1.0}]
+            draw_via via1 [expr {$x - $unit_offset}] $drain_track 0.26 0.26
         }
     }
 }
@@ -378,23 +378,23 @@ for {set r 0} {$r < $array_rows - 1} {incr r} {
     set lower_core [expr {$r + 1 >= 1 && $r + 1 <= 4}]
     if {$lower_core} {
         set y [track_y $r IDAC]
-        rect m2 [expr {$idac_x - 0.3}] [expr {$y - 0.15}] [expr {[column_x 18] + 0.4}] [expr {$y + 0.15}]
-        via via2 $idac_x $y 0.3 0.3
+        paint_rect m2 [expr {$idac_x - 0.3}] [expr {$y - 0.15}] [expr {[column_x 18] + 0.4}] [expr {$y + 0.15}]
+        draw_via via2 $idac_x $y 0.3 0.3
         dict lappend trunk_top IDAC $y
     }
     if {$upper_core} {
         foreach net [lrange $tracks 1 end] {
             set y [track_y $r $net]
             set x [trunk_x $net]
-            rect m2 [expr {[column_x 1] - 0.7}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
-            via via2 $x $y 0.3 0.3
+            paint_rect m2 [expr {[column_x 1] - 0.7}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+            draw_via via2 $x $y 0.3 0.3
             dict lappend trunk_top $net $y
         }
     }
 }
 set idac_ys [dict get $trunk_top IDAC]
-rect m3 [expr {$idac_x - 0.3}] [expr {[tcl::mathfunc::min {*}$idac_ys] - 0.3}] [expr {$idac_x + 0.3}] [expr {[tcl::mathfunc::max {*}$idac_ys] + 0.3}]
-pin IDAC m3 [expr {$idac_x - 0.3}] -10.0 [expr {$idac_x + 0.3}] -9.0
+paint_rect m3 [expr {$idac_x - 0.3}] [expr {[tcl::mathfunc::min {*}$idac_ys] - 0.3}] [expr {$idac_x + 0.3}] [expr {[tcl::mathfunc::max {*}$idac_ys] + 0.3}]
+draw_pin IDAC m3 [expr {$idac_x - 0.3}] -10.0 [expr {$idac_x + 0.3}] -9.0
 
 # VSS: metal1 down the dummy columns, a metal2 bar along the top and one along the bottom
 set vss_top [list 2.5 3.3]
@@ -405,15 +405,15 @@ set gate_line_x 64.2
 foreach c [list 0 [expr {$columns - 1}]] {
     set x [column_x $c]
     set low [expr {$c == 0 ? -63.5 : [row_y 5] - 1.2}]
-    rect m1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] 3.2
-    via via1 $x 2.9 0.26 0.5
+    paint_rect m1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] 3.2
+    draw_via via1 $x 2.9 0.26 0.5
 }
-rect m2 -30.5 [lindex $vss_top 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_top 1]
-rect m2 -1.0 [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_bottom 1]
-rect m3 [expr {$vss_rail_x - 0.3}] [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.3}] [lindex $vss_top 1]
-via via2 $vss_rail_x 2.9 0.3 0.5
-via via2 $vss_rail_x -84.5 0.3 0.5
-pin VSS m2 -1.0 [lindex $vss_top 0] 1.0 [lindex $vss_top 1]
+paint_rect m2 -30.5 [lindex $vss_top 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_top 1]
+paint_rect m2 -1.0 [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.4}] [lindex $vss_bottom 1]
+paint_rect m3 [expr {$vss_rail_x - 0.3}] [lindex $vss_bottom 0] [expr {$vss_rail_x + 0.3}] [lindex $vss_top 1]
+draw_via via2 $vss_rail_x 2.9 0.3 0.5
+draw_via via2 $vss_rail_x -84.5 0.3 0.5
+draw_pin VSS m2 -1.0 [lindex $vss_top 0] 1.0 [lindex $vss_top 1]
 
 # Switches, stacked beside the trunks: drain over metal4 to the trunk, because the
 # channel tracks fill metal2 up to the trunks, source bus right to the VSS rail,
@@ -438,35 +438,35 @@ foreach {net w nf gate} $switches {
     set cx [expr {50.0 + $half_w}]
     set cy [expr {$top - $half_h}]
     set top [expr {$cy - $half_h - 1.2}]
-    place [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $nf guard 1] $cx $cy
+    place_cell [kit_device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $nf guard 1] $cx $cy
 
     set trunk [trunk_x $net]
     set drain_y [expr {$cy + ($w / 2.0 + 0.15) / 2.0}]
     strip_bus $cx $nf 1 [expr {$cy + 0.25}] [expr {$cy + $w / 2.0 - 0.1}] $pitch $drain_stack_x
-    via via2 [expr {$drain_stack_x + 0.3}] $drain_y 0.3 0.3
-    rect m3 $drain_stack_x [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
-    via via3 [expr {$drain_stack_x + 0.9}] $drain_y 0.4 0.4
-    rect m4 [expr {$trunk - 0.3}] [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
-    via via3 $trunk $drain_y 0.4 0.4
+    draw_via via2 [expr {$drain_stack_x + 0.3}] $drain_y 0.3 0.3
+    paint_rect m3 $drain_stack_x [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
+    draw_via via3 [expr {$drain_stack_x + 0.9}] $drain_y 0.4 0.4
+    paint_rect m4 [expr {$trunk - 0.3}] [expr {$drain_y - 0.3}] [expr {$drain_stack_x + 1.2}] [expr {$drain_y + 0.3}]
+    draw_via via3 $trunk $drain_y 0.4 0.4
     dict lappend trunk_top $net $drain_y
     strip_bus $cx $nf 0 [expr {$cy - $w / 2.0 + 0.1}] [expr {$cy - 0.25}] $pitch "" [expr {$vss_rail_x + 0.3}]
-    via via2 $vss_rail_x [expr {$cy - ($w / 2.0 + 0.15) / 2.0}] 0.3 0.3
+    draw_via via2 $vss_rail_x [expr {$cy - ($w / 2.0 + 0.15) / 2.0}] 0.3 0.3
     ring_tie $cx $cy $nf $w $pitch
 
     set line_x [expr {$gate eq "VDD" ? $vdd_rail_x : $gate_line_x}]
     set gate_top [gate_bar $cx $cy $nf $w 1 "" [expr {$line_x + 0.3}]]
     set gate_bottom [gate_bar $cx $cy $nf $w -1 "" [expr {$line_x + 0.3}]]
-    via via2 $line_x $gate_top 0.3 0.28
-    via via2 $line_x $gate_bottom 0.3 0.28
+    draw_via via2 $line_x $gate_top 0.3 0.28
+    draw_via via2 $line_x $gate_bottom 0.3 0.28
     if {$gate eq "VDD"} {
         lappend vdd_ys $gate_top $gate_bottom
     } else {
-        rect m3 [expr {$line_x - 0.3}] [expr {$gate_bottom - 0.3}] [expr {$line_x + 0.3}] [expr {$gate_top + 0.3}]
-        pin $gate m3 [expr {$line_x - 0.3}] [expr {$cy - 0.3}] [expr {$line_x + 0.3}] [expr {$cy + 0.3}]
+        paint_rect m3 [expr {$line_x - 0.3}] [expr {$gate_bottom - 0.3}] [expr {$line_x + 0.3}] [expr {$gate_top + 0.3}]
+        draw_pin $gate m3 [expr {$line_x - 0.3}] [expr {$cy - 0.3}] [expr {$line_x + 0.3}] [expr {$cy + 0.3}]
     }
 }
-rect m3 [expr {$vdd_rail_x - 0.3}] [expr {[tcl::mathfunc::min {*}$vdd_ys] - 0.3}] [expr {$vdd_rail_x + 0.3}] [expr {[tcl::mathfunc::max {*}$vdd_ys] + 0.3}]
-pin VDD m3 [expr {$vdd_rail_x - 0.3}] -20.0 [expr {$vdd_rail_x + 0.3}] -19.0
+paint_rect m3 [expr {$vdd_rail_x - 0.3}] [expr {[tcl::mathfunc::min {*}$vdd_ys] - 0.3}] [expr {$vdd_rail_x + 0.3}] [expr {[tcl::mathfunc::max {*}$vdd_ys] + 0.3}]
+draw_pin VDD m3 [expr {$vdd_rail_x - 0.3}] -20.0 [expr {$vdd_rail_x + 0.3}] -19.0
 
 # Quench switch under the array: drain TAIL, gate QS, source Y
 set q_nf 38
@@ -474,27 +474,27 @@ set q_w 6.0
 set q_x [expr {[column_x [expr {$columns - 1}]] / 2.0}]
 set q_y -54.0
 set qs_x 30.0
-place $quench_cell $q_x $q_y
+place_cell $quench_cell $q_x $q_y
 strip_bus $q_x $q_nf 1 [expr {$q_y + 0.3}] [expr {$q_y + 2.7}]
 strip_bus $q_x $q_nf 0 [expr {$q_y - 2.7}] [expr {$q_y - 0.3}] 0.48 "" [expr {[trunk_x Y] + 0.3}]
-via via2 [trunk_x Y] [expr {$q_y - 1.5}] 0.3 0.3
+draw_via via2 [trunk_x Y] [expr {$q_y - 1.5}] 0.3 0.3
 dict lappend trunk_top Y [expr {$q_y - 1.5}]
 set gate_top [gate_bar $q_x $q_y $q_nf $q_w 1 "" [expr {$qs_x + 0.3}]]
 set gate_bottom [gate_bar $q_x $q_y $q_nf $q_w -1 "" [expr {$qs_x + 0.3}]]
-via via2 $qs_x $gate_top 0.3 0.28
-via via2 $qs_x $gate_bottom 0.3 0.28
-pin TAIL m2 [expr {$q_x - 2.0}] [expr {$q_y + 0.4}] [expr {$q_x + 2.0}] [expr {$q_y + 2.6}]
+draw_via via2 $qs_x $gate_top 0.3 0.28
+draw_via via2 $qs_x $gate_bottom 0.3 0.28
+draw_pin TAIL m2 [expr {$q_x - 2.0}] [expr {$q_y + 0.4}] [expr {$q_x + 2.0}] [expr {$q_y + 2.6}]
 
 # its ring is VSS, from the left dummy column
 set q_ring [expr {[strip_x $q_x $q_nf 0] - 0.57}]
-rect m1 0.0 [expr {$q_y - 0.2}] [expr {$q_ring + 0.1}] [expr {$q_y + 0.2}]
-via mcon $q_ring $q_y 0.17 [expr {$q_w - 0.6}]
+paint_rect m1 0.0 [expr {$q_y - 0.2}] [expr {$q_ring + 0.1}] [expr {$q_y + 0.2}]
+draw_via mcon $q_ring $q_y 0.17 [expr {$q_w - 0.6}]
 
 # trunks
 foreach net [lrange $tracks 1 end] {
     set ys [dict get $trunk_top $net]
     set x [trunk_x $net]
-    rect m3 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    paint_rect m3 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
 # Smooth turn-on: Q -> R1 -> QA (C1) -> R2 -> QS (C2) -> MQ gate. The resistors lie
@@ -504,63 +504,63 @@ set r2_y -63.0
 set r_x 17.0
 set r1_end [expr {(26 - 0.16) / 2 + 1.08}]
 set r2_end [expr {(18 - 0.16) / 2 + 1.08}]
-place $r1_cell $r_x $r1_y 90
-place $r2_cell $r_x $r2_y 90
+place_cell $r1_cell $r_x $r1_y 90
+place_cell $r2_cell $r_x $r2_y 90
 foreach {x y} [list [expr {$r_x - $r1_end}] $r1_y [expr {$r_x + $r1_end}] $r1_y [expr {$r_x - $r2_end}] $r2_y [expr {$r_x + $r2_end}] $r2_y] {
-    via via1 $x $y 1.6 0.26
+    draw_via via1 $x $y 1.6 0.26
 }
 
 # resistor rings to the VSS spine
 foreach {y end} [list $r1_y [expr {$r_x - $r1_end - 1.645}] $r2_y [expr {$r_x - $r2_end - 1.645}]] {
-    rect m1 0.0 [expr {$y - 0.2}] [expr {$end + 0.1}] [expr {$y + 0.2}]
-    via mcon $end $y 0.17 0.8
+    paint_rect m1 0.0 [expr {$y - 0.2}] [expr {$end + 0.1}] [expr {$y + 0.2}]
+    draw_via mcon $end $y 0.17 0.8
 }
 
 # Q in from the left
-rect m2 -1.0 [expr {$r1_y - 0.2}] [expr {$r_x - $r1_end}] [expr {$r1_y + 0.2}]
-pin Q m2 -1.0 [expr {$r1_y - 0.2}] 0.0 [expr {$r1_y + 0.2}]
+paint_rect m2 -1.0 [expr {$r1_y - 0.2}] [expr {$r_x - $r1_end}] [expr {$r1_y + 0.2}]
+draw_pin Q m2 -1.0 [expr {$r1_y - 0.2}] 0.0 [expr {$r1_y + 0.2}]
 
 # QA: R1 right end, round under R2 to its left end, and up to C1
 set qa_y -65.5
 set qa_x1 [expr {$r_x - $r2_end}]
 set qa_x2 [expr {$r_x + $r1_end}]
-rect m2 [expr {$qa_x2 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] $r1_y
-rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] [expr {$qa_y + 0.2}]
-rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x1 + 0.2}] $r2_y
+paint_rect m2 [expr {$qa_x2 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] $r1_y
+paint_rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x2 + 0.2}] [expr {$qa_y + 0.2}]
+paint_rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x1 + 0.2}] $r2_y
 
 # QS: R2 right end across to the QS line
-rect m2 [expr {$r_x + $r2_end}] [expr {$r2_y - 0.15}] [expr {$qs_x + 0.15}] [expr {$r2_y + 0.15}]
-via via2 $qs_x $r2_y 0.3 0.3
+paint_rect m2 [expr {$r_x + $r2_end}] [expr {$r2_y - 0.15}] [expr {$qs_x + 0.15}] [expr {$r2_y + 0.15}]
+draw_via via2 $qs_x $r2_y 0.3 0.3
 set qs_bottom -66.3
-rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}] [expr {$gate_top + 0.3}]
+paint_rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}] [expr {$gate_top + 0.3}]
 
 # C1 (QA) and C2 (QS) under the resistors, bottom plates down to the VSS bar
 set c1_x 9.0
 set c1_y -75.0
 set c2_x 27.0
 set c2_y -73.0
-place $c1_cell $c1_x $c1_y
-place $c2_cell $c2_x $c2_y
-rect m4 9.5 [expr {$qa_y + 0.3}] 10.5 [expr {$c1_y + 7 - 0.2 - 0.5}]
-rect m3 9.7 [expr {$qa_y - 0.3}] 10.3 [expr {$qa_y + 0.3}]
-via via3 10.0 $qa_y 0.4 0.4
-via via2 10.0 $qa_y 0.3 0.3
-rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5 - 0.2 - 0.5}]
-via via3 $qs_x [expr {$qs_bottom - 0.1}] 0.4 0.4
+place_cell $c1_cell $c1_x $c1_y
+place_cell $c2_cell $c2_x $c2_y
+paint_rect m4 9.5 [expr {$qa_y + 0.3}] 10.5 [expr {$c1_y + 7 - 0.2 - 0.5}]
+paint_rect m3 9.7 [expr {$qa_y - 0.3}] 10.3 [expr {$qa_y + 0.3}]
+draw_via via3 10.0 $qa_y 0.4 0.4
+draw_via via2 10.0 $qa_y 0.3 0.3
+paint_rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5 - 0.2 - 0.5}]
+draw_via via3 $qs_x [expr {$qs_bottom - 0.1}] 0.4 0.4
 foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 5.0] {
     set plate_bottom [expr {$y - $half_l - 0.2}]
-    rect m3 [expr {$x - 5.0}] [lindex $vss_bottom 0] [expr {$x + 5.0}] [expr {$plate_bottom + 0.1}]
-    via via2 $x -84.5 8.0 0.5
+    paint_rect m3 [expr {$x - 5.0}] [lindex $vss_bottom 0] [expr {$x + 5.0}] [expr {$plate_bottom + 0.1}]
+    draw_via via2 $x -84.5 8.0 0.5
 }
 
 # CR on the left, flipped so its top plate faces IDAC's line, bottom plate up to the VSS bar
 set cr_x -21.0
 set cr_y -14.5
-place $cr_cell $cr_x $cr_y h
-rect m4 -5.5 [expr {$cr_y - 0.5}] [expr {$idac_x + 0.3}] [expr {$cr_y + 0.5}]
-via via3 $idac_x $cr_y 0.4 0.6
-rect m3 -30.0 [expr {$cr_y + 15.5}] -12.0 [lindex $vss_top 1]
-via via2 -21.0 2.9 17.0 0.5
+place_cell $cr_cell $cr_x $cr_y h
+paint_rect m4 -5.5 [expr {$cr_y - 0.5}] [expr {$idac_x + 0.3}] [expr {$cr_y + 0.5}]
+draw_via via3 $idac_x $cr_y 0.4 0.6
+paint_rect m3 -30.0 [expr {$cr_y + 15.5}] -12.0 [lindex $vss_top 1]
+draw_via via2 -21.0 2.9 17.0 0.5
 
 write_cell pufra_dac
 
