@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records plots clean
 
-all: netlists rtl noise
+all: netlists rtl noise layout
 
 netlists: $(NETLISTS)
 
