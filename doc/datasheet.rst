@@ -1,7 +1,7 @@
 Pufra datasheet
 ===============
 
-Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. Every figure in this sheet comes from the schematic, with junction areas and estimated wire loads, and names the run that made it. No block is drawn yet.
+Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. Every figure in this sheet comes from the schematic, with junction areas and estimated wire loads, and names the run that made it. The oscillator and the tail DAC are drawn (see Layout), but no figure is taken on their extracted netlists yet.
 
 Pins
 ----
@@ -157,6 +157,46 @@ At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a sign
 .. figure:: range.png
 
    Net differential conductance at the tank's resonance against tail code, Q on, from the range bench in the sign-off run. The critical code is where it falls through zero. Made by ``doc/plots.py``.
+
+Layout
+------
+
+The oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 with its guard ring, cap_mim_m3_1, res_high_po_0p35), and every wire is drawn by the script. The injector is not drawn yet, and the receiver still simulates the schematics of all three leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size, um
+     - DRC
+     - LVS
+   * - pufra_sro
+     - 51.3 x 41.8
+     - 0 errors
+     - match, 10 devices and 4 ports
+   * - pufra_dac
+     - 104.5 x 88.3
+     - 0 errors
+     - match, 82 devices and 11 ports
+
+DRC is the kit's KLayout deck together with Magic's full rules, and LVS is Magic's extraction matched by netgen against the xschem netlists, both from ``signoff run signoff/core.toml``. Antenna and density rules are not run. The planted fault ``tests/faults/dac_unit_wrong_bit.patch`` moves one unit of bit 5 onto bit 4's track, and the run's faults check sees lvs of pufra_dac fail on it.
+
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves with their bottom-plate contacts on the outer sides. The extracted wiring puts 30.8 fF (OUTP) and 29.2 fF (OUTN) to VSS, 95 fF from each to TAIL and 130 fF between them (``signoff extract signoff/core.toml pufra_sro``), where the schematic's estimate is 15 fF a side. The tank will therefore sit lower once the extracted core is simulated, which has not been run yet.
+
+In pufra_dac the units and the reference form a 20 by 6 array whose outer ring is dummies. Each of the 72 inner places is paired with its point reflection, and a pair always carries one bit, so every bit has its centroid at the array's centre. MU0 and MR share the centre pair, and the two outermost pairs are dummies. The map below gives the bit of each place (B for the base, R for the reference, d for a dummy):
+
+.. code-block:: text
+
+   d d 4 3 4 5 5 5 5 5 4 1 4 4 B 5 5 5 d d
+   d 2 5 5 5 B 4 3 4 0 5 5 5 5 2 4 3 3 5 d
+   d 5 3 3 4 2 5 5 5 5 R 4 3 4 B 5 5 5 2 d
+   d d 5 5 5 B 4 4 1 4 5 5 5 5 5 4 3 4 d d
+
+The rows above and below the map are dummies too. Every unit has its own instance. Its drain and source drop on metal1 into the channel below its row, where metal2 tracks for Y and the eight source nets run out to metal3 trunks on the right, and its gate rises to the IDAC track in the channel above. The bit switches are stacked to the right of the trunks and reach them over metal4, because the channel tracks fill metal2 up to the trunks. MQ lies under the array, the turn-on resistors and their MIMs under MQ, and the reference MIM to the left.
+
+.. figure:: layout.png
+
+   pufra_sro (left) and pufra_dac (right) as drawn, from ``make layout-png`` (``doc/layout_plot.py``).
 
 Limits of this release
 ----------------------

@@ -16,7 +16,7 @@ Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples. A row marked open is on `signoff/pending` with its reason.
+Every figure below comes from the schematic (pufra_sro and pufra_dac are drawn, but nothing is simulated on their extraction yet), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples. A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -50,6 +50,8 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 `make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 630 s (10.5 minutes) of wall time on 8 cores, 71 CPU minutes in all.
 
+`make layout` draws the core's leaves into `build/layout/` with Magic, and `make layout-png` redraws `doc/layout.png` from them. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
+
 Recorded runs that are not part of CI are make targets: `make noise-check` (the bench's source noise against `.noise`), `make timing` (the 2 us receiver deck), `make sar-spread` (the calibrated code over five noise realisations at tt) and `make records` (growth rate, detuning loss, kick, noise start and the source-to-device noise ratio at tt). Their results are written down in `doc/design_review.rst`.
 
 ## Layout of the tree
@@ -59,7 +61,8 @@ Recorded runs that are not part of CI are make targets: `make noise-check` (the 
 | xschem/ | leaf schematics, one block a file |
 | spice/ | pufra_core.sp, pufra_coil.sp and the top pufra_rx.sp |
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
+| layout/ | pufra_core.tcl, the Magic script that draws pufra_sro and pufra_dac |
 | benches/ | ngspice decks and the scripts that measure them |
-| signoff/ | pufra.toml, the copied locked limits, pending |
+| signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
 | tests/ | tests of our measurement code and the logic smoke bench, tests/cases, tests/faults |
 | doc/ | datasheet, design review table, failures |
