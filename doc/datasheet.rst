@@ -52,7 +52,7 @@ The slicer then waits for a window decided 1. It takes it as a start bit when tw
 Blocks
 ------
 
-The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs.
+The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs. The injector's currents come from an operating point of pufra_inj with pufra_bias and INJ and INJD held at VDD.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - Block
      - Circuit
    * - pufra_inj
-     - two res_high_po 5.73/0.5 um in parallel (50.5 ohm), 1.6 pF MIM DC block, 41 kohm gate bias from a replica diode on VBI, common-source nfet 210/0.15 um (0.253 mA, 5.25 mS at tt) with a 105/0.15 um cascode into OUTP, and an equal cascode into OUTN over a degenerated sink carrying 0.254 mA
+     - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.302 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias from a replica diode on VBI, and a common-gate nfet 252/0.15 um (0.307 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS and its gate set by a 10 uA replica over one unit of that resistor. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. INJD stays within 8 % of INJ at the four corners
    * - pufra_sro
      - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 1.0 pF halves
    * - pufra_dac
@@ -79,7 +79,7 @@ The figures in this table come from block runs on the schematic made while each 
 Performance
 -----------
 
-Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic):
+Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic). These figures were made with the first cut's injector, whose INJD branch was a sink carrying no signal, and the receiver bench has not been run with the common-gate injector. Its injector draws 0.10 mA more in its branches and 0.02 mA more in its replica bias, so the supply current at tt is expected near 0.94 mA.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic):
 
 The three mismatch samples at tt received with no error, at codes 37, 45 and 39, and drew 0.82 to 0.84 mA.
 
-Core benches on the schematic. The nominal range figures come from ``signoff sim signoff/pufra.toml range --corner C --samples 0`` at each corner, the worst of 40 samples and the S11 figures from the sign-off run:
+Core benches on the schematic. The nominal range figures come from ``signoff sim signoff/pufra.toml range --corner C --samples 0`` at each corner and the worst of 40 samples from the sign-off run, both with the first cut's injector. The S11 and noise figures come from ``signoff sim signoff/pufra.toml s11`` and ``noise`` at each corner with the common-gate injector:
 
 .. list-table::
    :header-rows: 1
@@ -143,10 +143,46 @@ Core benches on the schematic. The nominal range figures come from ``signoff sim
      - 870.7
      - 967.1
    * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
-     - -28.3
-     - -23.2
-     - -22.1
-     - -22.2
+     - -17.6
+     - -19.6
+     - -19.6
+     - -14.3
+   * - last lossy tail code (noise bench)
+     - 10
+     - 10
+     - 15
+     - 6
+   * - total tank noise over the 50 ohm source's share, 902 to 928 MHz, dB (noise bench)
+     - 13.1
+     - 14.0
+     - 14.6
+     - 11.4
+
+The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share
+   * - 50 ohm source
+     - 1
+   * - common-source device
+     - 4.5
+   * - common-gate device
+     - 2.4
+   * - coil loss, both halves
+     - 4.9
+   * - pair, 8 devices
+     - 6.3
+   * - cascodes
+     - 0.5
+   * - termination and the common-gate DC path
+     - 0.9
+   * - total
+     - 20.5
+
+With the first cut's sink in place of the common-gate branch the same bench gave 20.7 dB at tt, 21.5 at ss_cold, 22.9 at ss_hot and 18.1 at ff_cold.
 
 At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a signal 40 MHz off loses 2.6 dB (``benches/growth.sp``). The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noise-check``).
 
@@ -161,4 +197,4 @@ At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a sign
 Limits of this release
 ----------------------
 
-The core's own device noise is 20.5 dB above the 50 ohm source's share at the tank (``benches/noise_floor.sp``, tt), and ngspice's transient devices are silent, so reception at -70 dBm is shown against the source noise alone. The receiver misses 3 bits at ss_cold. Both stand on ``signoff/pending``.
+The core's own device noise is 13.1 dB above the 50 ohm source's share at the tank at tt and 14.6 dB at ss_hot (noise bench). ngspice's transient devices are silent, so reception at -70 dBm is shown against the source noise alone, and the receiver bench does not yet raise its source noise by the 15 dB allowance of the noise_excess row. The receiver misses 3 bits at ss_cold. Both stand on ``signoff/pending``.

@@ -16,7 +16,7 @@ Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples. A row marked open is on `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples, except the s11 and noise_excess rows (see below). A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -25,15 +25,16 @@ Every figure below comes from the schematic (no block is drawn yet), from one wh
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
 | calibration_time | at most 8 us | 7.04 us | all | met |
 | code_range | at least 4 codes inside | 9.2 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
-| s11 | at most -8 dB, extracted | -22.1 dB | ss_hot (worst) | met on the schematic; extraction open |
-| supply_current | at most 1.1 mA | 0.82 mA | tt | met |
+| s11 | at most -8 dB, extracted | -14.3 dB | ff_cold (worst) | met on the schematic; extraction open |
+| supply_current | at most 1.1 mA | 0.82 mA | tt | met with the first cut's injector |
+| noise_excess (own row) | at most 15 dB | 14.6 dB | ss_hot (worst) | met |
 | model_step | within 20 % | not built | | open |
 | sensitivity (stretch) | -85 dBm | not built | | open |
 | calibration_yield (stretch) | 99.9 % | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | not built | | open |
 
-The receiver rows come from the receiver bench: a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
+The injector now has a common-gate branch into OUTN in place of the first cut's INJD sink. The s11 and noise_excess figures come from `signoff sim signoff/pufra.toml s11` and `noise` at each of the four corners with that injector, and the receiver rows still come from the first cut's injector because the receiver bench has not been run with it. The receiver rows come from the receiver bench: a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
 ## Sign-off
 
