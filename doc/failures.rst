@@ -43,7 +43,7 @@ Integrated noise underflowed near critical
    The noise bench first read ngspice's integrated totals (``onoise_total`` in the noise2 plot). At tt the last lossy code is 10, and there the totals came out as 1.9e-15 V with every device at zero, while the density was a clean peak of 1.8e-7 V per root hertz. ngspice integrates each interval as a power law, and across 0.1 to 1 MHz at 915 MHz the density's log-log slope runs into the hundreds, so the power law's coefficient underflows. The bench now squares the noise1 densities and integrates them itself with the trapezoid rule over 261 points.
 
 The INJD sink made noise and no signal
-   The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it at 10 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
+   The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
 
 Baseband
 --------
