@@ -1,4 +1,4 @@
-# Pufra drawn core: pufra_sro and pufra_dac, one cell each, written as GDS into build/layout
+# Pufra drawn core: pufra_sro, pufra_dac and pufra_inj, one cell each, written as GDS into build/layout
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -563,5 +563,287 @@ paint_rect m3 -30.0 [expr {$cr_y + 15.5}] -12.0 [lindex $vss_top 1]
 draw_via via2 -21.0 2.9 17.0 0.5
 
 write_cell pufra_dac
+
+##################################################################
+# pufra_inj
+##################################################################
+
+load scratch
+set input_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 42 guard 1]
+set cascode_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 21 guard 1]
+set bias_n_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 1]
+set bias_p_cell [kit_device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 2 guard 1]
+set term_cell [kit_device sky130_fd_pr__res_high_po_5p73 l 0.95 nx 2]
+set rb_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 40]
+set rdc_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34 nx 32]
+set rr_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34]
+set cb_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 40 l 40]
+set cbg_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 55 l 55]
+set cd_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
+set cg_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 45 l 45]
+
+start_cell pufra_inj
+
+# Rails: VSS under the branches, VDD and VBI across the top
+set vss_rail [list -7.4 -6.6]
+set vdd_rail [list 23.1 23.9]
+set vbi_line [list 24.7 25.3]
+set top_edge 27.4
+paint_rect m2 -78.0 [lindex $vss_rail 0] 125.5 [lindex $vss_rail 1]
+paint_rect m2 -20.3 [lindex $vdd_rail 0] 90.3 [lindex $vdd_rail 1]
+paint_rect m2 -74.7 [lindex $vbi_line 0] 76.3 [lindex $vbi_line 1]
+
+# Branches, mirrored about x = 0: the common source MCS under its cascode MCP on
+# the left, the common gate MCG under MCN on the right. The cascode rings lie on
+# the input devices' rings. MCN takes its source on the odd strips, so its strips
+# mirror MCP's.
+set input_y 0.0
+set cascode_y 7.07
+set branch_x 13.0
+set gate_line 25.0
+set vdd_line 20.0
+set sc_bar [list -5.8 -5.2]
+foreach side {-1 1} {
+    set cx [expr {$side * $branch_x}]
+    place_cell $input_cell $cx $input_y
+    place_cell $cascode_cell $cx $cascode_y
+    set outer_gate [expr {$side * ($gate_line + 0.3)}]
+    set outer_vdd [expr {$side * ($vdd_line + 0.3)}]
+    set x1 [expr {$side < 0 ? $outer_gate : ""}]
+    set x2 [expr {$side > 0 ? $outer_gate : ""}]
+
+    # input device: drain above, source below, gate bars out to the gate line
+    strip_bus $cx 42 1 [expr {$input_y + 0.6}] [expr {$input_y + 2.6}]
+    strip_bus $cx 42 0 [expr {$input_y - 2.6}] [expr {$input_y - 0.6}]
+    set gate_top [gate_bar $cx $input_y 42 6.0 1 $x1 $x2]
+    set gate_bottom [gate_bar $cx $input_y 42 6.0 -1 $x1 $x2]
+    set gx [expr {$side * $gate_line}]
+    draw_via via2 $gx $gate_top 0.4 0.28
+    draw_via via2 $gx $gate_bottom 0.4 0.28
+
+    # cascode: gate bars out to the VDD line
+    set source_parity [expr {$side < 0 ? 0 : 1}]
+    strip_bus $cx 21 [expr {1 - $source_parity}] [expr {$cascode_y + 0.6}] [expr {$cascode_y + 2.2}]
+    strip_bus $cx 21 $source_parity [expr {$cascode_y - 2.2}] [expr {$cascode_y - 0.6}]
+    set x1 [expr {$side < 0 ? $outer_vdd : ""}]
+    set x2 [expr {$side > 0 ? $outer_vdd : ""}]
+    set cascode_top [gate_bar $cx $cascode_y 21 5.0 1 $x1 $x2]
+    set cascode_bottom [gate_bar $cx $cascode_y 21 5.0 -1 $x1 $x2]
+    set vx [expr {$side * $vdd_line}]
+    draw_via via2 $vx $cascode_top 0.4 0.28
+    draw_via via2 $vx $cascode_bottom 0.4 0.28
+    paint_rect m3 [expr {$vx - 0.3}] [expr {$cascode_bottom - 0.3}] [expr {$vx + 0.3}] [lindex $vdd_rail 1]
+    draw_via via2 $vx [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}] 0.4 0.5
+
+    # XP and XN: input drain up to cascode source
+    foreach dx {-4 0 4} {
+        set x [expr {$cx + $dx}]
+        paint_rect m3 [expr {$x - 0.3}] [expr {$input_y + 0.9}] [expr {$x + 0.3}] [expr {$cascode_y - 0.8}]
+        draw_via via2 $x [expr {$input_y + 1.6}] 0.4 1.2
+        draw_via via2 $x [expr {$cascode_y - 1.4}] 0.4 1.0
+    }
+
+    # INJ and INJD: cascode drain up to the top edge as a matched pair
+    foreach dx {-2 2} {
+        set x [expr {$cx + $dx}]
+        paint_rect m3 [expr {$x - 0.3}] [expr {$cascode_y + 0.8}] [expr {$x + 0.3}] $top_edge
+        draw_via via2 $x [expr {$cascode_y + 1.4}] 0.4 1.0
+    }
+    paint_rect m3 [expr {$cx - 2.3}] [expr {$top_edge - 0.8}] [expr {$cx + 2.3}] $top_edge
+    draw_pin [expr {$side < 0 ? "INJ" : "INJD"}] m3 [expr {$cx - 2.3}] [expr {$top_edge - 0.8}] [expr {$cx + 2.3}] $top_edge
+
+    # input sources: VSS on the left straight to the rail, SC on the right to its bar
+    foreach dx {-8 -4 0 4 8} {
+        set x [expr {$cx + $dx}]
+        draw_via via2 $x [expr {$input_y - 1.6}] 0.4 1.2
+        if {$side < 0} {
+            paint_rect m3 [expr {$x - 0.3}] [expr {[lindex $vss_rail 0] + 0.05}] [expr {$x + 0.3}] [expr {$input_y - 0.9}]
+            draw_via via2 $x -7.0 0.4 0.5
+        } else {
+            paint_rect m3 [expr {$x - 0.3}] [lindex $sc_bar 0] [expr {$x + 0.3}] [expr {$input_y - 0.9}]
+        }
+    }
+}
+
+# gate lines: G down to CB on the left, GC up to the bias on the right
+paint_rect m3 [expr {-$gate_line - 0.3}] [lindex $sc_bar 0] [expr {-$gate_line + 0.3}] 3.6
+paint_rect m3 [expr {$gate_line - 0.3}] -3.6 [expr {$gate_line + 0.3}] 20.8
+draw_via via3 $gate_line 20.5 0.4 0.4
+set gc_x 94.0
+paint_rect m4 [expr {$gate_line - 0.5}] 20.0 [expr {$gc_x + 0.5}] 21.0
+
+# the rings of all four meet at the centre and go down to the rail
+foreach x {-2.35 2.35} {
+    draw_via mcon $x $input_y 0.17 5.4
+}
+paint_rect m1 -2.45 -0.4 2.45 0.4
+paint_rect m1 -0.3 [lindex $vss_rail 0] 0.3 0.4
+draw_via via1 0.0 -7.0 0.26 0.5
+
+paint_rect m3 4.5 [lindex $sc_bar 0] 30.3 [lindex $sc_bar 1]
+
+# DC blocks side by side under the branches, RFIN on their bottom plates, which a
+# metal3 band joins across the centre
+set cb_x -30.0
+set cb_y -29.4
+set cbg_x 37.5
+set cbg_y -36.9
+place_cell $cb_cell $cb_x $cb_y
+place_cell $cbg_cell $cbg_x $cbg_y
+paint_rect m3 -9.2 -30.0 9.2 -12.6
+draw_pin RFIN m3 -1.0 -26.0 1.0 -24.0
+
+# CB top plate (G) up to the gate line, CBG top plate (SC) up to the SC bar
+paint_rect m4 [expr {-$gate_line - 0.5}] -10.1 [expr {-$gate_line + 0.5}] -5.2
+draw_via via3 -$gate_line -5.5 0.4 0.4
+paint_rect m4 12.5 -10.1 13.5 -5.2
+draw_via via3 13.0 -5.5 0.4 0.4
+
+# Termination: RT1 and RT2 side by side between the DC blocks, VSS ends up to the
+# rail, RFIN ends down to the band
+set term_y -11.5
+place_cell $term_cell 0 $term_y
+paint_rect m1 -5.95 [expr {$term_y + 0.45}] 5.95 [expr {$term_y + 2.495}]
+paint_rect m1 -5.95 [expr {$term_y - 2.495}] 5.95 [expr {$term_y - 0.45}]
+draw_via via1 0.0 [expr {$term_y + 1.5}] 10.0 0.5
+paint_rect m2 -5.0 [expr {$term_y + 1.1}] 5.0 [lindex $vss_rail 1]
+paint_rect m1 -3.0 [expr {$term_y + 1.5}] 3.0 [expr {$term_y + 3.3}]
+draw_via mcon 0.0 [expr {$term_y + 3.12}] 5.0 0.17
+draw_via via1 0.0 [expr {$term_y - 1.5}] 10.0 0.5
+draw_via via2 0.0 [expr {$term_y - 1.5}] 10.0 0.5
+
+# RB on its side between the gate line and MR, G end right, VBI end left
+set rb_x -50.5
+set rb_y 0.0
+set rb_end 21.0
+place_cell $rb_cell $rb_x $rb_y 90
+draw_via via1 [expr {$rb_x + $rb_end}] $rb_y 0.26 0.26
+paint_rect m2 [expr {$rb_x + $rb_end - 0.2}] [expr {$rb_y - 0.2}] [expr {-$gate_line + 0.3}] [expr {$rb_y + 0.2}]
+draw_via via2 -$gate_line $rb_y 0.4 0.28
+draw_via via1 [expr {$rb_x - $rb_end}] $rb_y 0.26 0.26
+draw_via mcon -50.0 [expr {$rb_y - 0.74}] 2.0 0.17
+paint_rect m1 -50.3 [lindex $vss_rail 0] -49.7 [expr {$rb_y - 0.6}]
+draw_via via1 -50.0 -7.0 0.26 0.5
+
+# MR: diode on VBI, drain strip run into both gate pads
+set mr_x -76.5
+set mr_y 0.0
+place_cell $bias_n_cell $mr_x $mr_y
+paint_rect m1 [expr {$mr_x - 0.115}] [expr {$mr_y + 2.95}] [expr {$mr_x + 0.115}] [expr {$mr_y + 3.39}]
+paint_rect m1 [expr {$mr_x - 0.115}] [expr {$mr_y - 3.39}] [expr {$mr_x + 0.115}] [expr {$mr_y - 2.95}]
+ring_tie $mr_x $mr_y 2 6.0
+strip_bus $mr_x 2 0 [expr {$mr_y - 2.6}] [expr {$mr_y - 0.6}]
+paint_rect m2 [expr {$mr_x - 0.68}] [lindex $vss_rail 0] [expr {$mr_x + 0.68}] [expr {$mr_y - 0.6}]
+draw_via via1 $mr_x [expr {$mr_y + 1.5}] 0.26 0.26
+
+# VBI: MR, RB, CD and up to the VBI line
+paint_rect m2 [expr {$mr_x - 0.2}] [expr {$mr_y + 1.3}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
+paint_rect m2 [expr {$rb_x - $rb_end - 0.2}] [expr {$rb_y - 0.2}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
+paint_rect m2 -74.7 [expr {$mr_y + 1.3}] -74.3 [lindex $vbi_line 1]
+draw_pin VBI m2 -74.7 [lindex $vbi_line 0] -73.7 [lindex $vbi_line 1]
+
+# CD on the left of CB: top plate up to VBI, bottom plate up to the rail
+set cd_x -64.86
+set cd_y -20.4
+place_cell $cd_cell $cd_x $cd_y
+paint_rect m4 -73.5 -10.1 -72.5 -3.7
+paint_rect m3 -73.35 -4.35 -72.65 -3.65
+draw_via via3 -73.0 -4.0 0.4 0.4
+draw_via via2 -73.0 -4.0 0.4 0.4
+paint_rect m2 -73.2 -4.3 -72.8 [expr {$mr_y + 1.7}]
+paint_rect m3 -64.0 -9.3 -56.0 [lindex $vss_rail 1]
+draw_via via2 -60.0 -7.0 7.0 0.5
+
+# RDC on its side right of the CG branch: SC end left, VSS end right
+set rdc_x 48.0
+set rdc_y 7.6
+set rdc_half 13.0
+place_cell $rdc_cell $rdc_x $rdc_y 90
+foreach {x net} {30.0 SC 66.0 VSS} {
+    paint_rect m1 [expr {$x - 1.05}] [expr {$rdc_y - $rdc_half}] [expr {$x + 1.05}] [expr {$rdc_y + $rdc_half}]
+    draw_via via1 $x $rdc_y 0.26 [expr {2 * $rdc_half - 0.4}]
+}
+paint_rect m2 29.6 [lindex $sc_bar 0] 30.4 20.6
+draw_via via2 30.0 -5.5 0.4 0.4
+paint_rect m2 65.6 [lindex $vss_rail 0] 66.4 20.6
+paint_rect m1 67.0 [expr {$rdc_y - $rdc_half}] 67.75 [expr {$rdc_y + $rdc_half}]
+draw_via mcon 67.645 $rdc_y 0.17 24.0
+
+# Bias of the common gate: MPD over MRN makes PB, MPM over MRG makes GC
+set left_x 80.0
+set right_x 90.0
+set p_y 14.0
+set n_y 3.0
+place_cell $bias_p_cell $left_x $p_y
+place_cell $bias_p_cell $right_x $p_y
+place_cell $bias_n_cell $left_x $n_y
+place_cell $bias_n_cell $right_x $n_y
+
+# pfets: sources to the ring and up to the VDD rail, PB on the top gate pads of both
+foreach x [list $left_x $right_x] {
+    ring_tie $x $p_y 2 4.0 1.29
+    strip_bus $x 2 0 [expr {$p_y + 0.3}] [expr {$p_y + 1.7}] 1.29
+    paint_rect m2 [expr {$x - 0.3}] [expr {$p_y + 0.3}] [expr {$x + 0.3}] [lindex $vdd_rail 1]
+    draw_via via1 $x [expr {$p_y - 1.0}] 0.26 0.26
+}
+paint_rect m1 [expr {$left_x - 1.125}] [expr {$p_y + 2.205}] [expr {$right_x + 1.125}] [expr {$p_y + 2.435}]
+paint_rect m1 [expr {$left_x - 0.115}] [expr {$p_y + 1.9}] [expr {$left_x + 0.115}] [expr {$p_y + 2.3}]
+
+# MRN: drain PB up to MPD, source to the rail, gate pads out to the VBI drop
+set vbi_x 76.0
+ring_tie $left_x $n_y 2 6.0
+strip_bus $left_x 2 0 [expr {$n_y - 2.6}] [expr {$n_y - 0.6}]
+paint_rect m2 [expr {$left_x - 0.3}] [lindex $vss_rail 0] [expr {$left_x + 0.3}] [expr {$n_y - 0.6}]
+draw_via via1 $left_x [expr {$n_y + 1.5}] 0.26 0.26
+paint_rect m2 [expr {$left_x - 0.2}] [expr {$n_y + 1.3}] [expr {$left_x + 0.2}] [expr {$p_y - 0.8}]
+paint_rect m1 [expr {$left_x + 0.1}] [expr {$n_y + 3.16}] [expr {$left_x + 2.2}] [expr {$n_y + 3.39}]
+draw_via via1 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.26 0.26
+draw_via via2 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.4 0.4
+paint_rect m3 [expr {$vbi_x - 0.3}] [expr {$n_y + 2.975}] [expr {$left_x + 2.3}] [expr {$n_y + 3.575}]
+paint_rect m1 [expr {$vbi_x - 0.2}] [expr {$n_y - 3.39}] [expr {$left_x - 0.1}] [expr {$n_y - 3.16}]
+draw_via via1 $vbi_x [expr {$n_y - 3.275}] 0.26 0.26
+draw_via via2 $vbi_x [expr {$n_y - 3.275}] 0.4 0.4
+paint_rect m3 [expr {$vbi_x - 0.3}] [expr {$n_y - 3.6}] [expr {$vbi_x + 0.3}] [lindex $vbi_line 1]
+draw_via via2 $vbi_x [expr {([lindex $vbi_line 0] + [lindex $vbi_line 1]) / 2}] 0.4 0.4
+
+# MRG: diode on GC, drain strip run into both gate pads, ring to MRN's ring
+paint_rect m1 [expr {$right_x - 0.115}] [expr {$n_y + 2.95}] [expr {$right_x + 0.115}] [expr {$n_y + 3.39}]
+paint_rect m1 [expr {$right_x - 0.115}] [expr {$n_y - 3.39}] [expr {$right_x + 0.115}] [expr {$n_y - 2.95}]
+draw_via mcon [expr {$left_x + 1.05}] [expr {$n_y - 2.0}] 0.17 0.6
+draw_via mcon [expr {$right_x - 1.05}] [expr {$n_y - 2.0}] 0.17 0.6
+paint_rect m1 [expr {$left_x + 0.95}] [expr {$n_y - 2.2}] [expr {$right_x - 0.95}] [expr {$n_y - 1.8}]
+draw_via via1 $right_x [expr {$n_y + 1.5}] 0.26 0.26
+paint_rect m2 [expr {$right_x - 0.2}] [expr {$n_y + 1.3}] [expr {$right_x + 0.2}] [expr {$p_y - 0.8}]
+paint_rect m2 [expr {$right_x - 0.2}] 8.8 [expr {$gc_x + 0.2}] 9.2
+draw_via via2 $gc_x 9.0 0.4 0.4
+strip_bus $right_x 2 0 [expr {$n_y - 2.6}] [expr {$n_y - 0.6}]
+
+# RR on its side under the bias, SR end left under MRG, VSS end right
+set rr_x 106.0
+set rr_y -3.5
+set rr_end 18.0
+place_cell $rr_cell $rr_x $rr_y 90
+paint_rect m2 88.6 [expr {$rr_y - 0.3}] [expr {$right_x - 0.3}] [expr {$n_y - 0.6}]
+draw_via via1 88.85 $rr_y 0.26 0.26
+draw_via via1 [expr {$rr_x + $rr_end}] $rr_y 0.26 0.26
+paint_rect m2 [expr {$rr_x + $rr_end - 0.2}] [lindex $vss_rail 0] [expr {$rr_x + $rr_end + 0.2}] [expr {$rr_y + 0.2}]
+paint_rect m1 [expr {$rr_x + $rr_end}] [expr {$rr_y - 0.125}] [expr {$rr_x + 19.75}] [expr {$rr_y + 0.125}]
+draw_via mcon [expr {$rr_x + 19.645}] $rr_y 0.17 1.0
+
+# CG under the bias: top plate up to the GC line, bottom plate up to the rail
+set cg_x 91.5
+set cg_y -31.9
+place_cell $cg_cell $cg_x $cg_y
+paint_rect m3 [expr {$gc_x - 0.3}] -5.3 [expr {$gc_x + 0.3}] 20.8
+draw_via via3 $gc_x 20.5 0.4 0.4
+paint_rect m4 [expr {$gc_x - 0.5}] -10.1 [expr {$gc_x + 0.5}] -4.7
+draw_via via3 $gc_x -5.0 0.4 0.4
+paint_rect m3 70.0 -9.3 85.0 [lindex $vss_rail 1]
+draw_via via2 77.5 -7.0 13.0 0.5
+
+draw_pin VDD m2 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
+draw_pin VSS m2 -1.0 [lindex $vss_rail 0] 1.0 [lindex $vss_rail 1]
+
+write_cell pufra_inj
 
 quit -noprompt
