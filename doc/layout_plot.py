@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["pufra_sro", "pufra_dac"]
+CELLS = ["pufra_inj", "pufra_sro", "pufra_dac"]
 
 
 def main():
@@ -24,7 +24,7 @@ def main():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     layer_properties = os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-    # both leaves side by side in one layout, 10 um apart
+    # the leaves side by side in one layout, 10 um apart
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pufra_core_leaves")
