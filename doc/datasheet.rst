@@ -197,7 +197,7 @@ At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a sign
 Layout
 ------
 
-The oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 with its guard ring, cap_mim_m3_1, res_high_po_0p35), and every wire is drawn by the script. The injector is not drawn yet, and the receiver still simulates the schematics of all three leaves.
+The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script. The receiver still simulates the schematics of all three leaves.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,10 @@ The oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic T
      - Size, um
      - DRC
      - LVS
+   * - pufra_inj
+     - 203.9 x 92.0
+     - 0 errors
+     - match, 18 devices and 6 ports
    * - pufra_sro
      - 51.3 x 41.8
      - 0 errors
@@ -216,6 +220,26 @@ The oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic T
      - match, 82 devices and 11 ports
 
 DRC is the kit's KLayout deck together with Magic's full rules, and LVS is Magic's extraction matched by netgen against the xschem netlists, both from ``signoff run signoff/core.toml``. Antenna and density rules are not run. The planted fault ``tests/faults/dac_unit_wrong_bit.patch`` moves one unit of bit 5 onto bit 4's track, and the run's faults check sees lvs of pufra_dac fail on it.
+
+In pufra_inj the common-source device MCS and its cascode MCP sit left of the centre line, and the common-gate device MCG with its cascode MCN sit right of it as their mirror image. Each cascode's guard ring lies on the input device's ring, and the four rings are tied to VSS between the branches. XP and XN run up on metal3 from the input drains to the cascode sources, and INJ and INJD leave the cascode drains on two metal3 straps each, at the same place on either side, up to the top edge. The DC blocks CB (G) and CBG (SC) lie under the branches with RFIN on their bottom plates, which a metal3 band joins across the centre, where the termination resistors RT1 and RT2 sit. The VBI side (RB, MR, CD) is on the left, and RDC with the common-gate bias (MPD, MPM, MRN, MRG, RR, CG) on the right. The extraction (``signoff extract signoff/core.toml pufra_inj``) gives the following wiring capacitance, each net's total to every other net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total, fF
+     - To VSS, fF
+   * - INJ
+     - 27.6
+     - 3.0
+   * - INJD
+     - 27.6
+     - 3.0
+   * - RFIN
+     - 488
+     - 86
+
+Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. With the extracted injector, oscillator and DAC and the bias from its schematic, the s11 bench of ``signoff run signoff/core.toml`` gives a worst S11 of -17.0 dB at tt, -18.1 dB at ss_cold, -18.0 dB at ss_hot and -13.3 dB at ff_cold. The s11_core row still stays open, because pufra_bias is not drawn.
 
 In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves with their bottom-plate contacts on the outer sides. The extracted wiring puts 30.8 fF (OUTP) and 29.2 fF (OUTN) to VSS, 95 fF from each to TAIL and 130 fF between them (``signoff extract signoff/core.toml pufra_sro``), where the schematic's estimate is 15 fF a side. The tank will therefore sit lower once the extracted core is simulated, which has not been run yet.
 
@@ -232,7 +256,7 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 
 .. figure:: layout.png
 
-   pufra_sro (left) and pufra_dac (right) as drawn, from ``make layout-png`` (``doc/layout_plot.py``).
+   pufra_inj (left), pufra_sro (middle) and pufra_dac (right) as drawn, from ``make layout-png`` (``doc/layout_plot.py``).
 
 Limits of this release
 ----------------------

@@ -16,7 +16,7 @@ Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). 
 
 ## Results
 
-Every figure below comes from the schematic (pufra_sro and pufra_dac are drawn, but nothing is simulated on their extraction yet), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples, except the s11 and noise_excess rows (see below). A row marked open is on `signoff/pending` with its reason.
+Every figure below comes from the schematic (pufra_inj, pufra_sro and pufra_dac are drawn, and only the s11 bench of `signoff/core.toml` runs on their extraction), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples, except the s11 and noise_excess rows (see below). A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ Recorded runs that are not part of CI are make targets: `make noise-check` (the 
 | xschem/ | leaf schematics, one block a file |
 | spice/ | pufra_core.sp, pufra_coil.sp and the top pufra_rx.sp |
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
-| layout/ | pufra_core.tcl, the Magic script that draws pufra_sro and pufra_dac |
+| layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac |
 | benches/ | ngspice decks and the scripts that measure them |
 | signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
 | tests/ | tests of our measurement code and the logic smoke bench, tests/cases, tests/faults |
