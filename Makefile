@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records plots clean
+.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records decision convergence total-noise plots clean
 
 all: netlists rtl noise layout
 
@@ -77,6 +77,27 @@ records: all
 	signoff sim benches/records.toml noise_start --corner tt --samples 0
 	signoff sim benches/records.toml noise_floor --corner tt --samples 0
 	signoff sim benches/records.toml baseband --corner tt --samples 0
+
+# the decision at fixed codes around each corner's calibrated code
+decision: all
+	signoff sim benches/records.toml decision --corner tt --samples 0 --at code=22,25,28 --out build/decision/tt
+	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=32,36,40 --out build/decision/ss_cold
+	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=40,44,48 --out build/decision/ss_hot
+	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14,17,20 --out build/decision/ff_cold
+
+# the receiver at tt with the fine step halved, margins compared strobe by strobe
+convergence: all
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --out build/convergence/reference
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at probe_freq=6e9 --out build/convergence/halved
+	$(PYTHON) benches/convergence.py build/convergence/reference/spec/receiver/tt/margins.txt \
+		build/convergence/halved/spec/receiver/tt_probe_freq_*/margins.txt
+
+# the receiver with the source noise raised by noise_excess's allowance, at every corner
+total-noise: all
+	for corner in tt ss_cold ss_hot ff_cold; do \
+		signoff sim signoff/pufra.toml receiver --corner $$corner --samples 0 --at excess_db=15 \
+			--out build/total_noise/$$corner || exit 1; \
+	done
 
 plots:
 	$(PYTHON) doc/plots.py

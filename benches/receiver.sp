@@ -9,12 +9,18 @@
 * -70 dBm available from 50 ohm is 200 uV peak open-circuit
 .param carrier_peak=200u
 .param edge=2n
+* total input-referred noise over the source's share, 0 for the source alone
+.param excess_db=0
+* step probe frequency: 3 GHz holds the step under 0.05 ns while a window starts
+.param probe_freq=3e9
+.param coarse_step=1n
 * pattern start, off the 500 ns window grid
 .param t0=9.93u
 .param bit=2u
 .csparam t0c={t0}
 .csparam bitc={bit}
 .csparam stopc={stop_us*1e-6}
+.csparam coarsec={coarse_step}
 
 xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr pufra_rx
 
@@ -45,16 +51,34 @@ aunit %v([unit]) source_samples
 .model source_samples filesource(file="$ROOT/build/noise/source_noise.txt" amploffset=[0] amplscale=[1]
 + timeoffset={-noise_delay} timescale=1 timerelative=false amplstep=false)
 runit unit 0 1meg
-bnoise noisy carrier v = 5.0884e-05 * v(unit) * sqrt((temper + 273.15) / 300.15)
+* The noise is applied from 25 ns before each Q rise to 80 ns after it. Outside those intervals the
+* tank is quenched, and what the noise left in it has decayed by 7 nepers before the next Q rise, so
+* the gate changes no decision, while the interpolated samples would hold the step near 0.14 ns.
+bnoise noisy carrier v = 5.0884e-05 * pow(10, {excess_db} / 20) * v(unit) * v(window) * sqrt((temper + 273.15) / 300.15)
 rsource noisy rfin 50
 
+* Step probe. A sine and a cosine, each into its own capacitor and gated like the noise, make the
+* truncation-error control hold the step near 0.04 ns there and nowhere else, and keep second-order
+* integration. Between them one always curves hard, so the step stays even over the period. They
+* draw nothing from the receiver. The first Q rises 16 clock periods after the enable synchroniser
+* releases, at 1.5375 us plus the buffers' delay, and the trigger time is about 50 ns after it.
+vwindow window 0 pulse(0 1 1.5125u 0.1n 0.1n 105n 500n)
+bprobesine probesine 0 v = v(window) * sin(6.283185307 * {probe_freq} * time)
+cprobesine probesine 0 1p
+bprobecosine probecosine 0 v = v(window) * cos(6.283185307 * {probe_freq} * time)
+cprobecosine probecosine 0 1p
+
 .save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q)
 
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7
-tran 2n $&stopc
+tran 1n $&stopc 0 $&coarsec
+* every time point, for the post's check of the step while each window starts
+set wr_vecnames
+set wr_singlescale
+wrdata steps.dat v(xrx.q)
 let t1c = t0c + 9 * bitc
 * a short run (the calibration alone) gives no supply figure
 if t1c < stopc
@@ -64,8 +88,6 @@ if t1c < stopc
   echo "supply_ma = $&supply_ma"
 end
 linearize v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-set wr_vecnames
-set wr_singlescale
 wrdata receiver.dat v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage totiter traniter tranpoints time
 .endc

@@ -12,6 +12,9 @@ DATA_BITS = 8
 CODE_MIN = 12
 CODE_MAX = 58
 MIN_WINDOWS = 3
+# the tank is resolved from this long before each Q rise to this long after it
+RESOLVED_BEFORE_US = 0.020
+RESOLVED_AFTER_US = 0.075
 
 COLUMNS = ["en", "done", "calerr", "data", "dvalid", "strobe", "intp", "intn",
            "tx_env", "vdd"] + ["code%d" % bit for bit in range(6)]
@@ -156,6 +159,56 @@ def accumulated_step(time, waves, level, start):
     return 1e3 * (sum(ones) / len(ones) - sum(zeros) / len(zeros))
 
 
+def read_steps(path):
+    """Every time point of the run and Q, as written before linearize."""
+    if not os.path.isfile(path):
+        raise WaveError("no time-point file %s" % path)
+    time, quench = [], []
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3 or lines[0][0].lower() != "time":
+        raise WaveError("%s holds no time points" % path)
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != 2:
+            raise WaveError("line %d of %s has %d fields, not 2" % (number, path, len(row)))
+        try:
+            when, value = float(row[0]), float(row[1])
+        except ValueError:
+            raise WaveError("line %d of %s is not numeric" % (number, path))
+        # ngspice repeats a time point where a breakpoint falls on an accepted step
+        if time and when < time[-1]:
+            raise WaveError("time in %s goes back at line %d" % (path, number))
+        time.append(when)
+        quench.append(value)
+    return time, quench
+
+
+def resolved_step(time, quench):
+    """Longest step, in ns, from shortly before each Q rise until the window's decision is formed."""
+    rises = rising_edges(time, quench, max(quench) / 2)
+    if not rises:
+        raise WaveError("Q never rises")
+    worst = 0.0
+    for rise in rises:
+        start = rise - RESOLVED_BEFORE_US * 1e-6
+        end = min(rise + RESOLVED_AFTER_US * 1e-6, time[-1])
+        for index in range(1, len(time)):
+            if time[index] > start and time[index - 1] < end:
+                worst = max(worst, time[index] - time[index - 1])
+    return worst * 1e9
+
+
+def strobe_margins(time, waves, level):
+    """INTP - INTN in mV just before every strobe."""
+    margins = []
+    for strobe in rising_edges(time, waves["strobe"], level):
+        before = strobe - 1e-9
+        if before < time[0]:
+            continue
+        margins.append((strobe, 1e3 * (value_at(time, waves["intp"], before) - value_at(time, waves["intn"], before))))
+    return margins
+
+
 def measure(path):
     waves = read_waves(path)
     time = waves["time"]
@@ -190,6 +243,8 @@ def measure(path):
     else:
         notes.append("calibration_us and code not given: DONE never rises")
 
+    figures["margins"] = strobe_margins(time, waves, level)
+
     step = None if start is None else accumulated_step(time, waves, level, start)
     if start is None:
         pass
@@ -203,11 +258,18 @@ def measure(path):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "receiver.dat")
+    steps = os.path.join(os.path.dirname(path), "steps.dat")
     try:
         figures, notes = measure(path)
+        figures["fine_step_ns"] = resolved_step(*read_steps(steps))
     except WaveError as error:
         print("receiver_post: %s" % error, file=sys.stderr)
         return 1
+    margins = figures.pop("margins")
+    with open(os.path.join(os.path.dirname(path), "margins.txt"), "w") as handle:
+        handle.write("code %s\n" % figures.get("code", "none"))
+        for strobe, margin in margins:
+            handle.write("%.6f %.3f\n" % (strobe * 1e6, margin))
     for note in notes:
         print("note: %s" % note)
     for name, value in figures.items():

@@ -62,6 +62,30 @@ def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_z
         handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join("%.9e" % value for value in row) + "\n")
+    write_steps(os.path.join(os.path.dirname(str(path)), "steps.dat"))
+    return path
+
+
+def step_times(fine=0.04e-9, coarse=0.5e-9, windows=4, wide=None):
+    """Time points fine from 25 ns before each Q rise to 115 ns after it, coarse elsewhere."""
+    rises = [1.5e-6 + index * 0.5e-6 for index in range(windows)]
+    time, now = [], 0.0
+    while now < rises[-1] + 0.3e-6:
+        time.append(now)
+        inside = any(rise - 25e-9 <= now < rise + 115e-9 for rise in rises)
+        now += fine if inside else coarse
+        if wide is not None and abs(now - wide[0]) < fine / 2:
+            now += wide[1] - fine
+    return rises, time
+
+
+def write_steps(path, **options):
+    rises, time = step_times(**options)
+    with open(path, "w") as handle:
+        handle.write("time v(xrx.q)\n")
+        for now in time:
+            high = any(rise <= now < rise + 125e-9 for rise in rises)
+            handle.write("%.12e %.3f\n" % (now, VDD if high else 0.0))
     return path
 
 
@@ -143,3 +167,64 @@ def test_run_without_pattern_gives_no_bit_errors(tmp_path):
     figures, notes = receiver_post.measure(path)
     assert "bit_errors" not in figures and "step_mv" not in figures
     assert figures["code"] == 37
+
+
+def test_resolved_step_inside_windows(tmp_path):
+    time, quench = receiver_post.read_steps(write_steps(tmp_path / "steps.dat"))
+    assert receiver_post.resolved_step(time, quench) == pytest.approx(0.04, rel=0.01)
+
+
+def test_resolved_step_finds_one_long_step(tmp_path):
+    # one 0.1 ns step 60 ns after the third Q rise, and the coarse 0.5 ns steps outside are ignored
+    path = write_steps(tmp_path / "steps.dat", wide=(2.5e-6 + 60e-9, 0.1e-9))
+    time, quench = receiver_post.read_steps(path)
+    assert receiver_post.resolved_step(time, quench) == pytest.approx(0.1, rel=0.02)
+
+
+def test_resolved_step_sees_coarse_start(tmp_path):
+    # fine stepping that begins only at the Q rise leaves coarse steps in the 20 ns before it
+    rises, time = step_times()
+    late = [now for now in time if not any(rise - 25e-9 <= now < rise for rise in rises)]
+    quench = [VDD if any(rise <= now < rise + 125e-9 for rise in rises) else 0.0 for now in late]
+    assert receiver_post.resolved_step(late, quench) > 0.4
+
+
+def test_steps_without_quench_fail(tmp_path):
+    with pytest.raises(receiver_post.WaveError):
+        receiver_post.resolved_step([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0])
+
+
+def test_garbled_steps_fail(tmp_path):
+    path = tmp_path / "steps.dat"
+    path.write_text("time v(xrx.q)\n0 0\n1e-9 zero\n2e-9 0\n")
+    with pytest.raises(receiver_post.WaveError):
+        receiver_post.read_steps(str(path))
+    with pytest.raises(receiver_post.WaveError):
+        receiver_post.read_steps(str(tmp_path / "absent.dat"))
+
+
+def test_repeated_point_allowed_and_reversed_time_fails(tmp_path):
+    path = tmp_path / "steps.dat"
+    path.write_text("time v(xrx.q)\n0 0\n1e-9 0\n1e-9 1.8\n2e-9 1.8\n")
+    time, _ = receiver_post.read_steps(str(path))
+    assert time == [0.0, 1e-9, 1e-9, 2e-9]
+    path.write_text("time v(xrx.q)\n0 0\n2e-9 0\n1e-9 1.8\n3e-9 1.8\n")
+    with pytest.raises(receiver_post.WaveError):
+        receiver_post.read_steps(str(path))
+
+
+def test_script_fails_without_steps(tmp_path):
+    path = synthesize(tmp_path / "a.dat")
+    os.remove(tmp_path / "steps.dat")
+    assert run_script(path).returncode != 0
+
+
+def test_margins_follow_intp(tmp_path):
+    path = synthesize(tmp_path / "a.dat")
+    assert run_script(path).returncode == 0
+    lines = (tmp_path / "margins.txt").read_text().splitlines()
+    assert lines[0] == "code 37"
+    margins = [float(line.split()[1]) for line in lines[1:]]
+    assert len(margins) == 60
+    assert max(margins) == pytest.approx(50.0, abs=2.0)
+    assert min(margins) == pytest.approx(-20.0, abs=2.0)
