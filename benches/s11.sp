@@ -7,12 +7,9 @@ vsupply vdd 0 {vdd}
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
 
-* bias from the reference; the baseband's bias outputs end in 0.9 V
-xbias iref idac vbi idet ith iint vdd 0 pufra_bias
-iref vdd iref 10u
-vdet idet 0 0.9
-vth ith 0 0.9
-vint iint 0 0.9
+* the core's two bias currents as pufra_bias delivers them from 10 uA, so the row holds on the core alone
+ibdac vdd idac 20u
+ibinj vdd vbi 10u
 
 * detector input, estimate
 cdetp outp 0 30f
