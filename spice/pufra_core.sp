@@ -4,10 +4,10 @@ xinj RFIN OUTP OUTN VBI VDD VSS pufra_inj
 xsro OUTP OUTN TAIL VSS pufra_sro
 xdac TAIL IDAC D0 D1 D2 D3 D4 D5 Q VDD VSS pufra_dac
 
-* wire loads, estimates until the core is extracted
-* tank nodes: pair, MIM halves, cascodes and the run to the detector, about 60 um each
-cwoutp OUTP VSS 15f
-cwoutn OUTN VSS 15f
-* tail: DAC array to the pair's common source, about 150 um
-cwtail TAIL VSS 30f
+* wire loads between the leaves, which carry their own extracted wiring
+* INJ and INJD into the oscillator's pins and on to the detector, about 110 um of metal3 a side
+cwoutp OUTP VSS 10f
+cwoutn OUTN VSS 10f
+* quench drain under the DAC array to the pair's TAIL bar, about 180 um of metal2
+cwtail TAIL VSS 15f
 .ends pufra_core
