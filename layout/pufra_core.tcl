@@ -134,9 +134,11 @@ proc dummy_short {cx cy nf w ring_x} {
 ##################################################################
 
 load scratch
+set tank_w 21.5
+set tank_l 20.9
 set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
 set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
-set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 23 l 21.5]
+set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w $tank_w l $tank_l]
 
 start_cell pufra_sro
 
@@ -206,10 +208,8 @@ paint_rect m2 -22.0 [lindex $tail_bar 0] 22.0 [lindex $tail_bar 1]
 
 # tank: C1 (top OUTP) on the left and C2 (top OUTN) on the right, mirrored, so each
 # bottom plate contact lies on the outer side. Every other metal3 keeps 1.34 um from
-# a MIM (capm.11).
-set tank_w 23.0
-set tank_l 21.5
-set tank_x 13.18
+# a MIM (capm.11). The metal3 plates keep 1.5 um apart at any size.
+set tank_x [expr {$tank_w / 2 + 1.68}]
 set tank_y [expr {11.9 + $tank_l / 2 + 0.2}]
 place_cell $tank_cell -$tank_x $tank_y h
 place_cell $tank_cell $tank_x $tank_y
