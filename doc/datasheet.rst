@@ -62,7 +62,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_inj
      - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.302 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias from a replica diode on VBI, and a common-gate nfet 252/0.15 um (0.307 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS and its gate set by a 10 uA replica over one unit of that resistor. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. INJD stays within 8 % of INJ at the four corners
    * - pufra_sro
-     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 1.0 pF halves
+     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.91 pF halves
    * - pufra_dac
      - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch on TAIL driven from Q through two RC stages (5.8 ns edge at tt)
    * - pufra_coil
@@ -211,7 +211,7 @@ The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac
      - 0 errors
      - match, 18 devices and 6 ports
    * - pufra_sro
-     - 51.3 x 41.8
+     - 50.6 x 41.2
      - 0 errors
      - match, 10 devices and 4 ports
    * - pufra_dac
@@ -239,9 +239,29 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
      - 488
      - 86
 
-Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. With the extracted injector, oscillator and DAC and the bias from its schematic, the s11 bench of ``signoff run signoff/core.toml`` gives a worst S11 of -17.0 dB at tt, -18.1 dB at ss_cold, -18.0 dB at ss_hot and -13.3 dB at ff_cold. The s11_core row still stays open, because pufra_bias is not drawn.
+Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. With the extracted injector, oscillator and DAC and the bias from its schematic, the s11 bench of ``signoff run signoff/core.toml`` gives a worst S11 of -16.6 dB at tt, -18.0 dB at ss_cold, -18.0 dB at ss_hot and -13.8 dB at ff_cold. The s11_core row still stays open, because pufra_bias is not drawn.
 
-In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves with their bottom-plate contacts on the outer sides. The extracted wiring puts 30.8 fF (OUTP) and 29.2 fF (OUTN) to VSS, 95 fF from each to TAIL and 130 fF between them (``signoff extract signoff/core.toml pufra_sro``), where the schematic's estimate is 15 fF a side. The tank will therefore sit lower once the extracted core is simulated, which has not been run yet.
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 21.5 x 20.9 um (0.91 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 29.9 fF (OUTP) and 28.3 fF (OUTN) to VSS, 95 fF from each to TAIL and 122 fF between them (``signoff extract signoff/core.toml pufra_sro``).
+
+The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Resonance, MHz
+     - Critical tail code
+   * - tt
+     - 914.1
+     - 10.4
+   * - ss_hot
+     - 872.5
+     - 15.4
+   * - ff_cold
+     - 960.6
+     - 6.5
+
+The ss_cold corner was not run on the extracted core. Against the coil's 12 nH and 8.6 ohm, the tt resonance puts the differential tank capacitance at 2.49 pF with parasitics included. The wire loads in ``spice/pufra_core.sp`` stand only for the runs between the leaves (10 fF on OUTP and on OUTN, 15 fF on TAIL), estimated from the leaves' sizes because the core is not yet drawn as one cell. The schematics alone, with the same wire loads, resonate at 952.8 MHz at tt (``signoff sim signoff/pufra.toml range --corner tt --samples 0``), because they lack that wiring. The receiver rows of ``signoff/pufra.toml`` still simulate the schematics, so the tank sits there about 38 MHz above 915 MHz until that configuration takes the drawn layouts.
 
 In pufra_dac the units and the reference form a 20 by 6 array whose outer ring is dummies. Each of the 72 inner places is paired with its point reflection, and a pair always carries one bit, so every bit has its centroid at the array's centre. MU0 and MR share the centre pair, and the two outermost pairs are dummies. The map below gives the bit of each place (B for the base, R for the reference, d for a dummy):
 
