@@ -3,7 +3,7 @@
 // Calibration and reception logic of Pufra. A 4-bit counter of the 32 MHz
 // clock makes the 2 MHz quench, and each quench period is one window with one
 // comparator decision. After enable we run a successive-approximation search
-// of the tail code over 13 windows, back the result off by about a sixteenth
+// of the tail code over 13 windows, back the result off by about a 32nd
 // of its tail current and raise done. From then on the slicer frames bits of
 // four windows from each start bit and votes each bit from its windows.
 module pufra_cal #(
@@ -24,10 +24,11 @@ module pufra_cal #(
 );
 
   // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
-  // right shift: the code drops by (code + TAIL_BASE) / 16, rounded to nearest
-  // with halves up, so code 37 goes to 34 and code 63 to 59.
+  // right shift: the code drops by (code + TAIL_BASE) / 32, rounded to nearest
+  // with halves up, so code 28 goes to 27 and code 63 to 61. A sixteenth took
+  // the -70 dBm windows at ss_hot down onto the comparator's threshold.
   localparam int TAIL_BASE = 4;
-  localparam int BACKOFF_SHIFT = 4;
+  localparam int BACKOFF_SHIFT = 5;
 
   // enable synchroniser, asserts reset asynchronously
   logic [1:0] enable_sync;

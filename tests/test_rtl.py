@@ -20,8 +20,8 @@ FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def expected_code(sar):
-    """Back-off by (sar + 4) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
-    margin = (sar + 4 + 8) // 16
+    """Back-off by (sar + 4) / 32 rounded to nearest, then clamp; returns (code, calerr)."""
+    margin = (sar + 4 + 16) // 32
     if margin > sar:
         return CODE_MIN, True
     code = sar - margin
@@ -131,8 +131,8 @@ def check_calibration(figures, sar):
 # expected codes of the reference itself
 @pytest.mark.parametrize(
     "sar, code, calerr",
-    [(37, 34, False), (13, 12, False), (12, 12, True), (62, 58, False),
-     (63, 58, True), (0, 12, True), (1, 12, True), (58, 54, False)],
+    [(37, 36, False), (28, 27, False), (44, 42, False), (13, 12, False), (12, 12, True),
+     (62, 58, True), (63, 58, True), (0, 12, True), (1, 12, True), (58, 56, False)],
 )
 def test_expected_code(sar, code, calerr):
     assert expected_code(sar) == (code, calerr)
