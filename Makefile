@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records decision convergence total-noise plots clean
+.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots clean
 
 all: netlists rtl noise layout
 
@@ -95,9 +95,36 @@ convergence: all
 # the receiver with the source noise raised by noise_excess's allowance, at every corner
 total-noise: all
 	for corner in tt ss_cold ss_hot ff_cold; do \
-		signoff sim signoff/pufra.toml receiver --corner $$corner --samples 0 --at excess_db=15 \
+		signoff sim benches/records.toml receiver --corner $$corner --samples 0 --at excess_db=15 \
 			--out build/total_noise/$$corner || exit 1; \
 	done
+
+# kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
+KICK_CODES := tt:27 ss_cold:41 ss_hot:48 ff_cold:17
+kick: all
+	for pair in $(KICK_CODES); do \
+		corner=$${pair%%:*}; code=$${pair##*:}; \
+		signoff sim benches/records.toml kick --corner $$corner --samples 0 --at code=$$code --out build/kick/$$corner || exit 1; \
+		signoff sim benches/records.toml noise_start --corner $$corner --samples 0 --at code=$$code --out build/noise_start/$$corner || exit 1; \
+	done
+
+# The pattern 141, 266 and 16 ns into a window (391 ns in the sign-off run) and up to four windows later, the
+# carrier at 90 degrees, side A of the pair 3 sigma (2.55 mV) above and below side B, and EN inside
+# the VDD ramp, which moves the first Q rise to 1.13125 us
+robustness: all
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at t0=8.68e-6,9.305e-6,10.555e-6 --at stop_us=29.2 --out build/robustness/offset
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_phase=90 --out build/robustness/phase
+	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ff_cold
+	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ss_hot
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at en_at=0.25e-6 --at first_q=1.13125e-6 --out build/robustness/enable_ramp
+
+# Lower carrier levels, 3 dB apart, at tt and at ss_hot (the thinnest margins), with the source noise
+# alone (-73 to -82 dBm) and with it raised by noise_excess's allowance (-67 to -61 dBm)
+sensitivity: all
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_peak=141.6e-6,100.2e-6,70.9e-6,50.2e-6 --out build/sensitivity/tt
+	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at carrier_peak=141.6e-6,100.2e-6 --out build/sensitivity/ss_hot
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at excess_db=15 --at carrier_peak=282.5e-6,399.0e-6,563.7e-6 --out build/sensitivity/tt_total
+	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at excess_db=15 --at carrier_peak=282.5e-6,399.0e-6,563.7e-6 --out build/sensitivity/ss_hot_total
 
 plots:
 	$(PYTHON) doc/plots.py
