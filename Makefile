@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout layout-png test check receive noise-check timing sar-spread records decision convergence total-noise plots clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise plots clean
 
-all: netlists rtl noise layout
+all: netlists rtl noise layout extraction
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,19 @@ layout:
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pufra_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+
+# Capacitance-only netlists of the leaves with parallel fingers merged, in the schematic's port order.
+# The phony layout prerequisite re-extracts them whenever the GDS is rewritten.
+EXTRACTIONS := $(LAYOUT_CELLS:%=build/extraction/%.spice)
+
+extraction: $(EXTRACTIONS)
+
+$(EXTRACTIONS): build/extraction/%.spice: layout/extract.tcl layout/port_order.py build/xschem/%.spice layout
+	rm -rf build/extraction/$* $@
+	@mkdir -p build/extraction
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extraction/$*.log 2>&1 < /dev/null
+	@test -s build/extraction/$*/$*.spice || { echo "no netlist for $*, see build/extraction/$*.log" >&2; exit 1; }
+	$(PYTHON) layout/port_order.py $* build/extraction/$*/$*.spice build/xschem/$*.spice $@
 
 layout-png: layout
 	$(PYTHON) doc/layout_plot.py --out doc/layout.png
