@@ -197,7 +197,9 @@ At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a sign
 Layout
 ------
 
-The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script. The receiver still simulates the schematics of all three leaves.
+The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
+
+The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the three leaves from our own extraction, which ``make extraction`` writes into ``build/extraction/`` with ``layout/extract.tcl``. Magic extracts each leaf flat, with capacitance only, and ``ext2spice merge conservative`` folds the parallel fingers of a device into one line with its W and L and an m, so the leaves hold 77 devices where signoff's own extraction has 561. Every wiring capacitor is kept (``cthresh 0``), and the port order is taken from the xschem netlist.
 
 .. list-table::
    :header-rows: 1
