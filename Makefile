@@ -47,12 +47,12 @@ EXTRACTIONS := $(LAYOUT_CELLS:%=build/extraction/%.spice)
 
 extraction: $(EXTRACTIONS)
 
-$(EXTRACTIONS): build/extraction/%.spice: layout/extract.tcl layout/port_order.py build/xschem/%.spice layout
+$(EXTRACTIONS): build/extraction/%.spice: layout/extract.tcl layout/extraction_netlist.py build/xschem/%.spice layout
 	rm -rf build/extraction/$* $@
 	@mkdir -p build/extraction
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extraction/$*.log 2>&1 < /dev/null
 	@test -s build/extraction/$*/$*.spice || { echo "no netlist for $*, see build/extraction/$*.log" >&2; exit 1; }
-	$(PYTHON) layout/port_order.py $* build/extraction/$*/$*.spice build/xschem/$*.spice $@
+	$(PYTHON) layout/extraction_netlist.py $* build/extraction/$*/$*.spice build/xschem/$*.spice $@
 
 layout-png: layout
 	$(PYTHON) doc/layout_plot.py --out doc/layout.png

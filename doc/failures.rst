@@ -1,10 +1,31 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut of Pufra, with its cause and the fix that stands in the tree.
+Each entry is a failure met while building Pufra, with its cause and the fix that stands in the tree.
 
 Receiver bench
 --------------
+
+The tank was stepped past its period
+   The first cut's receiver deck ran ``tran 2n``, so ngspice took steps of up to 2 ns while the tank was small, which is exactly when a window is decided, and the tank's period is 1.09 ns. That run calibrated to code 37 and received every bit. With a 0.1 ns maximum step the same circuit calibrated to code 21 and received nothing (8 bit errors, step 24.8 mV). The bench now holds the step at or under 0.05 ns from 20 ns before each Q rise to 90 ns after it, and the post prints the longest step in those intervals as ``fine_step_ns``, which the row resolved_step holds at 0.05 ns.
+
+A probe on the tank did not shorten the step
+   A bench-side probe that scales the tank's differential voltage onto a capacitor, gated to the windows, left the steps at 0.13 ns (median) and 0.39 ns (longest) around each Q rise, with gains of 1e4, 1e5 and 1e6 alike (``benches/decision.sp`` at tt, code 35). The error control is relative once the probe is large, and before that the seeded noise's interpolation corners set the step. The probe now carries a 4 GHz sine of fixed amplitude, gated from 25 ns before each Q rise to 95 ns after it, which holds the step near 0.033 ns there (0.049 ns at the longest) and keeps second-order integration.
+
+A 0.066 ns step still moved the quiet windows
+   With a 2 GHz probe (steps of 0.066 ns, 0.099 ns at the longest) the quiet windows at tt and code 35 ended up to 17 mV (1.7 ns of trigger time) away from the 4 GHz run, while the carrier windows moved 3 mV. Between the 4 GHz and 8 GHz runs the quiet windows moved at most 3.7 mV and the carrier windows under 1 mV. The bench keeps 4 GHz, and ``make convergence`` runs the whole receiver at 8 GHz.
+
+The resolved receiver ran past its 25 minutes
+   The first resolved receiver runs took longer than 25 minutes at every corner. The seeded source noise holds the step near 0.14 ns everywhere, because its interpolated samples change slope every 0.2 ns, and the probe window reached 110 ns past each Q rise. The noise is now gated with the probe's window, which opens 25 ns (7 tank decay times) before each Q rise, and the window ends 95 ns after it, once the trigger time has passed and the tank has saturated.
+
+The extracted leaves split every finger
+   Signoff's extraction of the drawn leaves gives one transistor a finger, 561 devices in pufra_inj, pufra_sro and pufra_dac where the schematics have 110. With them every receiver run passed 25 minutes and was stopped, at every corner. The leaves are now extracted by the project's own Magic script (``make extraction``) with parallel fingers merged, which signoff accepts as matching the schematic, and the short receiver deck ran in 46 s against 283 s.
+
+Merged fingers drew one finger's mismatch
+   Magic writes merged fingers as one device with m, and the kit's threshold mismatch scales as 1/sqrt(l w mult), which m does not set, so the 80 fingers of one side of the pair drew the mismatch of a single 5 um finger. The resonance spread over 40 samples at tt grew from 0.062 to 0.36 MHz (range bench). ``layout/extraction_netlist.py`` now folds m into w and nf, with areas and perimeters scaled alike, and the spread at ss_hot came back to 0.061 MHz.
+
+A sixteenth of the tail was too much back-off at ss_hot
+   With the back-off at (code + 4) / 16, the receiver at ss_hot (schematic) landed at code 51 and backed off to 48, where the -70 dBm windows ended 8.9 to 14 mV above zero before the strobe. The integrator keeps steering its current to INTP during the comparator's decision, so the threshold sits near +9.5 mV there, and the last bit was decided 0. Between the landing and the code where the -70 dBm windows fall through the threshold there were 5.7 codes at tt, 2.9 at ss_hot and 1.5 at ff_cold, and the back-off took 2, 3 and 1. It is now (code + 4) / 32, which takes 1, 2 and 1.
 
 Source noise set a breakpoint every 0.2 ns
    The first receiver deck drew the 50 ohm source's noise from ``trrandom``. Every sample is a breakpoint, and ngspice cuts its step to a tenth of the interval after each one, so the deck took 22.6 time points a nanosecond even while the tank was quiet. The 2 us receiver deck ran 48,622 time points in 243 s, which puts the 28.5 us run near 36 CPU minutes against a budget of 12. The fix draws the same kind of source from a seeded file of Gaussian samples every 0.2 ns (``benches/source_noise.py``), read by XSPICE ``filesource`` with linear interpolation, which sets no breakpoints. The sample spread is 2kTR/ts divided by the interpolation's sinc squared at 915 MHz, and ``make noise-check`` compares its density with ``.noise`` of the source resistor.
@@ -47,6 +68,12 @@ The INJD sink made noise and no signal
 
 Baseband
 --------
+
+The decision followed the saturated amplitude
+   The first cut's integrator steered a weakly biased pair with ENV against ENVREF and sank a fixed threshold current from INTP. Resolved at tt, the tank saturated at only 0.22 V differential at code 21 and ENV rose 37 mV, so the pair steered part of its current, and the charge followed the envelope's height, which follows the tail code. Every -70 dBm window ended at -27 to -31 mV and every quiet one at -48 to -59 mV, none above zero, while at code 30 all of them were above zero (``benches/decision.sp`` with the first cut's integrator, at codes 21 and 30). The integrator now has a level detector, a 2:3 pair with a mirror load and two inverters, which steers the whole 5 uA to INTN while ENV is above the level and to INTP otherwise, so the margin counts the time above the level.
+
+A level near the saturated envelope
+   With the level detector at about 25 mV (a 1:2 pair), the saturated envelope at the low codes was only a little above it, so the firing time still followed the code through the approach to saturation. At tt the -70 dBm and quiet windows were then only 1.5 to 2 codes apart. A 2:3 pair (about 14 mV, 5 sigma of the pair's offset) put them 5.5 codes apart at tt, 6.5 at ss_hot and 3.5 at ff_cold (``benches/decision.sp`` at two codes a corner, both pairs).
 
 PMOS pairs had no headroom
    pfet_01v8 needs 1.0 to 1.25 V of gate drive at microamperes, so a PMOS pair on ENV, which sits near 0.8 V, has none at 1.62 V. The integrator pair and the StrongARM input pair are NMOS.
