@@ -71,18 +71,18 @@ check: test
 
 # signoff prints the figures, and the post's own log says which bits were sent and received
 receive: all
-	signoff sim signoff/pufra.toml receiver --corner tt --samples 0
-	cat build/signoff/pufra.sim.receiver/spec/receiver/tt/post.log
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --out build/receive
+	cat build/receive/spec/receiver/tt/post.log
 
 noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check
 
 # recorded runs, not part of CI
 timing: all
-	signoff sim signoff/pufra.toml receiver --corner tt --samples 0 --at stop_us=2
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at stop_us=2
 
 sar-spread: all
-	signoff sim signoff/pufra.toml receiver --corner tt --samples 0 --at noise_delay=0,1.1e-6,2.3e-6,3.7e-6,5.3e-6 --at stop_us=9.2
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at noise_delay=0,1.1e-6,2.3e-6,3.7e-6,5.3e-6 --at stop_us=9.2
 
 records: all
 	signoff sim benches/records.toml growth --corner tt --samples 0 --at code=37
