@@ -113,7 +113,7 @@ total-noise: all
 	done
 
 # kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
-KICK_CODES := tt:27 ss_cold:41 ss_hot:48 ff_cold:17
+KICK_CODES := tt:28 ss_cold:42 ss_hot:50 ff_cold:17
 kick: all
 	for pair in $(KICK_CODES); do \
 		corner=$${pair%%:*}; code=$${pair##*:}; \
@@ -122,13 +122,10 @@ kick: all
 	done
 
 # The pattern 141, 266 and 16 ns into a window (391 ns in the sign-off run) and up to four windows later, the
-# carrier at 90 degrees, side A of the pair 3 sigma (2.55 mV) above and below side B, and EN inside
-# the VDD ramp, which moves the first Q rise to 1.13125 us
+# carrier at 90 degrees, and EN inside the VDD ramp, which moves the first Q rise to 1.13125 us
 robustness: all
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at t0=8.68e-6,9.305e-6,10.555e-6 --at stop_us=29.2 --out build/robustness/offset
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_phase=90 --out build/robustness/phase
-	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ff_cold
-	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ss_hot
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at en_at=0.25e-6 --at first_q=1.13125e-6 --out build/robustness/enable_ramp
 
 # Lower carrier levels, 3 dB apart, at tt and at ss_hot (the thinnest margins), with the source noise

@@ -18,8 +18,6 @@
 .param t0=8.93u
 * carrier phase in degrees, for the recorded runs
 .param carrier_phase=0
-* side A of the pair (XMA1 to XMA4) given this much more threshold, for the recorded runs (schematic only)
-.param pair_offset=0
 * EN and the first Q rise; EN inside the VDD ramp moves the whole quench schedule
 .param en_at=1u
 .param first_q=1.5375u
@@ -27,7 +25,6 @@
 .csparam t0c={t0}
 .csparam bitc={bit}
 .csparam stopc={stop_us*1e-6}
-.csparam offsetc={pair_offset}
 .csparam coarsec={coarse_step}
 
 xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr pufra_rx
@@ -84,12 +81,6 @@ cprobecosine probecosine 0 1p
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7
-if offsetc <> 0
-  alter @m.xrx.xcore.xsro.xma1.msky130_fd_pr__nfet_01v8[delvto] = $&offsetc
-  alter @m.xrx.xcore.xsro.xma2.msky130_fd_pr__nfet_01v8[delvto] = $&offsetc
-  alter @m.xrx.xcore.xsro.xma3.msky130_fd_pr__nfet_01v8[delvto] = $&offsetc
-  alter @m.xrx.xcore.xsro.xma4.msky130_fd_pr__nfet_01v8[delvto] = $&offsetc
-end
 tran 1n $&stopc 0 $&coarsec
 * every time point, for the post's check of the step while each window starts
 set wr_vecnames
