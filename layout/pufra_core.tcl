@@ -531,6 +531,9 @@ paint_rect m2 [expr {$qa_x1 - 0.2}] [expr {$qa_y - 0.2}] [expr {$qa_x1 + 0.2}] $
 # QS: R2 right end across to the QS line
 paint_rect m2 [expr {$r_x + $r2_end}] [expr {$r2_y - 0.15}] [expr {$qs_x + 0.15}] [expr {$r2_y + 0.15}]
 draw_via via2 $qs_x $r2_y 0.3 0.3
+# named, not a port, so the turn-on can be timed from QS in the extracted netlist
+set_box [expr {$qs_x - 0.1}] [expr {$r2_y - 0.1}] [expr {$qs_x + 0.1}] [expr {$r2_y + 0.1}]
+label QS c m2
 set qs_bottom -66.3
 paint_rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}] [expr {$gate_top + 0.3}]
 
