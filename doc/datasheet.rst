@@ -1,7 +1,7 @@
 Pufra datasheet
 ===============
 
-Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. Every figure in this sheet comes from the schematic, with junction areas and estimated wire loads, and names the run that made it. The oscillator and the tail DAC are drawn (see Layout), but no figure is taken on their extracted netlists yet.
+Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. The injector, the oscillator and the tail DAC are drawn (see Layout), and every receiver, range, S11 and noise figure below is taken with those three leaves extracted (capacitance only) and the detector, integrator, comparator and bias as schematics with junction areas. Each figure names the run that made it.
 
 Pins
 ----
@@ -45,7 +45,9 @@ Operation
 
 The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is high for the first 4 clock periods (125 ns), the integrator integrates over counts 0 to 11, the comparator is strobed in counts 6 and 7, and DEC is taken at the start of count 8. The integrator is cleared in counts 12 to 15.
 
-After EN rises and is synchronised, one quench period clears the integrator, and a successive-approximation search then sets the tail code in 13 windows (1, 1, 2, 2, 3 and 4 windows for bits 5 to 0). A step clears its bit when any of its windows crosses. The result is backed off by (code + 4 + 8) >> 4, about a sixteenth of its own tail current, and DONE rises 7.04 us after EN.
+Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 2:3 pair and fires once the envelope is about 14 mV up, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. INTP also loses 1 uA throughout. At the strobe, INTP minus INTN is therefore positive when the detector fired about 50 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1.
+
+After EN rises and is synchronised, one quench period clears the integrator, and a successive-approximation search then sets the tail code in 13 windows (1, 1, 2, 2, 3 and 4 windows for bits 5 to 0). A step clears its bit when any of its windows crosses, so the search lands on the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises 7.04 us after EN.
 
 The slicer then waits for a window decided 1. It takes it as a start bit when two of the next three windows are 1, frames 8 data bits of four windows from it, and votes each bit: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie gives 1 only when both middle windows are 1. After the eighth bit it waits for the next start.
 
@@ -70,7 +72,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_det
      - two nfet followers (4/1 um) on OUTP and OUTN onto a 54 fF MIM, 4 uA sink, and an idle replica for ENVREF
    * - pufra_int
-     - nfet pair 20/1 um on ENV and ENVREF with a 5 uA tail into two 0.98 pF MIMs cleared to VDD, 1 uA threshold current on INTP
+     - level detector of an nfet pair 4/1 um on ENV against 6/1 um on ENVREF with a 4 uA tail and a PMOS mirror load, two inverters, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise; two 0.98 pF MIMs cleared to VDD and a 1 uA sink on INTP
    * - pufra_cmp
      - StrongARM latch with an nfet 8/1 um input pair and output inverters (offset sigma 1.8 mV in 40 instances at tt)
    * - pufra_bias
@@ -79,86 +81,95 @@ The figures in this table come from block runs on the schematic made while each 
 Performance
 -----------
 
-Receiver bench, one whole ``signoff run signoff/pufra.toml`` (schematic). These figures were made with the first cut's injector, whose INJD branch was a sink carrying no signal, and the receiver bench has not been run with the common-gate injector. Its injector draws 0.10 mA more in its branches and 0.02 mA more in its replica bias, so the supply current at tt is expected near 0.94 mA.
+All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --corner C`` with the three drawn leaves extracted, the same runs that ``signoff run`` makes. The receiver bench resolves the tank (longest step 0.047 ns from 20 ns before each Q rise to 75 ns after it) and feeds -70 dBm with the 50 ohm source's seeded noise alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - bit errors of 8
-     - 0
-     - 3
+   * - bit errors of 8 (receiver)
      - 0
      - 0
-   * - calibrated code
-     - 37
-     - 45
-     - 56
-     - 24
-   * - calibration time, us
-     - 7.04
-     - 7.04
-     - 7.04
-     - 7.04
-   * - accumulated-output step at -70 dBm, mV
-     - 157
-     - 60
-     - 98
-     - 174
-   * - supply current over the pattern, mA
-     - 0.82
-     - 0.70
-     - 0.83
-     - 0.90
-
-The three mismatch samples at tt received with no error, at codes 37, 45 and 39, and drew 0.82 to 0.84 mA.
-
-Core benches on the schematic. The nominal range figures come from ``signoff sim signoff/pufra.toml range --corner C --samples 0`` at each corner and the worst of 40 samples from the sign-off run, both with the first cut's injector. The S11 and noise figures come from ``signoff sim signoff/pufra.toml s11`` and ``noise`` at each corner with the common-gate injector:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - critical tail code (range bench, nominal)
-     - 10.5
-     - 10.7
-     - 15.7
-     - 6.4
-   * - codes inside the range, worst of 40 samples (range bench)
+     - 0
+     - 0
+     - 0
+   * - calibrated code (receiver)
      -
-     - 9.2
-     - 14.1
+     - 28
+     - 42
+     - 50
+     - 17
+   * - calibration time, us (receiver)
+     - 8
+     - 7.04
+     - 7.04
+     - 7.04
+     - 7.04
+   * - accumulated-output step at -70 dBm, mV (receiver)
+     -
+     - 72.6
+     - 30.6
+     - 33.2
+     - 82.3
+   * - supply current over the pattern, mA (receiver)
+     - 1.1 at tt
+     - 0.90
+     - 0.76
+     - 0.91
+     - 1.03
+   * - growth rate at the calibrated code, 1/s (growth bench)
+     -
+     - 3.9e8
+     - 4.9e8
+     - 3.7e8
+     - 4.6e8
+   * - critical tail code (range bench, nominal)
+     -
+     - 10.5
+     - 10.2
+     - 15.1
+     - 6.7
+   * - codes inside the range, worst of 40 samples (range bench)
+     - 4
+     -
+     - 8.4
+     - 13.2
      -
    * - tank resonance, MHz (range bench, nominal)
-     - 915.9
-     - 870.1
-     - 870.7
-     - 967.1
+     -
+     - 914.2
+     - 872.1
+     - 872.6
+     - 960.7
    * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
-     - -17.6
-     - -19.6
-     - -19.6
-     - -14.3
+     - -8
+     - -16.6
+     - -18.0
+     - -18.1
+     - -13.9
    * - last lossy tail code (noise bench)
+     -
      - 10
      - 10
      - 15
      - 6
    * - total tank noise over the 50 ohm source's share, 902 to 928 MHz, dB (noise bench)
-     - 13.1
-     - 14.0
-     - 14.6
-     - 11.4
+     - 15 (own row)
+     - 13.3
+     - 14.2
+     - 14.9
+     - 11.5
 
-The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same run):
+The three mismatch samples at tt received with no error, at codes 32, 31 and 28, and drew 0.84 to 0.87 mA. With the source noise raised by the 15 dB allowance (``excess_db=15``), the receiver at tt calibrated to code 25 and lost 2 of 8 bits (the stretch row receive_total_noise).
+
+The growth rate, start amplitude and detuning loss come from ``benches/growth.sp`` with -70 dBm (``make kick`` runs it with the kick and noise-start decks at each corner's calibrated code). At tt the start with -70 dBm is 233 uV, and a carrier 40 MHz off loses 3.2 dB. With RFIN silent the turn-on kick at tt is 0.013 uV against a median noise start of 8.6 uV in ten windows, 56 dB under it.
+
+The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same bench on the schematic, before the leaves were extracted, when the total was 13.1 dB):
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +199,11 @@ At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a sign
 
 .. figure:: receiver_tt.png
 
-   Receiver at tt, from the sign-off run's receiver.dat: the transmitted carrier, and INTP minus INTN just before each strobe. Windows that saturate early end near +70 mV, quiet windows far below zero. The plot is made by ``doc/plots.py`` (``make plots``).
+   Receiver at tt with the extracted core (``signoff sim signoff/pufra.toml receiver --corner tt``): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +50 mV, quiet windows 10 to 80 mV below zero, and the window that holds a carrier edge near zero. Made by ``doc/plots.py`` (``make plots``).
 
 .. figure:: range.png
 
-   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench in the sign-off run. The critical code is where it falls through zero. Made by ``doc/plots.py``.
+   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot with the extracted core. The critical code is where it falls through zero. Made by ``doc/plots.py``.
 
 Layout
 ------
@@ -241,7 +252,7 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
      - 488
      - 86
 
-Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. With the extracted injector, oscillator and DAC and the bias from its schematic, the s11 bench of ``signoff run signoff/core.toml`` gives a worst S11 of -16.6 dB at tt, -18.0 dB at ss_cold, -18.0 dB at ss_hot and -13.8 dB at ff_cold. The s11_core row still stays open, because pufra_bias is not drawn.
+Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
 In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 21.5 x 20.9 um (0.91 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 29.9 fF (OUTP) and 28.3 fF (OUTN) to VSS, 95 fF from each to TAIL and 122 fF between them (``signoff extract signoff/core.toml pufra_sro``).
 
@@ -263,7 +274,7 @@ The MIMs are sized on the extracted layout, because the leaves' own wiring adds 
      - 960.6
      - 6.5
 
-The ss_cold corner was not run on the extracted core. Against the coil's 12 nH and 8.6 ohm, the tt resonance puts the differential tank capacitance at 2.49 pF with parasitics included. The wire loads in ``spice/pufra_core.sp`` stand only for the runs between the leaves (10 fF on OUTP and on OUTN, 15 fF on TAIL), estimated from the leaves' sizes because the core is not yet drawn as one cell. The schematics alone, with the same wire loads, resonate at 952.8 MHz at tt (``signoff sim signoff/pufra.toml range --corner tt --samples 0``), because they lack that wiring. The receiver rows of ``signoff/pufra.toml`` still simulate the schematics, so the tank sits there about 38 MHz above 915 MHz until that configuration takes the drawn layouts.
+At ss_cold the extracted core resonates at 872.1 MHz with a critical code of 10.2 (``signoff sim signoff/pufra.toml range --corner ss_cold --samples 0``). Against the coil's 12 nH and 8.6 ohm, the tt resonance puts the differential tank capacitance at 2.49 pF with parasitics included. The wire loads in ``spice/pufra_core.sp`` stand only for the runs between the leaves (10 fF on OUTP and on OUTN, 15 fF on TAIL), estimated from the leaves' sizes because the core is not drawn as one cell. The schematics alone, with the same wire loads, resonate at 952.8 MHz at tt (``--schematic``), because they lack the leaves' wiring, so every bench takes the three leaves from ``make extraction``.
 
 In pufra_dac the units and the reference form a 20 by 6 array whose outer ring is dummies. Each of the 72 inner places is paired with its point reflection, and a pair always carries one bit, so every bit has its centroid at the array's centre. MU0 and MR share the centre pair, and the two outermost pairs are dummies. The map below gives the bit of each place (B for the base, R for the reference, d for a dummy):
 
@@ -283,4 +294,4 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 Limits of this release
 ----------------------
 
-The core's own device noise is 13.1 dB above the 50 ohm source's share at the tank at tt and 14.6 dB at ss_hot (noise bench). ngspice's transient devices are silent, so reception at -70 dBm is shown against the source noise alone, and the receiver bench does not yet raise its source noise by the 15 dB allowance of the noise_excess row. The receiver misses 3 bits at ss_cold. Both stand on ``signoff/pending``.
+The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 2 of 8 bits at tt and receives nothing at ff_cold, and the tank trim with a narrowband mode is the route to that case. The decision margins at the detuned cap corners are a few millivolts to tens of millivolts (see the design review's recorded runs), and the search's top steps still take one window each. The model, the logic's own testbench, its reset test and its flow are not built. Each of these stands on ``signoff/pending``.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation and small Monte Carlo scripts of the plan's charge model. Second readings of the plan and the specification added more cases. The table keeps each finding that held for the plan, its severity, what the design does about it, and the run that covers it. Figures are from the schematic. Those of the circuit fixes (injector currents, edge time, pair mismatch, gm/Id) come from block runs made while sizing, whose development decks are not in the tree; the others name their run.
+The plan was reviewed before design work by reviewers who had no part in it, working by hand calculation and small Monte Carlo scripts of the plan's charge model. Second readings of the plan and the specification added more cases. The table keeps each finding that held for the plan, its severity, what the design does about it, and the run that covers it. Figures name their run and whether it took the schematic or the extracted core. Those of the circuit fixes (injector currents, edge time, pair mismatch, gm/Id) come from block runs made while sizing, whose development decks are not in the tree; the others name their run.
 
 .. list-table::
    :header-rows: 1
@@ -13,15 +13,15 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Covered by
    * - The turn-on kick becomes the calibration's floor: 1.3 mV of built-in pair offset from unequal coil currents rings the tank above the source noise, and a carrier alternating in phase against the ring loses ones.
      - serious
-     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At the calibrated code at tt (37) the kick is 0.020 uV nominal (0.019 uV with the first cut's sink in place of the common-gate branch), and with the sink it was 0.03 to 1.55 uV in 10 mismatch samples (sigma 0.51 uV, not re-run), against a median source-noise start of 1.7 uV over 10 windows. The budget of 6 dB under the noise start (0.85 uV) is missed by the worst samples, and the forced 3 sigma runs are not built, so the case stays open on the pending list.
+     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At each corner's calibrated code the nominal kick is 20 to 70 dB under the median noise start on the extracted core (``make kick``). With the first cut's sink it was 0.03 to 1.55 uV in 10 mismatch samples at tt (not re-run), and the forced 3 sigma runs are not built, so the case stays open on the pending list.
      - receive_typical, receive_mismatch; ``benches/kick.sp`` and ``benches/noise_start.sp`` at tt (``make records``)
    * - The wideband regime was overstated: at 1.6 times critical the growth rate is about 1.3e8 per second, and holding 2.2e8 at ss_hot needs more than full scale.
      - serious
-     - The pair works at gm/Id of 18.4 at ss_hot, full scale is 1.49 mA, and the critical codes lie at 6.4 (ff_cold) to 15.7 (ss_hot). At the calibrated code at tt (37) the growth rate is 5.2e8 per second and the loss 40 MHz off is 2.6 dB.
-     - code_range; receive at ss_hot and ff_cold; ``benches/growth.sp`` at code 37, tt
+     - The pair works at gm/Id of 18.4 at ss_hot, full scale is 1.49 mA, and the critical codes of the extracted core lie at 6.7 (ff_cold) to 15.1 (ss_hot). At the calibrated codes the growth rate is 3.7e8 (ss_hot) to 4.9e8 (ss_cold) per second, and at tt a carrier 40 MHz off loses 3.2 dB.
+     - code_range; receive at ss_hot and ff_cold; ``make kick`` (growth, kick and noise start at the calibrated codes)
    * - A back-off of a fixed number of codes fits no corner set.
      - serious
-     - The code drops by (code + 4 + 8) >> 4, a sixteenth of its own tail current with the 4-LSB base, computed by shift and subtract.
+     - The code drops by (code + 4 + 16) >> 5, a 32nd of its own tail current with the 4-LSB base, computed by shift and subtract. A sixteenth took the -70 dBm windows at ss_hot onto the threshold (``doc/failures.rst``).
      - receive at every corner; the logic smoke bench checks the arithmetic
    * - Comparator offset was not calibrated out, because SAR steps and bits weighed it differently.
      - serious
@@ -29,7 +29,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - receive_mismatch (0 errors in 3 samples)
    * - Two-window SAR steps are too noisy.
      - serious
-     - Each step is decided by its largest window, with 1, 1, 2, 2, 3 and 4 windows for bits 5 to 0 (13 in all). Over five noise realisations at tt the calibrated code landed at 35, 37, 38, 39 and 39.
+     - Each step is decided by its largest window, with 1, 1, 2, 2, 3 and 4 windows for bits 5 to 0 (13 in all). The three mismatch samples at tt landed at 28, 31 and 32 after the back-off (extracted core). The spread over noise realisations was recorded only with the first cut's unresolved bench.
      - ``make sar-spread``; receive rows
    * - Bits framed from DONE are lost when the pattern starts off the window grid.
      - serious
@@ -61,30 +61,136 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - logic smoke bench: 400 idle windows with 1 % false ones, then two patterns; pending (false_start)
    * - With its own device noise the receiver cannot receive -70 dBm.
      - serious
-     - Held, see the noise floor above. The project's row noise_excess holds the total at or under 15 dB over the source at every corner, and the receiver bench is to raise its source noise by that allowance.
-     - noise bench (noise_excess); pending (device_noise)
+     - Reduced, not fixed. The project's row noise_excess holds the total at or under 15 dB over the source at every corner, and the receiver bench raises its source noise by that allowance (``excess_db``) in the stretch row receive_total_noise at tt.
+     - noise bench (noise_excess); receive_total_noise; ``make total-noise``; pending (device_noise)
    * - The INJD sink carries 0.25 mA and 15 times the source's noise into OUTN and no signal.
      - serious
      - INJD is now a common-gate nfet driven from RFIN through its own 6 pF DC block, with a resistor to VSS as its DC path and a replica setting its gate. Its input conductance sits in parallel with the termination, which grew from 2 x 101 to 2 x 127 ohm. The common-source branch drives OUTP and the common-gate branch OUTN, so their signal currents add differentially.
      - noise bench; s11
    * - The plan's levers and the supply row do not meet, because two branches of 0.4 mA come to 1.15 to 1.2 mA in all.
      - serious
-     - The injector is sized from the supply row, 0.61 mA for both branches at tt plus 0.02 mA of replica bias, and the resulting total noise of 13.1 dB over the source is written down. The receiver bench has not been run with it, so its supply current (expected near 0.94 mA at tt) is not measured yet.
+     - The injector is sized from the supply row, 0.61 mA for both branches at tt plus 0.02 mA of replica bias, and the resulting total noise of 13.1 dB over the source is written down.
      - supply_current; noise bench
    * - The gain of one DAC code omits the saturated amplitude.
      - serious
-     - Not measured yet at ff_cold. The step at -70 dBm is 174 mV at ff_cold and 60 mV at ss_cold (receiver bench).
-     - pending (code_gain)
+     - The decision no longer depends on the saturated amplitude (see the second round). The code gain was measured with ``benches/decision.sp`` at two codes a corner: near the calibrated codes one code moves the quiet windows by about 12 mV at tt, 5.4 mV at ss_hot and 21 mV at ff_cold, and the back-off was sized from it.
+     - ``make decision``; receive at every corner
    * - A noisy early SAR decision cannot be undone.
      - serious
      - Not fixed. The top steps keep one window each.
      - pending (sar_early_decision)
 
+Second round: the first cut resolved
+------------------------------------
+
+The first cut was run again with the tank resolved, and its device noise was broken down by device. Those findings (A) changed the plan, and a second reading of the revised plan added more (B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1. The receiver bench stepped at up to 2 ns, past the tank's 1.09 ns period. At 0.1 ns the same circuit calibrated 16 codes lower and received nothing.
+     - serious
+     - The bench holds the step at or under 0.05 ns from 20 ns before each Q rise to 75 ns after it with a gated quadrature probe that keeps second-order integration, and its post prints the longest step there (fine_step_ns). The step halved moved no code and no decision at tt.
+     - resolved_step (own row, every receiver run); ``make convergence``
+   * - A2. The fixed threshold current made the decision follow the saturated amplitude, so one code moved the charge more than the input did.
+     - serious
+     - The integrator's level detector steers its whole current once ENV passes about 14 mV, so the margin counts time above the level, and the zero stands for a trigger time about 50 ns after Q rises.
+     - ``make decision``; receive rows
+   * - A3. With its own device noise the resolved receiver separates -70 dBm windows from quiet ones by 1.7 sigma.
+     - serious
+     - See device noise above. The total noise is 13.1 dB over the source at tt after the injector's rework, written down, and receive_total_noise runs it at tt.
+     - noise bench; receive_total_noise; pending (device_noise)
+   * - A4. The INJD sink carries no signal and 15 times the source's noise.
+     - serious
+     - Common-gate branch, see above.
+     - noise bench; s11
+   * - B1. At the detuned cap corners a slow growth rate loses 7 to 13 dB, and a hand Monte Carlo put 11 to 14 % of calibrations outside 1 % false and 1 % missed windows at b = 2.2e8.
+     - serious
+     - The trigger time is early, so the calibrated growth rate is 3.7 to 4.9e8 per second at every corner (``make kick``). The gap between the landing code and the code where -70 dBm windows fall through the threshold is still only 2.9 codes at ss_hot and 1.5 at ff_cold (5.7 at tt), so the back-off became a 32nd of the tail. The overlapping steps belong with the model.
+     - receive at every corner; pending (sar_early_decision, calibration_yield)
+   * - B2. Eleven receiver runs of 25 CPU minutes exceed 8 cores for 30 minutes, and breakpoints damp the growing tank.
+     - serious
+     - CI runs seven receiver runs and the stretch run. The probe sets no breakpoint, the noise is gated to the probe's window, and the coarse step is 1 ns.
+     - CI time in the README; ``make convergence``
+   * - B3. The plan's levers and the supply row do not meet.
+     - serious
+     - The injector is sized from the supply row, see above.
+     - supply_current; noise bench
+   * - B4. receive_total_noise cannot pass at the detuned corners in this release.
+     - serious
+     - A stretch row at tt in CI, and ``make total-noise`` at every corner.
+     - receive_total_noise; ``make total-noise``
+   * - B5. The DAC's full scale might not cover the calibrated tail at ss_hot.
+     - minor
+     - The search landed at code 52 at ss_hot on the extracted core and backed off to 50, inside the 12 to 58 that CALERR allows, with 11 codes to the top.
+     - code_range; calibration_time (CALERR withholds it)
+
 Recorded runs
 -------------
 
+These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do.
+
+Decision at fixed codes
+   ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
+
+Convergence
+   ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). CONVERGENCE_EXT
+
+Pattern offset, carrier phase and EN inside the ramp
+   ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. The pair offset forced to 3 sigma is not run, because the bench cannot reach the extracted pair's devices by name.
+
+Total noise
+   ``make total-noise`` runs the receiver with the source noise raised by the 15 dB allowance of noise_excess. It lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16). The sensitivity search (``make sensitivity``) is not run yet.
+
+Kick against the noise start
+   ``make kick`` runs ``benches/kick.sp``, ``benches/noise_start.sp`` and ``benches/growth.sp`` at each corner's calibrated code, all three timing the start from the middle of the DAC's turn-on (QS at 0.65 V) and extrapolating the growth from 1 mV to 30 mV back to it. That reference suits tt best, so the start amplitudes compare within a corner, not across corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, code
+        - Kick, uV
+        - Noise start, median of 10 windows, uV
+        - Kick under the median, dB
+        - Growth rate, 1/s
+      * - tt, 28
+        - 0.013
+        - 8.6
+        - 56
+        - 3.9e8
+      * - ss_cold, 42
+        - 0.00045
+        - 0.063
+        - 43
+        - 4.9e8
+      * - ss_hot, 50
+        - 0.00033
+        - 1.0
+        - 70
+        - 3.7e8
+      * - ff_cold, 17
+        - 2.5
+        - 24
+        - 20
+        - 4.6e8
+
+   The mismatch samples of the kick were run on the first cut only (0.03 to 1.55 uV at tt and code 37 in 10 samples).
+
+Timing of the resolved receiver
+   The 28.5 us receiver run with a 4 GHz single-sine probe took 361,000 time points and 1,300 s at tt on the schematic, past 25 minutes with eight runs sharing the machine. The quadrature probe at 3 GHz, a 100 ns window and a 1 ns coarse step brought the extracted run at tt to 253,345 time points and 778 s, and the slowest corner (ss_hot) to 824 s, with eight receiver runs sharing 8 cores.
+
 Source noise
    ``make noise-check`` runs ``benches/noise_check.sp``: the seeded, linearly interpolated source that the receiver bench uses, against ``.noise`` of a 50 ohm resistor at 27 C. Between 880 and 950 MHz the source's density is 8.45e-19 V^2/Hz against 8.29e-19 V^2/Hz from ``.noise``, 0.08 dB high.
+
+First-cut records
+-----------------
+
+The three records below were made with the first cut's receiver bench, which stepped past the tank's period, so their codes and start amplitudes are not those of a resolved run. They are kept as they were made.
 
 SAR landing spread
    ``make sar-spread`` runs the receiver bench at tt up to 9.2 us with the noise file read from 0, 1.1, 2.3, 3.7 and 5.3 us on. The calibrated codes (after the back-off) were 37, 39, 38, 39 and 35, and calibration_us was 7.038 in each. An earlier run of this target started the noise file late instead of early, so the first microseconds of calibration saw no noise at all and the codes went up to 56; that run is void.

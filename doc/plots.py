@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of a whole sign-off run (make plots)."""
+import argparse
 import os
 import sys
 
@@ -31,7 +32,7 @@ def receiver_plot(path, output):
     bottom.set_xlabel("time after power-up, us")
     bottom.set_ylabel("mV")
     bottom.legend(loc="lower left", fontsize=8)
-    top.set_title("Receiver at tt, -70 dBm, schematic (red: bits on DATA at DVALID)", fontsize=9)
+    top.set_title("Receiver at tt, -70 dBm, extracted core (red: bits on DATA at DVALID)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -45,18 +46,22 @@ def range_plot(folders, output):
     axis.axhline(0, color="black", linewidth=0.5)
     axis.set_xlabel("tail code")
     axis.set_ylabel("net conductance at resonance, mS")
-    axis.set_title("Range bench, Q on, schematic, mismatch sample 1", fontsize=9)
+    axis.set_title("Range bench, Q on, extracted core, mismatch sample 1", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
-def main():
-    receiver_plot(os.path.join(RUNS, "receiver", "tt", "receiver.dat"), "doc/receiver_tt.png")
-    range_plot([(corner, os.path.join(RUNS, "range", corner + "_sample_1")) for corner in ("ss_cold", "ss_hot")],
-               "doc/range.png")
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--receiver", default=os.path.join(RUNS, "receiver", "tt", "receiver.dat"))
+    parser.add_argument("--range-folders", nargs=2, metavar=("SS_COLD", "SS_HOT"),
+                        default=[os.path.join(RUNS, "range", corner + "_sample_1") for corner in ("ss_cold", "ss_hot")])
+    options = parser.parse_args(argv[1:])
+    receiver_plot(options.receiver, "doc/receiver_tt.png")
+    range_plot(list(zip(("ss_cold", "ss_hot"), options.range_folders)), "doc/range.png")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -16,25 +16,29 @@ Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). 
 
 ## Results
 
-Every figure below comes from the schematic (pufra_inj, pufra_sro and pufra_dac are drawn, and only the s11 bench of `signoff/core.toml` runs on their extraction), from one whole `signoff run signoff/pufra.toml` with the four locked corners and the locked mismatch samples, except the s11 and noise_excess rows (see below). A row marked open is on `signoff/pending` with its reason.
+The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_dac from their extracted layouts (capacitance only, `make extraction`), with the detector, integrator, comparator and bias as schematics. The receiver bench feeds a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable, and it resolves the tank with a step of 0.05 ns or less from 20 ns before each Q rise until the trigger time has passed. Every figure below comes from `signoff sim signoff/pufra.toml BENCH --corner C` runs of the committed design, the same runs that `signoff run` makes. A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | receive_typical | 0 bit errors | 0 | tt | met |
-| receive | 0 bit errors, every corner, extracted core | 0 at tt, ss_hot, ff_cold; 3 at ss_cold | all | missed at ss_cold, open |
+| receive | 0 bit errors, every corner, extracted core | 0 at every corner | all | met |
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
 | calibration_time | at most 8 us | 7.04 us | all | met |
-| code_range | at least 4 codes inside | 9.2 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
-| s11 | at most -8 dB, extracted | -14.3 dB | ff_cold (worst) | met on the schematic; extraction open |
-| supply_current | at most 1.1 mA | 0.82 mA | tt | met with the first cut's injector |
-| noise_excess (own row) | at most 15 dB | 14.6 dB | ss_hot (worst) | met |
+| code_range | at least 4 codes inside | 8.4 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
+| s11 | at most -8 dB, extracted | -13.9 dB | ff_cold (worst) | met |
+| supply_current | at most 1.1 mA | 0.90 mA | tt | met |
+| resolved_step (own row) | at most 0.05 ns | 0.0469 ns | all (worst) | met |
+| noise_excess (own row) | at most 15 dB | 14.9 dB | ss_hot (worst) | met |
+| receive_total_noise (own stretch row) | 0 bit errors | 2 | tt | missed, printed |
 | model_step | within 20 % | not built | | open |
 | sensitivity (stretch) | -85 dBm | not built | | open |
 | calibration_yield (stretch) | 99.9 % | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | not built | | open |
 
-The injector now has a common-gate branch into OUTN in place of the first cut's INJD sink. The s11 and noise_excess figures come from `signoff sim signoff/pufra.toml s11` and `noise` at each of the four corners with that injector, and the receiver rows still come from the first cut's injector because the receiver bench has not been run with it. The receiver rows come from the receiver bench: a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
+With the source noise alone, as the locked rows define it, the receiver calibrates to code 28 at tt, 42 at ss_cold, 50 at ss_hot and 17 at ff_cold and receives the pattern without error at all four. With the source noise raised by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make, it calibrates to code 25 at tt and loses 2 of 8 bits. The noise-limited sensitivity is not estimated yet, because the model is not built.
+
+`signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
 ## Sign-off
 
@@ -42,18 +46,18 @@ The project needs the `signoff` command, which is installed on the project's mac
 
 ## Getting started
 
-The tools are those of the project's machine kind: ngspice 45 with d_cosim, Icarus Verilog, xschem and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), plus Python 3 with numpy and pytest. On a fresh machine two commands do everything:
+The tools are those of the project's machine kind: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), plus Python 3 with numpy and pytest. On a fresh machine two commands do everything:
 
 ```
-make receive     # builds the netlists, the logic and the noise file, runs the receiver at tt, prints what it received
+make receive     # builds the netlists, the layout and its extraction, the logic and the noise file, runs the receiver at tt
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
 `make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 630 s (10.5 minutes) of wall time on 8 cores, 71 CPU minutes in all.
 
-`make layout` draws the core's leaves into `build/layout/` with Magic, and `make layout-png` redraws `doc/layout.png` from them. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
+`make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets: `make noise-check` (the bench's source noise against `.noise`), `make timing` (the 2 us receiver deck), `make sar-spread` (the calibrated code over five noise realisations at tt) and `make records` (growth rate, detuning loss, kick, noise start and the source-to-device noise ratio at tt). Their results are written down in `doc/design_review.rst`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`: `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Layout of the tree
 
@@ -62,7 +66,7 @@ Recorded runs that are not part of CI are make targets: `make noise-check` (the 
 | xschem/ | leaf schematics, one block a file |
 | spice/ | pufra_core.sp, pufra_coil.sp and the top pufra_rx.sp |
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
-| layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac |
+| layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac, and their extraction script |
 | benches/ | ngspice decks and the scripts that measure them |
 | signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
 | tests/ | tests of our measurement code and the logic smoke bench, tests/cases, tests/faults |
