@@ -139,7 +139,7 @@ Decision at fixed codes
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
 
 Convergence
-   ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). CONVERGENCE_EXT
+   ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). On the extracted core the two runs again both calibrated to code 28 and received all 8 bits, and the margins at the 52 strobes moved by 1.8 mV on average (rms 2.2 mV, 8.9 mV at the most, in a quiet window next to a carrier edge). The halved run took 432,910 time points and 1,257 s.
 
 Pattern offset, carrier phase and EN inside the ramp
    ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. The pair offset forced to 3 sigma is not run, because the bench cannot reach the extracted pair's devices by name.
