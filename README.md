@@ -21,7 +21,7 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_d
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | receive_typical | 0 bit errors | 0 | tt | met |
-| receive | 0 bit errors, every corner, extracted core | 0 at every corner | all | met |
+| receive | 0 bit errors, every corner, extracted core | 0 at every corner | all | met with the core extracted and the baseband blocks as schematics, which signoff prints as 'met on the schematic' |
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
 | calibration_time | at most 8 us | 7.04 us | all | met |
 | code_range | at least 4 codes inside | 8.4 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
@@ -53,7 +53,7 @@ make receive     # builds the netlists, the layout and its extraction, the logic
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 630 s (10.5 minutes) of wall time on 8 cores, 71 CPU minutes in all.
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 791 s (13.2 minutes) of wall time on 8 cores. Its eight receiver runs (four corners, three mismatch samples and the total-noise run at tt) took 746 to 824 s each when run side by side on 8 cores, which puts CI on a 2-core machine near an hour (an estimate, not a measured run).
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
