@@ -93,9 +93,9 @@ records: all
 
 # the decision at fixed codes around each corner's calibrated code
 decision: all
-	signoff sim benches/records.toml decision --corner tt --samples 0 --at code=22,25,28 --out build/decision/tt
-	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=32,36,40 --out build/decision/ss_cold
-	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=40,44,48 --out build/decision/ss_hot
+	signoff sim benches/records.toml decision --corner tt --samples 0 --at code=25,28,31 --out build/decision/tt
+	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=39,42,45 --out build/decision/ss_cold
+	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=47,50,53 --out build/decision/ss_hot
 	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14,17,20 --out build/decision/ff_cold
 
 # the receiver at tt with the fine step halved, margins compared strobe by strobe

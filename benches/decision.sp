@@ -44,7 +44,7 @@ runit unit 0 1meg
 bnoise noisy carrier v = 5.0884e-05 * pow(10, {excess_db} / 20) * v(unit) * sqrt((temper + 273.15) / 300.15)
 rsource noisy rfin 50
 
-* step probe from 20 ns before each Q rise to 110 ns after it, as in the receiver bench
+* step probe from 20 ns before each Q rise to 115 ns after it: one 4 GHz sine, steps near 0.033 ns
 vwindow window 0 pulse(0 1 0 0.1n 0.1n 135n 500n)
 bprobe probe 0 v = v(window) * sin(6.283185307 * {probe_freq} * time)
 cprobe probe 0 1p
