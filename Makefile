@@ -122,11 +122,14 @@ kick: all
 	done
 
 # The pattern 141, 266 and 16 ns into a window (391 ns in the sign-off run) and up to four windows later, the
-# carrier at 90 degrees, and EN inside the VDD ramp, which moves the first Q rise to 1.13125 us
+# carrier at 90 degrees, EN inside the VDD ramp, which moves the first Q rise to 1.13125 us, and the
+# pair's sides 3 sigma (2.55 mV) apart either way at ff_cold and ss_hot
 robustness: all
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at t0=8.68e-6,9.305e-6,10.555e-6 --at stop_us=29.2 --out build/robustness/offset
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_phase=90 --out build/robustness/phase
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at en_at=0.25e-6 --at first_q=1.13125e-6 --out build/robustness/enable_ramp
+	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ff_cold
+	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ss_hot
 
 # Lower carrier levels, 3 dB apart, at tt and at ss_hot (the thinnest margins), with the source noise
 # alone (-73 to -82 dBm) and with it raised by noise_excess's allowance (-67 to -61 dBm)

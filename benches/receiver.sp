@@ -18,6 +18,9 @@
 .param t0=8.93u
 * carrier phase in degrees, for the recorded runs
 .param carrier_phase=0
+* pair offset for the recorded runs: half on each side of the extracted pair, X0 (gate on OUTN)
+* up and X1 (gate on OUTP) down; the schematic's pair has other names, so it fails there
+.param pair_offset=0
 * EN and the first Q rise; EN inside the VDD ramp moves the whole quench schedule
 .param en_at=1u
 .param first_q=1.5375u
@@ -25,6 +28,7 @@
 .csparam t0c={t0}
 .csparam bitc={bit}
 .csparam stopc={stop_us*1e-6}
+.csparam offsetc={pair_offset / 2}
 .csparam coarsec={coarse_step}
 
 xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr pufra_rx
@@ -81,6 +85,11 @@ cprobecosine probecosine 0 1p
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7
+if offsetc <> 0
+  let lower = -offsetc
+  alter @m.xrx.xcore.xsro.x0.msky130_fd_pr__nfet_01v8[delvto] = $&offsetc
+  alter @m.xrx.xcore.xsro.x1.msky130_fd_pr__nfet_01v8[delvto] = $&lower
+end
 tran 1n $&stopc 0 $&coarsec
 * every time point, for the post's check of the step while each window starts
 set wr_vecnames
