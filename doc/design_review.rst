@@ -13,8 +13,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Covered by
    * - The turn-on kick becomes the calibration's floor: 1.3 mV of built-in pair offset from unequal coil currents rings the tank above the source noise, and a carrier alternating in phase against the ring loses ones.
      - serious
-     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At each corner's calibrated code the nominal kick is 20 to 70 dB under the median noise start on the extracted core (``make kick``). With the first cut's sink it was 0.03 to 1.55 uV in 10 mismatch samples at tt (not re-run), and the forced 3 sigma runs are not built, so the case stays open on the pending list.
-     - receive_typical, receive_mismatch; ``benches/kick.sp`` and ``benches/noise_start.sp`` at tt (``make records``)
+     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At each corner's calibrated code the nominal kick is 20 to 70 dB under the median noise start on the extracted core (``make kick``). With the pair's sides forced 3 sigma apart the receiver received without error at ff_cold and ss_hot (``make robustness``). With the first cut's sink the kick was 0.03 to 1.55 uV in 10 mismatch samples at tt, which was not re-run, so the case stays open on the pending list.
+     - receive_typical, receive_mismatch; ``make kick``; ``make robustness``; pending (kick_budget)
    * - The wideband regime was overstated: at 1.6 times critical the growth rate is about 1.3e8 per second, and holding 2.2e8 at ss_hot needs more than full scale.
      - serious
      - The pair works at gm/Id of 18.4 at ss_hot, full scale is 1.49 mA, and the critical codes of the extracted core lie at 6.7 (ff_cold) to 15.1 (ss_hot). At the calibrated codes the growth rate is 3.7e8 (ss_hot) to 4.9e8 (ss_cold) per second, and at tt a carrier 40 MHz off loses 3.2 dB.
@@ -142,10 +142,13 @@ Convergence
    ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). On the extracted core the two runs again both calibrated to code 28 and received all 8 bits, and the margins at the 52 strobes moved by 1.8 mV on average (rms 2.2 mV, 8.9 mV at the most, in a quiet window next to a carrier edge). The halved run took 432,910 time points and 1,257 s.
 
 Pattern offset, carrier phase and EN inside the ramp
-   ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. The pair offset forced to 3 sigma is not run, because the bench cannot reach the extracted pair's devices by name.
+   ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. With the pair's two sides forced 2.55 mV (3 sigma) apart either way, half on each side's extracted device, the receiver calibrated to code 17 at ff_cold and 50 at ss_hot and received without error in all four runs.
 
 Total noise
-   ``make total-noise`` runs the receiver with the source noise raised by the 15 dB allowance of noise_excess. It lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16). The sensitivity search (``make sensitivity``) is not run yet.
+   ``make total-noise`` runs the receiver with the source noise raised by the 15 dB allowance of noise_excess. It lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16).
+
+Sensitivity
+   ``make sensitivity`` lowers the carrier in 3 dB steps at tt and at ss_hot, where the decision margins are thinnest. With the source noise alone the pattern was received without error at every level run, down to -82 dBm at tt and -76 dBm at ss_hot, so neither search reached its floor. With the source noise raised by the 15 dB allowance it was received without error at -67, -64 and -61 dBm at tt and at ss_hot, against the 2 and 3 bit errors at -70 dBm above, so the lowest level with no error lies between -70 and -67 dBm at both. A single 9-bit pattern gives no bit error rate, and the model's estimate from ``.noise`` is not built.
 
 Kick against the noise start
    ``make kick`` runs ``benches/kick.sp``, ``benches/noise_start.sp`` and ``benches/growth.sp`` at each corner's calibrated code, all three timing the start from the middle of the DAC's turn-on (QS at 0.65 V) and extrapolating the growth from 1 mV to 30 mV back to it. That reference suits tt best, so the start amplitudes compare within a corner, not across corners.

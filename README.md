@@ -36,7 +36,7 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_d
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | not built | | open |
 
-With the source noise alone, as the locked rows define it, the receiver calibrates to code 28 at tt, 42 at ss_cold, 50 at ss_hot and 17 at ff_cold and receives the pattern without error at all four. With the source noise raised by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make, it calibrates to code 25 at tt and loses 2 of 8 bits. The noise-limited sensitivity is not estimated yet, because the model is not built.
+With the source noise alone, as the locked rows define it, the receiver calibrates to code 28 at tt, 42 at ss_cold, 50 at ss_hot and 17 at ff_cold and receives the pattern without error at all four. With the source noise raised by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make, it calibrates to code 25 at tt and loses 2 of 8 bits. The lowest input level with no bit error, from `make sensitivity` in 3 dB steps, is -82 dBm or lower at tt and -76 dBm or lower at ss_hot with the source noise alone (no level run failed), and -67 dBm at both with the total noise. These are single 9-bit patterns, not a bit error rate, and the model's noise-limited estimate is not built.
 
 `signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
@@ -57,7 +57,7 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`: `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`: `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Layout of the tree
 
