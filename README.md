@@ -36,7 +36,15 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_d
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | not built | | open |
 
-With the source noise alone, as the locked rows define it, the receiver calibrates to code 28 at tt, 42 at ss_cold, 50 at ss_hot and 17 at ff_cold and receives the pattern without error at all four. With the source noise raised by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make, it calibrates to code 25 at tt and loses 2 of 8 bits. The lowest input level with no bit error, from `make sensitivity` in 3 dB steps, is -82 dBm or lower at tt and -76 dBm or lower at ss_hot with the source noise alone (no level run failed), and -67 dBm at both with the total noise. These are single 9-bit patterns, not a bit error rate, and the model's noise-limited estimate is not built.
+The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make (CI runs it at tt, `make total-noise` at every corner):
+
+| Corner | Source noise: code, bit errors | Total noise: code, bit errors |
+|---|---|---|
+| tt | 28, 0 | 25, 2 |
+| ss_cold | 42, 0 | 39, 1 |
+| ss_hot | 50, 0 | 46, 3 |
+| ff_cold | 17, 0 | 16, 8 |
+ The lowest input level with no bit error, from `make sensitivity` in 3 dB steps, is -82 dBm or lower at tt and -76 dBm or lower at ss_hot with the source noise alone (no level run failed), and -67 dBm at both with the total noise. These are single 9-bit patterns, not a bit error rate, and the model's noise-limited estimate is not built.
 
 `signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
