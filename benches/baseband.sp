@@ -65,7 +65,7 @@ roffstb offstb_s offstb 500
 xoff offp offn offstb offdec vdd 0 pufra_cmp
 coffdec offdec 0 5f
 
-.save v(vdd) v(outp) i(vacp) v(ectl) v(env) v(envref) v(intp) v(intn) v(xint.tail) v(strobe) v(dec)
+.save v(vdd) v(outp) i(vacp) v(ectl) v(env) v(envref) v(intp) v(intn) v(xint.ss) v(strobe) v(dec)
 + v(offp) v(offn) v(offdec) i(vmbias) i(vmdet) i(vmint) i(vmcmp)
 + i(vmdac) i(vmvbi) i(vmidet) i(vmith) i(vmiint)
 
@@ -110,12 +110,12 @@ foreach duration 0 20 40 50 55 60 65 70 75 80 85 90 100 125
   meas tran decs find v(dec) at=374n
   meas tran intps find v(intp) at=312.5n
   meas tran intns find v(intn) at=312.5n
-  meas tran tails find v(xint.tail) at=245n
+  meas tran tails find v(xint.ss) at=245n
   echo "$duration $&difs $&decs $&intps $&intns $&tails" >> sweep.txt
 end
 
 * one whole quench period with fast envelope edges: timing, supply and offset
-alter @venv[pwl] = [ 0 0 150e-9 0 150.5e-9 0.3 250e-9 0.3 250.5e-9 0 ]
+alter @venv[pwl] = [ 0 0 125e-9 0 125.5e-9 0.3 250e-9 0.3 250.5e-9 0 ]
 tran 0.1n 625n
 let ed = v(env) - v(envref)
 let level = missing
@@ -126,8 +126,8 @@ let rise10 = missing
 let rise90 = missing
 let fall90 = missing
 let fall10 = missing
-meas tran rise10 when ed=$&low rise=1 from=149n to=160n
-meas tran rise90 when ed=$&high rise=1 from=149n to=160n
+meas tran rise10 when ed=$&low rise=1 from=124n to=135n
+meas tran rise90 when ed=$&high rise=1 from=124n to=135n
 meas tran fall90 when ed=$&high fall=1 from=250n to=270n
 meas tran fall10 when ed=$&low fall=1 from=250n to=270n
 let half = v(vdd)[0] / 2

@@ -60,6 +60,12 @@ Base current of 0.2 mA
 ``linearize`` starts a new plot
    A ``wrdata`` of vectors that were not linearized failed with "no such vector" after ``linearize``. Vectors are written before linearizing, or linearized together.
 
+The extracted tank sat 36 MHz low
+   Sized on the schematic with 15 fF of estimated wiring a side, the tank resonated at 915.9 MHz, but with the drawn leaves extracted it fell to 879.9 MHz at tt, because the pair's and the MIMs' wiring adds about 0.2 pF across the tank (122 fF between OUTP and OUTN alone). The two MIM halves went from 23 x 21.5 um to 21.5 x 20.9 um, and the wire loads in ``spice/pufra_core.sp`` now stand only for the runs between the leaves, which put the extracted tank at 914.2 MHz (range bench). The schematics alone now resonate near 953 MHz, so every bench takes the leaves extracted.
+
+The first-cut baseband bench lost its probe
+   ``benches/baseband.sp`` read the integrator's old tail node and drove a 100 ns envelope in its whole-period case, which the new decision counts as 0, so DEC never rose and the run was void. It now reads the steering tail (SS) and drives 125 ns of envelope.
+
 Integrated noise underflowed near critical
    The noise bench first read ngspice's integrated totals (``onoise_total`` in the noise2 plot). At tt the last lossy code is 10, and there the totals came out as 1.9e-15 V with every device at zero, while the density was a clean peak of 1.8e-7 V per root hertz. ngspice integrates each interval as a power law, and across 0.1 to 1 MHz at 915 MHz the density's log-log slope runs into the hundreds, so the power law's coefficient underflows. The bench now squares the noise1 densities and integrates them itself with the trapezoid rule over 261 points.
 
