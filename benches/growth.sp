@@ -3,6 +3,9 @@
 .include spice/pufra_coil.sp
 .include spice/pufra_core.sp
 .param code=25
+* time step, at most 0.05 ns while the tank starts
+.param step=20p
+.csparam stepc={step}
 * -70 dBm available from 50 ohm is 200 uV peak open-circuit
 .param carrier_peak=200u
 
@@ -33,7 +36,7 @@ vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
 .control
 save outp outn xcore.xdac.qs
-tran 20p 150n
+tran $&stepc 150n
 let vdiff = v(outp) - v(outn)
 * QS at 0.65 V is the middle of the units' turn-on at tt, the reference for the start amplitude
 meas tran tref when v(xcore.xdac.qs)=0.65 rise=1

@@ -3,6 +3,9 @@
 .include spice/pufra_coil.sp
 .include spice/pufra_core.sp
 .param code=25
+* time step, at most 0.05 ns while the tank starts
+.param step=20p
+.csparam stepc={step}
 
 vsupply vdd 0 {vdd}
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
@@ -30,7 +33,7 @@ vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
 .control
 save outp outn xcore.xdac.qs
-tran 20p 400n
+tran $&stepc 400n
 let vdiff = v(outp) - v(outn)
 * QS at 0.65 V is the middle of the units' turn-on at tt, the reference for the start amplitude
 meas tran tref when v(xcore.xdac.qs)=0.65 rise=1

@@ -3,6 +3,9 @@
 .include spice/pufra_coil.sp
 .include spice/pufra_core.sp
 .param code=37
+* time step, at most 0.05 ns while the tank starts
+.param step=20p
+.csparam stepc={step}
 
 vsupply vdd 0 {vdd}
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
@@ -37,7 +40,7 @@ vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 .control
 save outp outn xcore.xdac.qs
 set xtrtol=7
-tran 20p 5.02u
+tran $&stepc 5.02u
 let vdiff = v(outp) - v(outn)
 let window = 0
 while window < 10

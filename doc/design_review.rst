@@ -182,7 +182,7 @@ Kick against the noise start
         - 20
         - 4.6e8
 
-   The mismatch samples of the kick were run on the first cut only (0.03 to 1.55 uV at tt and code 37 in 10 samples).
+   The three decks step at 20 ps. With the step halved at tt and code 28 (``--at step=10p``), the kick moved from 0.01302 to 0.01299 uV, the growth rate from 3.883e8 to 3.886e8 per second, and the ten noise starts by 3 % at the most (median 8.58 and 8.57 uV). The mismatch samples of the kick were run on the first cut only (0.03 to 1.55 uV at tt and code 37 in 10 samples).
 
 Timing of the resolved receiver
    The 28.5 us receiver run with a 4 GHz single-sine probe took 361,000 time points and 1,300 s at tt on the schematic, past 25 minutes with eight runs sharing the machine. The quadrature probe at 3 GHz, a 100 ns window and a 1 ns coarse step brought the extracted run at tt to 253,345 time points and 778 s, and the slowest corner (ss_hot) to 824 s, with eight receiver runs sharing 8 cores.
