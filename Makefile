@@ -77,6 +77,11 @@ receive: all
 noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check
 
+# the logic bench and the reset test in Icarus
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
 # recorded runs, not part of CI
 timing: all
 	signoff sim benches/records.toml receiver --corner tt --samples 0 --at stop_us=2

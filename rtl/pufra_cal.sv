@@ -2,13 +2,19 @@
 
 // Calibration and reception logic of Pufra. A 4-bit counter of the 32 MHz
 // clock makes the 2 MHz quench, and each quench period is one window with one
-// comparator decision. After enable we run a successive-approximation search
-// of the tail code over 13 windows, back the result off by about a 32nd
-// of its tail current and raise done. From then on the slicer frames bits of
-// four windows from each start bit and votes each bit from its windows.
+// comparator decision. After enable we search the tail code with 8 up/down
+// decisions over 14 windows, back the result off by about a 32nd of its tail
+// current and raise done. From then on the slicer frames bits of four windows
+// from each start bit and votes each bit from its windows.
 module pufra_cal #(
     parameter int CODE_MIN = 12,
-    parameter int CODE_MAX = 58
+    parameter int CODE_MAX = 58,
+    // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
+    // right shift: the code drops by (code + TAIL_BASE) / 32, rounded to nearest
+    // with halves up, so code 28 goes to 27 and code 63 to 61. A sixteenth took
+    // the -70 dBm windows at ss_hot down onto the comparator's threshold.
+    parameter int TAIL_BASE = 4,
+    parameter int BACKOFF_SHIFT = 5
 ) (
     input  logic       clk,
     input  logic       en,
@@ -22,13 +28,6 @@ module pufra_cal #(
     output logic       done,
     output logic       calerr
 );
-
-  // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
-  // right shift: the code drops by (code + TAIL_BASE) / 32, rounded to nearest
-  // with halves up, so code 28 goes to 27 and code 63 to 61. A sixteenth took
-  // the -70 dBm windows at ss_hot down onto the comparator's threshold.
-  localparam int TAIL_BASE = 4;
-  localparam int BACKOFF_SHIFT = 5;
 
   // enable synchroniser, asserts reset asynchronously
   logic [1:0] enable_sync;
@@ -70,31 +69,49 @@ module pufra_cal #(
       rst        <= ~(windows_next & (count_next <= 4'd11));
     end
 
-  // SAR step length: bits 5 to 0 get 1, 1, 2, 2, 3 and 4 windows
-  logic [5:0] trial;
-  logic [1:0] step_window;
-  logic [1:0] step_last;
-  logic       crossed;
-  logic       searching;
+  // Search schedule. Icarus takes no array parameters, so each table is a flat
+  // vector with the first decision in its top field. After decision k the
+  // trial code moves down by STEPS[k] if any of its windows crossed, up if
+  // none did, and later steps can undo an early decision that went too high.
+  localparam int DECISIONS = 8;
+  localparam int WINDOW_BITS = 3;
+  localparam int STEP_BITS = 6;
+  localparam logic [WINDOW_BITS*DECISIONS-1:0] DECISION_WINDOWS =
+      {3'd1, 3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3};
+  localparam logic [STEP_BITS*(DECISIONS-1)-1:0] STEPS =
+      {6'd16, 6'd8, 6'd4, 6'd2, 6'd2, 6'd1, 6'd1};
+  localparam logic [5:0] START_CODE = 6'd32;
 
-  always_comb
-    case (trial)
-      6'b100000, 6'b010000: step_last = 2'd0;
-      6'b001000, 6'b000100: step_last = 2'd1;
-      6'b000010:            step_last = 2'd2;
-      default:              step_last = 2'd3;
-    endcase
+  logic [2:0]             decision;
+  logic [WINDOW_BITS-1:0] decision_window;
+  logic [WINDOW_BITS-1:0] last_window;
+  logic [STEP_BITS-1:0]   step;
+  logic                   last_decision;
+  logic                   crossed;
+  logic                   searching;
 
-  // A step clears its bit if any of its windows crossed.
+  assign last_decision = decision == 3'(DECISIONS - 1);
+  assign last_window   = DECISION_WINDOWS[WINDOW_BITS*(DECISIONS-1-int'(decision)) +: WINDOW_BITS] - 1'b1;
+  assign step          = last_decision ? '0 : STEPS[STEP_BITS*(DECISIONS-2-int'(decision)) +: STEP_BITS];
+
+  // next trial code, clamped to 0..63
   logic       crossed_now;
-  logic [5:0] resolved;
+  logic [6:0] raised;
+  logic [5:0] stepped;
 
   assign crossed_now = crossed | dec;
-  assign resolved    = crossed_now ? (code & ~trial) : code;
+  assign raised      = {1'b0, code} + 7'(step);
+  assign stepped     = crossed_now ? (code < step ? 6'd0 : code - step)
+                                   : (raised > 7'd63 ? 6'd63 : raised[5:0]);
+
+  // The last trial code is the first one above the result if it crossed.
+  logic [5:0] resolved;
+
+  assign resolved = crossed_now && code != 6'd0 ? code - 6'd1 : code;
 
   // back-off and plausibility
-  logic [6:0] tail_rounded;
-  logic [2:0] margin;
+  logic [7:0] tail_rounded;
+  logic [7:0] margin;
   logic       underflow;
   logic [5:0] backed;
   logic       too_low;
@@ -102,12 +119,12 @@ module pufra_cal #(
   logic [5:0] final_code;
   logic       final_error;
 
-  assign tail_rounded = {1'b0, resolved} + 7'(TAIL_BASE + (1 << (BACKOFF_SHIFT - 1)));
-  assign margin       = 3'(tail_rounded >> BACKOFF_SHIFT);
-  assign underflow    = {3'b000, margin} > resolved;
-  assign backed       = underflow ? 6'd0 : resolved - {3'b000, margin};
-  assign too_low      = backed < 6'(CODE_MIN);
-  assign too_high     = backed > 6'(CODE_MAX);
+  assign tail_rounded = {2'b00, resolved} + 8'(TAIL_BASE + (1 << (BACKOFF_SHIFT - 1)));
+  assign margin       = tail_rounded >> BACKOFF_SHIFT;
+  assign underflow    = margin > {2'b00, resolved};
+  assign backed       = underflow ? 6'd0 : resolved - margin[5:0];
+  assign too_low      = {2'b00, backed} < 8'(CODE_MIN);
+  assign too_high     = {2'b00, backed} > 8'(CODE_MAX);
   assign final_code   = too_low ? 6'(CODE_MIN) : (too_high ? 6'(CODE_MAX) : backed);
   assign final_error  = (resolved == 6'd0) | (resolved == 6'd63) | underflow | too_low | too_high;
 
@@ -115,24 +132,24 @@ module pufra_cal #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      code         <= 6'b100000;
-      trial        <= 6'b100000;
-      step_window  <= 2'd0;
-      crossed      <= 1'b0;
-      searching    <= 1'b1;
-      search_error <= 1'b0;
-      done         <= 1'b0;
-      calerr       <= 1'b0;
+      code            <= START_CODE;
+      decision        <= 3'd0;
+      decision_window <= '0;
+      crossed         <= 1'b0;
+      searching       <= 1'b1;
+      search_error    <= 1'b0;
+      done            <= 1'b0;
+      calerr          <= 1'b0;
     end else begin
       if (decide && searching) begin
-        if (step_window != step_last) begin
-          step_window <= step_window + 2'd1;
-          crossed     <= crossed_now;
-        end else if (!trial[0]) begin
-          code        <= resolved | (trial >> 1);
-          trial       <= trial >> 1;
-          step_window <= 2'd0;
-          crossed     <= 1'b0;
+        if (decision_window != last_window) begin
+          decision_window <= decision_window + 1'b1;
+          crossed         <= crossed_now;
+        end else if (!last_decision) begin
+          code            <= stepped;
+          decision        <= decision + 3'd1;
+          decision_window <= '0;
+          crossed         <= 1'b0;
         end else begin
           code         <= final_code;
           search_error <= final_error;
@@ -152,15 +169,21 @@ module pufra_cal #(
   logic       in_frame;
   logic [5:0] frame_window;
   logic [2:0] history;
-  logic [1:0] start_votes;
   logic [2:0] bit_votes;
   logic       bit_value;
   logic       bit_ready;
+  logic       start_failed;
 
   // history[2] is the first window of the four, dec the last
-  assign start_votes = 2'(history[1]) + 2'(history[0]) + 2'(dec);
-  assign bit_votes   = 3'(history[2]) + 3'(history[1]) + 3'(history[0]) + 3'(dec);
-  assign bit_ready   = in_frame && frame_window[1:0] == 2'd3 && frame_window != 6'd3;
+  assign bit_votes = 3'(history[2]) + 3'(history[1]) + 3'(history[0]) + 3'(dec);
+  assign bit_ready = in_frame && frame_window[1:0] == 2'd3 && frame_window != 6'd3;
+
+  // A start needs its first two windows decided 1 and one of the other two.
+  // A lone noise window is dropped at the next window, so it can never open a
+  // frame two windows ahead of a real start bit. The second window is judged
+  // as it arrives, so the window after it can already open a new frame.
+  assign start_failed = (frame_window == 6'd1 && !dec) ||
+                        (frame_window == 6'd3 && !history[0] && !dec);
 
   // With one edge window wrong a bit has 3 or 1 ones. A tie of 2 is decided
   // by the two middle windows, which never share a transmitter edge.
@@ -184,8 +207,7 @@ module pufra_cal #(
           frame_window <= 6'd1;
         end else begin
           frame_window <= frame_window + 6'd1;
-          if (frame_window == 6'd3 && start_votes < 2'd2) in_frame <= 1'b0;
-          if (frame_window == 6'd35) in_frame <= 1'b0;
+          if (start_failed || frame_window == 6'd35) in_frame <= 1'b0;
         end
 
         if (bit_ready) data <= bit_value;

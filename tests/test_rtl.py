@@ -13,7 +13,8 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "pufra
 
 CODE_MIN = 12
 CODE_MAX = 58
-STEP_WINDOWS = [1, 1, 2, 2, 3, 4]
+DECISION_WINDOWS = [1, 1, 1, 2, 2, 2, 2, 3]
+STEPS = [16, 8, 4, 2, 2, 1, 1]
 
 VERDICT = re.compile(r"^VERDICT (PASS|FAIL) failures=(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (.*)$")
@@ -29,25 +30,36 @@ def expected_code(sar):
     return min(max(code, CODE_MIN), CODE_MAX), error
 
 
+def expected_search(crosses):
+    """Up/down search; crosses(code) decides one window. Returns (trial code of each window, result)."""
+    trial = 32
+    codes = []
+    for index, count in enumerate(DECISION_WINDOWS):
+        crossed = False
+        for _ in range(count):
+            codes.append(trial)
+            crossed |= bool(crosses(trial))
+        if index < len(STEPS):
+            trial = max(trial - STEPS[index], 0) if crossed else min(trial + STEPS[index], 63)
+    return codes, max(trial - 1, 0) if crossed else trial
+
+
 def expected_sar(windows):
-    """SAR result of 13 window decisions: a step clears its bit if any window crossed."""
-    code = 0
-    index = 0
-    for bit, count in zip(range(5, -1, -1), STEP_WINDOWS):
-        if not any(windows[index:index + count]):
-            code |= 1 << bit
-        index += count
-    return code
+    """Search result of 14 window decisions, taken in order."""
+    decisions = iter(windows)
+    return expected_search(lambda code: next(decisions))[1]
 
 
 def expected_bits(windows):
-    """Slicer reference: start on a 1, two of the next three windows, 8 bits of 4 windows."""
+    """Slicer reference: a start is 1, 1 and one 1 of the next two windows; 8 bits of 4 windows follow."""
     bits = []
     index = 0
     while index + 36 <= len(windows):
         if not windows[index]:
             index += 1
-        elif sum(windows[index + 1:index + 4]) < 2:
+        elif not windows[index + 1]:
+            index += 2
+        elif not (windows[index + 2] or windows[index + 3]):
             index += 4
         else:
             for bit in range(1, 9):
@@ -119,13 +131,18 @@ def run_case(bench, *plusargs):
 
 def check_calibration(figures, sar):
     code, calerr = expected_code(sar)
+    decisions = [int(value) for value in figures["window_decisions"].split()]
+    assert len(decisions) == sum(DECISION_WINDOWS)
+    remaining = iter(decisions)
+    codes, result = expected_search(lambda trial: next(remaining))
+    assert [int(value) for value in figures["trial_codes"].split()] == codes
+    assert result == sar
     assert int(figures["sar_code"]) == sar
     assert int(figures["code"]) == code
     assert int(figures["calerr"]) == int(calerr)
-    assert figures["step_windows"].split() == [str(count) for count in STEP_WINDOWS]
 
-    # EN is synchronised in one or two clocks, then 14 quench periods
-    assert 7.031 < float(figures["done_us"]) <= 7.063
+    # EN is synchronised in one or two clocks, then 15 quench periods
+    assert 7.531 < float(figures["done_us"]) <= 7.563
 
 
 # expected codes of the reference itself
@@ -167,19 +184,11 @@ def test_reset(bench):
     check_calibration(figures, 37)
 
 
-# Seed 17 puts a false one in the window just before the second start bit,
-# whose edge window is decided 0. The 2-of-3 start vote accepts that frame two
-# windows early and three of its bits are wrong.
+# Seed 17 puts a false one two windows before the second start bit, whose
+# edge window is decided 0. The start rule drops it at the next window.
 @pytest.mark.parametrize(
     "edge_policy, edge_offset, seed",
-    [
-        (1, 30.0, 11),
-        (2, 95.0, 12),
-        (0, 60.0, 13),
-        (0, 110.0, 14),
-        pytest.param(0, 60.0, 17, marks=pytest.mark.xfail(
-            strict=True, reason="false one just before a start bit misframes it")),
-    ],
+    [(1, 30.0, 11), (2, 95.0, 12), (0, 60.0, 13), (0, 110.0, 14), (0, 60.0, 17)],
     ids=["edge_new", "edge_old", "edge_random_60", "edge_random_110", "false_one_before_start"],
 )
 def test_frames(bench, edge_policy, edge_offset, seed):
@@ -192,40 +201,92 @@ def test_frames(bench, edge_policy, edge_offset, seed):
     assert figures["received"] == first + second
 
 
-# Scripted decisions: each multi-window step crosses in one window only, then
-# every 4-window pattern once, a rejected start and a start with its edge
-# window last.
-CALIBRATION_SCRIPT = "0" "1" "10" "01" "001" "0100"
+# Scripted decisions: each multi-window decision crosses in one window only,
+# then noise that must not open a frame (1 0, 1 1 0 0), every 4-window pattern
+# once, and a start with its last window decided 0.
+CALIBRATION_SCRIPT = "0" "1" "0" "10" "01" "10" "01" "010"
 RECEPTION_SCRIPT = (
-    "0000" "1001" "000" "1010" "00"
+    "0000" "1001" "000" "1010" "00" "1100" "0"
     "1111" + "".join(f"{value:04b}" for value in range(8)) + "00000"
     "1110" + "".join(f"{value:04b}" for value in range(8, 16)) + "0000"
 )
 
 
-def test_script(bench):
-    script = CALIBRATION_SCRIPT + RECEPTION_SCRIPT
-    figures = run_case(bench, "case=script", f"windows={script}")
+def run_script(bench, reception):
+    figures = run_case(bench, "case=script", f"windows={CALIBRATION_SCRIPT + reception}")
     sar = expected_sar([int(c) for c in CALIBRATION_SCRIPT])
-    assert sar == 0b100000
+    assert sar == 37
     check_calibration(figures, sar)
+    return figures
+
+
+def test_script(bench):
+    figures = run_script(bench, RECEPTION_SCRIPT)
     bits = expected_bits([int(c) for c in RECEPTION_SCRIPT])
     assert len(bits) == 16
     assert figures["received"] == "".join(str(b) for b in bits)
+
+
+def aligned_frame(data, edges_old):
+    """Windows of a start bit and 8 bits, the first window of each bit an edge window."""
+    windows = []
+    level = 0
+    for bit in [1] + data:
+        edge = level if edges_old and bit != level else bit
+        windows += [edge, bit, bit, bit]
+        level = bit
+    return windows
+
+
+# A false one in the window just before a start whose edge window is decided 1
+# frames the pattern one window early. Every bit then holds one window of the
+# bit before it, and an edge window decided as the old level makes a 2 to 2 tie
+# that the middle windows decide wrongly.
+@pytest.mark.xfail(strict=True, reason="false one directly before a start, then edges decided as the old level")
+def test_false_one_before_start_edges_old(bench):
+    data = [0, 1, 0, 1, 0, 1, 0, 1]
+    frame = aligned_frame(data, edges_old=True)
+    frame[0] = 1
+    reception = "0000" "1" + "".join(str(w) for w in frame) + "0000"
+    figures = run_script(bench, reception)
+    assert figures["received"] == "".join(str(b) for b in data)
 
 
 def test_expected_bits():
     start = [1, 1, 1, 1]
     one, zero, tie_one, tie_zero = [0, 1, 1, 1], [1, 0, 0, 0], [0, 1, 1, 0], [1, 0, 0, 1]
     frame = start + one + zero + tie_one + tie_zero + one + one + zero + zero
-    assert expected_bits([0, 1, 0, 0, 1] + frame) == [1, 0, 1, 0, 1, 1, 0, 0]
+    sent = [1, 0, 1, 0, 1, 1, 0, 0]
+    assert expected_bits([0, 0, 0] + frame) == sent
     assert expected_bits(frame[:-1]) == []
+
+    # lone noise windows 2, 3 and 4 before the start, and a pair of them
+    assert expected_bits([1, 0] + frame) == sent
+    assert expected_bits([0, 1, 0, 0, 0] + frame) == sent
+    assert expected_bits([1, 0, 0] + frame) == sent
+    assert expected_bits([1, 1, 0, 0] + frame) == sent
+
+    # the start's first window lost, or its last
+    assert expected_bits([0] + frame[1:] + [0]) == sent[:1] + expected_bits(frame[1:] + [0])[1:]
+    assert expected_bits([1, 1, 1, 0] + frame[4:]) == sent
+
+
+def test_expected_search():
+    codes, result = expected_search(lambda code: code > 20)
+    assert codes == [32, 16, 24, 20, 20, 22, 22, 20, 20, 21, 21, 20, 20, 20]
+    assert result == 20
+    assert expected_search(lambda code: code > 63)[1] == 63
+    assert expected_search(lambda code: True)[1] == 0
 
 
 def test_expected_sar():
-    assert expected_sar([0] * 13) == 63
-    assert expected_sar([1] * 13) == 0
-    assert expected_sar([0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 0b101110
+    assert expected_sar([0] * 14) == 63
+    assert expected_sar([1] * 14) == 0
+    assert expected_sar([int(c) for c in CALIBRATION_SCRIPT]) == 37
+
+    # a false crossing at the first decision is undone by the later steps
+    assert expected_sar([1] + [0] * 13) == 34
+    assert expected_sar([0, 1] + [0] * 12) == 50
 
 
 # parser

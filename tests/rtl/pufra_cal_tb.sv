@@ -248,29 +248,34 @@ module pufra_cal_tb;
     if (!done) fail("done never rose");
   endtask
 
-  // Step lengths from the trial codes: a step repeats its code.
+  // Every window of a decision keeps its trial code, and the code moves
+  // between decisions unless it is held at 0 or 63.
   task automatic report_calibration();
-    int run, step, expected[6], sar, crossed;
-    string lengths;
-    expected = '{1, 1, 2, 2, 3, 4};
+    int windows[8], first, crossed, sar;
+    string codes, decisions;
+    windows = '{1, 1, 1, 2, 2, 2, 2, 3};
     $display("calibration_windows = %0d", calibration_windows);
-    if (calibration_windows != 13) fail("calibration did not take 13 windows");
-    lengths = "";
-    run = 1;
-    step = 0;
-    for (int i = 1; i <= 13 && i <= calibration_windows; i++) begin
-      if (i < 13 && window_codes[i] == window_codes[i-1]) run++;
-      else begin
-        lengths = {lengths, $sformatf(" %0d", run)};
-        if (step < 6 && run != expected[step]) fail("wrong window count in a SAR step");
-        step++;
-        run = 1;
-      end
+    if (calibration_windows != 14) fail("calibration did not take 14 windows");
+    codes = "";
+    decisions = "";
+    for (int i = 0; i < 14 && i < calibration_windows; i++) begin
+      codes = {codes, $sformatf(" %0d", window_codes[i])};
+      decisions = {decisions, $sformatf(" %0d", window_decisions[i])};
     end
-    $display("step_windows =%s", lengths);
+    $display("trial_codes =%s", codes);
+    $display("window_decisions =%s", decisions);
+    first = 0;
+    for (int k = 0; k < 8 && calibration_windows >= 14; k++) begin
+      for (int i = first + 1; i < first + windows[k]; i++)
+        if (window_codes[i] !== window_codes[first]) fail("trial code moved inside a decision");
+      if (k > 0 && window_codes[first] === window_codes[first-1]
+          && window_codes[first] != 0 && window_codes[first] != 63)
+        fail("trial code did not move between decisions");
+      first += windows[k];
+    end
     crossed = 0;
-    for (int i = 9; i < 13; i++) if (window_decisions[i] === 1'b1) crossed = 1;
-    sar = crossed ? window_codes[12] & 6'b111110 : window_codes[12];
+    for (int i = 11; i < 14; i++) if (window_decisions[i] === 1'b1) crossed = 1;
+    sar = crossed && window_codes[13] != 0 ? window_codes[13] - 1 : window_codes[13];
     $display("sar_code = %0d", sar);
     $display("code = %0d", code);
     $display("calerr = %0d", calerr);
