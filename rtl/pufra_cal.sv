@@ -186,8 +186,9 @@ module pufra_cal #(
                         (frame_window == 6'd3 && !history[0] && !dec);
 
   // With one edge window wrong a bit has 3 or 1 ones. A tie of 2 is decided
-  // by the two middle windows, which never share a transmitter edge.
-  assign bit_value = bit_votes >= 3'd3 || (bit_votes == 3'd2 && history[1] && history[0]);
+  // by the third window, which lies inside the bit whether the frame opened on
+  // the start's edge window, after it, or one window early on a false one.
+  assign bit_value = bit_votes >= 3'd3 || (bit_votes == 3'd2 && history[0]);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

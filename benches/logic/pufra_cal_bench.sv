@@ -497,11 +497,8 @@ module pufra_cal_bench;
   endtask
 
   task automatic run_frames();
-    int known_cases, known_misses;
     logic [7:0] first, second;
     bit frame_ok;
-    known_cases = 0;
-    known_misses = 0;
     for (int whole = 0; whole < 4; whole++)
       for (int o = 0; o < 6; o++)
         for (int policy = EDGE_NEW; policy <= EDGE_RANDOM; policy++)
@@ -514,19 +511,10 @@ module pufra_cal_bench;
             calibrate(5.0 + o);
             send_frames(first, second, whole, frame_offsets[o], edge_t'(policy), distance, TX_BITS * 4 + 8, frame_ok);
 
-            // A false window just before a start whose edge window is decided
-            // 1 frames one window early, so each bit holds a window of the bit
-            // before it and cannot take a wrong edge window as well.
-            if (distance == 1 && policy == EDGE_RANDOM && frame_offsets[o] < Q_WIDTH) begin
-              known_cases++;
-              known_misses += !frame_ok;
-            end else
-              check(GROUP_FRAMES, frame_ok,
-                    $sformatf("frames %0d windows and %0.0f ns in, %s edges, false window %0d before: %0d bits",
-                              whole, frame_offsets[o], edge_names[policy], distance, received_count));
+            check(GROUP_FRAMES, frame_ok,
+                  $sformatf("frames %0d windows and %0.0f ns in, %s edges, false window %0d before: %0d bits",
+                            whole, frame_offsets[o], edge_names[policy], distance, received_count));
           end
-    $display("known limit: false window just before a start with random edge decisions, %0d of %0d cases misread (not counted)",
-             known_misses, known_cases);
   endtask
 
   // en dropped mid-calibration and mid-frame
