@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots flow clean
 
 all: netlists rtl noise layout extraction
 
@@ -76,6 +76,10 @@ receive: all
 
 noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check
+
+# calibration logic through the stock ORFS flow, in build/flow
+flow:
+	flow/run.sh
 
 # recorded runs, not part of CI
 timing: all
