@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots flow clean
 
 all: netlists rtl noise layout extraction
 
@@ -81,6 +81,10 @@ noise-check: noise
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# calibration logic through the stock ORFS flow, in build/flow
+flow:
+	flow/run.sh
 
 # recorded runs, not part of CI
 timing: all
