@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots flow clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots logic flow clean
 
 all: netlists rtl noise layout extraction
 
@@ -78,7 +78,6 @@ noise-check: noise
 	$(PYTHON) benches/noise_check.py build/noise_check
 
 # the logic bench and the reset test in Icarus
-.PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
 

@@ -47,9 +47,42 @@ The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is hi
 
 Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 2:3 pair and fires once the envelope is about 14 mV up, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. INTP also loses 1 uA throughout. At the strobe, INTP minus INTN is therefore positive when the detector fired about 50 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1.
 
-After EN rises and is synchronised, one quench period clears the integrator, and a successive-approximation search then sets the tail code in 13 windows (1, 1, 2, 2, 3 and 4 windows for bits 5 to 0). A step clears its bit when any of its windows crosses, so the search lands on the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises 7.04 us after EN.
+After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows. The trial code starts at 32. Each decision is taken at one trial code over 1, 1, 1, 2, 2, 2, 2 and 3 windows, and it counts as crossed when any of its windows is decided 1. After each of the first seven decisions the trial code moves down by 16, 8, 4, 2, 2, 1 and 1 when it crossed and up by the same step when it did not, within 0 to 63. The steps add up to more than the 31 that a binary search needs, so a noisy early decision can be undone by the later ones. After the last decision the result is the trial code, or one less when it crossed, which is the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises about 7.54 us after EN.
 
-The slicer then waits for a window decided 1. It takes it as a start bit when two of the next three windows are 1, frames 8 data bits of four windows from it, and votes each bit: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie gives 1 only when both middle windows are 1. After the eighth bit it waits for the next start.
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Windows
+     - 1
+     - 1
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 3
+   * - Step after it
+     - 16
+     - 8
+     - 4
+     - 2
+     - 2
+     - 1
+     - 1
+     - result
+
+For example, when every window above code 28 crosses and none at or below it, the trial codes run 32, 16, 24, 28, 30, 28, 29 and 28, and the search ends at 28, which backs off to 27. CALERR is raised when the result is 0 or 63, when the back-off underflows, or when the backed-off code falls outside 12 to 58, where it is clamped.
+
+The slicer then waits for a start bit. A frame opens on two consecutive windows decided 1 followed by at least one 1 in the next two windows, so a lone noise window is dropped at the window after it and never frames a pattern two windows early. The frame holds the start bit and 8 data bits of four windows each. Each bit is voted: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie takes the third window, which lies inside the bit whether the frame opened on the start's edge window, on the window after it, or one window early on a noise window. After the eighth bit the slicer waits for the next start.
 
 Blocks
 ------

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of a whole sign-off run (make plots)."""
 import argparse
+import glob
+import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -11,8 +14,34 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import range_post  # noqa: E402
 import receiver_post  # noqa: E402
+import s11_post  # noqa: E402
 
 RUNS = "build/signoff/pufra/spec"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+
+
+class RunError(Exception):
+    pass
+
+
+def run_figures(folder):
+    """Figures that a run's post printed, from its post.log."""
+    path = os.path.join(folder, "post.log")
+    if not os.path.isfile(path):
+        raise RunError("no post.log in %s" % folder)
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def carrier_dbm(peak):
+    """Available power of a source of this peak EMF behind 50 ohm."""
+    return 10 * math.log10(peak ** 2 / (8 * 50) / 1e-3)
 
 
 def receiver_plot(path, output):
@@ -48,6 +77,74 @@ def range_plot(folders, output):
     axis.set_ylabel("net conductance at resonance, mS")
     axis.set_title("Range bench, Q on, extracted core, mismatch sample 1", fontsize=9)
     axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def s11_plot(folders, output):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, folder in folders:
+        sweep = s11_post.read_port(os.path.join(folder, s11_post.FILE))
+        frequencies = sorted({frequency for points in sweep.values() for frequency, _ in points})
+        worst = {frequency: -1e9 for frequency in frequencies}
+        for points in sweep.values():
+            for frequency, voltage in points:
+                worst[frequency] = max(worst[frequency], s11_post.s11_db(voltage))
+        axis.plot([frequency / 1e6 for frequency in frequencies], [worst[f] for f in frequencies], label=corner)
+    axis.axhline(-8, color="black", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency, MHz")
+    axis.set_ylabel("worst S11 over codes and Q, dB")
+    axis.set_title("S11 bench, extracted core, every tail code with Q on and off", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def level_points(folders):
+    """(dBm, bit errors) of every receiver run under the folders, from its carrier_peak."""
+    points = []
+    for folder in folders:
+        for run in sorted(glob.glob(os.path.join(folder, "spec", "receiver", "*"))):
+            match = re.search(r"carrier_peak_([0-9.eE+-]+)", os.path.basename(run))
+            peak = float(match.group(1)) if match else 200e-6
+            figures = run_figures(run)
+            if "bit_errors" not in figures:
+                raise RunError("no bit_errors in %s" % run)
+            points.append((carrier_dbm(peak), figures["bit_errors"]))
+    if not points:
+        raise RunError("no receiver runs under %s" % " ".join(folders))
+    return sorted(points)
+
+
+def level_plot(groups, output):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for label, style, folders in groups:
+        points = level_points(folders)
+        axis.plot([level for level, _ in points], [errors for _, errors in points], style, label=label)
+    axis.set_xlabel("carrier, dBm available")
+    axis.set_ylabel("bit errors of 8")
+    axis.set_ylim(-0.5, 8.5)
+    axis.set_title("Receiver, extracted core, one 9-bit pattern a level", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def code_plot(folder, output):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for index, corner in enumerate(CORNERS):
+        runs = sorted(glob.glob(os.path.join(folder, corner))) + sorted(glob.glob(os.path.join(folder, corner + "_sample_*")))
+        if not runs:
+            raise RunError("no receiver run at %s under %s" % (corner, folder))
+        for run in runs:
+            code = run_figures(run).get("code")
+            if code is None:
+                raise RunError("no code in %s" % run)
+            axis.plot(index, code, "o" if "_sample_" not in run else "x", color="tab:blue" if "_sample_" not in run else "tab:orange")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("calibrated code")
+    axis.set_ylim(0, 63)
+    axis.set_title("Calibrated code, receiver bench (o nominal, x mismatch samples)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

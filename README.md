@@ -67,6 +67,21 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`: `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
+## Calibration logic
+
+`rtl/pufra_cal.sv` holds the quench sequencer, the calibration search and the bit slicer (the datasheet's Operation section). `make logic` runs `benches/logic.py`, which compiles and runs two Icarus benches. The self-checking bench `benches/logic/pufra_cal_bench.sv` drives the logic from a model of the analog decision, a per-window crossing probability against code with seeded noise, and checks the search's landing, the back-off and every CALERR case, DONE within 8 us, framing and votes at every pattern offset with false and edge windows, re-arming, and EN dropped mid-calibration and mid-frame. It prints `failures`. The reset test `benches/logic/pufra_cal_reset.sv` starts the logic from an unknown state and counts every unknown output after reset (`unknown_outputs`). Both are the `logic` bench of `signoff/pufra.toml`.
+
+The logic is taken through the stock OpenROAD flow for sky130hd by `flow/run.sh`. `make flow` runs it into build/flow, and the `flow` bench of signoff/pufra.toml runs it in the bench's own folder. Yosys reads the RTL with its slang frontend. The flow places and routes the block at 30 % utilisation and repairs and times it at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, with a 5 % derate on cells and nets from flow/pufra_cal.sdc. Afterwards `flow/flow_report.py` prints the worst slack of the two corners from the final stage and the violation count of detailed routing. A run takes about 3 minutes on 2 threads.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 31.25 ns | the 32 MHz clock |
+| dec | input delay 15.6 ns max, 0 min | the comparator decides on STROBE two clocks before the sampling edge, and is timed as one cycle |
+| en | 10 ns bound, no hold check | it clears the enable synchroniser asynchronously and its release is synchronised inside |
+| outputs | output delay 7.8 ns max, 0 min, 10 fF load | they drive kit buffers into the analog blocks, which sample nothing on clk |
+
+The flow's GDS is not checked with KLayout's DRC or LVS here, because the logic is judged by its rows in `signoff/pufra.toml` and is not placed beside the analog core in this release.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -74,6 +89,7 @@ Recorded runs that are not part of CI are make targets, and their results are wr
 | xschem/ | leaf schematics, one block a file |
 | spice/ | pufra_core.sp, pufra_coil.sp and the top pufra_rx.sp |
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow of pufra_cal: run script, configuration, SDC and report reader |
 | layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac, and their extraction script |
 | benches/ | ngspice decks and the scripts that measure them |
 | signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
