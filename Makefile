@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots clean model model-convergence sar-sizing
 
 all: netlists rtl noise layout extraction
 
@@ -141,3 +141,22 @@ sensitivity: all
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the receiver model's bench at tt: block runs, the model, and the transistor run it is compared with
+model: all
+	signoff sim signoff/pufra.toml model --corner tt --samples 0 --out build/model/tt
+	cat build/model/tt/spec/model/tt/command.log
+
+# recorded runs, not part of CI: the model bench at tt with every resolved step halved
+model-convergence: all
+	signoff sim signoff/pufra.toml model --corner tt --samples 0 --out build/model_convergence/reference
+	signoff sim signoff/pufra.toml model --corner tt --samples 0 --at fine=0.5 --out build/model_convergence/halved
+
+# the calibration search's landing spread and yield against the first cut's binary search, every corner
+sar-sizing: all
+	for corner in tt ss_cold ss_hot ff_cold; do \
+		signoff sim signoff/pufra.toml model --corner $$corner --samples 0 --at sizing=1 \
+			--out build/sar_sizing/$$corner || exit 1; \
+		grep '^sizing' build/sar_sizing/$$corner/spec/model/$${corner}_sizing_1*/command.log || exit 1; \
+	done
+

@@ -1,0 +1,43 @@
+* Pufra model: input-referred noise of the core and coil, Q on at the last lossy code
+.include @HEADER@
+.include @NETLIST@
+.include @PARAMS@
+.include @ROOT@/spice/pufra_coil.sp
+.include @ROOT@/spice/pufra_core.sp
+.csparam startc={start}
+.csparam stopc={stop}
+
+* KLU stops .noise with an error
+.options sparse
+
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref idac vbi idet ith iint vdd 0 pufra_bias
+xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
+xcoil outp outn vdd pufra_coil
+xdet outp outn env envref idet vdd 0 pufra_det
+vth ith 0 0.9
+vint iint 0 0.9
+
+vsignal signal 0 dc 0 ac 1
+rsource signal rfin 50
+
+vq q 0 {vdd}
+vd0 d0 0 {vdd * (code - 2 * floor(code / 2))}
+vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+
+.control
+noise v(outp, outn) vsignal lin 81 $&startc $&stopc 1
+setplot noise1
+let total = onoise_spectrum ^ 2
+let gain = (onoise_spectrum / inoise_spectrum) ^ 2
+let source = onoise_rsource ^ 2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt total source gain
+.endc
+.end

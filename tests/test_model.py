@@ -1,0 +1,383 @@
+"""Known-answer cases for the receiver model and the model bench's readers."""
+import math
+import os
+import stat
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+BENCH = os.path.join(ROOT, "model", "bench.py")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import pufra_model as model  # noqa: E402
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# growth and trigger time
+
+def test_growth_rate_and_start_of_a_synthetic_ring():
+    frequency, rate, start = 900e6, 4e8, 2e-6
+    time = numpy.arange(0, 40e-9, 0.02e-9)
+    ring = 3e-3 + 1e-4 * time / 40e-9 + start * numpy.exp(rate * time) * numpy.sin(2 * math.pi * frequency * time)
+    centres, amplitude = measure.complex_envelope(time, ring, frequency, 5e-9, 35e-9)
+    fitted, intercept = measure.exponential_fit(centres, numpy.abs(amplitude))
+    assert fitted == pytest.approx(rate, rel=0.01)
+    assert math.exp(intercept) == pytest.approx(start, rel=0.03)
+
+
+def test_envelope_refuses_an_unresolved_ring():
+    time = numpy.arange(0, 40e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.complex_envelope(time, numpy.sin(2 * math.pi * 900e6 * time), 900e6, 5e-9, 35e-9)
+
+
+def test_growth_to_a_level_from_start_and_growth_rate():
+    rate = 5e8
+    profile = model.GrowthProfile([0.0, 10e-9, 20e-9], [0.0, 5.0, 10.0], rate, 3.6e8)
+    start, level, turn_on = 1e-6, 10e-3, 18e-9
+    expected = turn_on + math.log(level / start) / rate
+    assert float(model.trigger_time(start, level, profile, turn_on)) == pytest.approx(expected, rel=1e-9)
+    # past the measured grid the profile goes on at the growth rate, before it decays back
+    assert float(profile.at(30e-9)) == pytest.approx(15.0)
+    assert float(profile.at(-10e-9)) == pytest.approx(3.6)
+    # a larger start triggers earlier
+    assert model.trigger_time(2 * start, level, profile, turn_on) < model.trigger_time(start, level, profile, turn_on)
+
+
+def test_code_terms_trigger_and_threshold():
+    rate = 5e8
+    profile = model.GrowthProfile([-5e-9, 0.0, 30e-9], [1.8, 0.0, 15.0], rate, 3.6e8)
+    terms = model.CodeTerms(30, 4e8, 18e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
+                            [5e-9, 25e-9], [10e-9, 12e-9], 10e6, 50e-9)
+    start = 1e-5
+    arrival = math.log(10e-3 / start) / rate
+    delay = 10e-9 + (arrival - 5e-9) / 20e-9 * 2e-9
+    assert float(terms.trigger(start)) == pytest.approx(18e-9 + arrival + delay, rel=1e-6)
+    threshold = float(terms.threshold_start(float(terms.trigger(start))))
+    assert threshold == pytest.approx(start, rel=1e-3)
+    assert terms.rate_at(50e-9) > 0
+
+
+def test_margin_falls_with_later_trigger():
+    assert model.margin(40e-9, 10e6, 50e-9) == pytest.approx(0.1)
+    assert model.margin(60e-9, 10e6, 50e-9) == pytest.approx(-0.1)
+
+
+# start statistics
+
+@pytest.mark.parametrize("level", [0.5, 1.0, 2.0, 3.0, 4.0])
+def test_rayleigh_false_probability_against_its_closed_form(level):
+    closed = math.exp(-level ** 2 / 2.0)
+    assert float(model.rician_exceed(0.0, 1.0, level)) == pytest.approx(closed, rel=1e-6)
+    assert float(model.rician_below(0.0, 1.0, level)) == pytest.approx(1.0 - closed, rel=1e-6)
+
+
+def test_rician_at_its_own_amplitude():
+    a = 3.0
+    expected = 0.5 * (1.0 + math.exp(-a * a) * float(numpy.i0(a * a)))
+    assert float(model.rician_exceed(a, 1.0, a)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_rician_far_above_the_noise_is_gaussian():
+    # two sigma below a strong carrier: the lower Gaussian tail of 2.275 %
+    assert float(model.rician_below(1000.0, 1.0, 998.0)) == pytest.approx(0.02275, rel=0.01)
+    assert float(model.rician_exceed(1000.0, 1.0, 998.0)) == pytest.approx(0.97725, rel=1e-3)
+
+
+def test_noise_start_of_the_ideal_sensitivity_function():
+    decay, rate, density = 3.6e8, 4e8, 1e-18
+    tau = numpy.arange(-60e-9, 60e-9, 0.01e-9)
+    kernel = numpy.where(tau < 0, numpy.exp(decay * tau), numpy.exp(-rate * tau)).astype(complex)
+    offsets = numpy.arange(-3e9, 3e9, 1e6)
+    rms, gain, response = model.noise_start_rms(tau, kernel, 0.0, 1.0, offsets, numpy.full(len(offsets), density))
+    assert rms == pytest.approx(math.sqrt(density * decay * rate / (decay + rate)), rel=0.01)
+    omega = 2 * math.pi * 45e6
+    detuned = decay * rate / math.sqrt((decay ** 2 + omega ** 2) * (rate ** 2 + omega ** 2))
+    assert response(45e6)[0] / response(0.0)[0] == pytest.approx(detuned, rel=0.01)
+
+
+def test_levels_and_source_density():
+    assert model.dbm_to_peak(-70.0) == pytest.approx(200e-6, rel=1e-9)
+    assert model.dbm_to_peak(-64.0) == pytest.approx(400e-6, rel=0.01)
+    assert model.source_density(27.0) == pytest.approx(8.288e-19, rel=1e-3)
+
+
+# bits
+
+@pytest.mark.parametrize("windows, bit", [
+    ((1, 1, 1, 1), 1), ((1, 1, 1, 0), 1), ((0, 1, 1, 1), 1), ((0, 1, 1, 0), 1),
+    ((1, 1, 0, 0), 0), ((0, 0, 1, 1), 0), ((1, 0, 0, 1), 0), ((1, 0, 1, 0), 0), ((0, 0, 0, 1), 0), ((0, 0, 0, 0), 0)])
+def test_vote(windows, bit):
+    assert model.vote_one(windows) == bit
+
+
+@pytest.mark.parametrize("p", [0.0, 0.1, 0.5, 0.9, 1.0])
+def test_vote_probability_against_every_pattern(p):
+    total = 0.0
+    for pattern in range(16):
+        windows = [(pattern >> index) & 1 for index in range(4)]
+        chance = math.prod(p if window else 1 - p for window in windows)
+        total += chance * model.vote_one(windows)
+    assert model.vote_one_probability(p) == pytest.approx(total, abs=1e-12)
+
+
+def test_bit_error_rate_ends():
+    assert model.bit_error_rate(1.0, 0.0) == 0.0
+    assert model.bit_error_rate(0.0, 1.0) == 1.0
+    assert model.bit_error_rate(1.0, 0.5) == pytest.approx(0.5 * model.vote_one_probability(0.5))
+
+
+# calibration search
+
+@pytest.mark.parametrize("crossing", [1, 9, 15, 16, 17, 31, 32, 33, 47, 48, 49, 62, 63])
+def test_search_on_a_deterministic_threshold(crossing):
+    def p_cross(code):
+        return 1.0 if code >= crossing else 0.0
+
+    assert model.landing_distribution(p_cross) == {crossing - 1: 1.0}
+    assert model.binary_landing_distribution(p_cross) == {crossing - 1: 1.0}
+    rng = numpy.random.default_rng(1)
+    assert set(model.sampled_search(lambda codes: (codes >= crossing).astype(float), 50, rng)) == {crossing - 1}
+    assert set(model.sampled_binary_search(lambda codes: (codes >= crossing).astype(float), 50, rng)) == {crossing - 1}
+
+
+def test_search_never_and_always_crossed():
+    assert model.landing_distribution(lambda code: 0.0) == {63: 1.0}
+    assert model.landing_distribution(lambda code: 1.0) == {0: 1.0}
+    assert model.binary_landing_distribution(lambda code: 0.0) == {63: 1.0}
+    assert model.binary_landing_distribution(lambda code: 1.0) == {0: 1.0}
+    assert model.back_off(63)[1] and model.back_off(0)[1]
+
+
+class CountingRandom:
+    """Stands in for the generator and records how many windows each decision draws."""
+
+    def __init__(self):
+        self.counts = []
+
+    def random(self, shape):
+        self.counts.append(shape[0])
+        return numpy.ones(shape)
+
+
+def test_search_counts_its_windows():
+    rng = CountingRandom()
+    model.sampled_search(lambda codes: numpy.zeros(len(codes)), 4, rng)
+    assert rng.counts == [1, 1, 1, 2, 2, 2, 2, 3]
+    rng = CountingRandom()
+    model.sampled_binary_search(lambda codes: numpy.zeros(len(codes)), 4, rng)
+    assert rng.counts == [1, 1, 2, 2, 3, 4]
+
+
+def test_search_steps_down_on_a_crossing_and_up_otherwise():
+    # crossed at 32 and 24, not at 16 and 20: the trials go 32, 16, 24, 20, 22, ...
+    visited = []
+
+    def p_cross(code):
+        visited.append(code)
+        return 1.0 if code >= 21 else 0.0
+
+    assert model.landing_distribution(p_cross) == {20: 1.0}
+    assert visited == [32, 16, 24, 20, 22, 20, 21, 20]
+
+
+@pytest.mark.parametrize("landing, final, error", [
+    (28, 27, False), (27, 26, False), (11, 12, True), (12, 12, True), (13, 12, False), (43, 42, False),
+    (44, 42, False), (46, 44, False), (60, 58, False), (61, 58, True), (62, 58, True), (63, 58, True), (0, 12, True)])
+def test_back_off(landing, final, error):
+    assert model.back_off(landing) == (final, error)
+    sampled_final, sampled_error = model.sampled_back_off(numpy.array([landing]))
+    assert (int(sampled_final[0]), bool(sampled_error[0])) == (final, error)
+
+
+def test_sampled_search_follows_the_exact_distribution():
+    def p_cross(code):
+        return 1.0 / (1.0 + numpy.exp(-(numpy.asarray(code, dtype=float) - 27.4) * 1.5))
+
+    exact = model.landing_distribution(lambda code: float(p_cross(code)))
+    landing = model.sampled_search(p_cross, 20000, numpy.random.default_rng(3))
+    for code, share in exact.items():
+        if share > 0.05:
+            assert numpy.mean(landing == code) == pytest.approx(share, abs=0.02)
+    assert model.median_code(exact) == model.median_code({int(c): float(numpy.mean(landing == c))
+                                                          for c in numpy.unique(landing)})
+
+
+def test_median_code_in_both_orders():
+    assert model.median_code({20: 0.3, 21: 0.4, 22: 0.3}) == 21
+    assert model.median_code({22: 0.3, 21: 0.4, 20: 0.3}) == 21
+    assert model.median_code({20: 0.6, 30: 0.4}) == 20
+    assert model.median_code({30: 0.4, 20: 0.6}) == 20
+
+
+# readers
+
+def test_read_table_refuses_missing_and_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.txt"), ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(case("model_garbled.txt"), ["time", "value"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(case("model_garbled.txt"), ["other", "columns"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(empty), ["a"])
+
+
+def test_crossing_edges():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = numpy.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossing(time, values, 0.5, True) == pytest.approx(0.5)
+    assert measure.crossing(time, values, 0.5, False) == pytest.approx(1.5)
+    assert measure.crossing(time, values, 0.5, True, start=1.2) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, values, 2.0, True)
+
+
+def test_longest_step_in_both_orders():
+    assert measure.longest_step([0.0, 1.0, 3.0, 3.5], 0.0, 4.0) == pytest.approx(2.0)
+    assert measure.longest_step([0.0, 2.0, 3.0, 3.5], 0.0, 4.0) == pytest.approx(2.0)
+    assert measure.longest_step([0.0, 2.0, 3.0, 3.5], 1.5, 4.0) == pytest.approx(1.0)
+
+
+def write_admittance(path, codes, capacitance=2.5e-12, resonance=915e6):
+    """A parallel tank at every code: decay 3.6e8 with Q off, growth 1.2e7 a code above code 12.5."""
+    lines = [" frequency         codes             g                 b"]
+    for code in codes:
+        rate = -3.6e8 if code < 0 else (code - 12.5) * 0.12e8
+        for frequency in numpy.linspace(750e6, 1100e6, 36):
+            susceptance = 2 * math.pi * capacitance * (frequency - resonance) * 2
+            lines.append(" %.10e %.10e %.10e %.10e" % (frequency, code, -rate * 2 * capacitance, susceptance))
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_small_signal_reader(tmp_path):
+    sweep = blocks.small_signal(write_admittance(tmp_path / "admittance.txt", range(-1, 64)))
+    assert sweep[-1]["rate"] == pytest.approx(-3.6e8, rel=1e-3)
+    assert sweep[63]["rate"] == pytest.approx(6.06e8, rel=1e-3)
+    assert sweep[10]["rate"] == pytest.approx(-0.3e8, rel=1e-3)
+    assert sweep[10]["frequency"] == pytest.approx(915e6, rel=1e-6)
+    assert sweep[10]["capacitance"] == pytest.approx(2.5e-12, rel=1e-6)
+    critical, lossy = blocks.critical_code(sweep)
+    assert critical == pytest.approx(12.5, abs=0.01)
+    assert lossy == 12
+
+
+def test_small_signal_reader_refuses_a_missing_code(tmp_path):
+    path = write_admittance(tmp_path / "admittance.txt", list(range(-1, 40)) + list(range(41, 64)))
+    with pytest.raises(measure.MeasureError):
+        blocks.small_signal(path)
+
+
+def test_accumulator_and_detector():
+    fired = numpy.array([40e-9, 50e-9, 65e-9, 70e-9])
+    margins = 10e6 * (47e-9 - fired)
+    gain, zero, residual = blocks.accumulator(fired, margins)
+    assert gain == pytest.approx(10e6)
+    assert zero == pytest.approx(47e-9)
+    assert residual < 1e-9
+    with pytest.raises(measure.MeasureError):
+        blocks.accumulator(fired, -margins)
+    rows = [{"rate": rate, "cross": 47e-9, "fired": 47e-9 + math.log(0.25 / 0.05) / rate + 3.5e-9}
+            for rate in (3e8, 6e8, 9e8)]
+    level, delay, residual = blocks.detector(rows, 0.05)
+    assert level == pytest.approx(0.25, rel=1e-6)
+    assert delay == pytest.approx(3.5e-9, rel=1e-6)
+
+
+def test_baseband_reader_refuses_a_garbled_table():
+    with pytest.raises(measure.MeasureError):
+        blocks.fired_times(case("model_baseband_garbled.txt"), ["signal", "tank", "kick", "ring"], 20e-9)
+
+
+def test_comparator_offsets(tmp_path):
+    period, strobes, span, vdd = 10e-9, 8, 8e-3, 1.8
+    switch = [2, 6]
+    path = tmp_path / "comparator.txt"
+    lines = ["time v(dec0) v(dec1)"]
+    for step in range(200):
+        when = step * 0.5e-9
+        strobe = int(when / period) - 1
+        levels = [vdd if 0 <= strobe and strobe >= first else 0.0 for first in switch]
+        lines.append("%g %g %g" % (when, levels[0], levels[1]))
+    path.write_text("\n".join(lines) + "\n")
+    offsets = blocks.comparator_offsets(str(path), 2, period, strobes, span, vdd)
+    assert offsets[0] == pytest.approx(-4e-3 + 1e-3 * 1.5)
+    assert offsets[1] == pytest.approx(-4e-3 + 1e-3 * 5.5)
+    stuck = tmp_path / "stuck.txt"
+    stuck.write_text("\n".join(["time v(dec0) v(dec1)"] + ["%g %g 0" % (step * 0.5e-9, vdd) for step in range(200)]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_offsets(str(stuck), 2, period, strobes, span, vdd)
+
+
+def test_dac_unit_sigma(tmp_path):
+    rng = numpy.random.default_rng(11)
+    instances, unit, sigma = 400, 22e-6, 0.02
+    columns = []
+    for _ in range(instances):
+        gain = 1.0 + 0.05 * rng.standard_normal()
+        base = 4 * unit * gain * (1 + sigma / 2 * rng.standard_normal())
+        bits = [(1 << bit) * unit * gain * (1 + sigma / math.sqrt(1 << bit) * rng.standard_normal()) for bit in range(6)]
+        column = [base] + [base + bits[bit] for bit in range(6)] + [base + sum(bits)]
+        columns.append([-value for value in column])
+    path = tmp_path / "dac.txt"
+    lines = ["code " + " ".join("i%d" % index for index in range(instances))]
+    for row, code in enumerate([0, 1, 2, 4, 8, 16, 32, 63]):
+        lines.append("%d " % code + " ".join("%.9e" % column[row] for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+    estimate, lsb = blocks.dac_unit_sigma(str(path), instances)
+    assert estimate == pytest.approx(sigma, rel=0.15)
+    assert lsb == pytest.approx(unit, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        blocks.dac_unit_sigma(case("model_dac_garbled.txt"), 2)
+
+
+# the bench itself
+
+def run_bench(tmp_path, ngspice_body):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n" + ngspice_body)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    environment = dict(os.environ, PATH=str(tools) + os.pathsep + os.environ["PATH"], SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
+                       SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27")
+    return subprocess.run([sys.executable, BENCH], env=environment, capture_output=True, text=True, cwd=ROOT)
+
+
+def test_bench_fails_when_a_simulation_fails(tmp_path):
+    result = run_bench(tmp_path, "exit 1\n")
+    assert result.returncode != 0
+    assert "simulation failed" in result.stderr
+
+
+def test_bench_fails_on_an_ngspice_error_line(tmp_path):
+    result = run_bench(tmp_path, "echo 'Error: unknown subckt: pufra_core'\nexit 0\n")
+    assert result.returncode != 0
+
+
+def test_bench_fails_when_a_run_writes_nothing(tmp_path):
+    result = run_bench(tmp_path, "exit 0\n")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_bench_needs_signoff():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, BENCH], env=environment, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
