@@ -8,14 +8,14 @@ Every window starts the tank from a start amplitude V0 at the turn-on reference 
 
 | Term | Where it comes from |
 |---|---|
-| growth rate b against code | small-signal growth -g/2C of the tank at resonance for all 64 codes (AC), and the transient growth profile at four codes |
+| growth rate b against code | small-signal growth -g/2C of the tank at resonance for all 64 codes (AC), and the transient growth profile at three codes (2, 2.8 and 3.8 times the critical tail current) and at the calibrated code |
 | start per volt of source amplitude, 915 MHz and the tank's own frequency | -70 dBm and -100 dBm windows of the core deck, on the growth profile |
 | turn-on kick | a window with RFIN silent, spliced onto a free-running ring |
 | noise start, source alone and total | `.noise` of the core and coil at the last lossy code (input-referred), weighted by the start kernel of the free-running ring |
 | trigger delay | the baseband blocks (bias, detector, integrator, comparator) driven by every core window's own envelope |
 | accumulator gain G and T_zero | the same baseband runs, margin at the strobe's sample against firing time |
 | detector level and delay (printed only) | the baseband blocks on a synthetic exponential envelope at three growth rates |
-| comparator offset sigma | 16 comparator instances with the kit's mismatch, an 18 mV ramp over 32 strobes |
+| comparator offset sigma | 16 comparator instances with the kit's mismatch, a 16 mV ramp over 32 strobes around VDD - 0.57 V |
 | DAC unit sigma | 40 extracted DAC instances with the kit's mismatch, operating points at single-bit codes |
 
 The kit draws device mismatch only when MC_MM_SWITCH is 1. signoff's header sets it to 0 at `--samples 0`, so the two mismatch decks set it to 1 after the header and fix their own seeds (`.option seed`). The extracted DAC merges each bit's units into one device, whose mismatch draw has the statistics of the sum of its units, so the unit sigma is taken from each bit's share of the full scale.
@@ -24,7 +24,7 @@ The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1,
 
 ## The accumulated-output step
 
-The step is the mean margin INTP - INTN at the strobe in -70 dBm windows minus that in windows without the carrier, with the source noise off. The quiet windows then start from the turn-on kick alone, and the two -70 dBm windows meet the kick in opposite carrier phases (500 ns is 457.5 carrier periods), so the step is deterministic. With the seeded source noise each quiet window samples the Rayleigh start with a spread of about 0.6 neper, several ns of trigger time, which a few windows cannot average down below a 20 % bar. The kick-only start is far below the simulator's tolerances, so it was checked before it was used: a kick window at tt (code 28) and at ss_hot (code 50) with reltol 1e-5 instead of 1e-3 gave the same kick within 1 %, and the kick deck's step halved at tt moved it by 0.2 %.
+The step is the mean margin INTP - INTN at the strobe in -70 dBm windows minus that in windows without the carrier, with the source noise off. The quiet windows then start from the turn-on kick alone, and the two -70 dBm windows meet the kick in opposite carrier phases (500 ns is 457.5 carrier periods), so the step is deterministic. With the seeded source noise each quiet window samples the Rayleigh start with a spread of about 0.6 neper, several ns of trigger time, which a few windows cannot average down below a 20 % bar. The kick-only start lies far below the simulator's tolerances, so it was checked against a tighter reltol before it was used (see Recorded runs), and the halved-step run below moves the quiet window's margin by 4 mV.
 
 The transistor deck (`decks/transistor.sp`) runs the core and baseband at the model's calibrated code, as `benches/decision.sp` does, with one warm-up window, one quiet window and two -70 dBm windows, and the bench prints step_error_pct against the model's step at the same code.
 
