@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick plots logic flow model model-convergence sar-sizing clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch plots logic flow model model-convergence sar-sizing clean
 
 all: netlists rtl noise layout extraction
 
@@ -128,6 +128,10 @@ kick: all
 		signoff sim benches/records.toml kick --corner $$corner --samples 0 --at code=$$code --out build/kick/$$corner || exit 1; \
 		signoff sim benches/records.toml noise_start --corner $$corner --samples 0 --at code=$$code --out build/noise_start/$$corner || exit 1; \
 	done
+
+# the kick in 10 mismatch samples at tt's calibrated code
+kick-mismatch: all
+	signoff sim benches/records.toml kick --corner tt --samples 10 --at code=28 --out build/kick_mismatch
 
 # The pattern 141, 266 and 16 ns into a window (391 ns in the sign-off run) and up to four windows later, the
 # carrier at 90 degrees, EN inside the VDD ramp, which moves the first Q rise to 1.13125 us, and the

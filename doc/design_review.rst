@@ -22,19 +22,19 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - A back-off of a fixed number of codes fits no corner set.
      - serious
      - The code drops by (code + 4 + 16) >> 5, a 32nd of its own tail current with the 4-LSB base, computed by shift and subtract. A sixteenth took the -70 dBm windows at ss_hot onto the threshold (``doc/failures.rst``).
-     - receive at every corner; the logic smoke bench checks the arithmetic
+     - receive at every corner; logic_bench checks the back-off of every search result from 0 to 63
    * - Comparator offset was not calibrated out, because SAR steps and bits weighed it differently.
      - serious
      - Calibration and reception both use one-window decisions, and the integrator is cleared before every window.
      - receive_mismatch (0 errors in 3 samples)
    * - Two-window SAR steps are too noisy.
      - serious
-     - Each step is decided by its largest window, with 1, 1, 2, 2, 3 and 4 windows for bits 5 to 0 (13 in all). The three mismatch samples at tt landed at 28, 31 and 32 after the back-off (extracted core). The spread over noise realisations was recorded only with the first cut's unresolved bench.
-     - ``make sar-spread``; receive rows
+     - Each decision is taken by its largest window, and the search takes 8 decisions over 14 windows (1, 1, 1, 2, 2, 2, 2 and 3) with overlapping steps. In the logic bench's noisy decision model (400 seeded searches a case, a threshold falling 0.35 to 1.2 neper a code) the landing spread is 0.19 to 0.98 code.
+     - logic_bench (landing group); receive rows
    * - Bits framed from DONE are lost when the pattern starts off the window grid.
      - serious
      - The slicer frames on the first window decided 1, checks the start bit by a vote, and votes each bit so that one wrong edge window is tolerated. The bench places its pattern 0.38 us into a window.
-     - receiver bench; logic smoke bench (four frame variants)
+     - receiver bench; logic_bench (frames at 4 whole-window and 6 sub-window offsets, edge windows decided either way)
    * - The -70 dBm margin exists only because devices are silent in transient.
      - serious
      - Reduced, not fixed. The noise bench (``.noise`` at the last lossy code with Q on, 902 to 928 MHz) put the core's total tank noise 20.7 dB above the share of the 50 ohm source at tt with the first cut's injector. With the common-gate branch it is 13.1 dB at tt and 14.6 dB at ss_hot. The model and the raised-noise run are not built.
@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - Power-up had no defined start.
      - serious
      - The logic is held in reset while EN is low and calibrates from a synchronised EN edge, EN rises only after VDD and IREF, and CALERR flags an implausible code.
-     - logic smoke bench (reset case); receiver bench with a VDD ramp before EN
+     - logic_reset; logic_bench (EN dropped mid-calibration and mid-frame); receiver bench with a VDD ramp before EN
    * - CPU time was understated.
      - serious
      - The 2 us receiver deck was measured first (figures below), and the bench's noise source was changed so that it sets no breakpoint every 0.2 ns.
@@ -57,8 +57,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - pending (sensitivity)
    * - One false noise window starts the slicer and nothing returns it to waiting.
      - serious
-     - The start bit must pass a vote (two of the next three windows), a frame is a start bit and 8 data bits, and the slicer re-arms after it. A false one right before a real start still frames the pattern early.
-     - logic smoke bench: 400 idle windows with 1 % false ones, then two patterns; pending (false_start)
+     - A frame needs its opening window and the next both decided 1, then one more 1 in the start bit's last two windows, a frame is a start bit and 8 data bits, and the slicer re-arms after it. A 2 to 2 tie in a bit is decided by its third window, so a frame opened one window early on a noise window still reads every bit (``doc/failures.rst``).
+     - logic_bench (a false window 1, 2 and 3 windows before each start); logic smoke bench (seed 17)
    * - With its own device noise the receiver cannot receive -70 dBm.
      - serious
      - Reduced, not fixed. The project's row noise_excess holds the total at or under 15 dB over the source at every corner, and the receiver bench raises its source noise by that allowance (``excess_db``) in the stretch row receive_total_noise at tt.
@@ -77,8 +77,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``make decision``; receive at every corner
    * - A noisy early SAR decision cannot be undone.
      - serious
-     - Not fixed. The top steps keep one window each.
-     - pending (sar_early_decision)
+     - The steps after each decision add up to more than it (16 against 8, 4, 2, 2, 1, 1 and the final decision's 1), so a wrong early decision is undone by the later ones, crossing codes just below 16, 32 and 48 included.
+     - logic_bench (landing at c50 of 15.7, 31.7 and 47.7)
 
 Second round: the first cut resolved
 ------------------------------------

@@ -94,7 +94,10 @@ Calibration logic
 -----------------
 
 A false one just before a start bit
-   In the smoke bench (seed 17), a noise window decided 1 in the window just before a real start bit, whose own edge window was decided 0. The two-of-three start vote accepted the frame two windows early, and three of eight bits came out wrong. The same four windows (1, 0, 1, 1) also come from a real start whose second window was missed, so a stricter vote would trade false starts for missed ones. The case stays in the smoke bench as an expected failure and on the pending list.
+   In the smoke bench (seed 17), a noise window decided 1 in the window just before a real start bit, whose own edge window was decided 0. The two-of-three start vote accepted the frame two windows early, and three of eight bits came out wrong. A frame now needs its opening window and the next both decided 1, then one more 1 in the start bit's last two windows, so a lone noise window is dropped at the window after it. The seed-17 case passes.
+
+A tie broken by the middle windows
+   With the new start rule a noise window directly before a start bit whose edge window is decided 1 still frames the pattern one window early. Each bit then holds the last window of the bit before it, and an edge window decided as the old level makes a 2 to 2 tie. The two middle windows were then one old and one new window, so a bit rising from 0 to 1 read 0, in 7 of 12 such cases in the logic bench. A tie is now decided by the third window, which lies inside the bit whether the frame opened on the edge window, after it or one window early, and the logic bench counts those cases with the rest.
 
 Stale simulation binary
    vvp ran the previous binary after a failed compile. The smoke bench builds into a fresh temporary folder every run.

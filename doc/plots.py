@@ -100,26 +100,26 @@ def s11_plot(folders, output):
     figure.savefig(output, dpi=90)
 
 
-def level_points(folders):
-    """(dBm, bit errors) of every receiver run under the folders, from its carrier_peak."""
+def level_points(patterns):
+    """(dBm, bit errors) of every receiver run folder that the patterns match, from its carrier_peak."""
     points = []
-    for folder in folders:
-        for run in sorted(glob.glob(os.path.join(folder, "spec", "receiver", "*"))):
-            match = re.search(r"carrier_peak_([0-9.eE+-]+)", os.path.basename(run))
-            peak = float(match.group(1)) if match else 200e-6
-            figures = run_figures(run)
-            if "bit_errors" not in figures:
-                raise RunError("no bit_errors in %s" % run)
-            points.append((carrier_dbm(peak), figures["bit_errors"]))
+    runs = sorted(run for pattern in patterns for run in glob.glob(pattern))
+    for run in runs:
+        match = re.search(r"carrier_peak_([0-9.eE+-]+)", os.path.basename(run))
+        peak = float(match.group(1)) if match else 200e-6
+        figures = run_figures(run)
+        if "bit_errors" not in figures:
+            raise RunError("no bit_errors in %s" % run)
+        points.append((carrier_dbm(peak), figures["bit_errors"]))
     if not points:
-        raise RunError("no receiver runs under %s" % " ".join(folders))
+        raise RunError("no receiver runs match %s" % " ".join(patterns))
     return sorted(points)
 
 
 def level_plot(groups, output):
     figure, axis = plt.subplots(figsize=(6, 3.4))
-    for label, style, folders in groups:
-        points = level_points(folders)
+    for label, style, patterns in groups:
+        points = level_points(patterns)
         axis.plot([level for level, _ in points], [errors for _, errors in points], style, label=label)
     axis.set_xlabel("carrier, dBm available")
     axis.set_ylabel("bit errors of 8")
