@@ -143,14 +143,15 @@ robustness: all
 	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ff_cold
 	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at pair_offset=-2.55e-3,2.55e-3 --out build/robustness/pair_ss_hot
 
-# Lower carrier levels, 3 dB apart, at tt and at ss_hot (the thinnest margins), with the source noise
-# alone (-73 to -82 dBm) and with it raised by noise_excess's allowance (-67 to -61 dBm)
+# Lower carrier levels at tt and at ss_hot (the thinnest margins), with the source noise alone (-73 to -90 dBm)
+# and with it raised by noise_excess's allowance (-70 to -58 dBm); the sign-off run gives -70 dBm
 sensitivity: all
-	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_peak=141.6e-6,100.2e-6,70.9e-6,50.2e-6 --out build/sensitivity/tt
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at carrier_peak=100.2e-6,50.2e-6,31.7e-6,20e-6 --out build/sensitivity/tt
 	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at carrier_peak=141.6e-6,100.2e-6 --out build/sensitivity/ss_hot
-	signoff sim benches/records.toml receiver --corner tt --samples 0 --at excess_db=15 --at carrier_peak=282.5e-6,399.0e-6,563.7e-6 --out build/sensitivity/tt_total
-	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at excess_db=15 --at carrier_peak=282.5e-6,399.0e-6,563.7e-6 --out build/sensitivity/ss_hot_total
+	signoff sim benches/records.toml receiver --corner tt --samples 0 --at excess_db=15 --at carrier_peak=282.5e-6,399.0e-6 --out build/sensitivity/tt_total
+	signoff sim benches/records.toml receiver --corner ss_hot --samples 0 --at excess_db=15 --at carrier_peak=200e-6,282.5e-6,399.0e-6,563.7e-6,796.2e-6 --out build/sensitivity/ss_hot_total
 
+# from a whole signoff run of signoff/pufra.toml and make sensitivity
 plots:
 	$(PYTHON) doc/plots.py
 

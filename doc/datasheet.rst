@@ -135,32 +135,26 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      -
      - 28
      - 42
-     - 50
-     - 17
+     - 51
+     - 18
    * - calibration time, us (receiver)
      - 8
-     - 7.04
-     - 7.04
-     - 7.04
-     - 7.04
+     - 7.54
+     - 7.54
+     - 7.54
+     - 7.54
    * - accumulated-output step at -70 dBm, mV (receiver)
      -
      - 72.6
      - 30.6
-     - 33.2
-     - 82.3
+     - 32.7
+     - 73.4
    * - supply current over the pattern, mA (receiver)
      - 1.1 at tt
      - 0.90
      - 0.76
      - 0.91
-     - 1.03
-   * - growth rate at the calibrated code, 1/s (growth bench)
-     -
-     - 3.9e8
-     - 4.9e8
-     - 3.7e8
-     - 4.6e8
+     - 1.04
    * - critical tail code (range bench, nominal)
      -
      - 10.5
@@ -198,9 +192,9 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 14.9
      - 11.5
 
-The three mismatch samples at tt received with no error, at codes 32, 31 and 28, and drew 0.84 to 0.87 mA. With the source noise raised by the 15 dB allowance (``excess_db=15``), the receiver at tt calibrated to code 25 and lost 2 of 8 bits (the stretch row receive_total_noise).
+The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, at codes 33, 31 and 29. With the source noise raised by the 15 dB allowance (``excess_db=15``), the receiver at tt calibrated to code 25 and lost 1 of 8 bits (the stretch row receive_total_noise).
 
-The growth rate, start amplitude and detuning loss come from ``benches/growth.sp`` with -70 dBm (``make kick`` runs it with the kick and noise-start decks at each corner's calibrated code). At tt the start with -70 dBm is 233 uV, and a carrier 40 MHz off loses 3.2 dB. With RFIN silent the turn-on kick at tt is 0.013 uV against a median noise start of 8.6 uV in ten windows, 56 dB under it.
+With RFIN silent the turn-on kick at tt and code 28 is 0.013 uV on the nominal devices, and 0.11 to 1.97 uV in 10 mismatch samples (``make kick-mismatch``), against a median noise start of 8.6 uV in ten windows from the source noise alone (``make kick``). The largest sample is 13 dB under that median. At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``).
 
 The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same bench on the schematic, before the leaves were extracted, when the total was 13.1 dB):
 
@@ -228,15 +222,151 @@ The noise bench finds the highest code whose net conductance at resonance is sti
 
 With the first cut's sink in place of the common-gate branch the same bench gave 20.7 dB at tt, 21.5 at ss_cold, 22.9 at ss_hot and 18.1 at ff_cold.
 
-At the calibrated code at tt (37) the growth rate is 5.2e8 per second and a signal 40 MHz off loses 2.6 dB (``benches/growth.sp``). The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noise-check``).
+The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noise-check``).
+
+The lowest level with no bit error in one 9-bit pattern, from ``make sensitivity`` and the sign-off run, is -82 dBm at tt and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt with the total noise. At ss_hot with the total noise the receiver calibrated to code 44, lost bits down to -64 dBm and received without error at -61 dBm.
+
+.. figure:: levels.png
+
+   Bit errors of 8 against the carrier level, one pattern a level, extracted core (receiver bench). The -70 dBm points at tt and the source-noise point at ss_hot are the sign-off run's, the rest are ``make sensitivity``. Made by ``doc/plots.py`` (``make plots``), as are the plots below.
 
 .. figure:: receiver_tt.png
 
-   Receiver at tt with the extracted core (``signoff sim signoff/pufra.toml receiver --corner tt``): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +50 mV, quiet windows 10 to 80 mV below zero, and the window that holds a carrier edge near zero. Made by ``doc/plots.py`` (``make plots``).
+   Receiver at tt with the extracted core (sign-off run): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +50 mV, quiet windows 10 to 80 mV below zero, and the window that holds a carrier edge near zero.
+
+.. figure:: codes.png
+
+   Calibrated code at every corner: the receiver bench on the extracted core (sign-off run), and the model's distribution over 10,000 noise draws from the model bench of the same run.
+
+.. figure:: s11.png
+
+   Worst S11 over every tail code with Q on and off against frequency, extracted core, s11 bench of the sign-off run. The dashed line is the specification's -8 dB.
 
 .. figure:: range.png
 
-   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot with the extracted core. The critical code is where it falls through zero. Made by ``doc/plots.py``.
+   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot (extracted core, sign-off run). The critical code is where it falls through zero.
+
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Bench
+   * - self-checking testbench failures
+     - 0
+     - 0 of about 1.13 million checks
+     - logic
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - logic
+   * - worst setup slack, slow and fast, 5 % derate, ns
+     - 0
+     - 7.31
+     - flow
+   * - worst hold slack, slow and fast, 5 % derate, ns
+     - 0
+     - 0.087
+     - flow
+   * - violations after detailed routing
+     - 0
+     - 0
+     - flow
+
+The routed block holds 336 standard cells on a square die of 86.9 um at 37 % utilisation. Its worst hold path is the removal check of the slicer's registers after the enable synchroniser, at the fast corner. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
+
+Model
+-----
+
+``model/pufra_model.py`` predicts each window from the start amplitude that the carrier, the noise and the turn-on kick leave in the tank, the growth rate at the code, the trigger time at which the integrator's level detector fires, and the accumulator's margin per ns of trigger time. From these it gives the accumulated-output step, the false and missed windows, the bit error rate of the four-window vote, the search's landing with the back-off, and the calibration yield over comparator offset and DAC unit mismatch. ``model/README.md`` gives the equations and where each term comes from.
+
+The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from ``signoff sim signoff/pufra.toml model --corner C --samples 0``. The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - model's calibrated code
+     -
+     - 27
+     - 40
+     - 47
+     - 17
+   * - step, transistors (extracted core), mV
+     -
+     - 278.8
+     - 110.4
+     - 183.6
+     - 199.0
+   * - step, model, mV
+     -
+     - 277.6
+     - 110.9
+     - 185.9
+     - 196.3
+   * - step error, %
+     - 20
+     - 0.44
+     - 0.41
+     - 1.22
+     - 1.35
+   * - growth rate at the code, 1/s
+     -
+     - 4.0e8
+     - 6.8e8
+     - 5.4e8
+     - 4.0e8
+   * - accumulator gain, mV/ns
+     - 7.5 to 12.5 (own row)
+     - 10.10
+     - 8.58
+     - 8.85
+     - 11.62
+   * - trigger time at the comparator's zero, ns after Q
+     -
+     - 47.0
+     - 50.6
+     - 53.2
+     - 39.7
+   * - comparator offset sigma, mV
+     -
+     - 1.05
+     - 1.03
+     - 1.04
+     - 1.05
+   * - DAC unit sigma, %
+     -
+     - 3.1
+     - 3.4
+     - 2.7
+     - 3.6
+   * - sensitivity at a bit error rate of 1e-3, total noise, dBm (estimate)
+     - -85 (stretch)
+     - -67.5
+     - -65.1
+     - -61.5
+     - -65.5
+   * - calibration yield, source noise, % (10,000 draws)
+     - 99.9 at ss (stretch)
+     - 75.9
+     - 35.5
+     - 70.9
+     - 81.4
+
+The model calibrates 1 to 4 codes below the receiver bench (47 against 51 at ss_hot), so its yield is a guide to the back-off rather than a prediction. Its yield is lost to false windows, because a 32nd of the tail is one code below code 44 while one code moves the false-window probability by one to two orders of magnitude. ``make sar-sizing`` compares tables of steps and back-offs in the model, and ``model/README.md`` records it.
+
+.. figure:: model_step.png
+
+   The model's step against the transistors' at the model's calibrated code, model bench of the sign-off run.
 
 Layout
 ------
@@ -327,4 +457,8 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 Limits of this release
 ----------------------
 
-The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 2 of 8 bits at tt and receives nothing at ff_cold, and the tank trim with a narrowband mode is the route to that case. The decision margins at the detuned cap corners are a few millivolts to tens of millivolts (see the design review's recorded runs), and the search's top steps still take one window each. The model, the logic's own testbench, its reset test and its flow are not built. Each of these stands on ``signoff/pending``.
+The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 1 of 8 bits at tt, and the model puts the level for a bit error rate of 1e-3 at -61.5 to -67.5 dBm, 18 to 24 dB short of the specification's -85 dBm stretch goal. The tank trim with a narrowband mode is the route to both.
+
+The model's calibration yield is 35.5 % at ss_cold and 70.9 % at ss_hot with the source noise alone, against the 99.9 % stretch goal. A 16th of the tail as back-off raises it in the model, but the receiver bench lost the last bit at ss_hot with a 16th and the earlier binary search, and the model calibrates up to 4 codes below the receiver bench, so the back-off stays a 32nd in this release.
+
+The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. Each open item stands on ``signoff/pending`` with its reason.

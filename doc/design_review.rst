@@ -13,8 +13,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Covered by
    * - The turn-on kick becomes the calibration's floor: 1.3 mV of built-in pair offset from unequal coil currents rings the tank above the source noise, and a carrier alternating in phase against the ring loses ones.
      - serious
-     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At each corner's calibrated code the nominal kick is 20 to 70 dB under the median noise start on the extracted core (``make kick``). With the pair's sides forced 3 sigma apart the receiver received without error at ff_cold and ss_hot (``make robustness``). With the first cut's sink the kick was 0.03 to 1.55 uV in 10 mismatch samples at tt, which was not re-run, so the case stays open on the pending list.
-     - receive_typical, receive_mismatch; ``make kick``; ``make robustness``; pending (kick_budget)
+     - A common-gate branch carries the same DC into OUTN as the common-source branch into OUTP over matched cascodes (0.307 and 0.302 mA at tt, within 8 % at the four corners), the DAC turns on over 5.8 ns at tt (69 dB under a step at 915 MHz), the pair is 4 instances a side with sigma(dVth) of 0.85 mV, and the tank MIM is two mirrored halves. At each corner's calibrated code the nominal kick is 20 to 70 dB under the median noise start on the extracted core (``make kick``). With the pair's sides forced 3 sigma apart the receiver received without error at ff_cold and ss_hot (``make robustness``). In 10 mismatch samples at tt and code 28 the kick is 0.11 to 1.97 uV, the largest 13 dB under the median noise start of 8.6 uV (``make kick-mismatch``), and the model carries the kick as a start of its own at every corner.
+     - receive_typical, receive_mismatch; ``make kick``; ``make kick-mismatch``; ``make robustness``; the model bench's kick term
    * - The wideband regime was overstated: at 1.6 times critical the growth rate is about 1.3e8 per second, and holding 2.2e8 at ss_hot needs more than full scale.
      - serious
      - The pair works at gm/Id of 18.4 at ss_hot, full scale is 1.49 mA, and the critical codes of the extracted core lie at 6.7 (ff_cold) to 15.1 (ss_hot). At the calibrated codes the growth rate is 3.7e8 (ss_hot) to 4.9e8 (ss_cold) per second, and at tt a carrier 40 MHz off loses 3.2 dB.
@@ -22,23 +22,23 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - A back-off of a fixed number of codes fits no corner set.
      - serious
      - The code drops by (code + 4 + 16) >> 5, a 32nd of its own tail current with the 4-LSB base, computed by shift and subtract. A sixteenth took the -70 dBm windows at ss_hot onto the threshold (``doc/failures.rst``).
-     - receive at every corner; logic_bench checks the back-off of every search result from 0 to 63
+     - receive at every corner; logic_bench checks the back-off of every search result from 0 to 63; the model's code gain against the yield in ``make sar-sizing`` (a 32nd is one code below code 44, which leaves more than 1 % false windows in a quarter to two thirds of the model's draws); pending (calibration_yield)
    * - Comparator offset was not calibrated out, because SAR steps and bits weighed it differently.
      - serious
      - Calibration and reception both use one-window decisions, and the integrator is cleared before every window.
-     - receive_mismatch (0 errors in 3 samples)
+     - receive_mismatch (0 errors in 3 samples); the model bench measures the comparator's offset sigma (1.03 to 1.05 mV in 16 instances) and draws it in calibration_yield
    * - Two-window SAR steps are too noisy.
      - serious
      - Each decision is taken by its largest window, and the search takes 8 decisions over 14 windows (1, 1, 1, 2, 2, 2, 2 and 3) with overlapping steps. In the logic bench's noisy decision model (400 seeded searches a case, a threshold falling 0.35 to 1.2 neper a code) the landing spread is 0.19 to 0.98 code.
-     - logic_bench (landing group); receive rows
+     - logic_bench (landing group); calibration_yield; ``make sar-sizing`` (landing spread 0.4 to 1.0 code in the model against 0.3 to 1.3 for the binary search)
    * - Bits framed from DONE are lost when the pattern starts off the window grid.
      - serious
      - The slicer frames on the first window decided 1, checks the start bit by a vote, and votes each bit so that one wrong edge window is tolerated. The bench places its pattern 0.38 us into a window.
      - receiver bench; logic_bench (frames at 4 whole-window and 6 sub-window offsets, edge windows decided either way)
    * - The -70 dBm margin exists only because devices are silent in transient.
      - serious
-     - Reduced, not fixed. The noise bench (``.noise`` at the last lossy code with Q on, 902 to 928 MHz) put the core's total tank noise 20.7 dB above the share of the 50 ohm source at tt with the first cut's injector. With the common-gate branch it is 13.1 dB at tt and 14.6 dB at ss_hot. The model and the raised-noise run are not built.
-     - pending (device_noise)
+     - Reduced, not fixed. The noise bench (``.noise`` at the last lossy code with Q on, 902 to 928 MHz) put the core's total tank noise 20.7 dB above the share of the 50 ohm source at tt with the first cut's injector. With the common-gate branch it is 13.3 dB at tt and 14.9 dB at ss_hot on the extracted core. The model computes the error rates from ``.noise`` with Rayleigh and Rician statistics, and the receiver bench raises its source noise by the 15 dB allowance in receive_total_noise.
+     - sensitivity (model estimate); receive_total_noise; pending (device_noise)
    * - Power-up had no defined start.
      - serious
      - The logic is held in reset while EN is low and calibrates from a synchronised EN edge, EN rises only after VDD and IREF, and CALERR flags an implausible code.
@@ -53,8 +53,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``tests/test_receiver_post.py``
    * - The -85 dBm stretch row is out of reach in this regime.
      - minor
-     - The row stays printed as unmet once the model estimates it.
-     - pending (sensitivity)
+     - The row stays printed as unmet with the model's estimate, -67.5 dBm at tt and -61.5 dBm at ss_hot with the total noise.
+     - sensitivity (stretch, model bench); pending (sensitivity)
    * - One false noise window starts the slicer and nothing returns it to waiting.
      - serious
      - A frame needs its opening window and the next both decided 1, then one more 1 in the start bit's last two windows, a frame is a start bit and 8 data bits, and the slicer re-arms after it. A 2 to 2 tie in a bit is decided by its third window, so a frame opened one window early on a noise window still reads every bit (``doc/failures.rst``).
@@ -111,8 +111,8 @@ The first cut was run again with the tank resolved, and its device noise was bro
      - noise bench; s11
    * - B1. At the detuned cap corners a slow growth rate loses 7 to 13 dB, and a hand Monte Carlo put 11 to 14 % of calibrations outside 1 % false and 1 % missed windows at b = 2.2e8.
      - serious
-     - The trigger time is early, so the calibrated growth rate is 3.7 to 4.9e8 per second at every corner (``make kick``). The gap between the landing code and the code where -70 dBm windows fall through the threshold is still only 2.9 codes at ss_hot and 1.5 at ff_cold (5.7 at tt), so the back-off became a 32nd of the tail. The overlapping steps belong with the model.
-     - receive at every corner; pending (sar_early_decision, calibration_yield)
+     - The trigger time is early, so the calibrated growth rate is 3.7 to 4.9e8 per second at every corner (``make kick``). The gap between the landing code and the code where -70 dBm windows fall through the threshold is still only 2.9 codes at ss_hot and 1.5 at ff_cold (5.7 at tt), so the back-off became a 32nd of the tail. The search now has overlapping steps, and the model's Monte Carlo of it puts the calibration yield at 35.5 % (ss_cold) and 70.9 % (ss_hot) with the source noise alone, lost to false windows at one code of back-off.
+     - receive at every corner; logic_bench (landing); calibration_yield; ``make sar-sizing``; pending (calibration_yield)
    * - B2. Eleven receiver runs of 25 CPU minutes exceed 8 cores for 30 minutes, and breakpoints damp the growing tank.
      - serious
      - CI runs seven receiver runs and the stretch run. The probe sets no breakpoint, the noise is gated to the probe's window, and the coarse step is 1 ns.
@@ -130,10 +130,36 @@ The first cut was run again with the tank resolved, and its device noise was bro
      - The search landed at code 52 at ss_hot on the extracted core and backed off to 50, inside the 12 to 58 that CALERR allows, with 11 codes to the top.
      - code_range; calibration_time (CALERR withholds it)
 
+Third round: the model against the transistors
+----------------------------------------------
+
+The model bench put every term of the plan's charge model beside a block run, and three findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1. The detector's level lies near the tank's saturated amplitude (246 mV against about 290 mV at tt, code 27), so the tank spends 15 to 20 ns in compression before the level detector fires, and that time still depends on the code. Treated as a fixed level and delay, the model's step was 5 % off at tt.
+     - minor
+     - The model measures the trigger delay at each code from the baseband blocks driven by the core's own envelopes, and the comparator's zero in trigger time at each code. The circuits are unchanged.
+     - model_step (within 1.4 % at every corner)
+   * - C2. A back-off of a 32nd of the tail is one code below code 44, which leaves more than 1 % false windows in a quarter to two thirds of the model's calibrations, and 5.4 % at the model's own code at ss_cold.
+     - serious
+     - Not fixed. A 16th raised the model's yield to 96.5 % at ss_cold and 89.2 % at ss_hot, but took the -70 dBm windows at ss_hot onto the threshold in the receiver bench with the earlier binary search, and the model calibrates below the receiver bench (C3). The back-off stays a 32nd until both agree.
+     - calibration_yield (stretch); ``make sar-sizing``; pending (calibration_yield)
+   * - C3. The model calibrates 1 to 4 codes below the receiver bench (27 against 28 at tt, 47 against 51 at ss_hot). Its noise start comes from ``.noise`` at the last lossy code and the receiver's from the seeded source, so the two crossing codes need not agree, and the step, compared at the model's own code, does not test it.
+     - minor
+     - Written down. The datasheet gives the model's yield as a guide to the back-off, not a prediction.
+     - model bench (calibrated_code); receiver bench (code)
+
 Recorded runs
 -------------
 
-These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do.
+These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. The kick records and the sensitivity runs below were made with the present logic. The decision, convergence, robustness and total-noise records were made with the same circuits and the earlier binary search (13 windows, 7.04 us), before the overlapping steps, and were not run again.
 
 Decision at fixed codes
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
@@ -148,7 +174,7 @@ Total noise
    ``make total-noise`` runs the receiver with the source noise raised by the 15 dB allowance of noise_excess. It lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16).
 
 Sensitivity
-   ``make sensitivity`` lowers the carrier in 3 dB steps at tt and at ss_hot, where the decision margins are thinnest. With the source noise alone the pattern was received without error at every level run, down to -82 dBm at tt and -76 dBm at ss_hot, so neither search reached its floor. With the source noise raised by the 15 dB allowance it was received without error at -67, -64 and -61 dBm at tt and at ss_hot, against the 2 and 3 bit errors at -70 dBm above, so the lowest level with no error lies between -70 and -67 dBm at both. A single 9-bit pattern gives no bit error rate, and the model's estimate from ``.noise`` is not built.
+   ``make sensitivity`` lowers the carrier at tt and at ss_hot, where the decision margins are thinnest, with the present logic. With the source noise alone the pattern was received without error at -76 and -82 dBm at tt, with 2 bit errors at -86 dBm and 8 at -90 dBm, and without error at -73 and -76 dBm at ss_hot. With the source noise raised by the 15 dB allowance the sign-off run lost 1 bit at -70 dBm at tt (code 25), and -67 and -64 dBm were received without error. At ss_hot the receiver calibrated to code 44 with the raised noise and lost 8, 8 and 3 bits at -70, -67 and -64 dBm, and none at -61 and -58 dBm. A single 9-bit pattern gives no bit error rate, and the model's estimate of the level for a bit error rate of 1e-3 with the total noise is -67.5 dBm at tt and -61.5 dBm at ss_hot.
 
 Kick against the noise start
    ``make kick`` runs ``benches/kick.sp``, ``benches/noise_start.sp`` and ``benches/growth.sp`` at each corner's calibrated code, all three timing the start from the middle of the DAC's turn-on (QS at 0.65 V) and extrapolating the growth from 1 mV to 30 mV back to it. That reference suits tt best, so the start amplitudes compare within a corner, not across corners.

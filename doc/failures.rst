@@ -90,6 +90,12 @@ Comparator offset
 ngspice control language
    ``round`` is a built-in function and cannot name a vector. ``meas ... find`` of an expression fails, so the difference is formed with ``let`` first. A difference of two failed measures computed in ngspice reads as a passing 0, so the deck writes raw values and the post script computes differences and refuses the failure value.
 
+Model bench
+-----------
+
+The baseband decks stopped at the end of their envelope
+   The model bench drives the detector, integrator and comparator with each core window's envelope through an XSPICE filesource, whose file ended about 164 ns after Q rose, before the run's end. In a whole sign-off run the baseband decks at ss_hot and ff_cold stopped there on 'timestep too small', while the same decks had run in an earlier extraction whose capacitors came out in another order. The bench now holds each envelope's last value to 100 ns past the run's end, and the failing deck then gave the earlier run's margins within 3 uV.
+
 Calibration logic
 -----------------
 

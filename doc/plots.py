@@ -25,11 +25,11 @@ class RunError(Exception):
     pass
 
 
-def run_figures(folder):
-    """Figures that a run's post printed, from its post.log."""
-    path = os.path.join(folder, "post.log")
+def run_figures(folder, log="post.log"):
+    """Figures that a run's post or command printed, from its log."""
+    path = os.path.join(folder, log)
     if not os.path.isfile(path):
-        raise RunError("no post.log in %s" % folder)
+        raise RunError("no %s in %s" % (log, folder))
     figures = {}
     with open(path) as handle:
         for line in handle:
@@ -37,6 +37,13 @@ def run_figures(folder):
             if match:
                 figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def save(figure, output, legend_axis=None):
+    if legend_axis is not None:
+        legend_axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
 
 
 def carrier_dbm(peak):
@@ -62,8 +69,7 @@ def receiver_plot(path, output):
     bottom.set_ylabel("mV")
     bottom.legend(loc="lower left", fontsize=8)
     top.set_title("Receiver at tt, -70 dBm, extracted core (red: bits on DATA at DVALID)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 def range_plot(folders, output):
@@ -76,9 +82,7 @@ def range_plot(folders, output):
     axis.set_xlabel("tail code")
     axis.set_ylabel("net conductance at resonance, mS")
     axis.set_title("Range bench, Q on, extracted core, mismatch sample 1", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output, axis)
 
 
 def s11_plot(folders, output):
@@ -95,9 +99,7 @@ def s11_plot(folders, output):
     axis.set_xlabel("frequency, MHz")
     axis.set_ylabel("worst S11 over codes and Q, dB")
     axis.set_title("S11 bench, extracted core, every tail code with Q on and off", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output, axis)
 
 
 def level_points(patterns):
@@ -125,38 +127,98 @@ def level_plot(groups, output):
     axis.set_ylabel("bit errors of 8")
     axis.set_ylim(-0.5, 8.5)
     axis.set_title("Receiver, extracted core, one 9-bit pattern a level", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output, axis)
+
+
+def backed_off(result):
+    """The logic's back-off and clamp, for the model's landing distribution."""
+    return min(max(result - ((result + 4 + 16) >> 5), 12), 58)
+
+
+def landing_shares(folder):
+    """Share of each calibrated code in the model's landing distribution."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise RunError("no command.log in %s" % folder)
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("landing distribution")]
+    if len(lines) != 1:
+        raise RunError("%s has %d landing lines" % (path, len(lines)))
+    shares = {}
+    for item in lines[0].split(":", 1)[1].split(","):
+        result, share = item.split(":")
+        code = backed_off(int(result))
+        shares[code] = shares.get(code, 0.0) + float(share)
+    return shares
 
 
 def code_plot(folder, output):
-    figure, axis = plt.subplots(figsize=(6, 3.2))
+    figure, axis = plt.subplots(figsize=(6, 3.4))
     for index, corner in enumerate(CORNERS):
-        runs = sorted(glob.glob(os.path.join(folder, corner))) + sorted(glob.glob(os.path.join(folder, corner + "_sample_*")))
+        for code, share in landing_shares(os.path.join(folder, "model", corner)).items():
+            axis.barh(code, 0.5 * share, left=index - 0.08 - 0.5 * share, height=0.8, color="tab:gray")
+        runs = sorted(glob.glob(os.path.join(folder, "receiver", corner))) + \
+            sorted(glob.glob(os.path.join(folder, "receiver", corner + "_sample_*")))
         if not runs:
             raise RunError("no receiver run at %s under %s" % (corner, folder))
         for run in runs:
             code = run_figures(run).get("code")
             if code is None:
                 raise RunError("no code in %s" % run)
-            axis.plot(index, code, "o" if "_sample_" not in run else "x", color="tab:blue" if "_sample_" not in run else "tab:orange")
+            sample = "_sample_" in run
+            axis.plot(index + 0.12, code, "x" if sample else "o", color="tab:orange" if sample else "tab:blue")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_xlim(-0.6, len(CORNERS) - 0.4)
     axis.set_ylabel("calibrated code")
-    axis.set_ylim(0, 63)
-    axis.set_title("Calibrated code, receiver bench (o nominal, x mismatch samples)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    axis.set_title("Calibrated code: receiver bench (o nominal, x mismatch samples at tt),\n"
+                   "model's share of noise draws at each code (grey bars, 0.5 wide is all)", fontsize=9)
+    save(figure, output)
+
+
+def step_plot(folder, output):
+    model, transistor = [], []
+    for corner in CORNERS:
+        figures = run_figures(os.path.join(folder, "model", corner), "command.log")
+        for name in ("model_step_mv", "transistor_step_mv"):
+            if name not in figures:
+                raise RunError("no %s in the model run at %s" % (name, corner))
+        model.append(figures["model_step_mv"])
+        transistor.append(figures["transistor_step_mv"])
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    places = range(len(CORNERS))
+    axis.bar([place - 0.18 for place in places], transistor, 0.36, label="transistors (extracted core)")
+    axis.bar([place + 0.18 for place in places], model, 0.36, label="model")
+    axis.set_xticks(list(places), CORNERS)
+    axis.set_ylabel("accumulated-output step at -70 dBm, mV")
+    axis.set_title("Model bench at the model's calibrated code, source noise off", fontsize=9)
+    save(figure, output, axis)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--receiver", default=os.path.join(RUNS, "receiver", "tt", "receiver.dat"))
-    parser.add_argument("--range-folders", nargs=2, metavar=("SS_COLD", "SS_HOT"),
-                        default=[os.path.join(RUNS, "range", corner + "_sample_1") for corner in ("ss_cold", "ss_hot")])
+    parser.add_argument("--runs", default=RUNS, help="spec folder of a whole signoff run of signoff/pufra.toml")
+    parser.add_argument("--records", default="build/sensitivity", help="folder of make sensitivity's runs")
     options = parser.parse_args(argv[1:])
-    receiver_plot(options.receiver, "doc/receiver_tt.png")
-    range_plot(list(zip(("ss_cold", "ss_hot"), options.range_folders)), "doc/range.png")
+    runs = options.runs
+    records = options.records
+    try:
+        receiver_plot(os.path.join(runs, "receiver", "tt", "receiver.dat"), "doc/receiver_tt.png")
+        range_plot([(corner, os.path.join(runs, "range", corner + "_sample_1")) for corner in ("ss_cold", "ss_hot")],
+                   "doc/range.png")
+        s11_plot([(corner, os.path.join(runs, "s11", corner)) for corner in CORNERS], "doc/s11.png")
+        code_plot(runs, "doc/codes.png")
+        step_plot(runs, "doc/model_step.png")
+        level_plot([
+            ("tt, source noise", "o-", [os.path.join(runs, "receiver", "tt"), os.path.join(records, "tt", "spec", "receiver", "*")]),
+            ("tt, total noise", "s--", [os.path.join(runs, "receiver", "tt_excess_db_15*"),
+                                        os.path.join(records, "tt_total", "spec", "receiver", "*")]),
+            ("ss_hot, source noise", "o-", [os.path.join(runs, "receiver", "ss_hot"),
+                                            os.path.join(records, "ss_hot", "spec", "receiver", "*")]),
+            ("ss_hot, total noise", "s--", [os.path.join(records, "ss_hot_total*", "spec", "receiver", "*")]),
+        ], "doc/levels.png")
+    except (RunError, range_post.RangeError, receiver_post.WaveError, s11_post.PortError) as error:
+        print("plots: %s" % error, file=sys.stderr)
+        return 1
     return 0
 
 

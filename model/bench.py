@@ -19,7 +19,8 @@ import pufra_model as model  # noqa: E402
 ROOT = os.path.dirname(HERE)
 DECKS = os.path.join(HERE, "decks")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PARALLEL = 4
+# signoff runs a bench at every corner side by side, so each keeps to one core
+PARALLEL = 1
 
 FIRST_Q = 20e-9
 CARRIER_PEAK = model.dbm_to_peak(-70.0)
@@ -178,6 +179,12 @@ def baseband_job(name, cases, fine, frequency, folder, stop=187e-9):
             handle.write("# tank envelope of case %d, written by model/bench.py\n" % index)
             for when, value in case["envelope"]:
                 handle.write("%.6e %.6e\n" % (when + FIRST_Q, value))
+
+            # Hold the last value past the run's end: at its last point the
+            # filesource stopped the transient on 'timestep too small'.
+            last_when, last_value = case["envelope"][-1]
+            if last_when < stop + 100e-9:
+                handle.write("%.6e %.6e\n" % (stop + 100e-9 + FIRST_Q, last_value))
         sources.append('aenvelope%d %%v([envelope%d]) envelope%d\n.model envelope%d filesource(file="envelope%d.txt"'
                        ' amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)\n'
                        'renvelope%d envelope%d 0 1meg' % (index, index, index, index, index, index, index))

@@ -1,6 +1,6 @@
 # Pufra
 
-Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). An LC oscillator is started in every 500 ns quench window and grows from whatever the antenna put into its tank. Instead of sampling the peak of that growth, we integrate the detected envelope onto a capacitor over each window, so a stronger input, which saturates the oscillator earlier, leaves more charge. A StrongARM comparator decides every window, and the logic frames and votes bits of four windows each at 500 kb/s. At every enable a successive-approximation search sets the oscillator's tail current from the source noise alone and backs it off by a sixteenth.
+Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). An LC oscillator is started in every 500 ns quench window and grows from whatever the antenna put into its tank. Instead of sampling the peak of that growth, we integrate the detected envelope onto a capacitor over each window, so a stronger input, which saturates the oscillator earlier, leaves more charge. A StrongARM comparator decides every window, and the logic frames and votes bits of four windows each at 500 kb/s. At every enable a successive-approximation search with overlapping steps sets the oscillator's tail current from the source noise alone and backs it off by a 32nd.
 
 ```
                  50 ohm, DC block             coil 12 nH, Q 8 (pufra_coil)
@@ -23,28 +23,29 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_d
 | receive_typical | 0 bit errors | 0 | tt | met |
 | receive | 0 bit errors, every corner, extracted core | 0 at every corner | all | met with the core extracted and the baseband blocks as schematics, which signoff prints as 'met on the schematic' |
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
-| calibration_time | at most 8 us | 7.04 us | all | met |
+| calibration_time | at most 8 us | 7.54 us | all | met |
 | code_range | at least 4 codes inside | 8.4 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
 | s11 | at most -8 dB, extracted | -13.9 dB | ff_cold (worst) | met |
 | supply_current | at most 1.1 mA | 0.90 mA | tt | met |
+| model_step | within 20 % | 1.35 % | ff_cold (worst) | met |
+| sensitivity (stretch) | -85 dBm | -67.5 dBm (model estimate from .noise) | tt (best) | missed, printed |
+| calibration_yield (stretch) | 99.9 % | 35.5 % (model, 10,000 draws) | ss_cold (worst) | missed, printed |
+| logic_bench | 0 failures | 0 | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | 7.31 ns, 0.087 ns, 0 | slow and fast | met |
 | resolved_step (own row) | at most 0.05 ns | 0.0469 ns | all (worst) | met |
 | noise_excess (own row) | at most 15 dB | 14.9 dB | ss_hot (worst) | met |
-| receive_total_noise (own stretch row) | 0 bit errors | 2 | tt | missed, printed |
-| model_step | within 20 % | not built | | open |
-| sensitivity (stretch) | -85 dBm | not built | | open |
-| calibration_yield (stretch) | 99.9 % | not built | | open |
-| logic_bench, logic_reset | 0 | not built | | open |
-| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | not built | | open |
+| accumulator_gain (own row, model bench) | 7.5 to 12.5 mV/ns | 8.58 to 11.62 | all | met |
+| receive_total_noise (own stretch row) | 0 bit errors | 1 | tt | missed, printed |
 
-The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make (CI runs it at tt, `make total-noise` at every corner):
+The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. CI runs it at tt, and `make total-noise` runs every corner. The table gives the runs made with the present search, the sign-off run at tt and `make sensitivity` at ss_hot:
 
 | Corner | Source noise: code, bit errors | Total noise: code, bit errors |
 |---|---|---|
-| tt | 28, 0 | 25, 2 |
-| ss_cold | 42, 0 | 39, 1 |
-| ss_hot | 50, 0 | 46, 3 |
-| ff_cold | 17, 0 | 16, 8 |
- The lowest input level with no bit error, from `make sensitivity` in 3 dB steps, is -82 dBm or lower at tt and -76 dBm or lower at ss_hot with the source noise alone (no level run failed), and -67 dBm at both with the total noise. These are single 9-bit patterns, not a bit error rate, and the model's noise-limited estimate is not built.
+| tt | 28, 0 | 25, 1 |
+| ss_hot | 51, 0 | 44, 8 |
+
+The lowest input level with no bit error, from `make sensitivity` in 3 to 4 dB steps, is -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench estimates the level for a bit error rate of 1e-3 with the total noise at -67.5 dBm at tt and -61.5 dBm at ss_hot.
 
 `signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
@@ -65,7 +66,7 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`: `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Calibration logic
 
@@ -90,6 +91,7 @@ The flow's GDS is not checked with KLayout's DRC or LVS here, because the logic 
 | spice/ | pufra_core.sp, pufra_coil.sp and the top pufra_rx.sp |
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow of pufra_cal: run script, configuration, SDC and report reader |
+| model/ | the receiver model, its command bench and decks, and its own README |
 | layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac, and their extraction script |
 | benches/ | ngspice decks and the scripts that measure them |
 | signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
