@@ -277,14 +277,14 @@ Calibration logic
      - 0
      - flow
 
-The routed block holds 336 standard cells on a square die of 86.9 um at 37 % utilisation. Its worst hold path is the removal check of the slicer's registers after the enable synchroniser, at the fast corner. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
+In the CI run's flow the routed block holds 387 standard cells with taps (39 registers) on a square die of 93.2 um at 37 % utilisation. Its worst hold path is the removal check of the slicer's registers after the enable synchroniser, at the fast corner. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
 
 Model
 -----
 
 ``model/pufra_model.py`` predicts each window from the start amplitude that the carrier, the noise and the turn-on kick leave in the tank, the growth rate at the code, the trigger time at which the integrator's level detector fires, and the accumulator's margin per ns of trigger time. From these it gives the accumulated-output step, the false and missed windows, the bit error rate of the four-window vote, the search's landing with the back-off, and the calibration yield over comparator offset and DAC unit mismatch. ``model/README.md`` gives the equations and where each term comes from.
 
-The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from ``signoff sim signoff/pufra.toml model --corner C --samples 0``. The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
+The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from the model bench of the whole sign-off run that made the plots (``.ci/run`` on a clean clone). The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -311,13 +311,13 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
      -
      - 277.6
      - 110.9
-     - 185.9
+     - 185.8
      - 196.3
    * - step error, %
      - 20
      - 0.44
-     - 0.41
-     - 1.22
+     - 0.43
+     - 1.21
      - 1.35
    * - growth rate at the code, 1/s
      -

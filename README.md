@@ -51,18 +51,20 @@ The lowest input level with no bit error, from `make sensitivity` in 3 to 4 dB s
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines (`signoff help`). It judges the benches against the locked limits in `signoff/pufra.limits.toml`, which are copied from the specification's lock and never edited. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The receiver is not signed off yet.
+The project needs the `signoff` command, which is installed on the project's machines (`signoff help`). It judges the benches against the locked limits in `signoff/pufra.limits.toml`, which are copied from the specification's lock and never edited. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. On the clean-clone CI run of the present design both configurations gave `SIGNOFF PASS`: every locked row is met, the planted faults are caught, and the stretch rows (sensitivity, calibration_yield and the project's receive_total_noise) are printed as missed, which gates nothing. signoff notes that the detector, integrator, comparator and bias are simulated from their schematics, because they are not drawn. The project's own open items stay on `signoff/pending` with their reasons.
 
 ## Getting started
 
-The tools are those of the project's machine kind: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), plus Python 3 with numpy and pytest. On a fresh machine two commands do everything:
+The tools are those of the project's machine kind: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), plus Python 3 with numpy and pytest. `make plots` also needs matplotlib. On a fresh machine two commands do everything:
 
 ```
 make receive     # builds the netlists, the layout and its extraction, the logic and the noise file, runs the receiver at tt
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 791 s (13.2 minutes) of wall time on 8 cores. Its eight receiver runs (four corners, three mismatch samples and the total-noise run at tt) took 746 to 824 s each when run side by side on 8 cores, which puts CI on a 2-core machine near an hour (an estimate, not a measured run).
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 2121 s (35 minutes) of wall time on 8 cores, over the 30 minutes that CI aims at. signoff ran seven receiver runs (four corners and three mismatch samples) side by side with the model, flow, logic, range, s11 and noise benches, at 829 to 899 s each, and the total-noise run at tt (707 s) after them. The faults took 394 s. On a 2-core machine CI would take well over an hour (an estimate, not a measured run).
+
+`make model` runs the model bench at tt (the Model section of `doc/datasheet.rst` and `model/README.md`), `make logic` the logic testbench and reset test, and `make flow` the OpenROAD flow of the logic. `make plots` redraws the datasheet's plots from a whole `signoff run signoff/pufra.toml` and `make sensitivity`.
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
