@@ -436,30 +436,29 @@ class Receiver:
         noise_start = numpy.exp(self._follow(self._noise[noise], rate))
         return threshold, kick, signal, noise_start
 
-    def false_probability(self, code, offset=0.0, noise="source"):
-        """A window without signal decides 1: Rician around the kick."""
-        threshold, kick, _, noise_start = self.window_terms(code, offset, noise)
+    def _start_terms(self, code, peak, offset, noise):
+        """Threshold (0 where no window can fire), start amplitude around which the noise spreads, and the
+        noise's sigma per quadrature."""
+        threshold, kick, signal, noise_start = self.window_terms(code, offset, noise)
         finite = numpy.isfinite(threshold)
         level = numpy.where(finite, threshold, 0.0)
-        p = rician_exceed(kick, noise_start / math.sqrt(2.0), level)
-        return numpy.where(finite, p, 0.0)
+        carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
+        return finite, level, carrier, noise_start / math.sqrt(2.0)
+
+    def false_probability(self, code, offset=0.0, noise="source"):
+        """A window without signal decides 1: Rician around the kick."""
+        finite, level, kick, sigma = self._start_terms(code, 0.0, offset, noise)
+        return numpy.where(finite, rician_exceed(kick, sigma, level), 0.0)
 
     def hit_probability(self, code, peak, offset=0.0, noise="source"):
         """A window with a carrier of this open-circuit peak decides 1."""
-        threshold, kick, signal, noise_start = self.window_terms(code, offset, noise)
-        finite = numpy.isfinite(threshold)
-        level = numpy.where(finite, threshold, 0.0)
-        carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
-        p = rician_exceed(carrier, noise_start / math.sqrt(2.0), level)
-        return numpy.where(finite, p, 0.0)
+        finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
+        return numpy.where(finite, rician_exceed(carrier, sigma, level), 0.0)
 
     def miss_probability(self, code, peak, offset=0.0, noise="source"):
-        threshold, kick, signal, noise_start = self.window_terms(code, offset, noise)
-        finite = numpy.isfinite(threshold)
-        level = numpy.where(finite, threshold, 0.0)
-        carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
-        p = rician_below(carrier, noise_start / math.sqrt(2.0), level)
-        return numpy.where(finite, p, 1.0)
+        """The same window decides 0, taken from the lower tail so that small misses keep their precision."""
+        finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
+        return numpy.where(finite, rician_below(carrier, sigma, level), 1.0)
 
     def calibration(self, noise="source", windows=DECISION_WINDOWS, steps=TRIAL_STEPS):
         """Exact landing distribution with no offset and no mismatch, and the median result."""

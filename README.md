@@ -62,7 +62,7 @@ make receive     # builds the netlists, the layout and its extraction, the logic
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 2121 s (35 minutes) of wall time on 8 cores, over the 30 minutes that CI aims at. signoff ran seven receiver runs (four corners and three mismatch samples) side by side with the model, flow, logic, range, s11 and noise benches, at 829 to 899 s each, and the total-noise run at tt (707 s) after them. The faults took 394 s. On a 2-core machine CI would take well over an hour (an estimate, not a measured run).
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 1805 s (30 minutes) of wall time on 8 cores (commit e356dc1, the present design). signoff ran seven receiver runs (four corners and three mismatch samples) side by side with the model, flow, logic, range, s11 and noise benches, at 700 to 753 s each, and the total-noise run at tt (632 s) after them. The faults took 301 s. On a 2-core machine CI would take well over an hour (an estimate, not a measured run).
 
 `make model` runs the model bench at tt (the Model section of `doc/datasheet.rst` and `model/README.md`), `make logic` the logic testbench and reset test, and `make flow` the OpenROAD flow of the logic. `make plots` redraws the datasheet's plots from a whole `signoff run signoff/pufra.toml` and `make sensitivity`.
 
