@@ -2,12 +2,14 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+space := $(subst ,, )
+comma := ,
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch plots logic flow model model-convergence sar-sizing clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch plots logic flow model model-convergence sar-sizing crossed clean
 
 all: netlists rtl noise layout extraction
 
@@ -173,3 +175,30 @@ sar-sizing: all
 		grep '^sizing' build/sar_sizing/$$corner/spec/model/$${corner}_sizing_1*/command.log || exit 1; \
 	done
 
+# recorded runs, not part of CI: the block benches at the crossed corners of benches/crossed.toml, the receiver at
+# four of them (the model's most false windows, its highest and lowest codes, the most noise), and the datasheet's table
+CROSSED := ss_cold_1v62_rc_low \
+	ss_cold_1v98_rc_low \
+	ss_cold_1v98_rc_high \
+	ss_hot_1v62_rc_low \
+	ss_hot_1v98_rc_low \
+	ss_hot_1v98_rc_high \
+	ff_cold_1v62_rc_low \
+	ff_cold_1v62_rc_high \
+	ff_cold_1v98_rc_high \
+	ff_hot_1v62_rc_low \
+	ff_hot_1v62_rc_high \
+	ff_hot_1v98_rc_low \
+	ff_hot_1v98_rc_high \
+	tt_rc_low \
+	tt_rc_high \
+	sf_cold_1v98 \
+	sf_hot_1v62 \
+	fs_cold_1v98 \
+	fs_hot_1v62
+crossed: all
+	signoff sim benches/crossed.toml range s11 noise model --corner $(subst $(space),$(comma),$(CROSSED)) \
+		--samples 0 -j 6 --out build/crossed
+	signoff sim benches/crossed.toml receiver --corner ff_hot_1v62_rc_high,ss_cold_1v98_rc_low,tt_rc_high,ss_hot_1v62_rc_low \
+		--samples 0 -j 4 --out build/crossed_receiver
+	$(PYTHON) doc/crossed.py

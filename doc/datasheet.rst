@@ -246,6 +246,15 @@ The lowest level with no bit error in one 9-bit pattern, from ``make sensitivity
 
    Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot (extracted core, sign-off run). The critical code is where it falls through zero.
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The four corners above pair slow devices with 1.62 V and the high resistor and capacitor corner, and fast devices with 1.98 V, -20 C and the low one. ``make crossed`` runs the range, s11, noise and model benches once at each other combination of ss or ff devices, 1.62 or 1.98 V, -20 or 85 C and low or high passives, at tt devices with each passive corner, and at sf and fs devices at -20 C and 1.98 V and at 85 C and 1.62 V. Every run uses the nominal devices and the extracted core. The receiver bench then ran at four of the crossings: the model's most false windows (tt devices, high passives), its highest and lowest codes, and the most noise. All four received the pattern with no bit error and calibrated in 7.54 us, at codes within 3 of the model's.
+
+.. include:: crossed.rst
+
+The tank follows the capacitor corner, about 874 MHz with high passives and 957 MHz with low ones, as at the locked corners. S11 stays at -14.5 dB or below, the critical code is at least 6.9 codes inside the range, the model's step is within 2.4 % of the transistors', and the accumulator's gain lies between 8.6 and 11.8 mV/ns. The noise bench is the exception. With slow devices, 1.62 V and low passives it gives 15.02 dB at -20 C and 15.68 dB at 85 C, over the 15 dB allowance of noise_excess. Against ss_hot, the source's share falls there, so the coil's loss rises from 7.7 to 9.9 times the source's share and the injector's devices from 10.2 to 13.4 (85 C). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
+
 Calibration logic
 ~~~~~~~~~~~~~~~~~
 
@@ -457,7 +466,7 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 Limits of this release
 ----------------------
 
-The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 1 of 8 bits at tt, and the model puts the level for a bit error rate of 1e-3 at -61.5 to -67.5 dBm, 18 to 24 dB short of the specification's -85 dBm stretch goal. The tank trim with a narrowband mode is the route to both.
+The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core), and 15.7 dB at the worst crossed corner (slow devices, 85 C, 1.62 V, low passives), over the 15 dB allowance. ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 1 of 8 bits at tt, and the model puts the level for a bit error rate of 1e-3 at -61.5 to -67.5 dBm, 18 to 24 dB short of the specification's -85 dBm stretch goal. The tank trim with a narrowband mode is the route to both.
 
 The model's calibration yield is 35.5 % at ss_cold and 70.9 % at ss_hot with the source noise alone, against the 99.9 % stretch goal. A 16th of the tail as back-off raises it in the model, but the receiver bench lost the last bit at ss_hot with a 16th and the earlier binary search, and the model calibrates up to 4 codes below the receiver bench, so the back-off stays a 32nd in this release.
 

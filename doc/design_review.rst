@@ -213,6 +213,9 @@ Kick against the noise start
 Timing of the resolved receiver
    The 28.5 us receiver run with a 4 GHz single-sine probe took 361,000 time points and 1,300 s at tt on the schematic, past 25 minutes with eight runs sharing the machine. The quadrature probe at 3 GHz, a 100 ns window and a 1 ns coarse step brought the extracted run at tt to 253,345 time points and 778 s, and the slowest corner (ss_hot) to 824 s, with eight receiver runs sharing 8 cores.
 
+Crossed corners
+   ``make crossed`` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives outside the locked corners, and the receiver at four of them, with the present logic. The four receiver runs had no bit error. Every figure held its row but the noise bench's, which gave 15.02 and 15.68 dB with slow devices, 1.62 V and low passives. The table is in the datasheet.
+
 Source noise
    ``make noise-check`` runs ``benches/noise_check.sp``: the seeded, linearly interpolated source that the receiver bench uses, against ``.noise`` of a 50 ohm resistor at 27 C. Between 880 and 950 MHz the source's density is 8.45e-19 V^2/Hz against 8.29e-19 V^2/Hz from ``.noise``, 0.08 dB high.
 

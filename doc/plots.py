@@ -15,28 +15,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import range_post  # noqa: E402
 import receiver_post  # noqa: E402
 import s11_post  # noqa: E402
+from runs import RunError, run_figures  # noqa: E402
 
 RUNS = "build/signoff/pufra/spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
-
-
-class RunError(Exception):
-    pass
-
-
-def run_figures(folder, log="post.log"):
-    """Figures that a run's post or command printed, from its log."""
-    path = os.path.join(folder, log)
-    if not os.path.isfile(path):
-        raise RunError("no %s in %s" % (log, folder))
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def save(figure, output, legend_axis=None):

@@ -45,6 +45,8 @@ The locked rows take the source noise alone. The total noise raises it by the 15
 | tt | 28, 0 | 25, 1 |
 | ss_hot | 51, 0 | 44, 8 |
 
+Away from the four locked corners, `make crossed` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives, and the receiver at four of them. The four receiver runs had no bit error, and every figure held its row but the noise bench's, which gives 15.02 dB and 15.68 dB with slow devices, 1.62 V and low passives, over noise_excess's 15 dB. That miss is on `signoff/pending`, and the table is in the datasheet's Crossed corners section.
+
 The lowest input level with no bit error, from `make sensitivity` in 3 to 4 dB steps, is -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench estimates the level for a bit error rate of 1e-3 with the total noise at -67.5 dBm at tt and -61.5 dBm at ss_hot.
 
 `signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
@@ -68,7 +70,7 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make crossed` (the block benches at the crossed corners of `benches/crossed.toml`, the receiver at four of them, and the datasheet's table `doc/crossed.rst`, written by `doc/crossed.py`), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Calibration logic
 
