@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building Pufra, with its cause and the fix that stands in the tree.
+Each entry is a failure met while building Pufra, with its cause and the fix that stands in the tree, or the pending row that holds it where there is no fix yet.
 
 Receiver bench
 --------------
@@ -95,6 +95,12 @@ Model bench
 
 The baseband decks stopped at the end of their envelope
    The model bench drives the detector, integrator and comparator with each core window's envelope through an XSPICE filesource, whose file ended about 164 ns after Q rose, before the run's end. In a whole sign-off run the baseband decks at ss_hot and ff_cold stopped there on 'timestep too small', while the same decks had run in an earlier extraction whose capacitors came out in another order. The bench now holds each envelope's last value to 100 ns past the run's end, and the failing deck then gave the earlier run's margins within 3 uV.
+
+Crossed corners
+---------------
+
+Noise over the allowance with slow devices and low passives
+   ``make crossed`` gave 15.02 dB at ss, -20 C, 1.62 V and 15.68 dB at ss, 85 C, 1.62 V, both with low resistors and capacitors, over noise_excess's 15 dB (noise bench, extracted core). Against ss_hot the source's share falls there, so in units of it the coil's loss rises from 7.7 to 9.9 and the injector's devices from 10.2 to 13.4 (``.noise`` contributions at 85 C). The other 17 crossings stay within the allowance, and the receiver at ss, 85 C, 1.62 V and low passives received the pattern without error at code 37. There is no fix in this release. Lowering the noise needs a change to the drawn injector, so the miss stands on ``signoff/pending`` as noise_excess_crossed.
 
 Calibration logic
 -----------------
