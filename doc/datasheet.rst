@@ -253,7 +253,7 @@ The four corners above pair slow devices with 1.62 V and the high resistor and c
 
 .. include:: crossed.rst
 
-The tank follows the capacitor corner, about 874 MHz with high passives and 957 MHz with low ones, as at the locked corners. S11 stays at -14.5 dB or below, the critical code is at least 6.9 codes inside the range, the model's step is within 2.4 % of the transistors', and the accumulator's gain lies between 8.6 and 11.8 mV/ns. The noise bench is the exception. With slow devices, 1.62 V and low passives it gives 15.02 dB at -20 C and 15.68 dB at 85 C, over the 15 dB allowance of noise_excess. Against ss_hot, the source's share falls there, so the coil's loss rises from 7.7 to 9.9 times the source's share and the injector's devices from 10.2 to 13.4 (85 C). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
+The tank follows the capacitor corner, about 874 MHz with high passives and 957 MHz with low ones, as at the locked corners. S11 stays at -14.5 dB or below, the critical code is at least 6.9 codes inside the range, the model's step is within 2.4 % of the transistors', and the accumulator's gain lies between 8.6 and 11.8 mV/ns. The noise bench is the exception. With slow devices, 1.62 V and low passives it gives 15.02 dB at -20 C and 15.68 dB at 85 C, over the 15 dB allowance of noise_excess. Against ss_hot, the source's share falls there, so the coil's loss rises from 7.7 to 9.9 times the source's share and the injector's devices from 10.2 to 13.4 (85 C). These shares are the per-device ``.noise`` contributions of the noise bench's own deck, written out from copies of the deck that make crossed ran at ss, 85 C, 1.62 V with low passives and that the sign-off run ran at ss_hot (extracted core). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~

@@ -100,7 +100,7 @@ Crossed corners
 ---------------
 
 Noise over the allowance with slow devices and low passives
-   ``make crossed`` gave 15.02 dB at ss, -20 C, 1.62 V and 15.68 dB at ss, 85 C, 1.62 V, both with low resistors and capacitors, over noise_excess's 15 dB (noise bench, extracted core). Against ss_hot the source's share falls there, so in units of it the coil's loss rises from 7.7 to 9.9 and the injector's devices from 10.2 to 13.4 (``.noise`` contributions at 85 C). The other 17 crossings stay within the allowance, and the receiver at ss, 85 C, 1.62 V and low passives received the pattern without error at code 37. There is no fix in this release. Lowering the noise needs a change to the drawn injector, so the miss stands on ``signoff/pending`` as noise_excess_crossed.
+   ``make crossed`` gave 15.02 dB at ss, -20 C, 1.62 V and 15.68 dB at ss, 85 C, 1.62 V, both with low resistors and capacitors, over noise_excess's 15 dB (noise bench, extracted core). Against ss_hot the source's share falls there, so in units of it the coil's loss rises from 7.7 to 9.9 and the injector's devices from 10.2 to 13.4 (per-device ``.noise`` contributions written out from copies of the two runs' noise decks, extracted core). The other 17 crossings stay within the allowance, and the receiver at ss, 85 C, 1.62 V and low passives received the pattern without error at code 37. There is no fix in this release. Lowering the noise needs a change to the drawn injector, so the miss stands on ``signoff/pending`` as noise_excess_crossed.
 
 Calibration logic
 -----------------

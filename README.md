@@ -45,7 +45,7 @@ The locked rows take the source noise alone. The total noise raises it by the 15
 | tt | 28, 0 | 25, 1 |
 | ss_hot | 51, 0 | 44, 8 |
 
-Away from the four locked corners, `make crossed` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives, and the receiver at four of them. The four receiver runs had no bit error, and every figure held its row but the noise bench's, which gives 15.02 dB and 15.68 dB with slow devices, 1.62 V and low passives, over noise_excess's 15 dB. That miss is on `signoff/pending`, and the table is in the datasheet's Crossed corners section.
+Away from the four locked corners, `make crossed` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives, and the receiver at four of them, with the extracted core and nominal devices. The four receiver runs had no bit error, and every figure held its row but the noise bench's, which gives 15.02 dB and 15.68 dB with slow devices, 1.62 V and low passives, over noise_excess's 15 dB. That miss is on `signoff/pending`, and the table is in the datasheet's Crossed corners section.
 
 The lowest input level with no bit error, from `make sensitivity` in 3 to 4 dB steps, is -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench estimates the level for a bit error rate of 1e-3 with the total noise at -67.5 dBm at tt and -61.5 dBm at ss_hot.
 
