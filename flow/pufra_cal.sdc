@@ -16,12 +16,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The comparator decides on STROBE two clocks before DEC is sampled. We still time DEC as one
-# cycle and give the comparator and its wire half the period, which needs no multicycle path.
+# The comparator decides as STROBE rises, one clock before DEC is sampled. We still give the
+# comparator and its wire only half the period.
 set_input_delay -max [expr {$period / 2}] -clock clk [get_ports dec]
 
-# DEC may change right after the sampling edge, because that edge drops STROBE and the
-# comparator resets. A minimum of 0 takes no credit for either delay.
+# DEC holds until STROBE falls one clock after the sampling edge, when the comparator resets.
+# A minimum of 0 takes no credit for that clock.
 set_input_delay -min 0 -clock clk [get_ports dec]
 
 # EN clears the enable synchroniser asynchronously and its release is synchronised inside, so it

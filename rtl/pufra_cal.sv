@@ -48,9 +48,10 @@ module pufra_cal #(
 
   assign count_next   = count + 4'd1;
   assign windows_next = windows_on | (count == 4'd15);
-  // dec needs no synchroniser: the comparator decides on STROBE, two clocks
-  // before the sampling edge.
-  assign decide       = windows_on & (count == 4'd7);
+  // dec needs no synchroniser: the comparator decides as STROBE rises, one
+  // clock before the sampling edge, and holds until STROBE falls one clock
+  // after it.
+  assign decide       = windows_on & (count == 4'd6);
 
   // The outputs are decoded from the next count and registered, so the
   // buffers to the analog blocks never see a decoder glitch.

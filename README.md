@@ -81,7 +81,7 @@ The logic is taken through the stock OpenROAD flow for sky130hd by `flow/run.sh`
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 31.25 ns | the 32 MHz clock |
-| dec | input delay 15.6 ns max, 0 min | the comparator decides on STROBE two clocks before the sampling edge, and is timed as one cycle |
+| dec | input delay 15.6 ns max, 0 min | the comparator decides as STROBE rises, one clock before the sampling edge, and DEC holds until STROBE falls one clock after it |
 | en | 10 ns bound, no hold check | it clears the enable synchroniser asynchronously and its release is synchronised inside |
 | outputs | output delay 7.8 ns max, 0 min, 10 fF load | they drive kit buffers into the analog blocks, which sample nothing on clk |
 
