@@ -115,12 +115,11 @@ convergence: all
 	$(PYTHON) benches/convergence.py build/convergence/reference/spec/receiver/tt/margins.txt \
 		build/convergence/halved/spec/receiver/tt_probe_freq_*/margins.txt
 
-# the receiver with the source noise raised by noise_excess's allowance, at every corner
+# the receiver with the source noise raised by noise_excess's allowance, at every corner, and the docs' table
 total-noise: all
-	for corner in tt ss_cold ss_hot ff_cold; do \
-		signoff sim benches/records.toml receiver --corner $$corner --samples 0 --at excess_db=15 \
-			--out build/total_noise/$$corner || exit 1; \
-	done
+	signoff sim benches/records.toml receiver --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at excess_db=15 \
+		-j 4 --out build/total_noise
+	$(PYTHON) doc/total_noise.py
 
 # kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
 KICK_CODES := tt:28 ss_cold:42 ss_hot:50 ff_cold:17
