@@ -79,7 +79,7 @@ cprobesine probesine 0 1p
 bprobecosine probecosine 0 v = v(window) * cos(6.283185307 * {probe_freq} * time)
 cprobecosine probecosine 0 1p
 
-.save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd)
+.save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(xrx.dec)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q)
 
 .control
@@ -103,8 +103,8 @@ if t1c < stopc
   let supply_ma = supply_avg * 1000
   echo "supply_ma = $&supply_ma"
 end
-linearize v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-wrdata receiver.dat v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+linearize v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(xrx.dec) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+wrdata receiver.dat v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(xrx.dec) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage totiter traniter tranpoints time
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bit errors, calibration time, step and code from the receiver transient."""
+"""Bit errors, calibration time, step, code and window decisions from the receiver transient."""
 import math
 import os
 import sys
@@ -8,6 +8,10 @@ BIT_US = 2.0
 WINDOW_US = 0.5
 Q_US = 0.125
 STROBE_US = 0.1875
+# the logic samples DEC one clock after STROBE rises
+DECISION_US = 0.030
+# the source noise is applied from this long before each Q rise
+NOISE_BEFORE_US = 0.021
 DATA_BITS = 8
 CODE_MIN = 12
 CODE_MAX = 58
@@ -17,7 +21,7 @@ RESOLVED_BEFORE_US = 0.020
 RESOLVED_AFTER_US = 0.075
 
 COLUMNS = ["en", "done", "calerr", "data", "dvalid", "strobe", "intp", "intn",
-           "tx_env", "vdd"] + ["code%d" % bit for bit in range(6)]
+           "tx_env", "vdd", "dec"] + ["code%d" % bit for bit in range(6)]
 
 
 class WaveError(Exception):
@@ -198,6 +202,33 @@ def resolved_step(time, quench):
     return worst * 1e9
 
 
+def window_decisions(time, waves, level, done):
+    """Reception windows after DONE: quiet ones decided 1 and carrier ones decided 0.
+
+    A window is quiet when the transmitter's envelope stays under half its peak from the start of the
+    noise interval before its Q rise to its strobe, and a carrier window when it stays over it.
+    Windows with an envelope edge in that interval count as neither.
+    """
+    envelope = waves["tx_env"]
+    half = max(envelope) / 2
+    counts = {"quiet_windows": 0, "quiet_windows_fired": 0, "carrier_windows": 0, "carrier_windows_missed": 0}
+    for strobe in rising_edges(time, waves["strobe"], level):
+        sampled = strobe + DECISION_US * 1e-6
+        if strobe < done or sampled > time[-1]:
+            continue
+        opened = strobe - (STROBE_US + NOISE_BEFORE_US) * 1e-6
+        samples = [value_at(time, envelope, opened + share * (strobe - opened)) for share in
+                   [index / 20 for index in range(21)]]
+        decided = value_at(time, waves["dec"], sampled) > level
+        if half <= 0 or max(samples) < half:
+            counts["quiet_windows"] += 1
+            counts["quiet_windows_fired"] += int(decided)
+        elif min(samples) > half:
+            counts["carrier_windows"] += 1
+            counts["carrier_windows_missed"] += int(not decided)
+    return counts
+
+
 def strobe_margins(time, waves, level):
     """INTP - INTN in mV just before every strobe."""
     margins = []
@@ -244,6 +275,12 @@ def measure(path):
         notes.append("calibration_us and code not given: DONE never rises")
 
     figures["margins"] = strobe_margins(time, waves, level)
+
+    if done:
+        counts = window_decisions(time, waves, level, done[0])
+        figures.update(counts)
+    else:
+        notes.append("window counts not given: DONE never rises")
 
     step = None if start is None else accumulated_step(time, waves, level, start)
     if start is None:

@@ -23,8 +23,8 @@ def square(edges, when):
     return VDD if sum(1 for edge in edges if edge <= when) % 2 else 0.0
 
 
-def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_zero=-0.02, drop=()):
-    """Write a receiver.dat whose answer is known."""
+def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_zero=-0.02, drop=(), flipped=()):
+    """Write a receiver.dat whose answer is known; windows numbered in flipped are decided against their margin."""
     bit = 2e-6
     if received is None:
         received = [(START + (slot + 1) * bit - 0.3e-6, value) for slot, value in enumerate(SENT, start=1)]
@@ -37,7 +37,7 @@ def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_z
     if level:
         envelope_edges.append(START + 9 * bit + 2e-9)
     names = ["time", "v(en)", "v(done)", "v(calerr)", "v(data)", "v(dvalid)", "v(strobe)",
-             "v(xrx.intp)", "v(xrx.intn)", "v(tx_env)", "v(vdd)"] + ["v(code%d)" % b for b in range(6)]
+             "v(xrx.intp)", "v(xrx.intn)", "v(tx_env)", "v(vdd)", "v(xrx.dec)"] + ["v(code%d)" % b for b in range(6)]
     rows = []
     count = int(STOP / STEP)
     for index in range(count):
@@ -48,6 +48,8 @@ def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_z
         window_start = now - phase
         in_one = square(envelope_edges, window_start) > 0 and square(envelope_edges, window_start + 125e-9) > 0
         intp = 0.9 + (intp_one if in_one else intp_zero) * min(phase / 187.5e-9, 1.0)
+        decided = ((intp_one if in_one else intp_zero) > 0) != (round(window_start / 0.5e-6) in flipped)
+        dec = VDD if strobe and decided else 0.0
         dvalid, data = 0.0, 0.0
         for when, value in received:
             if when <= now < when + 0.5e-6:
@@ -55,7 +57,7 @@ def synthesize(path, received=None, code=37, calerr=False, intp_one=0.05, intp_z
         codes = [VDD * ((code >> b) & 1) if now > DONE_AT else VDD * ((32 >> b) & 1) for b in range(6)]
         row = [now, VDD if now > EN_AT else 0.0, VDD if now > DONE_AT else 0.0,
                VDD if (calerr and now > DONE_AT) else 0.0, data, dvalid, strobe,
-               intp, 0.9, envelope, VDD] + codes
+               intp, 0.9, envelope, VDD, dec] + codes
         rows.append([value for position, value in enumerate(row) if position not in drop])
     names = [name for position, name in enumerate(names) if position not in drop]
     with open(path, "w") as handle:
@@ -167,6 +169,42 @@ def test_run_without_pattern_gives_no_bit_errors(tmp_path):
     figures, notes = receiver_post.measure(path)
     assert "bit_errors" not in figures and "step_mv" not in figures
     assert figures["code"] == 37
+
+
+def test_window_decisions_counted_after_done(tmp_path):
+    # DONE at 8 us, windows 16 to 59: the start bit and five ones make 24 carrier windows, the rest are quiet
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat"))
+    assert (figures["quiet_windows"], figures["carrier_windows"]) == (20, 24)
+    assert (figures["quiet_windows_fired"], figures["carrier_windows_missed"]) == (0, 0)
+
+
+def test_fired_and_missed_windows_kept_apart(tmp_path):
+    # windows 16 and 22 are quiet, 18 carries the start bit, and window 10 lies in the calibration
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", flipped=(10, 16, 22, 18)))
+    assert (figures["quiet_windows_fired"], figures["carrier_windows_missed"]) == (2, 1)
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "b.dat", flipped=(18, 19, 20, 16)))
+    assert (figures["quiet_windows_fired"], figures["carrier_windows_missed"]) == (1, 3)
+
+
+def test_window_decisions_follow_dec_not_margin(tmp_path):
+    # every window decided against its margin: all quiet ones fired and all carrier ones missed
+    flipped = tuple(range(60))
+    figures, _ = receiver_post.measure(synthesize(tmp_path / "a.dat", flipped=flipped))
+    assert figures["quiet_windows_fired"] == 20 and figures["carrier_windows_missed"] == 24
+
+
+def test_edge_window_counts_as_neither(tmp_path):
+    path = synthesize(tmp_path / "a.dat")
+    time = [0.0, 1e-9, 2e-9]
+    waves = {"tx_env": [0.0, 1.0, 1.0], "strobe": [0.0, 0.0, 0.0], "dec": [0.0, 0.0, 0.0]}
+    assert receiver_post.window_decisions(time, waves, 0.9, 0.0)["quiet_windows"] == 0
+    waves = receiver_post.read_waves(str(path))
+    envelope = waves["tx_env"]
+    # the start bit's edge moved into window 18's noise interval (8.98 to 9.19 us)
+    waves["tx_env"] = [1e-4 if 9.05e-6 <= when < 10.932e-6 else (0.0 if when < 10.932e-6 else value)
+                       for when, value in zip(waves["time"], envelope)]
+    counts = receiver_post.window_decisions(waves["time"], waves, VDD / 2, DONE_AT)
+    assert (counts["quiet_windows"], counts["carrier_windows"]) == (20, 23)
 
 
 def test_resolved_step_inside_windows(tmp_path):
