@@ -199,19 +199,26 @@ def margin(trigger, gain, zero_time):
 # bits
 
 def vote_one(windows):
-    """The slicer's vote on four window decisions (1 or 0 each)."""
+    """The slicer's vote on four window decisions in time order (1 or 0 each).
+
+    Three or four ones give 1, and a tie of two is decided by the third window.
+    """
     ones = sum(windows)
     if ones >= 3:
         return 1
     if ones == 2:
-        return 1 if windows[1] and windows[2] else 0
+        return 1 if windows[2] else 0
     return 0
 
 
 def vote_one_probability(p):
-    """Probability that a bit of four independent windows, each 1 with p, is voted 1."""
+    """Probability that a bit of four independent windows, each 1 with p, is voted 1.
+
+    A tie counts when the third window is one of its two ones, and the other one
+    can be any of the other three windows.
+    """
     q = 1.0 - p
-    return p ** 4 + 4.0 * p ** 3 * q + p ** 2 * q ** 2
+    return p ** 4 + 4.0 * p ** 3 * q + 3.0 * p ** 2 * q ** 2
 
 
 def bit_error_rate(p_hit, p_false):

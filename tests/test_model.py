@@ -112,11 +112,23 @@ def test_levels_and_source_density():
 
 # bits
 
+# Every tie of two in both orders: the third window alone decides, as history[0] does in rtl/pufra_cal.sv
 @pytest.mark.parametrize("windows, bit", [
-    ((1, 1, 1, 1), 1), ((1, 1, 1, 0), 1), ((0, 1, 1, 1), 1), ((0, 1, 1, 0), 1),
-    ((1, 1, 0, 0), 0), ((0, 0, 1, 1), 0), ((1, 0, 0, 1), 0), ((1, 0, 1, 0), 0), ((0, 0, 0, 1), 0), ((0, 0, 0, 0), 0)])
+    ((1, 1, 1, 1), 1), ((1, 1, 1, 0), 1), ((0, 1, 1, 1), 1), ((1, 0, 1, 1), 1), ((1, 1, 0, 1), 1),
+    ((0, 1, 1, 0), 1), ((1, 0, 1, 0), 1), ((0, 0, 1, 1), 1),
+    ((1, 1, 0, 0), 0), ((1, 0, 0, 1), 0), ((0, 1, 0, 1), 0),
+    ((1, 0, 0, 0), 0), ((0, 0, 1, 0), 0), ((0, 0, 0, 1), 0), ((0, 0, 0, 0), 0)])
 def test_vote(windows, bit):
     assert model.vote_one(windows) == bit
+
+
+def test_vote_probability_of_a_tie():
+    # six ties, three of them with the third window at 1
+    p = 0.5
+    assert model.vote_one_probability(p) == pytest.approx((1 + 4 + 3) / 16.0, abs=1e-12)
+    # a rare false window: ties dominate, three ways of pairing the third window
+    p = 1e-3
+    assert model.vote_one_probability(p) == pytest.approx(3 * p ** 2, rel=0.01)
 
 
 @pytest.mark.parametrize("p", [0.0, 0.1, 0.5, 0.9, 1.0])
