@@ -32,10 +32,17 @@ BASEBAND_STEP = 50e-12
 # growth runs at these multiples of the critical tail current
 TAIL_MULTIPLES = (2.0, 2.8, 3.8)
 
+# Each comparator bisects the trigger time at which it switches, between ENV stepping above ENVREF
+# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). ENV falls back onto ENVREF 150 ns after
+# the Q rise, after the tank's own envelope would have, so the integrator steers into INTP at the strobe.
 COMPARATORS = 16
-COMPARATOR_STROBES = 32
-COMPARATOR_PERIOD = 10e-9
-COMPARATOR_SPAN = 16e-3
+COMPARATOR_WINDOWS = 14
+COMPARATOR_EARLY = 5e-9
+COMPARATOR_LATE = 110e-9
+COMPARATOR_FALL = 150e-9
+COMPARATOR_SWING = 0.1
+COMPARATOR_STOP = 250e-9
+COMPARATOR_STEP = 0.5e-9
 DACS = 40
 COMPARATOR_SEED = 7301
 DAC_SEED = 7302
@@ -140,20 +147,48 @@ def core_job(code, sweep, fine):
     return ("core_%d" % code, "core_windows.sp", parameters, None)
 
 
-def comparator_job(vdd):
-    common = vdd - 0.57
-    instances = []
+def comparator_job(fine):
+    """Comparators on their own integrators, each bisecting the trigger time at which it switches."""
+    instances, saves, columns, starts, alters, measures, values, bisects = [], [], [], [], [], [], [], []
     for index in range(COMPARATORS):
-        instances.append("xcmp%d inp%d inn%d strobe dec%d vdd 0 pufra_cmp" % (index, index, index, index))
-        instances.append("rinp%d rampp inp%d 1k\ncinp%d inp%d 0 1p" % (index, index, index, index))
-        instances.append("rinn%d rampn inn%d 1k\ncinn%d inn%d 0 1p" % (index, index, index, index))
-        instances.append("cdec%d dec%d 0 5f" % (index, index))
-    saves = " ".join("v(dec%d)" % index for index in range(COMPARATORS))
-    parameters = {"common": "%.6g" % common, "span": "%.6g" % COMPARATOR_SPAN, "period": "%gn" % (COMPARATOR_PERIOD * 1e9),
-                  "strobes": COMPARATOR_STROBES,
-                  "stop": "%gn" % (COMPARATOR_PERIOD * 1e9 * (COMPARATOR_STROBES + 1.5))}
+        instances.append("\n".join(line % {"i": index} for line in (
+            ".param cross%(i)d=50n",
+            "venv%(i)d env%(i)d envref pwl(0 0 {first_q + cross%(i)d} 0 {first_q + cross%(i)d + 1n} {swing}"
+            " {first_q + fall} {swing} {first_q + fall + 1n} 0)",
+            "iref%(i)d vdd iref%(i)d 10u",
+            "xbias%(i)d iref%(i)d idac%(i)d vbi%(i)d idet%(i)d ith%(i)d iint%(i)d vdd 0 pufra_bias",
+            "vidac%(i)d idac%(i)d 0 0.9",
+            "vvbi%(i)d vbi%(i)d 0 0.9",
+            "videt%(i)d idet%(i)d 0 0.9",
+            "xint%(i)d env%(i)d envref intp%(i)d intn%(i)d rst%(i)d ith%(i)d iint%(i)d vdd 0 pufra_int",
+            "xcmp%(i)d intp%(i)d intn%(i)d strobe%(i)d dec%(i)d vdd 0 pufra_cmp",
+            "cdec%(i)d dec%(i)d 0 5f",
+            "xbr%(i)d reset 0 0 vdd vdd rst%(i)d sky130_fd_sc_hd__buf_2",
+            "xbs%(i)d strobe_in 0 0 vdd vdd strobe%(i)d sky130_fd_sc_hd__buf_2")))
+        saves.append("intp%d intn%d dec%d" % (index, index, index))
+        columns.append("m%d d%d" % (index, index))
+        starts.append("let early%d = earlyc\nlet late%d = latec" % (index, index))
+        alters.append("alterparam cross%d = $&c%d" % (index, index))
+        measures.append("meas tran p%d find v(intp%d) at=$&samplec" % (index, index))
+        measures.append("meas tran n%d find v(intn%d) at=$&samplec" % (index, index))
+        measures.append("meas tran d%d find v(dec%d) at=$&settledc" % (index, index))
+        measures.append("let m%d = p%d - n%d" % (index, index, index))
+        values.append("$&m%d $&d%d" % (index, index))
+        bisects.append("  if d%d > halfc\n    let early%d = c%d\n  else\n    let late%d = c%d\n  end"
+                       % (index, index, index, index, index))
+    pick = ["if window < 1"] + ["  let c%d = early%d" % (index, index) for index in range(COMPARATORS)]
+    pick += ["else", "  if window < 2"] + ["    let c%d = late%d" % (index, index) for index in range(COMPARATORS)]
+    pick += ["  else"] + ["    let c%d = (early%d + late%d) / 2" % (index, index, index) for index in range(COMPARATORS)]
+    pick += ["  end", "end"] + alters
+    parameters = {"first_q": "%gn" % (FIRST_Q * 1e9), "stop": "%gn" % ((FIRST_Q + COMPARATOR_STOP) * 1e9),
+                  "step": "%gp" % (COMPARATOR_STEP * 1e12 * fine), "windows": COMPARATOR_WINDOWS,
+                  "early": "%.6g" % COMPARATOR_EARLY, "late": "%.6g" % COMPARATOR_LATE,
+                  "swing": "%.6g" % COMPARATOR_SWING, "fall": "%gn" % (COMPARATOR_FALL * 1e9)}
     return ("comparator", "comparator.sp", parameters,
-            {"INSTANCES": "\n".join(instances), "SAVES": saves, "SEED": str(COMPARATOR_SEED)})
+            {"INSTANCES": "\n\n".join(instances), "SAVES": " ".join(saves), "SEED": str(COMPARATOR_SEED),
+             "COLUMNS": " ".join(columns), "START": "\n".join(starts), "ALTER": "\n  ".join(pick),
+             "MEASURES": "\n  ".join(measures), "VALUES": " ".join(values),
+             "BISECT": "if window > 1\n" + "\n".join(bisects) + "\nend"})
 
 
 def dac_job(vdd):
@@ -237,11 +272,30 @@ def real_jobs(code, core, fine, frequency, folder):
     return baseband_job("baseband_%d" % code, real, fine, frequency, folder)
 
 
+def noise_job(name, code, sweep):
+    """.noise of the core and coil with Q on at one code, 420 MHz either side of that code's resonance."""
+    centre = sweep[code]["frequency"]
+    return (name, "noise.sp", {"code": code, "start": "%.6g" % (centre - 420e6), "stop": "%.6g" % (centre + 420e6)},
+            None)
+
+
 def transistor_job(code, fine):
     parameters = {"code": code, "first_q": "%gn" % (FIRST_Q * 1e9), "stop": "%gn" % (FIRST_Q * 1e9 + 1690),
                   "coarse": "1n", "carrier_peak": "%.6g" % CARRIER_PEAK,
                   "probe_freq": "%.6g" % (PROBE_FREQUENCY / fine)}
     return ("transistor", "transistor.sp", parameters, None)
+
+
+def noise_starts(core, frequency, density):
+    """Noise start rms (V) of the total and of the source's share, each density weighted by the core's start kernel."""
+    offsets, total, source = density
+    grid = numpy.arange(-400e6, 400.1e6, 2e6)
+    noise = {}
+    for name, values in (("total", total), ("source", source)):
+        noise[name], injection, response = model.noise_start_rms(
+            core["kernel_time"], core["kernel"], 915e6 - frequency, core["signal_start"],
+            grid, numpy.interp(frequency + grid, offsets, values))
+    return noise, injection, response
 
 
 def code_terms(code, core, sweep, density, baseband):
@@ -267,13 +321,7 @@ def code_terms(code, core, sweep, density, baseband):
         margins.append(baseband[name]["margin"])
     gain, zero_time, linearity = blocks.accumulator(fired, margins)
 
-    offsets, total, source = density
-    grid = numpy.arange(-400e6, 400.1e6, 2e6)
-    noise = {}
-    for name, values in (("total", total), ("source", source)):
-        noise[name], injection, response = model.noise_start_rms(
-            core["kernel_time"], core["kernel"], 915e6 - frequency, core["signal_start"],
-            grid, numpy.interp(frequency + grid, offsets, values))
+    noise, injection, response = noise_starts(core, frequency, density)
     predicted_tank = injection * response(0.0)[0]
     terms = model.CodeTerms(code, sweep[code]["rate"], core["turn_on"], profile, core["signal_start"],
                             core["tank_start"], core["kick"], noise["source"], noise["total"], blocks.LINEAR_TOP,
@@ -322,22 +370,18 @@ def main():
 
 def report(runner, folder, vdd, temperature, corner, fine, sizing):
     # small signal first: it picks the codes of the growth runs
-    first = runner.run([("small_signal", "small_signal.sp", {}, None), comparator_job(vdd), dac_job(vdd)])
+    first = runner.run([("small_signal", "small_signal.sp", {}, None), comparator_job(fine), dac_job(vdd)])
     sweep = blocks.small_signal(os.path.join(first[0], "admittance.txt"))
     critical, lossy = blocks.critical_code(sweep)
     codes = growth_codes(critical)
-    offsets = blocks.comparator_offsets(os.path.join(first[1], "comparator.txt"), COMPARATORS, COMPARATOR_PERIOD,
-                                        COMPARATOR_STROBES, COMPARATOR_SPAN, vdd)
+    offsets = blocks.comparator_offsets(os.path.join(first[1], "comparator.txt"), COMPARATORS, vdd)
     unit_sigma, unit_current = blocks.dac_unit_sigma(os.path.join(first[2], "dac.txt"), DACS)
     if unit_sigma <= 0 or numpy.std(offsets) <= 0:
         raise BenchError("no mismatch in the fixed-seed sets; the kit's mismatch switch did not take")
     decay = sweep[-1]["rate"] * -1.0
     off_frequency = sweep[-1]["frequency"]
 
-    noise_centre = sweep[lossy]["frequency"]
-    noise_job = ("noise", "noise.sp", {"code": lossy, "start": "%.6g" % (noise_centre - 420e6),
-                                      "stop": "%.6g" % (noise_centre + 420e6)}, None)
-    second = runner.run([noise_job] + [core_job(code, sweep, fine) for code in codes])
+    second = runner.run([noise_job("noise", lossy, sweep)] + [core_job(code, sweep, fine) for code in codes])
     density = blocks.noise_density(os.path.join(second[0], "noise.txt"))
     cores = {}
     for code, path in zip(codes, second[1:]):
@@ -383,17 +427,20 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     _, _, chosen, _ = receiver.calibration("source")
 
     # the transistor run at the model's code, and the core and its windows' baseband there too
+    # and .noise there, with the pair at its operating tail
+    jobs = [transistor_job(chosen, fine), noise_job("noise_calibrated", chosen, sweep)]
     if chosen not in cores:
-        fourth = runner.run([transistor_job(chosen, fine), core_job(chosen, sweep, fine)])
-        cores[chosen] = blocks.core_windows(os.path.join(fourth[1], "windows.txt"), FIRST_Q,
+        jobs.append(core_job(chosen, sweep, fine))
+    fifth = runner.run(jobs)
+    density_calibrated = blocks.noise_density(os.path.join(fifth[1], "noise.txt"))
+    if chosen not in cores:
+        cores[chosen] = blocks.core_windows(os.path.join(fifth[2], "windows.txt"), FIRST_Q,
                                             sweep[chosen]["frequency"], decay, off_frequency, CARRIER_PEAK, TANK_PEAK)
-        fifth = runner.run([real_jobs(chosen, cores[chosen], fine, sweep[chosen]["frequency"], folder)])
-        baseband[chosen] = blocks.fired_times(os.path.join(fifth[0], "baseband.txt"), list(cores[chosen]["windows"]),
+        sixth = runner.run([real_jobs(chosen, cores[chosen], fine, sweep[chosen]["frequency"], folder)])
+        baseband[chosen] = blocks.fired_times(os.path.join(sixth[0], "baseband.txt"), list(cores[chosen]["windows"]),
                                               FIRST_Q)
-    else:
-        fourth = runner.run([transistor_job(chosen, fine)])
     receiver, checks = build()
-    transistor = blocks.transistor(os.path.join(fourth[0], "transistor.txt"), FIRST_Q, 0.5 * vdd)
+    transistor = blocks.transistor(os.path.join(fifth[0], "transistor.txt"), FIRST_Q, 0.5 * vdd)
 
     landing, median_landing, calibrated, calerr = receiver.calibration("source")
     _, _, calibrated_total, _ = receiver.calibration("total")
@@ -455,6 +502,11 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     print("noise_start_source_uv = %.4g" % (item.noise_start_source * 1e6))
     print("noise_start_total_uv = %.4g" % (item.noise_start_total * 1e6))
     print("noise_excess_db = %.2f" % (20 * math.log10(item.noise_start_total / item.noise_start_source)))
+    at_code, _, _ = noise_starts(cores[chosen], sweep[chosen]["frequency"], density_calibrated)
+    print("noise_excess_calibrated_db = %.2f" % (20 * math.log10(at_code["total"] / at_code["source"])))
+    print("noise_start_total_calibrated_uv = %.4g" % (at_code["total"] * 1e6))
+    print("noise_source_check_calibrated_db = %.3f"
+          % (10 * math.log10(float(numpy.median(density_calibrated[2])) / model.source_density(temperature))))
     print("noise_source_check_db = %.3f"
           % (10 * math.log10(float(numpy.median(density[2])) / model.source_density(temperature))))
     print("detector_level_mv = %.2f" % (detector_level * 1e3))

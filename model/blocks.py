@@ -279,24 +279,27 @@ def accumulator(fired, margins):
     return gain, intercept / gain, residual
 
 
-def comparator_offsets(path, instances, period, strobes, span, vdd):
-    """Switching point of INTP - INTN for every comparator instance (V)."""
-    columns = ["time"] + ["v(dec%d)" % index for index in range(instances)]
+def comparator_offsets(path, instances, vdd):
+    """Margin at the strobe's sample at which every comparator instance switches (V).
+
+    Each window gives an instance's measured margin and its decision. Sorted by margin the
+    decisions must go from 0 to 1 exactly once, and the switching point lies halfway between
+    the last 0 and the first 1.
+    """
+    columns = ["window"] + ["%s%d" % (kind, index) for index in range(instances) for kind in ("m", "d")]
     table = read_table(path, columns)
-    time = table["time"]
+    if len(table["window"]) < 8:
+        raise MeasureError("%s holds %d windows, too few for a switching point" % (path, len(table["window"])))
     offsets = []
     for index in range(instances):
-        decisions = []
-        for strobe in range(strobes):
-            sample = period * (strobe + 1) + 0.5 * period - 0.5e-9
-            decisions.append(numpy.interp(sample, time, table["v(dec%d)" % index]) > 0.5 * vdd)
-        decisions = numpy.array(decisions, dtype=int)
+        margins = table["m%d" % index]
+        order = numpy.argsort(margins)
+        decisions = (table["d%d" % index][order] > 0.5 * vdd).astype(int)
         changes = numpy.nonzero(numpy.diff(decisions))[0]
         if len(changes) != 1 or decisions[0] != 0 or decisions[-1] != 1:
-            raise MeasureError("comparator %d does not switch exactly once from 0 to 1 over the ramp" % index)
-        first_one = changes[0] + 1
-        step = span / strobes
-        offsets.append(-0.5 * span + step * (first_one - 0.5))
+            raise MeasureError("comparator %d does not switch exactly once from 0 to 1 as its margin rises" % index)
+        below, above = margins[order][changes[0]], margins[order][changes[0] + 1]
+        offsets.append(0.5 * (below + above))
     return numpy.array(offsets)
 
 

@@ -406,9 +406,13 @@ class Receiver:
         if numpy.any(numpy.diff(rates) <= 0):
             raise ModelError("the measured codes need distinct small-signal growth rates")
         self._rates = numpy.array(rates)
-        self._threshold = numpy.log([item.threshold_start(item.zero_time) for item in self.terms])
-        self._threshold_slope = numpy.array([item.rate_at(item.zero_time) / item.accumulator_gain
-                                             for item in self.terms])
+
+        # The threshold is taken at the comparator's mean switching point and followed linearly
+        # in the margin from there, so a draw's own offset moves it by the difference.
+        switching = [item.zero_time - comparator_offset / item.accumulator_gain for item in self.terms]
+        self._threshold = numpy.log([item.threshold_start(time) for item, time in zip(self.terms, switching)])
+        self._threshold_slope = numpy.array([item.rate_at(time) / item.accumulator_gain
+                                             for item, time in zip(self.terms, switching)])
         self._kick = numpy.log([item.kick for item in self.terms])
         self._signal = numpy.log([item.signal_start for item in self.terms])
         self._noise = {"source": numpy.log([item.noise_start_source for item in self.terms]),
@@ -431,12 +435,17 @@ class Receiver:
         high = values[-1] + (values[-1] - values[-2]) * (rate - rates[-1]) / (rates[-1] - rates[-2])
         return numpy.where(rate < rates[0], low, numpy.where(rate > rates[-1], high, inside))
 
-    def window_terms(self, code, offset=0.0, noise="source"):
-        """Threshold start, kick, signal start and noise start (V) at a code and comparator offset."""
+    def window_terms(self, code, offset=None, noise="source"):
+        """Threshold start, kick, signal start and noise start (V) at a code and comparator offset.
+
+        The offset is the margin at the strobe's sample at which the comparator switches, its
+        mean unless given.
+        """
+        offset = self.comparator_offset if offset is None else offset
         rate = self.rate(code)
         growing = rate > self.silent_rate
-        threshold = numpy.exp(self._follow(self._threshold, rate)
-                              + self._follow(self._threshold_slope, rate) * numpy.asarray(offset))
+        threshold = numpy.exp(self._follow(self._threshold, rate) + self._follow(self._threshold_slope, rate)
+                              * (numpy.asarray(offset) - self.comparator_offset))
         threshold = numpy.where(growing, threshold, numpy.inf)
         kick = numpy.exp(self._follow(self._kick, rate))
         signal = numpy.exp(self._follow(self._signal, rate))
@@ -452,23 +461,23 @@ class Receiver:
         carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
         return finite, level, carrier, noise_start / math.sqrt(2.0)
 
-    def false_probability(self, code, offset=0.0, noise="source"):
+    def false_probability(self, code, offset=None, noise="source"):
         """A window without signal decides 1: Rician around the kick."""
         finite, level, kick, sigma = self._start_terms(code, 0.0, offset, noise)
         return numpy.where(finite, rician_exceed(kick, sigma, level), 0.0)
 
-    def hit_probability(self, code, peak, offset=0.0, noise="source"):
+    def hit_probability(self, code, peak, offset=None, noise="source"):
         """A window with a carrier of this open-circuit peak decides 1."""
         finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
         return numpy.where(finite, rician_exceed(carrier, sigma, level), 0.0)
 
-    def miss_probability(self, code, peak, offset=0.0, noise="source"):
+    def miss_probability(self, code, peak, offset=None, noise="source"):
         """The same window decides 0, taken from the lower tail so that small misses keep their precision."""
         finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
         return numpy.where(finite, rician_below(carrier, sigma, level), 1.0)
 
     def calibration(self, noise="source", windows=DECISION_WINDOWS, steps=TRIAL_STEPS):
-        """Exact landing distribution with no offset and no mismatch, and the median result."""
+        """Exact landing distribution at the comparator's mean offset with no mismatch, and the median result."""
         cache = {}
 
         def p_cross(code):

@@ -66,6 +66,37 @@ def test_code_terms_trigger_and_threshold():
     assert terms.rate_at(50e-9) > 0
 
 
+def two_code_receiver(offset):
+    terms = []
+    for code, rate in ((30, 4e8), (40, 6e8)):
+        profile = model.GrowthProfile([-5e-9, 0.0, 30e-9], [1.8, 0.0, rate * 30e-9], rate, 3.6e8)
+        terms.append(model.CodeTerms(code, rate - 1e8, 18e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
+                                     [5e-9, 25e-9], [10e-9, 12e-9], 10e6, 50e-9))
+    rates = numpy.linspace(0.0, 6.3e8, model.LAST_CODE + 1)
+    rates[30], rates[40] = 3e8, 5e8
+    return model.Receiver(terms, rates, comparator_offset=offset), terms
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 7e-3])
+def test_threshold_sits_at_the_comparator_switching_point(offset):
+    receiver, terms = two_code_receiver(offset)
+    # 10 mV/ns of margin: the comparator switches offset / 10 mV/ns of trigger time from the zero
+    expected = float(terms[0].threshold_start(50e-9 - offset / 10e6))
+    threshold, _, _, _ = receiver.window_terms(30)
+    assert float(threshold) == pytest.approx(expected, rel=1e-3)
+    # the default is the mean offset, and a draw's own offset moves the threshold either way
+    assert float(receiver.false_probability(30)) == pytest.approx(float(receiver.false_probability(30, offset)))
+    assert receiver.false_probability(30, offset + 1e-3) < receiver.false_probability(30, offset)
+    assert receiver.false_probability(30, offset - 1e-3) > receiver.false_probability(30, offset)
+
+
+def test_a_higher_switching_point_needs_a_larger_start():
+    low, _ = two_code_receiver(-4e-3)
+    high, _ = two_code_receiver(7e-3)
+    assert float(high.window_terms(35)[0]) > float(low.window_terms(35)[0])
+    assert float(high.false_probability(35)) < float(low.false_probability(35))
+
+
 def test_margin_falls_with_later_trigger():
     assert model.margin(40e-9, 10e6, 50e-9) == pytest.approx(0.1)
     assert model.margin(60e-9, 10e6, 50e-9) == pytest.approx(-0.1)
@@ -312,24 +343,42 @@ def test_baseband_reader_refuses_a_garbled_table():
         blocks.fired_times(case("model_baseband_garbled.txt"), ["signal", "tank", "kick", "ring"], 20e-9)
 
 
-def test_comparator_offsets(tmp_path):
-    period, strobes, span, vdd = 10e-9, 8, 8e-3, 1.8
-    switch = [2, 6]
-    path = tmp_path / "comparator.txt"
-    lines = ["time v(dec0) v(dec1)"]
-    for step in range(200):
-        when = step * 0.5e-9
-        strobe = int(when / period) - 1
-        levels = [vdd if 0 <= strobe and strobe >= first else 0.0 for first in switch]
-        lines.append("%g %g %g" % (when, levels[0], levels[1]))
+def comparator_table(path, margins, switches, vdd, flip=None):
+    """Two instances over the same windows, instance k deciding 1 above switches[k]."""
+    lines = ["window m0 d0 m1 d1"]
+    for window, margin in enumerate(margins):
+        decisions = [vdd if margin + 0.1e-3 * index > switch else 0.0 for index, switch in enumerate(switches)]
+        if flip == window:
+            decisions[1] = vdd - decisions[1]
+        lines.append("%d %.6e %g %.6e %g" % (window, margin, decisions[0], margin + 0.1e-3, decisions[1]))
     path.write_text("\n".join(lines) + "\n")
-    offsets = blocks.comparator_offsets(str(path), 2, period, strobes, span, vdd)
-    assert offsets[0] == pytest.approx(-4e-3 + 1e-3 * 1.5)
-    assert offsets[1] == pytest.approx(-4e-3 + 1e-3 * 5.5)
-    stuck = tmp_path / "stuck.txt"
-    stuck.write_text("\n".join(["time v(dec0) v(dec1)"] + ["%g %g 0" % (step * 0.5e-9, vdd) for step in range(200)]) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparator_offsets(tmp_path, order):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 25)[::order]
+    path = comparator_table(tmp_path / "comparator.txt", margins, [7.3e-3, 2.2e-3], vdd)
+    offsets = blocks.comparator_offsets(path, 2, vdd)
+    # halfway between the last margin decided 0 and the first decided 1
+    assert offsets[0] == pytest.approx(7.5e-3, abs=1e-6)
+    assert offsets[1] == pytest.approx(2.5e-3 + 0.1e-3, abs=1e-6)
+
+
+def test_comparator_offsets_refuse_a_stuck_or_wandering_comparator(tmp_path):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 25)
+    stuck = comparator_table(tmp_path / "stuck.txt", margins, [7e-3, 30e-3], vdd)
     with pytest.raises(measure.MeasureError):
-        blocks.comparator_offsets(str(stuck), 2, period, strobes, span, vdd)
+        blocks.comparator_offsets(stuck, 2, vdd)
+    wandering = comparator_table(tmp_path / "wandering.txt", margins, [7e-3, 3e-3], vdd, flip=20)
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_offsets(wandering, 2, vdd)
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_offsets(case("model_comparator_garbled.txt"), 2, vdd)
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_offsets(str(tmp_path / "missing.txt"), 2, vdd)
 
 
 def test_dac_unit_sigma(tmp_path):

@@ -1,29 +1,62 @@
-* Pufra model: comparator offsets of a fixed-seed set of instances, each its own mismatch draw
+* Pufra model: comparator offsets with kickback, every comparator on its own integrator
 .include @HEADER@
 .include @NETLIST@
 .include @PARAMS@
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * the kit draws device mismatch only with this switch on, and the seed fixes the draws
 .param MC_MM_SWITCH=1
 .option seed=@SEED@
 .csparam stopc={stop}
+.csparam stepc={step}
+.csparam samplec={first_q + 186.5n}
+.csparam settledc={first_q + 247n}
+.csparam halfc={vdd / 2}
+.csparam earlyc={early}
+.csparam latec={late}
+.csparam windowsc={windows}
 
 vsupply vdd 0 {vdd}
 
-* INTP - INTN ramps from -span to +span over the strobes, around the integrator's common mode
-vrampp rampp 0 pwl(0 {common - span / 2} {period} {common - span / 2} {period * (strobes + 1)} {common + span / 2})
-vrampn rampn 0 pwl(0 {common + span / 2} {period} {common + span / 2} {period * (strobes + 1)} {common - span / 2})
-vstrobe strobe_in 0 pulse(0 {vdd} {period} 150p 150p {period / 2 - 150p} {period})
-rstrobe strobe_in strobe 200
+* ENVREF from a detector on a silent tank
+iref vdd iref 10u
+xbias iref idac vbi idet ith iint vdd 0 pufra_bias
+xdet outp outn env envref idet vdd 0 pufra_det
+vidac idac 0 0.9
+vvbi vbi 0 0.9
+vth ith 0 0.9
+vint iint 0 0.9
+rtankp vdd outp 280
+rtankn vdd outn 280
 
+* reset and strobe as the logic times them
+vreset reset 0 pulse({vdd} 0 {first_q} 200p 200p 375n 500n)
+vstrobe strobe_in 0 pulse(0 {vdd} {first_q + 187.5n} 200p 200p 62.5n 500n)
+
+* Every instance has its own bias, integrator and buffers, so that its kickback lands on its own
+* integrating capacitors while the integrator is still steering current into them. Each ENV steps
+* 100 mV above ENVREF at its own trigger time and falls back onto it after Q would have fallen. ENV
+* is taken from ENVREF rather than from the detector's own ENV, so that the detector's mismatch does
+* not leave the quiet ENV near the integrator's level.
 @INSTANCES@
 
+* A window per transient. The first two bracket every instance (early trigger 1, late trigger 0),
+* then every instance bisects its own trigger time towards its switching point.
 .control
+set xtrtol=7
 save @SAVES@
-tran 20p $&stopc 0 100p
-set wr_singlescale
-set wr_vecnames
-linearize @SAVES@
-wrdata comparator.txt @SAVES@
+echo "window @COLUMNS@" > comparator.txt
+@START@
+let window = 0
+while window < windowsc
+  @ALTER@
+  reset
+  tran $&stepc $&stopc 0 $&stepc
+  @MEASURES@
+  echo "$&window @VALUES@" >> comparator.txt
+  @BISECT@
+  destroy all
+  let window = window + 1
+end
 rusage time
 .endc
 .end
