@@ -522,6 +522,14 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     print("missed_window_pct = %.4g" % (100 * float(receiver.miss_probability(chosen, CARRIER_PEAK))))
     print("fine_step_ns = %.4f" % (fine_step * 1e9))
 
+    # margins that the receiver bench's windows can be set against, codes around the calibrated one
+    for code in range(max(calibrated - 3, 0), min(calibrated + 5, model.LAST_CODE) + 1):
+        quiet = receiver.margins(code) * 1e3
+        carrier = receiver.margins(code, CARRIER_PEAK) * 1e3
+        print("margins at code %d: quiet windows %.1f, %.1f, %.1f mV and -70 dBm windows %.1f, %.1f, %.1f mV"
+              " (10, 50 and 90 %%), false windows %.3g %%"
+              % (code, *quiet, *carrier, 100 * float(receiver.false_probability(code))))
+
     sensitivity = receiver.sensitivity(calibrated_total, "total")
     print("The sensitivity is a model estimate from .noise: the total input-referred noise of the core and coil,"
           " at the code that the model's calibration picks with that noise (%d)." % calibrated_total)

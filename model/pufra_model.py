@@ -476,6 +476,23 @@ class Receiver:
         finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
         return numpy.where(finite, rician_below(carrier, sigma, level), 1.0)
 
+    def margins(self, code, peak=0.0, quantiles=(0.1, 0.5, 0.9), noise="source", draws=20000, seed=20261220):
+        """Quantiles of the margin at the strobe's sample (V) in windows at a code, from drawn starts.
+
+        A start V0 is turned into the margin at which the threshold would be exactly V0, along the
+        threshold's slope in the margin, so the figures hold near the comparator's switching point.
+        """
+        threshold, kick, signal, noise_start = self.window_terms(code, noise=noise)
+        if not numpy.isfinite(threshold):
+            raise ModelError("no window fires at code %s" % code)
+        rng = numpy.random.default_rng(seed)
+        carrier = math.sqrt((float(signal) * peak) ** 2 + float(kick) ** 2)
+        spread = float(noise_start) / math.sqrt(2.0)
+        start = numpy.abs(carrier + spread * (rng.standard_normal(draws) + 1j * rng.standard_normal(draws)))
+        slope = float(self._follow(self._threshold_slope, self.rate(code)))
+        drawn = self.comparator_offset + numpy.log(start / float(threshold)) / slope
+        return numpy.quantile(drawn, quantiles)
+
     def calibration(self, noise="source", windows=DECISION_WINDOWS, steps=TRIAL_STEPS):
         """Exact landing distribution at the comparator's mean offset with no mismatch, and the median result."""
         cache = {}

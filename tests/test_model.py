@@ -66,11 +66,11 @@ def test_code_terms_trigger_and_threshold():
     assert terms.rate_at(50e-9) > 0
 
 
-def two_code_receiver(offset):
+def two_code_receiver(offset, noise=50e-6):
     terms = []
     for code, rate in ((30, 4e8), (40, 6e8)):
         profile = model.GrowthProfile([-5e-9, 0.0, 30e-9], [1.8, 0.0, rate * 30e-9], rate, 3.6e8)
-        terms.append(model.CodeTerms(code, rate - 1e8, 18e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
+        terms.append(model.CodeTerms(code, rate - 1e8, 18e-9, profile, 5.0, 5.0, 1e-8, noise, 4 * noise, 10e-3,
                                      [5e-9, 25e-9], [10e-9, 12e-9], 10e6, 50e-9))
     rates = numpy.linspace(0.0, 6.3e8, model.LAST_CODE + 1)
     rates[30], rates[40] = 3e8, 5e8
@@ -95,6 +95,21 @@ def test_a_higher_switching_point_needs_a_larger_start():
     high, _ = two_code_receiver(7e-3)
     assert float(high.window_terms(35)[0]) > float(low.window_terms(35)[0])
     assert float(high.false_probability(35)) < float(low.false_probability(35))
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 7e-3])
+def test_margins_of_a_window_at_the_threshold(offset):
+    receiver, terms = two_code_receiver(offset, noise=1e-9)
+    threshold, _, signal, noise_start = receiver.window_terms(30)
+    assert float(noise_start) < 0.05 * float(threshold)
+    # a carrier that starts the tank exactly at the threshold sits at the switching point
+    peak = float(threshold / signal)
+    assert receiver.margins(30, peak)[1] == pytest.approx(offset, abs=0.2e-3)
+    # twice the start is 1 / slope more margin: ln 2 / 0.5 per ns at 10 mV/ns, about 13.9 mV
+    doubled = receiver.margins(30, 2 * peak)[1]
+    assert doubled - offset == pytest.approx(10e6 * math.log(2.0) / terms[0].rate_at(50e-9 - offset / 10e6), rel=0.05)
+    low, middle, high = receiver.margins(30, peak)
+    assert low < middle < high
 
 
 def test_margin_falls_with_later_trigger():
