@@ -47,6 +47,9 @@ DACS = 40
 COMPARATOR_SEED = 7301
 DAC_SEED = 7302
 
+# the sensitivity is searched up to this level (dBm)
+SENSITIVITY_TOP = -20.0
+
 # synthetic envelope: it passes the level this long after the Q rise
 SYNTHETIC_LEVEL = 50e-3
 SYNTHETIC_CROSSING = 47e-9
@@ -530,14 +533,18 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
               " (10, 50 and 90 %%), false windows %.3g %%"
               % (code, *quiet, *carrier, 100 * float(receiver.false_probability(code))))
 
-    sensitivity = receiver.sensitivity(calibrated_total, "total")
+    sensitivity = receiver.sensitivity(calibrated_total, "total", highest=SENSITIVITY_TOP)
     print("The sensitivity is a model estimate from .noise: the total input-referred noise of the core and coil,"
           " at the code that the model's calibration picks with that noise (%d)." % calibrated_total)
     if sensitivity is None:
-        floor = receiver.bit_error_rate(calibrated_total, model.dbm_to_peak(-20.0), "total")
-        print("note: the bit error rate stays at %.3g even at -20 dBm, so no sensitivity is printed" % floor)
-    else:
-        print("sensitivity_dbm = %.2f" % sensitivity)
+        # False windows alone hold the bit error rate above the target at any level there, so the
+        # top of the search is printed as a bound, which the stretch row still reads as a miss.
+        floor = receiver.bit_error_rate(calibrated_total, model.dbm_to_peak(SENSITIVITY_TOP), "total")
+        print("note: false windows hold the bit error rate at %.3g even at %.0f dBm, so the sensitivity is worse"
+              " than that and printed as %.0f dBm" % (floor, SENSITIVITY_TOP, SENSITIVITY_TOP))
+        print("bit_error_floor = %.4g" % floor)
+        sensitivity = SENSITIVITY_TOP
+    print("sensitivity_dbm = %.2f" % sensitivity)
     yield_source, _ = receiver.calibration_yield(noise="source")
     yield_total, _ = receiver.calibration_yield(noise="total")
     print("Calibration yield: 10,000 model draws of comparator offset, DAC unit mismatch and window noise;"

@@ -21,9 +21,12 @@ The accumulator turns the trigger time into a margin at the strobe,
 
     M = G * (T_zero - T),
 
-with G the margin per ns of trigger time and T_zero the trigger time at the
-comparator's zero, both measured at each code. The comparator decides 1 when
-M exceeds its offset.
+with G the margin per ns of trigger time and T_zero the trigger time at which
+the margin is zero, both measured at each code. M is read 1 ns before the
+strobe, and the comparator decides 1 when M exceeds its switching point. The
+integrator still steers its current into INTP while the latch decides, and the
+decision kicks back onto the integrating capacitors, so that point lies near
++10 mV rather than at zero, and the model's threshold is taken there.
 
 Noise windows start from a Rayleigh amplitude (Rician around the kick), and
 signal windows from a Rician amplitude around S * A, where S is the start per
@@ -48,7 +51,8 @@ The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
 1, 1, 1, 2, 2, 2, 2 and 3 windows, each crossed if any of its windows decided
 1, steps of 16, 8, 4, 2, 2, 1 and 1 after the first seven, the result R one
 below a crossed last trial, and a back-off of (R + 4 + 16) >> 5 clamped to
-12..58. Bits are four windows voted as the slicer does.
+12..58. Bits are four windows voted as the slicer does: three or four ones
+give 1, and a tie of two is decided by the third window.
 """
 import math
 
