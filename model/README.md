@@ -4,7 +4,9 @@
 
 ## The model
 
-Every window starts the tank from a start amplitude V0 at the turn-on reference tref, where the DAC's QS node passes 0.65 V. The tank grows along its growth profile, which settles to the growth rate b once the tail has turned on, leaves its linear range at 10 mV of differential amplitude, and the integrator's level detector fires a trigger delay later. The accumulator turns the trigger time T into the margin M = G (T_zero - T) at the strobe, and the comparator decides 1 when M exceeds its offset. The docstring of `pufra_model.py` gives the equations.
+Every window starts the tank from a start amplitude V0 at the turn-on reference tref, where the DAC's QS node passes 0.65 V. The tank grows along its growth profile, which settles to the growth rate b once the tail has turned on, leaves its linear range at 10 mV of differential amplitude, and the integrator's level detector fires a trigger delay later. The accumulator turns the trigger time T into the margin M = G (T_zero - T), read 1 ns before the strobe, and the comparator decides 1 when M exceeds its switching point. The docstring of `pufra_model.py` gives the equations.
+
+The switching point is not the comparator's offset on an ideal input. When STROBE rises the envelope has long fallen below the level, so the integrator steers its 5 uA and the 1 uA offset sink into INTP, and INTP - INTN is still falling by about 6 mV/ns while the latch decides. The decision also kicks back onto the 0.98 pF integrating capacitors. Both move the switching point to about +10 mV of margin at the sample (+10.2 mV at tt), so a quiet window with +5 mV of margin still decides 0.
 
 | Term | Where it comes from |
 |---|---|
@@ -12,15 +14,20 @@ Every window starts the tank from a start amplitude V0 at the turn-on reference 
 | start per volt of source amplitude, 915 MHz and the tank's own frequency | -70 dBm and -100 dBm windows of the core deck, on the growth profile |
 | turn-on kick | a window with RFIN silent, spliced onto a free-running ring |
 | noise start, source alone and total | `.noise` of the core and coil at the last lossy code (input-referred), weighted by the start kernel of the free-running ring |
+| noise at the calibrated code (printed only) | the same `.noise` at the model's calibrated code, weighted by that code's start kernel |
 | trigger delay | the baseband blocks (bias, detector, integrator, comparator) driven by every core window's own envelope |
 | accumulator gain G and T_zero | the same baseband runs, margin at the strobe's sample against firing time |
 | detector level and delay (printed only) | the baseband blocks on a synthetic exponential envelope at three growth rates |
-| comparator offset sigma | 16 comparator instances with the kit's mismatch, a 16 mV ramp over 32 strobes around VDD - 0.57 V |
+| comparator switching point, mean and sigma | 16 comparators with the kit's mismatch, each on its own bias and integrator, whose ENV steps above ENVREF at a trigger time that each instance bisects over 14 windows (0.26 mV) |
 | DAC unit sigma | 40 extracted DAC instances with the kit's mismatch, operating points at single-bit codes |
 
-The kit draws device mismatch only when MC_MM_SWITCH is 1. signoff's header sets it to 0 at `--samples 0`, so the two mismatch decks set it to 1 after the header and fix their own seeds (`.option seed`). The extracted DAC merges each bit's units into one device, whose mismatch draw has the statistics of the sum of its units, so the unit sigma is taken from each bit's share of the full scale.
+The extracted DAC merges each bit's units into one device, whose mismatch draw has the statistics of the sum of its units, so the unit sigma is taken from each bit's share of the full scale.
 
-The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1, 1, 1, 2, 2, 2, 2 and 3 windows, a decision crossed when any of its windows decided 1, steps of 16, 8, 4, 2, 2, 1 and 1, the result one below a crossed last trial, and the back-off (R + 4 + 16) >> 5 clamped to 12..58. The model's calibrated code is the median of the exact landing distribution, backed off. Bits are voted from four windows as the slicer does.
+The comparator deck (`decks/comparator.sp`) drives each comparator from its own pufra_int, so the comparator's inputs are the integrator's own cap_mim_m3_1 capacitors (22 x 22 um), charged by the integrator as in the receiver, with no source on INTP or INTN. ENV is ENVREF plus a 100 mV step from the trigger time until 150 ns after the Q rise, and ENVREF comes from a pufra_det on a silent tank. The first two windows of each instance bracket the switching point (trigger 5 ns after the Q rise decides 1, 110 ns decides 0), and the other twelve bisect it. The margin of every window is read at the sample 1 ns before the strobe, as in the baseband decks, and the switching point lies halfway between the nearest margins decided 0 and 1.
+
+The kit draws device mismatch only when MC_MM_SWITCH is 1. signoff's header sets it to 0 at `--samples 0`, so the two mismatch decks set it to 1 after the header and fix their own seeds (`.option seed`).
+
+The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1, 1, 1, 2, 2, 2, 2 and 3 windows, a decision crossed when any of its windows decided 1, steps of 16, 8, 4, 2, 2, 1 and 1, the result one below a crossed last trial, and the back-off (R + 4 + 16) >> 5 clamped to 12..58. The model's calibrated code is the median of the exact landing distribution at the mean switching point, backed off. Bits are voted from four windows as the slicer does: three or four ones give 1, and a tie of two is decided by the third window. For example the windows 1, 0, 1, 0 give 1 and 1, 1, 0, 0 give 0.
 
 ## The accumulated-output step
 
@@ -30,35 +37,69 @@ The transistor deck (`decks/transistor.sp`) runs the core and baseband at the mo
 
 ## Results
 
-Figures from `signoff sim signoff/pufra.toml model --corner C --samples 0`. The core's drawn leaves (pufra_inj, pufra_sro, pufra_dac) are extracted, the detector, integrator, comparator and bias are schematics. Sensitivity and calibration yield are model estimates.
+Figures from `signoff sim signoff/pufra.toml model --corner C --samples 0`. The core's drawn leaves (pufra_inj, pufra_sro, pufra_dac) are extracted, the detector, integrator, comparator and bias are schematics. Sensitivity and calibration yield are model estimates. At ss_cold the transistor run is at code 42, where the first calibration landed, and the calibration moved to 41 once that code's core run was added.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| calibrated code (model) | 27 | 40 | 47 | 17 |
-| model step, mV | 277.6 | 110.9 | 185.9 | 196.3 |
-| transistor step, mV | 278.8 | 110.4 | 183.6 | 199.0 |
-| step_error_pct | 0.44 | 0.41 | 1.22 | 1.35 |
-| growth rate at the code, 1/s | 4.00e8 | 6.79e8 | 5.42e8 | 3.99e8 |
-| signal start, V/V at 915 MHz | 4.84 | 4.63 | 2.71 | 3.78 |
-| kick, uV | 0.018 | 0.175 | 0.0057 | 1.94 |
-| noise start rms, source alone, uV | 55.8 | 88.3 | 70.3 | 60.0 |
-| noise start rms, total, uV | 258 | 459 | 394 | 224 |
+| calibrated code (model) | 28 | 41 | 50 | 17 |
+| calibrated code (receiver bench, `benches/records.toml`) | 28 | 42 | 51 | 18 |
+| model step, mV | 260.0 | 105.5 | 171.3 | 196.3 |
+| transistor step, mV | 262.3 | 104.0 | 168.9 | 199.0 |
+| step_error_pct | 0.90 | 1.43 | 1.43 | 1.35 |
+| growth rate at the code, 1/s | 4.27e8 | 7.09e8 | 5.78e8 | 3.99e8 |
+| signal start, V/V at 915 MHz | 4.47 | 4.75 | 2.43 | 3.78 |
+| kick, uV | 0.018 | 0.167 | 0.0063 | 1.94 |
+| noise start rms, source alone, uV | 51.7 | 95.3 | 63.9 | 60.0 |
+| noise start rms, total, uV | 239 | 495 | 358 | 224 |
+| total noise over the source's share, last lossy code, dB | 13.30 | 14.31 | 14.97 | 11.45 |
+| total noise over the source's share, calibrated code, dB | 14.58 | 16.54 | 17.04 | 12.36 |
 | detector level, mV of tank amplitude | 246 | 219 | 286 | 211 |
-| accumulator gain, mV/ns | 10.10 | 8.58 | 8.85 | 11.62 |
-| zero time after Q rises, ns | 46.95 | 50.56 | 53.23 | 39.72 |
-| comparator offset sigma, mV | 1.05 | 1.03 | 1.04 | 1.05 |
+| accumulator gain, mV/ns | 10.10 | 8.57 | 8.85 | 11.62 |
+| zero time after Q rises, ns | 47.34 | 50.90 | 53.57 | 39.72 |
+| comparator switching point, mean, mV | 10.25 | 9.43 | 10.89 | 10.84 |
+| comparator switching point, sigma, mV | 1.48 | 1.37 | 1.35 | 1.48 |
 | DAC unit sigma, % | 3.1 | 3.4 | 2.7 | 3.6 |
-| false windows at the code, source noise, % | 0.03 | 5.4 | 0.04 | 3e-11 |
-| sensitivity at BER 1e-3, total noise, dBm | -67.5 | -65.1 | -61.5 | -65.5 |
-| calibration yield, source noise, % | 75.9 | 35.5 | 70.9 | 81.4 |
-| calibration yield, total noise, % | 6.4 | 0.0 | 0.0 | 0.0 |
-| CPU of the bench (ngspice and Python), s | 217 | 212 | 193 | 199 |
+| false windows at the code, source noise, % | 0.25 | 1.9 | 0.46 | 2e-21 |
+| sensitivity at BER 1e-3, total noise, dBm | -69.1 | worse than -20 | worse than -20 | -63.5 |
+| calibration yield, source noise, % | 83.3 | 33.4 | 60.0 | 96.8 |
+| calibration yield, total noise, % | 0.9 | 0.0 | 0.0 | 0.0 |
+| CPU of the bench (ngspice and Python), s | 409 | 384 | 352 | 374 |
 
-The step agrees within 1.4 % at every corner. The stretch rows miss: the sensitivity with the total noise lies 18 to 24 dB short of -85 dBm, and no corner reaches a 99.9 % calibration yield even with the source noise alone. The yield is lost to false windows, because the back-off of a 32nd of the tail is worth less than one code below code 44, while one code moves the false-window probability by one to two orders of magnitude. With the total noise the calibrated code gives 1 % false and 1 % missed windows at -70 dBm in almost no draw.
+The step agrees within 1.5 % at every corner. The stretch rows miss. At ss_cold and ss_hot the false windows at the code that the total noise calibrates to hold the bit error rate at 0.39 % and 0.12 % at any input level, so no sensitivity exists there, and the bench prints -20 dBm, the top of its search. No corner reaches a 99.9 % calibration yield even with the source noise alone. The yield is lost to false windows, because the back-off of a 32nd of the tail is worth less than one code below code 44, while one code moves the false-window probability by one to two orders of magnitude. The comparator's deck takes about 210 s of the bench's CPU.
 
 The calibration yield row takes the source noise alone, as the locked receive rows do, and the total-noise yield is printed beside it.
 
-At the calibrated code the detector's level lies close to the tank's saturated amplitude (246 mV against about 290 mV at tt, code 27), so the tank spends 15 to 20 ns of compression between leaving its linear range and firing the detector, and that time still depends on when the window starts. The model measures this trigger delay per code rather than treating the detector as a level and a fixed delay, which put the step 5 % off at tt.
+At the calibrated code the detector's level lies close to the tank's saturated amplitude (246 mV against about 300 mV at tt, code 28), so the tank spends 15 to 20 ns of compression between leaving its linear range and firing the detector, and that time still depends on when the window starts. The model measures this trigger delay per code rather than treating the detector as a level and a fixed delay, which put the step 5 % off at tt.
+
+## The model against the receiver bench
+
+Before the comparator deck drove the comparators from their own integrators, the model put its threshold at about 0 mV of margin and calibrated to 27, 40, 47 and 17 against the receiver's 28, 42, 51 and 17 or 18. The receiver's search shows where its comparator switches, because a decision of one window steps the code down exactly when that window decided 1. The windows below decided 0 although their margin was positive (receiver runs of `benches/records.toml` at `--samples 0`, margins 1 ns before STROBE from `margins.txt`).
+
+| Corner | Window (decision, code) | Margin, mV | Decided |
+|---|---|---|---|
+| tt | 7th, code 29 | +5.5 and +4.4 | both 0 |
+| ss_cold | 6th, code 44 | +7.4 | 0 |
+| ss_hot | 3rd, code 56 | +7.8 | 0 |
+| ff_cold | 7th, code 19 | +4.4 | 0 |
+
+Decisions that crossed had a window at +8.6 mV or more. The model reads its margins 1 ns before the strobe's source edge, about 0.2 ns earlier in the integration than the receiver's margins, which are read 1 ns before the buffered STROBE, so the model's margin of the same window is about 1.2 mV higher. In the model's terms these runs place the receiver's switching point between about +9 and +10 mV, and the comparator deck gives +9.4 to +10.9 mV.
+
+We then set the other terms against the receiver's windows after calibration, at the receiver's own code (14 quiet and 24 -70 dBm windows a corner). The bench prints the model's margin quantiles at the codes around its calibrated code for this.
+
+| Corner, code | Quiet windows, receiver, mV (10, 50, 90 %) | Quiet windows, model, mV (10, 50, 90 %) | -70 dBm windows, receiver, mV (median) | -70 dBm windows, model, mV (median) |
+|---|---|---|---|---|
+| tt, 28 | -31.0, -16.0, -7.2 | -37.1, -15.0, -0.9 | 52.1 | 56.0 |
+| ss_cold, 42 | -8.3, -1.9, 6.1 | -7.5, 3.5, 10.6 | 28.8 | 32.7 |
+| ss_hot, 51 | -7.7, -0.2, 9.2 | -14.2, 0.0, 9.1 | 32.3 | 33.5 |
+| ff_cold, 18 | -38.0, -24.1, -19.8 | -50.6, -23.4, -5.9 | 47.2 | 55.2 |
+
+The quiet windows carry the noise start, the kick, the growth rate at the code and the accumulator's zero, and their medians agree within 1 mV at tt, ss_hot and ff_cold and 5.4 mV at ss_cold (about half a code there). The -70 dBm windows of the receiver lie 1.2 to 8 mV below the model's, the most at ff_cold, where one code moves them by about 25 mV and code 18 lies between the measured codes 17 and 26. The search's schedule and back-off are those of `rtl/pufra_cal.sv`, and the receiver's code sequences follow them (tt: 32, 16, 24, 28, 30, 28, 29, 30, then 28). What is left is the draw of the noise in a single search. The model's landing distribution puts 42 % of its weight at or above the receiver's result at ss_cold (43 or 44) and 34 % at ss_hot (53).
+
+The comparison is repeated on a new circuit with the same commands: the model bench at the corner, `signoff sim benches/records.toml receiver --corner C --samples 0`, and the receiver's `margins.txt` and code sequence against the bench's margin quantiles.
+
+## Noise at the calibrated code
+
+The noise bench and the model's noise start take `.noise` at the last lossy code, where the pair's tail is about a third of the operating tail. The bench also runs `.noise` of the same netlist with Q on at the model's calibrated code and prints noise_excess_calibrated_db. Above critical the small-signal tank has a negative net conductance, so the transfer that `.noise` computes on the jw axis is that of an unstable circuit and its absolute size means little. Every source in the core and coil reaches the output through that same tank, though, so the ratio of the total density to the 50 ohm source's share at each frequency does not depend on the tank's net conductance. We form both input-referred densities (total and source over the source's gain), weight each by the start kernel of that code's own free ring, and take 20 log of the ratio of the two rms starts. The source's share stays at 4kTR to within 0.001 dB at the calibrated code too (noise_source_check_calibrated_db), which shows that the input referral holds. The figure counts the devices at their operating point with the tail fully on, while in a window the tail is still turning on during the first nanoseconds of the kernel, so it is an upper bound on what the start sees.
 
 ## Recorded runs
 
