@@ -106,7 +106,7 @@ The noise bench and the model's noise start take `.noise` at the last lossy code
 These runs are not part of CI.
 
 Step halved
-   `make model-convergence` runs the bench at tt as signoff does and again with `--at fine=0.5`, which halves every resolved step: the step probes of the core and transistor decks go from 3 to 6 GHz (longest step in the windows 0.047 to 0.023 ns) and the baseband decks from 50 to 25 ps. The calibrated code (27) and the landing (28) did not move, the model's step moved from 277.6 to 276.2 mV and the transistor's from 278.8 to 276.5 mV (step_error_pct 0.44 and 0.11), the accumulator gain from 10.096 to 10.094 mV/ns and its zero from 46.95 to 47.09 ns. The fitted growth rates at the four codes moved by up to 3.4 % and the start amplitudes with them, because they are extrapolated back to tref along the same growth, while the trigger times they give held. The false windows at the calibrated code went from 0.03 to 0.29 %, the calibration yield from 75.9 to 78.3 % and the sensitivity from -67.5 to -67.7 dBm. The halved run took 347 s of CPU.
+   `make model-convergence` runs the bench at tt as signoff does and again with `--at fine=0.5`, which halves every resolved step: the step probes of the core and transistor decks go from 3 to 6 GHz (longest step in the windows 0.047 to 0.023 ns), the baseband decks from 50 to 25 ps and the comparator deck from 0.5 to 0.25 ns. The calibrated code (28) and the landing (29) did not move, the model's step stayed at 260.0 mV and the transistor's moved from 262.3 to 259.4 mV (step_error_pct 0.90 and 0.24), the accumulator gain from 10.095 to 10.094 mV/ns with its zero at 47.34 ns, and the comparator's switching point from 10.25 to 10.40 mV (sigma 1.48 and 1.56 mV). The fitted growth rate at the code moved by 2 %, and the start amplitudes with it, because they are extrapolated back to tref along the same growth, while the trigger times they give held. The false windows at the calibrated code went from 0.25 to 0.74 %, the calibration yield from 83.3 to 73.2 % and the sensitivity from -69.1 to -69.5 dBm, so the yield is good to about 10 points. The halved run took 544 s of CPU.
 
 Kick against the simulator's tolerances
    A one-off deck built like `benches/kick.sp`, with the envelope written out, gave the same kick with `.options reltol=1e-5` as with the default 1e-3 within 0.5 % at tt (code 28) and at ss_hot (code 50). The deck is not kept.
