@@ -31,7 +31,7 @@ The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1,
 
 ## The accumulated-output step
 
-The step is the mean margin INTP - INTN at the strobe in -70 dBm windows minus that in windows without the carrier, with the source noise off. The quiet windows then start from the turn-on kick alone, and the two -70 dBm windows meet the kick in opposite carrier phases (500 ns is 457.5 carrier periods), so the step is deterministic. With the seeded source noise each quiet window samples the Rayleigh start with a spread of about 0.6 neper, several ns of trigger time, which a few windows cannot average down below a 20 % bar. The kick-only start lies far below the simulator's tolerances, so it was checked against a tighter reltol before it was used (see Recorded runs), and the halved-step run below moves the quiet window's margin by 4 mV.
+The step is the mean margin INTP - INTN at the strobe in -70 dBm windows minus that in windows without the carrier, with the source noise off. The quiet windows then start from the turn-on kick alone, and the two -70 dBm windows meet the kick in opposite carrier phases (500 ns is 457.5 carrier periods), so the step is deterministic. With the seeded source noise each quiet window samples the Rayleigh start with a spread of about 0.6 neper, several ns of trigger time, which a few windows cannot average down below a 20 % bar. The kick-only start lies far below the simulator's tolerances, so it was checked against a tighter reltol before it was used (see Recorded runs), and the halved-step run below moves the quiet window's margin by 4.2 mV at tt (code 28).
 
 The transistor deck (`decks/transistor.sp`) runs the core and baseband at the model's calibrated code, as `benches/decision.sp` does, with one warm-up window, one quiet window and two -70 dBm windows, and the bench prints step_error_pct against the model's step at the same code.
 
