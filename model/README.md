@@ -63,7 +63,7 @@ Figures from `signoff sim signoff/pufra.toml model --corner C --samples 0`. The 
 | sensitivity at BER 1e-3, total noise, dBm | -69.1 | worse than -20 | worse than -20 | -63.5 |
 | calibration yield, source noise, % | 83.3 | 33.4 | 60.0 | 96.8 |
 | calibration yield, total noise, % | 0.9 | 0.0 | 0.0 | 0.0 |
-| CPU of the bench (ngspice and Python), s | 409 | 384 | 352 | 374 |
+| CPU of the bench (ngspice and Python), s | 344 | 384 | 352 | 355 |
 
 The step agrees within 1.5 % at every corner. The stretch rows miss. At ss_cold and ss_hot the false windows at the code that the total noise calibrates to hold the bit error rate at 0.39 % and 0.12 % at any input level, so no sensitivity exists there, and the bench prints -20 dBm, the top of its search. No corner reaches a 99.9 % calibration yield even with the source noise alone. The yield is lost to false windows, because the back-off of a 32nd of the tail is worth less than one code below code 44, while one code moves the false-window probability by one to two orders of magnitude. The comparator's deck takes about 210 s of the bench's CPU.
 
