@@ -97,7 +97,7 @@ The baseband decks stopped at the end of their envelope
    The model bench drives the detector, integrator and comparator with each core window's envelope through an XSPICE filesource, whose file ended about 164 ns after Q rose, before the run's end. In a whole sign-off run the baseband decks at ss_hot and ff_cold stopped there on 'timestep too small', while the same decks had run in an earlier extraction whose capacitors came out in another order. The bench now holds each envelope's last value to 100 ns past the run's end, and the failing deck then gave the earlier run's margins within 3 uV.
 
 The model calibrated below the receiver
-   The model compared the margin 1 ns before the strobe with a comparator offset measured on ideal ramps, so its threshold sat at about 0 mV of margin. It calibrated 1 to 3 codes below the receiver bench (tt 27 against 28, ss_cold 40 against 42, ss_hot 47 against 51) and predicted 0.04 % false windows at its code at ss_hot, where the receiver's quiet windows end between -16 and +11 mV. In the receiver's searches, windows at +4.4 to +7.8 mV of margin decided 0 at every corner. The integrator still steers its current into INTP while the latch decides (about 6 mV/ns), and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV. The comparator deck now drives each comparator from its own integrator and bisects that switching point, and the model puts its threshold there. The model then calibrates to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18, each inside the model's landing distribution (model bench and ``benches/records.toml`` receiver runs at the four corners, extracted core).
+   The model compared the margin 1 ns before the strobe with a comparator offset measured on ideal ramps, so its threshold sat at about 0 mV of margin. It calibrated 1 to 4 codes below the receiver bench (tt 27 against 28, ss_cold 40 against 42, ss_hot 47 against 51) and predicted 0.04 % false windows at its code at ss_hot, where the receiver's quiet windows end between -16 and +11 mV. In the receiver's searches, windows at +4.4 to +7.8 mV of margin decided 0 at every corner. The integrator still steers its current into INTP while the latch decides (about 6 mV/ns), and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV. The comparator deck now drives each comparator from its own integrator and bisects that switching point, and the model puts its threshold there. The model then calibrates to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18, each inside the model's landing distribution (model bench and ``benches/records.toml`` receiver runs at the four corners, extracted core).
 
 A shared detector output shifted every comparator
    The first comparator deck fed all 16 integrators from one pufra_det, whose ENV with the kit's mismatch sat close to the integrators' level. Their trigger then fell about 17 ns after ENV did, near the strobe, and the switching points spread over -8.5 to +14 mV (sigma 7 mV), where two instances on another draw of the detector had switched at +10.3 and +11.1 mV. Each ENV is now ENVREF plus the step, and the 16 switching points at tt came to +10.2 mV with a sigma of 1.5 mV.
