@@ -21,9 +21,12 @@ The accumulator turns the trigger time into a margin at the strobe,
 
     M = G * (T_zero - T),
 
-with G the margin per ns of trigger time and T_zero the trigger time at the
-comparator's zero, both measured at each code. The comparator decides 1 when
-M exceeds its offset.
+with G the margin per ns of trigger time and T_zero the trigger time at which
+the margin is zero, both measured at each code. M is read 1 ns before the
+strobe, and the comparator decides 1 when M exceeds its switching point. The
+integrator still steers its current into INTP while the latch decides, and the
+decision kicks back onto the integrating capacitors, so that point lies near
++10 mV rather than at zero, and the model's threshold is taken there.
 
 Noise windows start from a Rayleigh amplitude (Rician around the kick), and
 signal windows from a Rician amplitude around S * A, where S is the start per
@@ -48,7 +51,8 @@ The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
 1, 1, 1, 2, 2, 2, 2 and 3 windows, each crossed if any of its windows decided
 1, steps of 16, 8, 4, 2, 2, 1 and 1 after the first seven, the result R one
 below a crossed last trial, and a back-off of (R + 4 + 16) >> 5 clamped to
-12..58. Bits are four windows voted as the slicer does.
+12..58. Bits are four windows voted as the slicer does: three or four ones
+give 1, and a tie of two is decided by the third window.
 """
 import math
 
@@ -199,19 +203,26 @@ def margin(trigger, gain, zero_time):
 # bits
 
 def vote_one(windows):
-    """The slicer's vote on four window decisions (1 or 0 each)."""
+    """The slicer's vote on four window decisions in time order (1 or 0 each).
+
+    Three or four ones give 1, and a tie of two is decided by the third window.
+    """
     ones = sum(windows)
     if ones >= 3:
         return 1
     if ones == 2:
-        return 1 if windows[1] and windows[2] else 0
+        return 1 if windows[2] else 0
     return 0
 
 
 def vote_one_probability(p):
-    """Probability that a bit of four independent windows, each 1 with p, is voted 1."""
+    """Probability that a bit of four independent windows, each 1 with p, is voted 1.
+
+    A tie counts when the third window is one of its two ones, and the other one
+    can be any of the other three windows.
+    """
     q = 1.0 - p
-    return p ** 4 + 4.0 * p ** 3 * q + p ** 2 * q ** 2
+    return p ** 4 + 4.0 * p ** 3 * q + 3.0 * p ** 2 * q ** 2
 
 
 def bit_error_rate(p_hit, p_false):
@@ -399,9 +410,13 @@ class Receiver:
         if numpy.any(numpy.diff(rates) <= 0):
             raise ModelError("the measured codes need distinct small-signal growth rates")
         self._rates = numpy.array(rates)
-        self._threshold = numpy.log([item.threshold_start(item.zero_time) for item in self.terms])
-        self._threshold_slope = numpy.array([item.rate_at(item.zero_time) / item.accumulator_gain
-                                             for item in self.terms])
+
+        # The threshold is taken at the comparator's mean switching point and followed linearly
+        # in the margin from there, so a draw's own offset moves it by the difference.
+        switching = [item.zero_time - comparator_offset / item.accumulator_gain for item in self.terms]
+        self._threshold = numpy.log([item.threshold_start(time) for item, time in zip(self.terms, switching)])
+        self._threshold_slope = numpy.array([item.rate_at(time) / item.accumulator_gain
+                                             for item, time in zip(self.terms, switching)])
         self._kick = numpy.log([item.kick for item in self.terms])
         self._signal = numpy.log([item.signal_start for item in self.terms])
         self._noise = {"source": numpy.log([item.noise_start_source for item in self.terms]),
@@ -424,12 +439,17 @@ class Receiver:
         high = values[-1] + (values[-1] - values[-2]) * (rate - rates[-1]) / (rates[-1] - rates[-2])
         return numpy.where(rate < rates[0], low, numpy.where(rate > rates[-1], high, inside))
 
-    def window_terms(self, code, offset=0.0, noise="source"):
-        """Threshold start, kick, signal start and noise start (V) at a code and comparator offset."""
+    def window_terms(self, code, offset=None, noise="source"):
+        """Threshold start, kick, signal start and noise start (V) at a code and comparator offset.
+
+        The offset is the margin at the strobe's sample at which the comparator switches, its
+        mean unless given.
+        """
+        offset = self.comparator_offset if offset is None else offset
         rate = self.rate(code)
         growing = rate > self.silent_rate
-        threshold = numpy.exp(self._follow(self._threshold, rate)
-                              + self._follow(self._threshold_slope, rate) * numpy.asarray(offset))
+        threshold = numpy.exp(self._follow(self._threshold, rate) + self._follow(self._threshold_slope, rate)
+                              * (numpy.asarray(offset) - self.comparator_offset))
         threshold = numpy.where(growing, threshold, numpy.inf)
         kick = numpy.exp(self._follow(self._kick, rate))
         signal = numpy.exp(self._follow(self._signal, rate))
@@ -445,23 +465,40 @@ class Receiver:
         carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
         return finite, level, carrier, noise_start / math.sqrt(2.0)
 
-    def false_probability(self, code, offset=0.0, noise="source"):
+    def false_probability(self, code, offset=None, noise="source"):
         """A window without signal decides 1: Rician around the kick."""
         finite, level, kick, sigma = self._start_terms(code, 0.0, offset, noise)
         return numpy.where(finite, rician_exceed(kick, sigma, level), 0.0)
 
-    def hit_probability(self, code, peak, offset=0.0, noise="source"):
+    def hit_probability(self, code, peak, offset=None, noise="source"):
         """A window with a carrier of this open-circuit peak decides 1."""
         finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
         return numpy.where(finite, rician_exceed(carrier, sigma, level), 0.0)
 
-    def miss_probability(self, code, peak, offset=0.0, noise="source"):
+    def miss_probability(self, code, peak, offset=None, noise="source"):
         """The same window decides 0, taken from the lower tail so that small misses keep their precision."""
         finite, level, carrier, sigma = self._start_terms(code, peak, offset, noise)
         return numpy.where(finite, rician_below(carrier, sigma, level), 1.0)
 
+    def margins(self, code, peak=0.0, quantiles=(0.1, 0.5, 0.9), noise="source", draws=20000, seed=20261220):
+        """Quantiles of the margin at the strobe's sample (V) in windows at a code, from drawn starts.
+
+        A start V0 is turned into the margin at which the threshold would be exactly V0, along the
+        threshold's slope in the margin, so the figures hold near the comparator's switching point.
+        """
+        threshold, kick, signal, noise_start = self.window_terms(code, noise=noise)
+        if not numpy.isfinite(threshold):
+            raise ModelError("no window fires at code %s" % code)
+        rng = numpy.random.default_rng(seed)
+        carrier = math.sqrt((float(signal) * peak) ** 2 + float(kick) ** 2)
+        spread = float(noise_start) / math.sqrt(2.0)
+        start = numpy.abs(carrier + spread * (rng.standard_normal(draws) + 1j * rng.standard_normal(draws)))
+        slope = float(self._follow(self._threshold_slope, self.rate(code)))
+        drawn = self.comparator_offset + numpy.log(start / float(threshold)) / slope
+        return numpy.quantile(drawn, quantiles)
+
     def calibration(self, noise="source", windows=DECISION_WINDOWS, steps=TRIAL_STEPS):
-        """Exact landing distribution with no offset and no mismatch, and the median result."""
+        """Exact landing distribution at the comparator's mean offset with no mismatch, and the median result."""
         cache = {}
 
         def p_cross(code):
