@@ -39,7 +39,7 @@ rtankp tankp outp_r 280
 vacp outp_r outp dc 0 ac 1
 rtankn tankn outn 280
 
-xdet outp outn env envref idet vdd_det 0 pufra_det
+xdet outp outn env envref idet rst vdd_det 0 pufra_det
 xint env envref intp intn rst ith iint vdd_int 0 pufra_int
 xcmp intp intn strobe dec vdd_cmp 0 pufra_cmp
 * input of the logic's first gate

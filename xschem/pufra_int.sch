@@ -7,13 +7,17 @@ E {}
 T {IINT diode, 2 uA} -300 180 0 0 0.2 0.2 {}
 T {steered current 5 uA
 about 10 mV a nanosecond of trigger time on 1 pF} -100 180 0 0 0.2 0.2 {}
-T {level detector tail 4 uA} 100 180 0 0 0.2 0.2 {}
+T {level detector tail 12 uA
+CO has to slew at the small overdrive of the low codes} 100 180 0 0 0.2 0.2 {}
 T {ITH diode, 1 uA} 300 180 0 0 0.2 0.2 {}
-T {offset sink on INTP, 1 uA
-moves the zero 19 ns earlier than half the integration} 500 180 0 0 0.2 0.2 {}
-T {ENV device 2/3 the width of ENVREF's, so CO falls once ENV is
-about 14 mV above ENVREF, 5 sigma of the pair's offset; a higher
-level sits too near the saturated envelope at the low codes} -100 -400 0 0 0.2 0.2 {}
+T {offset sink on INTP, 1.8 uA
+The low level holds TRIG about 20 ns longer after Q falls,
+so the zero moves earlier to keep the search on its former codes} 500 180 0 0 0.2 0.2 {}
+T {ENV device 5/6 the width of ENVREF's, so CO falls once ENV is 5.2 to 7.3 mV
+above ENVREF over the corners, a quarter of the saturated envelope at ff_cold, code 14.
+Long pair and mirror hold the level's sigma near 1.1 mV with the followers included.
+A longer mirror was slower and fired near saturation. Pair and mirror to be drawn
+common centroid} -100 -450 0 0 0.2 0.2 {}
 T {level detector output CO, two inverters to rail-to-rail
 TRIG and TRIGB} 500 -400 0 0 0.2 0.2 {}
 T {steering pair: the whole 5 uA goes to INTN while the envelope
@@ -47,7 +51,7 @@ C {lab_pin.sym} -80 70 0 0 {name=lM2d lab=SS}
 C {lab_pin.sym} -120 100 0 0 {name=lM2g lab=IINT}
 C {lab_pin.sym} -80 130 0 0 {name=lM2s lab=VSS}
 C {lab_pin.sym} -80 100 2 0 {name=lM2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M3 W=8 L=2 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M3 W=24 L=2 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -63,7 +67,7 @@ C {lab_pin.sym} 320 70 0 0 {name=lM4d lab=ITH}
 C {lab_pin.sym} 280 100 0 0 {name=lM4g lab=ITH}
 C {lab_pin.sym} 320 130 0 0 {name=lM4s lab=VSS}
 C {lab_pin.sym} 320 100 2 0 {name=lM4b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 W=2 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 W=3.6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -71,7 +75,7 @@ C {lab_pin.sym} 520 70 0 0 {name=lM5d lab=INTP}
 C {lab_pin.sym} 480 100 0 0 {name=lM5g lab=ITH}
 C {lab_pin.sym} 520 130 0 0 {name=lM5s lab=VSS}
 C {lab_pin.sym} 520 100 2 0 {name=lM5b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M6 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=M6 W=20 L=3 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -79,7 +83,7 @@ C {lab_pin.sym} -80 -230 0 0 {name=lM6d lab=CO}
 C {lab_pin.sym} -120 -200 0 0 {name=lM6g lab=ENV}
 C {lab_pin.sym} -80 -170 0 0 {name=lM6s lab=CT}
 C {lab_pin.sym} -80 -200 2 0 {name=lM6b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M7 W=6 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M7 W=24 L=3 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -87,7 +91,7 @@ C {lab_pin.sym} 120 -230 0 0 {name=lM7d lab=CD}
 C {lab_pin.sym} 80 -200 0 0 {name=lM7g lab=ENVREF}
 C {lab_pin.sym} 120 -170 0 0 {name=lM7s lab=CT}
 C {lab_pin.sym} 120 -200 2 0 {name=lM7b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=M8 W=2 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=M8 W=12 L=4 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -95,7 +99,7 @@ C {lab_pin.sym} -80 -350 0 0 {name=lM8d lab=VDD}
 C {lab_pin.sym} -120 -320 0 0 {name=lM8g lab=CD}
 C {lab_pin.sym} -80 -290 0 0 {name=lM8s lab=CO}
 C {lab_pin.sym} -80 -320 2 0 {name=lM8b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -320 0 0 {name=M9 W=2 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -320 0 0 {name=M9 W=12 L=4 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

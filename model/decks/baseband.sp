@@ -11,7 +11,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
-xdet outp outn env envref idet vdd 0 pufra_det
+xdet outp outn env envref idet rst vdd 0 pufra_det
 xint env envref intp intn rst ith iint vdd 0 pufra_int
 xcmp intp intn strobe dec vdd 0 pufra_cmp
 cdec dec 0 5f

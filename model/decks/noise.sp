@@ -15,7 +15,7 @@ iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
-xdet outp outn env envref idet vdd 0 pufra_det
+xdet outp outn env envref idet 0 vdd 0 pufra_det
 vth ith 0 0.9
 vint iint 0 0.9
 
