@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch plots logic flow model model-convergence sar-sizing crossed clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch baseband-mismatch plots logic flow model model-convergence sar-sizing crossed clean
 
 all: netlists rtl noise layout extraction
 
@@ -107,6 +107,12 @@ decision: all
 	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=39,42,45 --out build/decision/ss_cold
 	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=47,50,53 --out build/decision/ss_hot
 	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14,17,20 --out build/decision/ff_cold
+
+# The level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision at
+# ff_cold's lowest accepted code in 5 mismatch samples
+baseband-mismatch: all
+	signoff sim benches/records.toml level --corner ff_cold,ss_cold --samples 30 -j 2 --out build/baseband_mismatch/level
+	signoff sim benches/records.toml decision --corner ff_cold --samples 5 --at code=14 -j 2 --out build/baseband_mismatch/decision
 
 # the receiver at tt with the fine step halved, margins compared strobe by strobe
 convergence: all

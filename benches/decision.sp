@@ -13,7 +13,7 @@ iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
-xdet outp outn env envref idet vdd 0 pufra_det
+xdet outp outn env envref idet rst vdd 0 pufra_det
 xint env envref intp intn rst ith iint vdd 0 pufra_int
 xcmp intp intn strobe dec vdd 0 pufra_cmp
 
@@ -51,17 +51,23 @@ cprobe probe 0 1p
 
 .control
 set xtrtol=7
-save intp intn xint.trig tx
+save intp intn xint.trig tx env envref
 tran 1n $&stopc 0 0.5n
+let difference = v(env) - v(envref)
 
-* margin before each strobe, and when the level detector fired
+* margin before each strobe, when the level detector fired, the envelope it saw,
+* and how far ENV stood from ENVREF as the window's Q rose
 let carrier_min_mv = 1e3
 let quiet_max_mv = -1e3
+let envelope_min_mv = 1e3
+let cleared_max_mv = 0
 let window = 0
 while window < 8
   let opened = 20e-9 + window * 500e-9
   let sampled = opened + 186.5e-9
   let closed = opened + 300e-9
+  let saturated = opened + 110e-9
+  let quenched = opened + 124e-9
   meas tran intp_at find v(intp) at=$&sampled
   meas tran intn_at find v(intn) at=$&sampled
   let margin_mv = 1000 * (intp_at - intn_at)
@@ -72,15 +78,25 @@ while window < 8
   else
     let quiet_max_mv = max(quiet_max_mv, margin_mv)
   end
+  meas tran envelope avg difference from=$&saturated to=$&quenched
+  let envelope_mv = 1000 * envelope
+  let envelope_min_mv = min(envelope_min_mv, envelope_mv)
+  meas tran cleared find difference at=$&opened
+  let cleared_mv = 1000 * cleared
+  if window > 0
+    let cleared_max_mv = max(cleared_max_mv, abs(cleared_mv))
+  end
   * a window whose detector never fires keeps fired at zero
   let fired = 0
   meas tran fired when v(xint.trig)=0.9 rise=1 from=$&opened to=$&closed
   let fired_ns = (fired - opened) * 1e9
-  echo "window $&window carrier $&carrier margin_mv $&margin_mv fired_ns $&fired_ns"
+  echo "window $&window carrier $&carrier margin_mv $&margin_mv fired_ns $&fired_ns envelope_mv $&envelope_mv cleared_mv $&cleared_mv"
   let window = window + 1
 end
 echo "carrier_min_mv = $&carrier_min_mv"
 echo "quiet_max_mv = $&quiet_max_mv"
+echo "envelope_min_mv = $&envelope_min_mv"
+echo "cleared_max_mv = $&cleared_max_mv"
 rusage tranpoints time
 .endc
 .end
