@@ -84,6 +84,15 @@ A level near the saturated envelope
 PMOS pairs had no headroom
    pfet_01v8 needs 1.0 to 1.25 V of gate drive at microamperes, so a PMOS pair on ENV, which sits near 0.8 V, has none at 1.62 V. The integrator pair and the StrongARM input pair are NMOS.
 
+Followers alone could not give a quarter at code 12
+   Moved into weak inversion (20/0.5 um at 2 uA), the followers raised the saturated envelope at ff_cold and code 12 only from 16 to 21 mV, close to the most a follower pair can rectify from the tank's 72 mV (a copy of ``benches/decision.sp`` that wrote the waveforms). With the level's sigma near 1 mV the level cannot go much under 6 mV, so the quarter rule holds from code 14 (30.4 mV against 7.2 mV) and not at 12. CALERR's lower bound follows it. Reaching code 12 needs gain ahead of the followers, which is not built.
+
+A long mirror fired the level detector at saturation
+   With the level detector's pair at 40/2.5 and 48/2.5 um and a 16/8 um PMOS mirror, the mirror's gate node took about 150 ns to settle, and TRIG rose 25 ns after ENV crossed the level, when ENV was within 1 mV of its saturated value (ff_cold, code 13, the waveform copy of the decision deck). Every window was decided 0. The mirror is 12/4 um and the tail 12 uA, which fire about 14 ns after the crossing at code 14 with the envelope still rising.
+
+The lower level moved the search's landing
+   At 7 mV the level detector stays fired about 20 ns longer after Q falls than at 18 mV (TRIG falls at 178 ns against 156 ns at ff_cold), which added about 190 mV to every window's margin at ff_cold, enough to move the landing 3 to 4 codes down to CALERR's new bound (``benches/decision.sp`` at ff_cold, codes 14 to 18, and ss_hot, codes 47 and 50). A 2 uA offset sink on INTP restored ff_cold but left ss_hot's windows 37 mV under the former design at code 50, where the margin moves only 4 mV a code, so the search would have run into CODE_MAX. The sink is now 1.8 uA.
+
 Comparator offset
    A strong, short tail and minimum latch devices gave 6.7 mV of offset sigma. A weak long tail, L = 1 um inputs and 2/0.5 um latch devices gave 1.8 mV.
 
