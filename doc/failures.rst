@@ -93,6 +93,9 @@ A long mirror fired the level detector at saturation
 The lower level moved the search's landing
    At 7 mV the level detector stays fired about 20 ns longer after Q falls than at 18 mV (TRIG falls at 178 ns against 156 ns at ff_cold), which added about 190 mV to every window's margin at ff_cold, enough to move the landing 3 to 4 codes down to CALERR's new bound (``benches/decision.sp`` at ff_cold, codes 14 to 18, and ss_hot, codes 47 and 50). A 2 uA offset sink on INTP restored ff_cold but left ss_hot's windows 37 mV under the former design at code 50, where the margin moves only 4 mV a code, so the search would have run into CODE_MAX. The sink is now 1.8 uA.
 
+The baseband bench's envelope edges ran past their windows
+   With the followers in weak inversion and the level detector's larger pair on ENV, the detector's input is 67 fF a side at 915 MHz and ENV - ENVREF settles more slowly on the baseband bench's 0.3 V envelope step. Its 90 % rise no longer falls within 11 ns of the step and its 10 % fall not within 20 ns, so those measures find nothing and the run is void (``benches/records.toml`` baseband at tt). The bench's windows have not been widened in this release, and the growth, kick, noise, range and s11 benches still load each tank node with their 30 fF estimate of the detector.
+
 Comparator offset
    A strong, short tail and minimum latch devices gave 6.7 mV of offset sigma. A weak long tail, L = 1 um inputs and 2/0.5 um latch devices gave 1.8 mV.
 
