@@ -13,7 +13,7 @@ DECISION_US = 0.030
 # the source noise is applied from this long before each Q rise
 NOISE_BEFORE_US = 0.021
 DATA_BITS = 8
-CODE_MIN = 12
+CODE_MIN = 14
 CODE_MAX = 58
 MIN_WINDOWS = 3
 # the tank is resolved from this long before each Q rise to this long after it

@@ -51,7 +51,7 @@ The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
 1, 1, 1, 2, 2, 2, 2 and 3 windows, each crossed if any of its windows decided
 1, steps of 16, 8, 4, 2, 2, 1 and 1 after the first seven, the result R one
 below a crossed last trial, and a back-off of (R + 4 + 16) >> 5 clamped to
-12..58. Bits are four windows voted as the slicer does: three or four ones
+14..58. Bits are four windows voted as the slicer does: three or four ones
 give 1, and a tie of two is decided by the third window.
 """
 import math
@@ -69,7 +69,7 @@ TRIAL_STEPS = (16, 8, 4, 2, 2, 1, 1)
 LAST_CODE = 63
 TAIL_BASE = 4
 BACKOFF_SHIFT = 5
-CODE_MIN = 12
+CODE_MIN = 14
 CODE_MAX = 58
 
 # the first cut's binary search, bits 5 to 0

@@ -7,7 +7,7 @@
 // current and raise done. From then on the slicer frames bits of four windows
 // from each start bit and votes each bit from its windows.
 module pufra_cal #(
-    parameter int CODE_MIN = 12,
+    parameter int CODE_MIN = 14,
     parameter int CODE_MAX = 58,
     // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
     // right shift: the code drops by (code + TAIL_BASE) / 32, rounded to nearest

@@ -248,8 +248,9 @@ def test_search_steps_down_on_a_crossing_and_up_otherwise():
 
 
 @pytest.mark.parametrize("landing, final, error", [
-    (28, 27, False), (27, 26, False), (11, 12, True), (12, 12, True), (13, 12, False), (43, 42, False),
-    (44, 42, False), (46, 44, False), (60, 58, False), (61, 58, True), (62, 58, True), (63, 58, True), (0, 12, True)])
+    (28, 27, False), (27, 26, False), (11, 14, True), (13, 14, True), (14, 14, True), (15, 14, False),
+    (16, 15, False), (43, 42, False), (44, 42, False), (46, 44, False), (60, 58, False), (61, 58, True),
+    (62, 58, True), (63, 58, True), (0, 14, True)])
 def test_back_off(landing, final, error):
     assert model.back_off(landing) == (final, error)
     sampled_final, sampled_error = model.sampled_back_off(numpy.array([landing]))

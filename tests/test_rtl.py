@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "pufra_cal_tb.sv"]
 
-CODE_MIN = 12
+CODE_MIN = 14
 CODE_MAX = 58
 DECISION_WINDOWS = [1, 1, 1, 2, 2, 2, 2, 3]
 STEPS = [16, 8, 4, 2, 2, 1, 1]
@@ -148,14 +148,14 @@ def check_calibration(figures, sar):
 # expected codes of the reference itself
 @pytest.mark.parametrize(
     "sar, code, calerr",
-    [(37, 36, False), (28, 27, False), (44, 42, False), (13, 12, False), (12, 12, True),
-     (62, 58, True), (63, 58, True), (0, 12, True), (1, 12, True), (58, 56, False)],
+    [(37, 36, False), (28, 27, False), (44, 42, False), (15, 14, False), (14, 14, True), (13, 14, True),
+     (62, 58, True), (63, 58, True), (0, 14, True), (1, 14, True), (58, 56, False)],
 )
 def test_expected_code(sar, code, calerr):
     assert expected_code(sar) == (code, calerr)
 
 
-@pytest.mark.parametrize("threshold", [37, 13, 12, 62])
+@pytest.mark.parametrize("threshold", [37, 15, 14, 62])
 def test_threshold(bench, threshold):
     figures = run_case(bench, "case=threshold", f"threshold={threshold}")
     check_calibration(figures, threshold)

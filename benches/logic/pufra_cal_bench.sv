@@ -53,7 +53,7 @@ module pufra_cal_bench;
   // the same decisions: one with the product's back-off and one whose
   // back-off underflows for R of 1 to 5.
   localparam int VARIANTS = 3;
-  int code_min[VARIANTS] = '{12, 0, 0};
+  int code_min[VARIANTS] = '{14, 0, 0};
   int code_max[VARIANTS] = '{58, 63, 63};
   int tail_base[VARIANTS] = '{4, 4, 40};
   int backoff_shift[VARIANTS] = '{5, 5, 3};

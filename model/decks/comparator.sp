@@ -20,7 +20,7 @@ vsupply vdd 0 {vdd}
 * ENVREF from a detector on a silent tank
 iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
-xdet outp outn env envref idet vdd 0 pufra_det
+xdet outp outn env envref idet 0 vdd 0 pufra_det
 vidac idac 0 0.9
 vvbi vbi 0 0.9
 vth ith 0 0.9

@@ -27,7 +27,7 @@ The comparator deck (`decks/comparator.sp`) drives each comparator from its own 
 
 The kit draws device mismatch only when MC_MM_SWITCH is 1. signoff's header sets it to 0 at `--samples 0`, so the two mismatch decks set it to 1 after the header and fix their own seeds (`.option seed`).
 
-The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1, 1, 1, 2, 2, 2, 2 and 3 windows, a decision crossed when any of its windows decided 1, steps of 16, 8, 4, 2, 2, 1 and 1, the result one below a crossed last trial, and the back-off (R + 4 + 16) >> 5 clamped to 12..58. The model's calibrated code is the median of the exact landing distribution at the mean switching point, backed off. Bits are voted from four windows as the slicer does: three or four ones give 1, and a tie of two is decided by the third window. For example the windows 1, 0, 1, 0 give 1 and 1, 1, 0, 0 give 0.
+The calibration mirrors `rtl/pufra_cal.sv`: trial code 32, eight decisions of 1, 1, 1, 2, 2, 2, 2 and 3 windows, a decision crossed when any of its windows decided 1, steps of 16, 8, 4, 2, 2, 1 and 1, the result one below a crossed last trial, and the back-off (R + 4 + 16) >> 5 clamped to 14..58. The model's calibrated code is the median of the exact landing distribution at the mean switching point, backed off. Bits are voted from four windows as the slicer does: three or four ones give 1, and a tie of two is decided by the third window. For example the windows 1, 0, 1, 0 give 1 and 1, 1, 0, 0 give 0.
 
 ## The accumulated-output step
 
