@@ -18,9 +18,9 @@ vdet idet 0 0.9
 vth ith 0 0.9
 vint iint 0 0.9
 
-* detector input, estimate
-cdetp outp 0 30f
-cdetn outn 0 30f
+* detector input, 67 fF a side at 915 MHz (baseband bench)
+cdetp outp 0 67f
+cdetn outn 0 67f
 
 vcarrier carrier 0 sin(0 {carrier_peak} 915e6)
 rsource carrier rfin 50

@@ -17,9 +17,9 @@ vdet idet 0 0.9
 vth ith 0 0.9
 vint iint 0 0.9
 
-* detector input, estimate
-cdetp outp 0 30f
-cdetn outn 0 30f
+* detector input, 67 fF a side at 915 MHz (baseband bench)
+cdetp outp 0 67f
+cdetn outn 0 67f
 
 vsignal signal 0 dc 0 ac 0
 rsource signal rfin 50

@@ -16,9 +16,9 @@ vdet idet 0 0.9
 vth ith 0 0.9
 vint iint 0 0.9
 
-* detector input, estimate
-cdetp outp 0 30f
-cdetn outn 0 30f
+* detector input, 67 fF a side at 915 MHz (baseband bench)
+cdetp outp 0 67f
+cdetn outn 0 67f
 
 * seeded source noise, as in the receiver bench
 aunit %v([unit]) source_samples

@@ -11,9 +11,9 @@ xcoil outp outn vdd pufra_coil
 ibdac vdd idac 20u
 ibinj vdd vbi 10u
 
-* detector input, estimate
-cdetp outp 0 30f
-cdetn outn 0 30f
+* detector input, 67 fF a side at 915 MHz (baseband bench)
+cdetp outp 0 67f
+cdetn outn 0 67f
 
 * port: 1 V open-circuit behind 50 ohm, so S11 = 2 v(rfin) - 1
 vport port 0 dc 0 ac 1
