@@ -124,12 +124,13 @@ let low = 0.1 * level
 let high = 0.9 * level
 let rise10 = missing
 let rise90 = missing
-let fall90 = missing
-let fall10 = missing
-meas tran rise10 when ed=$&low rise=1 from=124n to=135n
-meas tran rise90 when ed=$&high rise=1 from=124n to=135n
-meas tran fall90 when ed=$&high fall=1 from=250n to=270n
-meas tran fall10 when ed=$&low fall=1 from=250n to=270n
+meas tran rise10 when ed=$&low rise=1 from=124n to=249n
+meas tran rise90 when ed=$&high rise=1 from=124n to=249n
+* ENV holds after the tank stops and is cleared while RST is high, from 500 ns to the next Q rise
+let held = missing
+let cleared = missing
+meas tran held find ed at=499n
+meas tran cleared find ed at=624n
 let half = v(vdd)[0] / 2
 let decrise = missing
 meas tran decrise when v(dec)=$&half rise=1 from=312.5n to=374n
@@ -150,8 +151,8 @@ let after = missing
 meas tran before1 find dif at=300n
 meas tran before2 find dif at=312n
 meas tran after find dif at=320n
-echo "level rise10 rise90 fall90 fall10 strobe decrise ibias idet iint icmp before1 before2 after" > period.txt
-echo "$&level $&rise10 $&rise90 $&fall90 $&fall10 312.575e-9 $&decrise $&ibias $&idet $&iint $&icmp $&before1 $&before2 $&after" >> period.txt
+echo "level rise10 rise90 held cleared strobe decrise ibias idet iint icmp before1 before2 after" > period.txt
+echo "$&level $&rise10 $&rise90 $&held $&cleared 312.575e-9 $&decrise $&ibias $&idet $&iint $&icmp $&before1 $&before2 $&after" >> period.txt
 
 let offdif = v(offp) - v(offn)
 echo "dif dec" > offset.txt

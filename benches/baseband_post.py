@@ -17,7 +17,7 @@ TABLES = {
     "bias_supply.txt": ["supply", "idac", "vbi", "idet", "ith", "iint"],
     "detector.txt": ["cin"],
     "sweep.txt": ["tenv", "dif", "dec", "intp", "intn", "tail"],
-    "period.txt": ["level", "rise10", "rise90", "fall90", "fall10", "strobe", "decrise",
+    "period.txt": ["level", "rise10", "rise90", "held", "cleared", "strobe", "decrise",
                    "ibias", "idet", "iint", "icmp", "before1", "before2", "after"],
     "offset.txt": ["dif", "dec"],
 }
@@ -128,7 +128,8 @@ def period_figures(row, cin):
         "det_cin_ff": cin * 1e15,
         "env_mv": row["level"] * 1e3,
         "env_rise_ns": (row["rise90"] - row["rise10"]) * 1e9,
-        "env_fall_ns": (row["fall10"] - row["fall90"]) * 1e9,
+        "env_held_mv": row["held"] * 1e3,
+        "env_cleared_mv": row["cleared"] * 1e3,
         "dec_delay_ns": (row["decrise"] - row["strobe"]) * 1e9,
         "kick_mv": kickback(row) * 1e3,
         "bias_ua": row["ibias"] * 1e6,
