@@ -11,7 +11,7 @@ saves 5 uA of supply} -100 180 0 0 0.2 0.2 {}
 T {PMOS diode, 5 uA, 1 uA a finger
 L=2 keeps every output within a few % from 1.62 to 1.98 V} -100 -250 0 0 0.2 0.2 {}
 T {IDAC 20 uA, 20 fingers} 100 -250 0 0 0.2 0.2 {}
-T {VBI 10 uA, 10 fingers} 300 -250 0 0 0.2 0.2 {}
+T {VBI 14 uA, 14 fingers} 300 -250 0 0 0.2 0.2 {}
 T {IDET 4 uA, two detector sinks} 500 -250 0 0 0.2 0.2 {}
 T {IINT 2 uA, integrator tail} 700 -250 0 0 0.2 0.2 {}
 T {ITH 1 uA, threshold} 900 -250 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 120 -180 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 80 -150 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 120 -120 0 0 {name=l15 lab=IDAC}
 C {lab_pin.sym} 120 -150 2 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5 W=40 L=2 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5 W=56 L=2 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
