@@ -575,11 +575,15 @@ load scratch
 set input_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 42 guard 1]
 set cascode_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 21 guard 1]
 set bias_n_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 2 guard 1]
-set bias_p_cell [kit_device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 2 guard 1]
+set replica_cascode_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1 guard 1]
+set mpd_cell [kit_device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 5 guard 1]
+set mpm_cell [kit_device sky130_fd_pr__pfet_01v8 w 4 l 1 nf 4 guard 1]
 set term_cell [kit_device sky130_fd_pr__res_high_po_5p73 l 0.95 nx 2]
 set rb_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 40]
 set rdc_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34 nx 32]
 set rr_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34]
+set rs_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 26]
+set ra_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 20]
 set cb_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 40 l 40]
 set cbg_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 55 l 55]
 set cd_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
@@ -587,14 +591,18 @@ set cg_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 45 l 45]
 
 start_cell pufra_inj
 
-# Rails: VSS under the branches, VDD and VBI across the top
+# Rails: VSS under the branches, VDD and the bias lines VBN, VM and VBI across the top
 set vss_rail [list -7.4 -6.6]
 set vdd_rail [list 23.1 23.9]
 set vbi_line [list 24.7 25.3]
+set vm_y 26.4
+set vbi_y 27.8
 set top_edge 27.4
 paint_rect m2 -78.0 [lindex $vss_rail 0] 125.5 [lindex $vss_rail 1]
 paint_rect m2 -20.3 [lindex $vdd_rail 0] 90.3 [lindex $vdd_rail 1]
 paint_rect m2 -74.7 [lindex $vbi_line 0] 76.3 [lindex $vbi_line 1]
+paint_rect m2 -80.3 [expr {$vm_y - 0.3}] 72.3 [expr {$vm_y + 0.3}]
+paint_rect m2 -82.3 [expr {$vbi_y - 0.3}] 20.3 [expr {$vbi_y + 0.3}]
 
 # Branches, mirrored about x = 0: the common source MCS under its cascode MCP on
 # the left, the common gate MCG under MCN on the right. The cascode rings lie on
@@ -624,7 +632,7 @@ foreach side {-1 1} {
     draw_via via2 $gx $gate_top 0.4 0.28
     draw_via via2 $gx $gate_bottom 0.4 0.28
 
-    # cascode: gate bars out to the VDD line
+    # cascode gates: MCP on VM, MCN on VBI
     set source_parity [expr {$side < 0 ? 0 : 1}]
     strip_bus $cx 21 [expr {1 - $source_parity}] [expr {$cascode_y + 0.6}] [expr {$cascode_y + 2.2}]
     strip_bus $cx 21 $source_parity [expr {$cascode_y - 2.2}] [expr {$cascode_y - 0.6}]
@@ -635,8 +643,9 @@ foreach side {-1 1} {
     set vx [expr {$side * $vdd_line}]
     draw_via via2 $vx $cascode_top 0.4 0.28
     draw_via via2 $vx $cascode_bottom 0.4 0.28
-    paint_rect m3 [expr {$vx - 0.3}] [expr {$cascode_bottom - 0.3}] [expr {$vx + 0.3}] [lindex $vdd_rail 1]
-    draw_via via2 $vx [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}] 0.4 0.5
+    set bias_y [expr {$side < 0 ? $vm_y : $vbi_y}]
+    paint_rect m3 [expr {$vx - 0.3}] [expr {$cascode_bottom - 0.3}] [expr {$vx + 0.3}] [expr {$bias_y + 0.3}]
+    draw_via via2 $vx $bias_y 0.4 0.4
 
     # XP and XN: input drain up to cascode source
     foreach dx {-4 0 4} {
@@ -728,22 +737,85 @@ draw_via mcon -50.0 [expr {$rb_y - 0.74}] 2.0 0.17
 paint_rect m1 -50.3 [lindex $vss_rail 0] -49.7 [expr {$rb_y - 0.6}]
 draw_via via1 -50.0 -7.0 0.26 0.5
 
-# MR: diode on VBI, drain strip run into both gate pads
+# MR with its cascode replica MRC on top, rings shared: gates on VBN round the
+# left side, drain DR up to MRC's source in metal3
 set mr_x -76.5
 set mr_y 0.0
+set mrc_y 7.07
 place_cell $bias_n_cell $mr_x $mr_y
-paint_rect m1 [expr {$mr_x - 0.115}] [expr {$mr_y + 2.95}] [expr {$mr_x + 0.115}] [expr {$mr_y + 3.39}]
-paint_rect m1 [expr {$mr_x - 0.115}] [expr {$mr_y - 3.39}] [expr {$mr_x + 0.115}] [expr {$mr_y - 2.95}]
+place_cell $replica_cascode_cell $mr_x $mrc_y
 ring_tie $mr_x $mr_y 2 6.0
 strip_bus $mr_x 2 0 [expr {$mr_y - 2.6}] [expr {$mr_y - 0.6}]
-paint_rect m2 [expr {$mr_x - 0.68}] [lindex $vss_rail 0] [expr {$mr_x + 0.68}] [expr {$mr_y - 0.6}]
-draw_via via1 $mr_x [expr {$mr_y + 1.5}] 0.26 0.26
+paint_rect m2 [expr {$mr_x + 0.28}] [lindex $vss_rail 0] [expr {$mr_x + 0.68}] [expr {$mr_y - 0.6}]
+gate_bar $mr_x $mr_y 2 6.0 1 -78.4 -74.3
+gate_bar $mr_x $mr_y 2 6.0 -1 -78.4
+paint_rect m2 -78.4 [expr {$mr_y - 3.475}] -78.0 [expr {$mr_y + 3.475}]
 
-# VBI: MR, RB, CD and up to the VBI line
-paint_rect m2 [expr {$mr_x - 0.2}] [expr {$mr_y + 1.3}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
+draw_via via1 $mr_x [expr {$mr_y + 1.5}] 0.26 0.26
+draw_via via2 $mr_x [expr {$mr_y + 1.5}] 0.4 0.4
+set dr_x [expr {$mr_x - 0.22}]
+paint_rect m3 [expr {$mr_x - 0.45}] [expr {$mr_y + 1.2}] [expr {$mr_x + 0.2}] [expr {$mrc_y - 0.77}]
+draw_via via1 $dr_x [expr {$mrc_y - 1.07}] 0.26 0.26
+draw_via via2 $dr_x [expr {$mrc_y - 1.07}] 0.4 0.4
+
+# MRC: drain on VBN, gate up to the VM line
+draw_via via1 [expr {$mr_x + 0.22}] [expr {$mrc_y + 0.93}] 0.26 0.26
+paint_rect m2 [expr {$mr_x + 0.02}] [expr {$mrc_y + 0.73}] -74.3 [expr {$mrc_y + 1.13}]
+set mrc_gate [gate_bar $mr_x $mrc_y 1 5.0 1]
+paint_rect m1 [expr {$mr_x - 0.2}] [expr {$mrc_y - 2.89}] [expr {$mr_x + 0.2}] [expr {$mrc_y - 2.66}]
+paint_rect m2 [expr {$mr_x - 0.2}] $mrc_gate [expr {$mr_x + 0.2}] [expr {$vm_y + 0.3}]
+
+# VBN: MR's gates, MRC, RB, CD and up to the VBN line
+paint_rect m2 -74.7 [expr {$mr_y + 1.3}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
 paint_rect m2 [expr {$rb_x - $rb_end - 0.2}] [expr {$rb_y - 0.2}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
 paint_rect m2 -74.7 [expr {$mr_y + 1.3}] -74.3 [lindex $vbi_line 1]
-draw_pin VBI m2 -74.7 [lindex $vbi_line 0] -73.7 [lindex $vbi_line 1]
+
+# Level shift over the lines: RS from VBN to VM, RA from VM to VBI
+set shift_y 30.5
+set rs_x -58.0
+set rs_end 14.0
+set ra_x -28.0
+set ra_end 11.0
+place_cell $rs_cell $rs_x $shift_y 90
+place_cell $ra_cell $ra_x $shift_y 90
+foreach x [list [expr {$rs_x - $rs_end}] [expr {$rs_x + $rs_end}] [expr {$ra_x - $ra_end}] [expr {$ra_x + $ra_end}]] {
+    draw_via via1 $x $shift_y 0.26 0.26
+}
+paint_rect m2 [expr {$rs_x + $rs_end - 0.2}] [expr {$shift_y - 0.2}] [expr {$ra_x - $ra_end + 0.2}] [expr {$shift_y + 0.2}]
+foreach {x y} [list [expr {$rs_x - $rs_end}] [expr {[lindex $vbi_line 0] + 0.3}] -41.5 $vm_y [expr {$ra_x + $ra_end}] $vbi_y] {
+    draw_via via2 $x $shift_y 0.4 0.4
+    paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$shift_y + 0.3}]
+    draw_via via2 $x $y 0.4 0.4
+}
+draw_pin VBI m2 -1.0 [expr {$vbi_y - 0.3}] 1.0 [expr {$vbi_y + 0.3}]
+
+# RS and RA rings joined under the bodies and taken down to the VSS rail in metal3
+set ring_y [expr {$shift_y - 0.74}]
+draw_via mcon $rs_x $ring_y 2.0 0.17
+draw_via mcon $ra_x $ring_y 2.0 0.17
+paint_rect m1 [expr {$rs_x - 1.1}] [expr {$ring_y - 0.15}] [expr {$ra_x + 1.1}] [expr {$ring_y + 0.15}]
+draw_via via1 -45.0 $ring_y 0.26 0.26
+draw_via via2 -45.0 $ring_y 0.4 0.4
+paint_rect m3 -45.3 [expr {[lindex $vss_rail 0] + 0.1}] -44.7 [expr {$ring_y + 0.3}]
+draw_via via2 -45.0 -7.0 0.4 0.5
+
+# CM and CK under CD: bottom plates to a VSS line down the left edge, top
+# plates up the edge in metal4 to VM and VBI
+set cm_y -45.4
+set ck_y -70.4
+place_cell $cd_cell -64.86 $cm_y
+place_cell $cd_cell -64.86 $ck_y
+paint_rect m2 -78.0 [expr {$ck_y - 0.5}] -77.0 [lindex $vss_rail 1]
+foreach {y edge_x net_y} [list $cm_y -80.0 $vm_y $ck_y -82.0 $vbi_y] {
+    paint_rect m3 -77.8 [expr {$y - 0.5}] -76.5 [expr {$y + 0.5}]
+    draw_via via2 -77.5 $y 0.4 0.6
+    set tab_y [expr {$y + 5.0}]
+    paint_rect m4 [expr {$edge_x - 0.5}] [expr {$tab_y - 0.5}] -75.5 [expr {$tab_y + 0.5}]
+    paint_rect m4 [expr {$edge_x - 0.5}] [expr {$tab_y - 0.5}] [expr {$edge_x + 0.5}] [expr {$net_y + 0.3}]
+    paint_rect m3 [expr {$edge_x - 0.3}] [expr {$net_y - 0.3}] [expr {$edge_x + 0.3}] [expr {$net_y + 0.3}]
+    draw_via via3 $edge_x $net_y 0.4 0.4
+    draw_via via2 $edge_x $net_y 0.4 0.4
+}
 
 # CD on the left of CB: top plate up to VBI, bottom plate up to the rail
 set cd_x -64.86
@@ -772,33 +844,58 @@ paint_rect m2 65.6 [lindex $vss_rail 0] 66.4 20.6
 paint_rect m1 67.0 [expr {$rdc_y - $rdc_half}] 67.75 [expr {$rdc_y + $rdc_half}]
 draw_via mcon 67.645 $rdc_y 0.17 24.0
 
-# Bias of the common gate: MPD over MRN makes PB, MPM over MRG makes GC
+# Bias of the common gate: MPD over MRNC and MRN makes PB, MPM over MRG makes GC
 set left_x 80.0
 set right_x 90.0
 set p_y 14.0
 set n_y 3.0
-place_cell $bias_p_cell $left_x $p_y
-place_cell $bias_p_cell $right_x $p_y
+set mrnc_x 72.0
+place_cell $mpd_cell $left_x $p_y
+place_cell $mpm_cell $right_x $p_y
 place_cell $bias_n_cell $left_x $n_y
 place_cell $bias_n_cell $right_x $n_y
+place_cell $replica_cascode_cell $mrnc_x $n_y
 
-# pfets: sources to the ring and up to the VDD rail, PB on the top gate pads of both
-foreach x [list $left_x $right_x] {
-    ring_tie $x $p_y 2 4.0 1.29
-    strip_bus $x 2 0 [expr {$p_y + 0.3}] [expr {$p_y + 1.7}] 1.29
+# pfets: sources to the ring and up to the VDD rail, drains joined on metal2,
+# PB on the top gate pads of both
+foreach {x nf} [list $left_x 5 $right_x 4] {
+    ring_tie $x $p_y $nf 4.0 1.29
+    strip_bus $x $nf 0 [expr {$p_y + 0.3}] [expr {$p_y + 1.7}] 1.29
     paint_rect m2 [expr {$x - 0.3}] [expr {$p_y + 0.3}] [expr {$x + 0.3}] [lindex $vdd_rail 1]
-    draw_via via1 $x [expr {$p_y - 1.0}] 0.26 0.26
+    for {set j 1} {$j <= $nf} {incr j 2} {
+        draw_via via1 [strip_x $x $nf $j 1.29] [expr {$p_y - 1.0}] 0.26 0.26
+    }
 }
-paint_rect m1 [expr {$left_x - 1.125}] [expr {$p_y + 2.205}] [expr {$right_x + 1.125}] [expr {$p_y + 2.435}]
-paint_rect m1 [expr {$left_x - 0.115}] [expr {$p_y + 1.9}] [expr {$left_x + 0.115}] [expr {$p_y + 2.3}]
+paint_rect m2 [expr {$mrnc_x - 1.7}] [expr {$p_y - 1.2}] [expr {[strip_x $left_x 5 5 1.29] + 0.2}] [expr {$p_y - 0.8}]
+paint_rect m2 [expr {[strip_x $right_x 4 1 1.29] - 0.2}] [expr {$p_y - 1.2}] [expr {[strip_x $right_x 4 3 1.29] + 0.2}] [expr {$p_y - 0.8}]
+paint_rect m1 [expr {[finger_x $left_x 5 0 1.29] - 0.48}] [expr {$p_y + 2.205}] [expr {[finger_x $right_x 4 3 1.29] + 0.48}] [expr {$p_y + 2.435}]
+for {set j 1} {$j <= 5} {incr j 2} {
+    set x [strip_x $left_x 5 $j 1.29]
+    paint_rect m1 [expr {$x - 0.115}] [expr {$p_y + 1.9}] [expr {$x + 0.115}] [expr {$p_y + 2.3}]
+}
 
-# MRN: drain PB up to MPD, source to the rail, gate pads out to the VBI drop
+# MRN: drain NR across to MRNC, source to the rail, gate pads out to the VBN drop
 set vbi_x 76.0
 ring_tie $left_x $n_y 2 6.0
 strip_bus $left_x 2 0 [expr {$n_y - 2.6}] [expr {$n_y - 0.6}]
 paint_rect m2 [expr {$left_x - 0.3}] [lindex $vss_rail 0] [expr {$left_x + 0.3}] [expr {$n_y - 0.6}]
 draw_via via1 $left_x [expr {$n_y + 1.5}] 0.26 0.26
-paint_rect m2 [expr {$left_x - 0.2}] [expr {$n_y + 1.3}] [expr {$left_x + 0.2}] [expr {$p_y - 0.8}]
+paint_rect m2 [expr {$mrnc_x + 0.02}] [expr {$n_y + 1.3}] [expr {$left_x + 0.2}] [expr {$n_y + 1.7}]
+
+# MRNC: source NR, drain PB round the left and up to MPD, gate up to the VM
+# line, ring tied across to MRN's
+draw_via via1 [expr {$mrnc_x + 0.22}] [expr {$n_y + 1.5}] 0.26 0.26
+draw_via via1 [expr {$mrnc_x - 0.22}] [expr {$n_y - 1.5}] 0.26 0.26
+paint_rect m2 [expr {$mrnc_x - 1.7}] [expr {$n_y - 1.7}] [expr {$mrnc_x - 0.02}] [expr {$n_y - 1.3}]
+paint_rect m2 [expr {$mrnc_x - 1.7}] [expr {$n_y - 1.7}] [expr {$mrnc_x - 1.3}] [expr {$p_y - 0.8}]
+set mrnc_gate [gate_bar $mrnc_x $n_y 1 5.0 1]
+paint_rect m1 [expr {$mrnc_x - 0.2}] [expr {$n_y - 2.89}] [expr {$mrnc_x + 0.2}] [expr {$n_y - 2.66}]
+draw_via via2 $mrnc_x $mrnc_gate 0.4 0.28
+paint_rect m3 [expr {$mrnc_x - 0.3}] [expr {$mrnc_gate - 0.3}] [expr {$mrnc_x + 0.3}] [expr {$vm_y + 0.3}]
+draw_via via2 $mrnc_x $vm_y 0.4 0.4
+draw_via mcon [expr {$mrnc_x + 0.79}] [expr {$n_y + 2.0}] 0.17 0.6
+draw_via mcon [expr {$left_x - 1.05}] [expr {$n_y + 2.0}] 0.17 0.6
+paint_rect m1 [expr {$mrnc_x + 0.69}] [expr {$n_y + 1.8}] [expr {$left_x - 0.95}] [expr {$n_y + 2.2}]
 paint_rect m1 [expr {$left_x + 0.1}] [expr {$n_y + 3.16}] [expr {$left_x + 2.2}] [expr {$n_y + 3.39}]
 draw_via via1 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.26 0.26
 draw_via via2 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.4 0.4

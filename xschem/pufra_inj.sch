@@ -15,13 +15,13 @@ T {CS 42 fingers of 6u, 0.31 mA at tt, 21 x MR} 120 -160 0 0 0.2 0.2 {}
 T {cascodes 21 fingers of 5u, identical so OUTP and OUTN see the same drain.
 MCP on VM holds XP near 0.4 V whatever VDD does; MCN sits one
 RA drop higher on VBI because the CG source is already 0.3 V up} 120 -560 0 0 0.2 0.2 {}
-T {CG, the same 42 fingers as the CS, 0.29 mA at tt,
+T {CG, the same 42 fingers as the CS, 0.31 mA at tt,
 drives OUTN in antiphase to the CS} 440 -160 0 0 0.2 0.2 {}
 T {CG DC block 6 pF, 29 ohm at 915 MHz} -360 160 0 0 0.2 0.2 {}
 T {CG DC path, 32 units of RR in parallel (about 1.1 kohm)} -160 160 0 0 0.2 0.2 {}
 T {MRN copies MR with its own cascode, so NR tracks DR;
-MPD 4 and MPM 3 fingers fold 10.5 uA up to the replica} 140 310 0 0 0.2 0.2 {}
-T {replica of MCG over one unit of RDC, 32 x 10.5 uA less
+MPD 5 and MPM 4 fingers fold 11.2 uA up to the replica} 140 310 0 0 0.2 0.2 {}
+T {replica of MCG over one unit of RDC, 32 x 11.2 uA less
 the CG drain's own DIBL} 440 460 0 0 0.2 0.2 {}
 T {GC decoupling 4 pF} 680 310 0 0 0.2 0.2 {}
 T {level shift: RS (26u) puts VM 0.36 V over VBN, RA (20u)
@@ -100,7 +100,7 @@ C {lab_pin.sym} 220 220 0 0 {name=l39 lab=NR}
 C {lab_pin.sym} 180 250 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 220 280 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 220 250 2 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 50 0 0 {name=MPD W=16 L=1 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 50 0 0 {name=MPD W=20 L=1 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 220 80 0 0 {name=l43 lab=PB}
 C {lab_pin.sym} 180 50 0 0 {name=l44 lab=PB}
 C {lab_pin.sym} 220 20 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 220 50 2 0 {name=l46 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 50 0 0 {name=MPM W=12 L=1 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 50 0 0 {name=MPM W=16 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
