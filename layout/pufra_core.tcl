@@ -582,8 +582,7 @@ set term_cell [kit_device sky130_fd_pr__res_high_po_5p73 l 0.95 nx 2]
 set rb_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 40]
 set rdc_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34 nx 32]
 set rr_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 34]
-set rs_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 26]
-set ra_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 20]
+set ra_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 12]
 set cb_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 40 l 40]
 set cbg_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 55 l 55]
 set cd_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
@@ -772,17 +771,17 @@ paint_rect m2 -74.7 [expr {$mr_y + 1.3}] -74.3 [lindex $vbi_line 1]
 
 # Level shift over the lines: RS from VBN to VM, RA from VM to VBI
 set shift_y 30.5
-set rs_x -58.0
-set rs_end 14.0
-set ra_x -28.0
-set ra_end 11.0
-place_cell $rs_cell $rs_x $shift_y 90
+set rs_x -55.0
+set rs_end 18.0
+set ra_x -26.0
+set ra_end 7.0
+place_cell $rr_cell $rs_x $shift_y 90
 place_cell $ra_cell $ra_x $shift_y 90
 foreach x [list [expr {$rs_x - $rs_end}] [expr {$rs_x + $rs_end}] [expr {$ra_x - $ra_end}] [expr {$ra_x + $ra_end}]] {
     draw_via via1 $x $shift_y 0.26 0.26
 }
 paint_rect m2 [expr {$rs_x + $rs_end - 0.2}] [expr {$shift_y - 0.2}] [expr {$ra_x - $ra_end + 0.2}] [expr {$shift_y + 0.2}]
-foreach {x y} [list [expr {$rs_x - $rs_end}] [expr {[lindex $vbi_line 0] + 0.3}] -41.5 $vm_y [expr {$ra_x + $ra_end}] $vbi_y] {
+foreach {x y} [list [expr {$rs_x - $rs_end}] [expr {[lindex $vbi_line 0] + 0.3}] -35.0 $vm_y [expr {$ra_x + $ra_end}] $vbi_y] {
     draw_via via2 $x $shift_y 0.4 0.4
     paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$shift_y + 0.3}]
     draw_via via2 $x $y 0.4 0.4

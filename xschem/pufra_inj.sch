@@ -13,7 +13,7 @@ sits where XP sits, so the 21 of area is the current ratio} -160 -180 0 0 0.2 0.
 T {VBN decoupling 1 pF keeps RF off the mirror gates} -160 -80 0 0 0.2 0.2 {}
 T {CS 42 fingers of 6u, 0.31 mA at tt, 21 x MR} 120 -160 0 0 0.2 0.2 {}
 T {cascodes 21 fingers of 5u, identical so OUTP and OUTN see the same drain.
-MCP on VM holds XP near 0.4 V whatever VDD does; MCN sits one
+MCP on VM holds XP near 0.5 V whatever VDD does; MCN sits one
 RA drop higher on VBI because the CG source is already 0.3 V up} 120 -560 0 0 0.2 0.2 {}
 T {CG, the same 42 fingers as the CS, 0.31 mA at tt,
 drives OUTN in antiphase to the CS} 440 -160 0 0 0.2 0.2 {}
@@ -24,8 +24,8 @@ MPD 5 and MPM 4 fingers fold 11.2 uA up to the replica} 140 310 0 0 0.2 0.2 {}
 T {replica of MCG over one unit of RDC, 32 x 11.2 uA less
 the CG drain's own DIBL} 440 460 0 0 0.2 0.2 {}
 T {GC decoupling 4 pF} 680 310 0 0 0.2 0.2 {}
-T {level shift: RS (26u) puts VM 0.36 V over VBN, RA (20u)
-puts VBI 0.28 V over VM; 1 pF on each cascode gate} -160 480 0 0 0.2 0.2 {}
+T {level shift: RS, one unit of RR, puts VM 0.48 V over VBN,
+RA (12u) puts VBI 0.17 V over VM; 1 pF on each cascode gate} -160 480 0 0 0.2 0.2 {}
 T {cascode replicas, one 5u finger at MCP's density} -160 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -500 -300 0 0 {name=RT1 W=5.73 L=0.95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=RFIN}
@@ -131,11 +131,11 @@ C {lab_pin.sym} 440 400 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=CG model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 0 {name=l58 lab=GC}
 C {lab_pin.sym} 700 280 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -100 600 0 0 {name=RS W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 600 0 0 {name=RS W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 570 0 0 {name=l60 lab=VM}
 C {lab_pin.sym} -100 630 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} -120 600 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -100 520 0 0 {name=RA W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 520 0 0 {name=RA W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 490 0 0 {name=l63 lab=VBI}
 C {lab_pin.sym} -100 550 0 0 {name=l64 lab=VM}
 C {lab_pin.sym} -120 520 0 0 {name=l65 lab=VSS}
