@@ -250,11 +250,11 @@ load scratch
 set unit_cell [kit_device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 1 botc 0]
 # the reference's ring is stretched to the units' so the shared ring contacts line up
 set reference_cell [kit_device sky130_fd_pr__nfet_01v8 w 1.82 l 0.5 nf 1 guard 1 botc 0 set_y_to_guard 0.435]
-set quench_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 38 guard 1]
+set quench_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 16 guard 1]
 set r1_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 26]
 set r2_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 18]
 set c1_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
-set c2_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+set c2_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
 # the MIM generator's dialog stops at 30 um, its drawing routine does not
 set cr_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
 
@@ -469,7 +469,7 @@ paint_rect m3 [expr {$vdd_rail_x - 0.3}] [expr {[tcl::mathfunc::min {*}$vdd_ys] 
 draw_pin VDD m3 [expr {$vdd_rail_x - 0.3}] -20.0 [expr {$vdd_rail_x + 0.3}] -19.0
 
 # Quench switch under the array: drain TAIL, gate QS, source Y
-set q_nf 38
+set q_nf 16
 set q_w 6.0
 set q_x [expr {[column_x [expr {$columns - 1}]] / 2.0}]
 set q_y -54.0
@@ -541,16 +541,16 @@ paint_rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}
 set c1_x 9.0
 set c1_y -75.0
 set c2_x 27.0
-set c2_y -73.0
+set c2_y -73.5
 place_cell $c1_cell $c1_x $c1_y
 place_cell $c2_cell $c2_x $c2_y
 paint_rect m4 9.5 [expr {$qa_y + 0.3}] 10.5 [expr {$c1_y + 7 - 0.2 - 0.5}]
 paint_rect m3 9.7 [expr {$qa_y - 0.3}] 10.3 [expr {$qa_y + 0.3}]
 draw_via via3 10.0 $qa_y 0.4 0.4
 draw_via via2 10.0 $qa_y 0.3 0.3
-paint_rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5 - 0.2 - 0.5}]
+paint_rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5.5 - 0.2 - 0.5}]
 draw_via via3 $qs_x [expr {$qs_bottom - 0.1}] 0.4 0.4
-foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 5.0] {
+foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 5.5] {
     set plate_bottom [expr {$y - $half_l - 0.2}]
     paint_rect m3 [expr {$x - 5.0}] [lindex $vss_bottom 0] [expr {$x + 5.0}] [expr {$plate_bottom + 0.1}]
     draw_via via2 $x -84.5 8.0 0.5
@@ -593,13 +593,13 @@ start_cell pufra_inj
 # Rails: VSS under the branches, VDD and the bias lines VBN, VM and VBI across the top
 set vss_rail [list -7.4 -6.6]
 set vdd_rail [list 23.1 23.9]
-set vbi_line [list 24.7 25.3]
+set vbn_line [list 24.7 25.3]
 set vm_y 26.4
 set vbi_y 27.8
 set top_edge 27.4
 paint_rect m2 -78.0 [lindex $vss_rail 0] 125.5 [lindex $vss_rail 1]
 paint_rect m2 -20.3 [lindex $vdd_rail 0] 90.3 [lindex $vdd_rail 1]
-paint_rect m2 -74.7 [lindex $vbi_line 0] 76.3 [lindex $vbi_line 1]
+paint_rect m2 -74.7 [lindex $vbn_line 0] 76.3 [lindex $vbn_line 1]
 paint_rect m2 -80.3 [expr {$vm_y - 0.3}] 72.3 [expr {$vm_y + 0.3}]
 paint_rect m2 -82.3 [expr {$vbi_y - 0.3}] 20.3 [expr {$vbi_y + 0.3}]
 
@@ -723,7 +723,7 @@ draw_via mcon 0.0 [expr {$term_y + 3.12}] 5.0 0.17
 draw_via via1 0.0 [expr {$term_y - 1.5}] 10.0 0.5
 draw_via via2 0.0 [expr {$term_y - 1.5}] 10.0 0.5
 
-# RB on its side between the gate line and MR, G end right, VBI end left
+# RB on its side between the gate line and MR, G end right, VBN end left
 set rb_x -50.5
 set rb_y 0.0
 set rb_end 21.0
@@ -767,7 +767,7 @@ paint_rect m2 [expr {$mr_x - 0.2}] $mrc_gate [expr {$mr_x + 0.2}] [expr {$vm_y +
 # VBN: MR's gates, MRC, RB, CD and up to the VBN line
 paint_rect m2 -74.7 [expr {$mr_y + 1.3}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
 paint_rect m2 [expr {$rb_x - $rb_end - 0.2}] [expr {$rb_y - 0.2}] [expr {$rb_x - $rb_end + 0.2}] [expr {$mr_y + 1.7}]
-paint_rect m2 -74.7 [expr {$mr_y + 1.3}] -74.3 [lindex $vbi_line 1]
+paint_rect m2 -74.7 [expr {$mr_y + 1.3}] -74.3 [lindex $vbn_line 1]
 
 # Level shift over the lines: RS from VBN to VM, RA from VM to VBI
 set shift_y 30.5
@@ -781,7 +781,7 @@ foreach x [list [expr {$rs_x - $rs_end}] [expr {$rs_x + $rs_end}] [expr {$ra_x -
     draw_via via1 $x $shift_y 0.26 0.26
 }
 paint_rect m2 [expr {$rs_x + $rs_end - 0.2}] [expr {$shift_y - 0.2}] [expr {$ra_x - $ra_end + 0.2}] [expr {$shift_y + 0.2}]
-foreach {x y} [list [expr {$rs_x - $rs_end}] [expr {[lindex $vbi_line 0] + 0.3}] -35.0 $vm_y [expr {$ra_x + $ra_end}] $vbi_y] {
+foreach {x y} [list [expr {$rs_x - $rs_end}] [expr {[lindex $vbn_line 0] + 0.3}] -35.0 $vm_y [expr {$ra_x + $ra_end}] $vbi_y] {
     draw_via via2 $x $shift_y 0.4 0.4
     paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$shift_y + 0.3}]
     draw_via via2 $x $y 0.4 0.4
@@ -816,7 +816,7 @@ foreach {y edge_x net_y} [list $cm_y -80.0 $vm_y $ck_y -82.0 $vbi_y] {
     draw_via via2 $edge_x $net_y 0.4 0.4
 }
 
-# CD on the left of CB: top plate up to VBI, bottom plate up to the rail
+# CD on the left of CB: top plate up to VBN, bottom plate up to the rail
 set cd_x -64.86
 set cd_y -20.4
 place_cell $cd_cell $cd_x $cd_y
@@ -874,7 +874,7 @@ for {set j 1} {$j <= 5} {incr j 2} {
 }
 
 # MRN: drain NR across to MRNC, source to the rail, gate pads out to the VBN drop
-set vbi_x 76.0
+set vbn_x 76.0
 ring_tie $left_x $n_y 2 6.0
 strip_bus $left_x 2 0 [expr {$n_y - 2.6}] [expr {$n_y - 0.6}]
 paint_rect m2 [expr {$left_x - 0.3}] [lindex $vss_rail 0] [expr {$left_x + 0.3}] [expr {$n_y - 0.6}]
@@ -898,12 +898,12 @@ paint_rect m1 [expr {$mrnc_x + 0.69}] [expr {$n_y + 1.8}] [expr {$left_x - 0.95}
 paint_rect m1 [expr {$left_x + 0.1}] [expr {$n_y + 3.16}] [expr {$left_x + 2.2}] [expr {$n_y + 3.39}]
 draw_via via1 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.26 0.26
 draw_via via2 [expr {$left_x + 2.0}] [expr {$n_y + 3.275}] 0.4 0.4
-paint_rect m3 [expr {$vbi_x - 0.3}] [expr {$n_y + 2.975}] [expr {$left_x + 2.3}] [expr {$n_y + 3.575}]
-paint_rect m1 [expr {$vbi_x - 0.2}] [expr {$n_y - 3.39}] [expr {$left_x - 0.1}] [expr {$n_y - 3.16}]
-draw_via via1 $vbi_x [expr {$n_y - 3.275}] 0.26 0.26
-draw_via via2 $vbi_x [expr {$n_y - 3.275}] 0.4 0.4
-paint_rect m3 [expr {$vbi_x - 0.3}] [expr {$n_y - 3.6}] [expr {$vbi_x + 0.3}] [lindex $vbi_line 1]
-draw_via via2 $vbi_x [expr {([lindex $vbi_line 0] + [lindex $vbi_line 1]) / 2}] 0.4 0.4
+paint_rect m3 [expr {$vbn_x - 0.3}] [expr {$n_y + 2.975}] [expr {$left_x + 2.3}] [expr {$n_y + 3.575}]
+paint_rect m1 [expr {$vbn_x - 0.2}] [expr {$n_y - 3.39}] [expr {$left_x - 0.1}] [expr {$n_y - 3.16}]
+draw_via via1 $vbn_x [expr {$n_y - 3.275}] 0.26 0.26
+draw_via via2 $vbn_x [expr {$n_y - 3.275}] 0.4 0.4
+paint_rect m3 [expr {$vbn_x - 0.3}] [expr {$n_y - 3.6}] [expr {$vbn_x + 0.3}] [lindex $vbn_line 1]
+draw_via via2 $vbn_x [expr {([lindex $vbn_line 0] + [lindex $vbn_line 1]) / 2}] 0.4 0.4
 
 # MRG: diode on GC, drain strip run into both gate pads, ring to MRN's ring
 paint_rect m1 [expr {$right_x - 0.115}] [expr {$n_y + 2.95}] [expr {$right_x + 0.115}] [expr {$n_y + 3.39}]

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {quench switch, shared by every unit, 38 fingers of 6u:
-at full scale it leaves the units 0.69 V at ss_cold 1.62 V.
+T {quench switch, shared by every unit, 16 fingers of 6u. It runs
+saturated with its gate at VDD, so it is kept narrow: 125 mV of Vds
+against 94 mV of Vdsat at ss_cold, code 42, and the units keep 0.64 V at full scale.
 While Q is low the units pull Y to VSS, so no node is left
 high to dump charge into TAIL when QS rises} -560 -620 0 0 0.2 0.2 {}
 T {reference diode, 20 uA, W 1.82u = 20/22 of a unit,
@@ -20,7 +21,7 @@ this puts the critical codes near 6 to 16} -440 -300 0 0 0.2 0.2 {}
 T {bit k: 2^k units, each its own instance} -40 -340 0 0 0.2 0.2 {}
 T {bit switches in the unit sources, 3u/0.15u a unit, about 7 mV
 at 22 uA. D moves only while Q is low} -40 -60 0 0 0.2 0.2 {}
-T {Q shaping, two RC stages of about 10 and 8 ns. The units turn on
+T {Q shaping, two RC stages of about 10 and 8 ns; C2 makes up for MQ's gate. The units turn on
 while QS crosses roughly 0.45 to 0.85 V, so the tail current edge
 is 5.8 ns at tt (3 to 11 ns over the corners), 13 ns after Q} 1040 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -200 0 0 {name=CR model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
@@ -42,7 +43,7 @@ C {lab_pin.sym} -580 -130 0 0 {name=l7 lab=SR}
 C {lab_pin.sym} -620 -100 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} -580 -70 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -580 -100 2 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MQ W=228 L=0.15 nf=38 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MQ W=96 L=0.15 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -173,7 +174,7 @@ C {sky130_fd_pr/res_high_po.sym} 1080 -260 0 0 {name=R2 W=0.35 L=18 model=res_hi
 C {lab_pin.sym} 1080 -290 0 0 {name=l76 lab=QA}
 C {lab_pin.sym} 1080 -230 0 0 {name=l77 lab=QS}
 C {lab_pin.sym} 1060 -260 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -260 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -260 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 0 {name=l79 lab=QS}
 C {lab_pin.sym} 1200 -230 0 0 {name=l80 lab=VSS}
 C {iopin.sym} -900 -900 0 0 {name=p1 lab=TAIL}
