@@ -69,6 +69,15 @@ The first-cut baseband bench lost its probe
 Integrated noise underflowed near critical
    The noise bench first read ngspice's integrated totals (``onoise_total`` in the noise2 plot). At tt the last lossy code is 10, and there the totals came out as 1.9e-15 V with every device at zero, while the density was a clean peak of 1.8e-7 V per root hertz. ngspice integrates each interval as a power law, and across 0.1 to 1 MHz at 915 MHz the density's log-log slope runs into the hundreds, so the power law's coefficient underflows. The bench now squares the noise1 densities and integrates them itself with the trapezoid rule over 261 points.
 
+Replica fingers narrower than the branches
+   The first cut of the Vds-matched injector bias kept VBI at 10 uA and narrowed MR to two 4.2 um fingers, so that the area ratio of 30 would give 0.3 mA. The common-source branch drew 434 uA at tt and 379 to 530 uA over the corners and crossings (schematic, a 3 us transient of the core with its real loads), because the kit bins its models by finger width and a 4.2 um finger sits in another bin than the branches' 6 um ones. Every replica now uses 6 um fingers, the area ratio is 21, and VBI is 14 uA (14 fingers of M5 in pufra_bias).
+
+The common-gate copy still followed VDD
+   With MCS's drain held by the cascode replicas, the common-gate branch still moved from 252 to 285 uA between 1.62 and 1.98 V at tt and reached 15.4 % over its tt value at ff_hot, 1.98 V (schematic). Fed from an ideal 9.33 uA, the same branch moved only 279 to 292 uA, so most of the error came from the fold: MPD's gate sits about 1.2 V under VDD, which at 1.62 V left MRNC and MRN in triode. PMOS fold devices of L = 2 made ss_cold worse (232 against 248 uA) and wider ones gained a few uA. The fix moved MCN's gate from VDD to VBI, one RA drop over VM, so that the branch's drain no longer follows VDD, and set the fold to 5:4 so that the two branches carry the same current.
+
+Narrower quench switch turned on earlier
+   Cutting MQ from 38 to 16 fingers gave it saturation headroom at ss_cold, but its gate is most of QS's load, and the tail current at tt and code 28 rose 1.9 ns earlier with a 0.5 ns shorter edge (DAC alone with TAIL held at 1.03 V). C2 went from 10 to 11 um, which brought the edge back to 6.7 ns and the delay to within 0.7 ns.
+
 The INJD sink made noise and no signal
    The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
 
