@@ -70,7 +70,7 @@ Integrated noise underflowed near critical
    The noise bench first read ngspice's integrated totals (``onoise_total`` in the noise2 plot). At tt the last lossy code is 10, and there the totals came out as 1.9e-15 V with every device at zero, while the density was a clean peak of 1.8e-7 V per root hertz. ngspice integrates each interval as a power law, and across 0.1 to 1 MHz at 915 MHz the density's log-log slope runs into the hundreds, so the power law's coefficient underflows. The bench now squares the noise1 densities and integrates them itself with the trapezoid rule over 261 points.
 
 Replica fingers narrower than the branches
-   The first cut of the Vds-matched injector bias kept VBI at 10 uA and narrowed MR to two 4.2 um fingers, so that the area ratio of 30 would give 0.3 mA. The common-source branch drew 434 uA at tt and 379 to 530 uA over the corners and crossings (schematic, a 3 us transient of the core with its real loads), because the kit bins its models by finger width and a 4.2 um finger sits in another bin than the branches' 6 um ones. Every replica now uses 6 um fingers, the area ratio is 21, and VBI is 14 uA (14 fingers of M5 in pufra_bias).
+   The first cut of the Vds-matched injector bias kept VBI at 10 uA and narrowed MR to two 4.2 um fingers, so that the area ratio of 30 would give 0.3 mA. The common-source branch drew 434 uA at tt and 379 to 530 uA over the corners and crossings (schematic, a 3 us transient of the core with its real loads), because a 4.2 um finger does not track a 6 um one in the kit's models, least of all across process. Every replica now uses 6 um fingers, the area ratio is 21, and VBI is 14 uA (14 fingers of M5 in pufra_bias).
 
 The common-gate copy still followed VDD
    With MCS's drain held by the cascode replicas, the common-gate branch still moved from 252 to 285 uA between 1.62 and 1.98 V at tt and reached 15.4 % over its tt value at ff_hot, 1.98 V (schematic). Fed from an ideal 9.33 uA, the same branch moved only 279 to 292 uA, so most of the error came from the fold: MPD's gate sits about 1.2 V under VDD, which at 1.62 V left MRNC and MRN in triode. PMOS fold devices of L = 2 made ss_cold worse (232 against 248 uA) and wider ones gained a few uA. The fix moved MCN's gate from VDD to VBI, one RA drop over VM, so that the branch's drain no longer follows VDD, and set the fold to 5:4 so that the two branches carry the same current.

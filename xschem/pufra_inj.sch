@@ -13,7 +13,7 @@ sits where XP sits, so the 21 of area is the current ratio} -160 -180 0 0 0.2 0.
 T {VBN decoupling 1 pF keeps RF off the mirror gates} -160 -80 0 0 0.2 0.2 {}
 T {CS 42 fingers of 6u, 0.31 mA at tt, 21 x MR} 120 -160 0 0 0.2 0.2 {}
 T {cascodes 21 fingers of 5u, identical so OUTP and OUTN see the same drain.
-MCP on VM holds XP near 0.5 V whatever VDD does; MCN sits one
+MCP on VM holds XP near 0.4 V whatever VDD does; MCN sits one
 RA drop higher on VBI because the CG source is already 0.3 V up} 120 -560 0 0 0.2 0.2 {}
 T {CG, the same 42 fingers as the CS, 0.31 mA at tt,
 drives OUTN in antiphase to the CS} 440 -160 0 0 0.2 0.2 {}
@@ -21,8 +21,8 @@ T {CG DC block 6 pF, 29 ohm at 915 MHz} -360 160 0 0 0.2 0.2 {}
 T {CG DC path, 32 units of RR in parallel (about 1.1 kohm)} -160 160 0 0 0.2 0.2 {}
 T {MRN copies MR with its own cascode, so NR tracks DR;
 MPD 5 and MPM 4 fingers fold 11.2 uA up to the replica} 140 310 0 0 0.2 0.2 {}
-T {replica of MCG over one unit of RDC, 32 x 11.2 uA less
-the CG drain's own DIBL} 440 460 0 0 0.2 0.2 {}
+T {replica of MCG over one unit of RDC. MCG runs at 1.3 x MRG's
+density, so it carries 0.31 mA rather than 32 x 11.2 uA} 440 460 0 0 0.2 0.2 {}
 T {GC decoupling 4 pF} 680 310 0 0 0.2 0.2 {}
 T {level shift: RS, one unit of RR, puts VM 0.48 V over VBN,
 RA (12u) puts VBI 0.17 V over VM; 1 pF on each cascode gate} -160 480 0 0 0.2 0.2 {}
