@@ -76,7 +76,7 @@ The common-gate copy still followed VDD
    With MCS's drain held by the cascode replicas, the common-gate branch still moved from 252 to 285 uA between 1.62 and 1.98 V at tt and reached 15.4 % over its tt value at ff_hot, 1.98 V (schematic). Fed from an ideal 9.33 uA, the same branch moved only 279 to 292 uA, so most of the error came from the fold: MPD's gate sits about 1.2 V under VDD, which at 1.62 V left MRNC and MRN in triode. PMOS fold devices of L = 2 made ss_cold worse (232 against 248 uA) and wider ones gained a few uA. The fix moved MCN's gate from VDD to VBI, one RA drop over VM, so that the branch's drain no longer follows VDD, and set the fold to 5:4 so that the two branches carry the same current.
 
 Narrower quench switch turned on earlier
-   Cutting MQ from 38 to 16 fingers gave it saturation headroom at ss_cold, but its gate is most of QS's load, and the tail current at tt and code 28 rose 1.9 ns earlier with a 0.5 ns shorter edge (DAC alone with TAIL held at 1.03 V). C2 went from 10 to 11 um, which brought the edge back to 6.7 ns and the delay to within 0.7 ns.
+   Cutting MQ from 38 to 16 fingers gave it saturation headroom at ss_cold, but its gate is most of QS's load, and the tail current at tt and code 28 rose 1.9 ns earlier with a 0.5 ns shorter edge (DAC alone with TAIL held at 1.03 V). C2 at 11 um brought that edge back to 6.7 ns, but in the core the tank still started 1.1 ns early (``benches/growth.sp`` at tt and code 37, schematic DAC). C2 is now 12 um, where the tank starts at 41.2 ns as before.
 
 The INJD sink made noise and no signal
    The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.

@@ -254,7 +254,7 @@ set quench_cell [kit_device sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 16 guard 1]
 set r1_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 26]
 set r2_cell [kit_device sky130_fd_pr__res_high_po_0p35 l 18]
 set c1_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
-set c2_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
+set c2_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
 # the MIM generator's dialog stops at 30 um, its drawing routine does not
 set cr_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
 
@@ -541,16 +541,16 @@ paint_rect m3 [expr {$qs_x - 0.3}] [expr {$qs_bottom - 0.3}] [expr {$qs_x + 0.3}
 set c1_x 9.0
 set c1_y -75.0
 set c2_x 27.0
-set c2_y -73.5
+set c2_y -74.0
 place_cell $c1_cell $c1_x $c1_y
 place_cell $c2_cell $c2_x $c2_y
 paint_rect m4 9.5 [expr {$qa_y + 0.3}] 10.5 [expr {$c1_y + 7 - 0.2 - 0.5}]
 paint_rect m3 9.7 [expr {$qa_y - 0.3}] 10.3 [expr {$qa_y + 0.3}]
 draw_via via3 10.0 $qa_y 0.4 0.4
 draw_via via2 10.0 $qa_y 0.3 0.3
-paint_rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 5.5 - 0.2 - 0.5}]
+paint_rect m4 [expr {$qs_x - 0.5}] [expr {$qs_bottom + 0.1}] [expr {$qs_x + 0.5}] [expr {$c2_y + 6.0 - 0.2 - 0.5}]
 draw_via via3 $qs_x [expr {$qs_bottom - 0.1}] 0.4 0.4
-foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 5.5] {
+foreach {x y half_l} [list $c1_x $c1_y 7.0 $c2_x $c2_y 6.0] {
     set plate_bottom [expr {$y - $half_l - 0.2}]
     paint_rect m3 [expr {$x - 5.0}] [lindex $vss_bottom 0] [expr {$x + 5.0}] [expr {$plate_bottom + 0.1}]
     draw_via via2 $x -84.5 8.0 0.5

@@ -174,7 +174,7 @@ C {sky130_fd_pr/res_high_po.sym} 1080 -260 0 0 {name=R2 W=0.35 L=18 model=res_hi
 C {lab_pin.sym} 1080 -290 0 0 {name=l76 lab=QA}
 C {lab_pin.sym} 1080 -230 0 0 {name=l77 lab=QS}
 C {lab_pin.sym} 1060 -260 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -260 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -260 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 0 {name=l79 lab=QS}
 C {lab_pin.sym} 1200 -230 0 0 {name=l80 lab=VSS}
 C {iopin.sym} -900 -900 0 0 {name=p1 lab=TAIL}
