@@ -10,6 +10,9 @@ sys.path.insert(0, os.path.join(ROOT, "doc"))
 import crossed  # noqa: E402
 from runs import RunError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from list_table import rows  # noqa: E402
+
 FIGURES = {
     "ss_cold_1v98_rc_low": {"range": ("post.log", {"resonance_mhz": 956.5, "critical_code": 6.89}),
                             "s11": ("post.log", {"s11_max_db": -14.59}),
@@ -34,16 +37,6 @@ def write_runs(folder, figures=FIGURES):
                 for name, value in values.items():
                     handle.write("%s = %s\n" % (name, value))
 
-
-def rows(text):
-    """Cells of each list-table row, in order."""
-    found = []
-    for line in text.split("\n"):
-        if line.startswith("   * - "):
-            found.append([line[7:]])
-        elif line.startswith("     - "):
-            found[-1].append(line[7:])
-    return found
 
 
 def test_each_corner_gets_its_own_figures(tmp_path):

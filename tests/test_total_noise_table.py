@@ -9,6 +9,9 @@ sys.path.insert(0, os.path.join(ROOT, "doc"))
 import total_noise  # noqa: E402
 from runs import RunError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from list_table import rows  # noqa: E402
+
 FIGURES = {
     "tt": "bit_errors = 1\ncode = 25\ncalibration_us = 7.53813\n",
     "ss_cold": "bit_errors = 0\ncode = 39\ncalibration_us = 7.53812\n",
@@ -24,15 +27,6 @@ def write_runs(folder, figures=FIGURES):
         with open(os.path.join(run, "post.log"), "w") as handle:
             handle.write("note: sent 101011101, received 101011101\n" + text)
 
-
-def rows(text):
-    found = []
-    for line in text.split("\n"):
-        if line.startswith("   * - "):
-            found.append([line[7:]])
-        elif line.startswith("     - "):
-            found[-1].append(line[7:])
-    return found
 
 
 def test_each_corner_gets_its_own_figures(tmp_path):
