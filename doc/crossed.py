@@ -49,19 +49,41 @@ def receiver_cell(folder, name):
     return "%d (code %d)" % (figures["bit_errors"], figures["code"])
 
 
+def bench_failure(folder, log, bench):
+    """The bench's own error line, when its run printed no figure at all."""
+    with open(os.path.join(folder, log)) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if lines and lines[-1].startswith("%s bench: " % bench):
+        return lines[-1]
+    return None
+
+
 def table(config, runs, receiver_runs):
     headings = ["corner"] + [column[0] for column in COLUMNS] + ["receiver bit errors of 8"]
     rows = []
+    failures = []
     for corner in corners(config):
         cells = ["%s (%s)" % (corner["name"], describe(corner))]
         for _, bench, log, figure, style in COLUMNS:
-            figures = run_figures(os.path.join(runs, bench, corner["name"]), log)
+            folder = os.path.join(runs, bench, corner["name"])
+            figures = run_figures(folder, log)
+            if not figures:
+                failure = bench_failure(folder, log, bench)
+                if failure is None:
+                    raise RunError("no figure and no error in the %s run at %s" % (bench, corner["name"]))
+                if (corner["name"], failure) not in failures:
+                    failures.append((corner["name"], failure))
+                cells.append("failed")
+                continue
             if figure not in figures:
                 raise RunError("no %s in the %s run at %s" % (figure, bench, corner["name"]))
             cells.append(style % figures[figure])
         cells.append(receiver_cell(receiver_runs, corner["name"]))
         rows.append(cells)
-    return list_table("doc/crossed.py from make crossed", headings, rows)
+    text = list_table("doc/crossed.py from make crossed", headings, rows)
+    for name, failure in failures:
+        text += "\nAt %s the run stopped with '%s'.\n" % (name, failure)
+    return text
 
 
 def main(argv):

@@ -67,6 +67,25 @@ def test_missing_figure_fails(tmp_path):
         crossed.table(CONFIG, str(tmp_path), str(tmp_path / "none"))
 
 
+def test_failed_bench_is_shown_as_failed(tmp_path):
+    write_runs(str(tmp_path))
+    with open(os.path.join(str(tmp_path), "model", "fs_hot_1v62", "command.log"), "w") as handle:
+        handle.write("Note: a line that is not a figure\nmodel bench: comparator 0 does not switch exactly once\n")
+    text = crossed.table(CONFIG, str(tmp_path), str(tmp_path / "none"))
+    table = rows(text.split("\n\nAt ")[0])
+    assert table[2][5:9] == ["failed"] * 4
+    assert table[1][5] == "19"
+    assert "At fs_hot_1v62 the run stopped with 'model bench: comparator 0 does not switch exactly once'." in text
+
+
+def test_empty_log_without_error_fails(tmp_path):
+    write_runs(str(tmp_path))
+    with open(os.path.join(str(tmp_path), "noise", "ss_cold_1v98_rc_low", "run.log"), "w") as handle:
+        handle.write("noise bench finished\n")
+    with pytest.raises(RunError, match="no figure and no error in the noise run"):
+        crossed.table(CONFIG, str(tmp_path), str(tmp_path / "none"))
+
+
 def test_receiver_run_without_its_figures_fails(tmp_path):
     write_runs(str(tmp_path))
     receiver = tmp_path / "receiver_runs" / "receiver" / "ss_cold_1v98_rc_low"
