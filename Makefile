@@ -121,9 +121,11 @@ convergence: all
 	$(PYTHON) benches/convergence.py build/convergence/reference/spec/receiver/tt/margins.txt \
 		build/convergence/halved/spec/receiver/tt_probe_freq_*/margins.txt
 
-# the receiver with the source noise raised by noise_excess's allowance, at every corner, and the docs' table
+# the receiver with the source noise raised by noise_excess's allowance, at every corner, and the docs' table.
+# signoff sim exits 1 when a receive row misses, which is what this record shows today, so the table is
+# written anyway and fails on any run that printed no figures.
 total-noise: all
-	signoff sim benches/records.toml receiver --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at excess_db=15 \
+	-signoff sim benches/records.toml receiver --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at excess_db=15 \
 		-j 4 --out build/total_noise
 	$(PYTHON) doc/total_noise.py
 
