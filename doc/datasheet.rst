@@ -35,7 +35,7 @@ Pins
      - calibration finished
    * - CALERR
      - output
-     - calibration ended at 0 or 63, underflowed in the back-off, or left the plausible range 12 to 58; the code is then clamped
+     - calibration ended at 0 or 63, underflowed in the back-off, or left the plausible range 14 to 58; the code is then clamped
    * - CODE[5:0]
      - output
      - calibrated tail code
@@ -43,9 +43,9 @@ Pins
 Operation
 ---------
 
-The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is high for the first 4 clock periods (125 ns), the integrator integrates over counts 0 to 11, the comparator is strobed in counts 6 and 7, and DEC is taken at the start of count 8. The integrator is cleared in counts 12 to 15.
+The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is high for the first 4 clock periods (125 ns), the integrator integrates over counts 0 to 11, the comparator is strobed in counts 6 and 7, and DEC is taken at the start of count 7, while STROBE is still high. The integrator is cleared in counts 12 to 15, and so is the detector's hold node.
 
-Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 2:3 pair and fires once the envelope is about 14 mV up, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. INTP also loses 1 uA throughout. At the strobe, INTP minus INTN is therefore positive when the detector fired about 50 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1.
+Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 5:6 pair and fires once the envelope is about 7 mV up (5.2 to 7.3 mV over the corners, ``benches/level.sp``), at least four times under the saturated envelope at every accepted code, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. INTP also loses 1.8 uA throughout. At the strobe, INTP minus INTN is therefore positive when the detector fired about 55 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1. While RST is high the detector pulls ENV and ENVREF down alike, so a saturated window leaves ENV back at its rest offset from ENVREF at the next Q rise.
 
 After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows. The trial code starts at 32. Each decision is taken at one trial code over 1, 1, 1, 2, 2, 2, 2 and 3 windows, and it counts as crossed when any of its windows is decided 1. After each of the first seven decisions the trial code moves down by 16, 8, 4, 2, 2, 1 and 1 when it crossed and up by the same step when it did not, within 0 to 63. The steps add up to more than the 31 that a binary search needs, so a noisy early decision can be undone by the later ones. After the last decision the result is the trial code, or one less when it crossed, which is the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises about 7.54 us after EN.
 
@@ -80,14 +80,14 @@ After EN rises and is synchronised, one quench period clears the integrator, and
      - 1
      - result
 
-For example, when every window above code 28 crosses and none at or below it, the trial codes run 32, 16, 24, 28, 30, 28, 29 and 28, and the search ends at 28, which backs off to 27. CALERR is raised when the result is 0 or 63, when the back-off underflows, or when the backed-off code falls outside 12 to 58, where it is clamped.
+For example, when every window above code 28 crosses and none at or below it, the trial codes run 32, 16, 24, 28, 30, 28, 29 and 28, and the search ends at 28, which backs off to 27. CALERR is raised when the result is 0 or 63, when the back-off underflows, or when the backed-off code falls outside 14 to 58, where it is clamped. The lower bound is the lowest code at which ff_cold's saturated envelope is still four times the level detector's threshold.
 
 The slicer then waits for a start bit. A frame opens on two consecutive windows decided 1 followed by at least one 1 in the next two windows, so a lone noise window is dropped at the window after it and never frames a pattern two windows early. The frame holds the start bit and 8 data bits of four windows each. Each bit is voted: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie takes the third window, which lies inside the bit whether the frame opened on the start's edge window, on the window after it, or one window early on a noise window. After the eighth bit the slicer waits for the next start.
 
 Blocks
 ------
 
-The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs. The injector's currents come from an operating point of pufra_inj with pufra_bias and INJ and INJD held at VDD.
+The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs. The injector's branch currents come from a transient of the extracted core with its loads and Q low, the level detector's threshold and its mismatch from ``benches/level.sp`` (``make baseband-mismatch``), and the comparator's switching point from the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -95,21 +95,21 @@ The figures in this table come from block runs on the schematic made while each 
    * - Block
      - Circuit
    * - pufra_inj
-     - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.302 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias from a replica diode on VBI, and a common-gate nfet 252/0.15 um (0.307 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS and its gate set by a 10 uA replica over one unit of that resistor. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. INJD stays within 8 % of INJ at the four corners
+     - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.310 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias, and a common-gate nfet 252/0.15 um (0.312 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. Each branch's replica has a cascode of its own and sits at the branch's drain voltage, so the mirrors copy the 14 uA of VBI at matched Vds. Over the four corners, 1.62 to 1.98 V at tt and the 19 crossed corners the common-source branch stays within -5.4 to +9.8 % of its tt current and the common-gate branch within -10.6 to +12.6 % (transient of the extracted core, Q low)
    * - pufra_sro
      - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.91 pF halves
    * - pufra_dac
-     - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch on TAIL driven from Q through two RC stages (5.8 ns edge at tt)
+     - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch of 96/0.15 um in 16 fingers on TAIL (126 mV of Vds against 94 mV of Vdsat at ss_cold and code 42), driven from Q through two RC stages whose second MIM (12 x 12 um) keeps the tank's start at tt where the wider switch had it (``benches/growth.sp``, code 37)
    * - pufra_coil
      - two halves of 6 nH and 4.3 ohm from the center tap (12 nH, Q = 8), a lumped model outside the IP
    * - pufra_det
-     - two nfet followers (4/1 um) on OUTP and OUTN onto a 54 fF MIM, 4 uA sink, and an idle replica for ENVREF
+     - two nfet followers of 30/0.5 um on OUTP and OUTN, in weak inversion at 2 uA each, onto a 54 fF MIM with a 4 uA sink, and an idle replica of two 60/0.5 um followers on 8 uA for ENVREF, with half the followers' offset. While RST is high ENV sinks 8 uA more and ENVREF 16 uA more. The input is 67 fF a side at 915 MHz (baseband bench)
    * - pufra_int
-     - level detector of an nfet pair 4/1 um on ENV against 6/1 um on ENVREF with a 4 uA tail and a PMOS mirror load, two inverters, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise; two 0.98 pF MIMs cleared to VDD and a 1 uA sink on INTP
+     - level detector of an nfet pair 20/3 um on ENV against 24/3 um on ENVREF with a 12 uA tail and a 12/4 um PMOS mirror load (threshold sigma 1.12 mV in 30 samples at ff_cold and at ss_cold, ``make baseband-mismatch``), two inverters, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise; two 0.98 pF MIMs cleared to VDD and a 1.8 uA sink on INTP. The tail has 180 mV of Vds against 81 mV of Vdsat at ss_cold, and the pair 131 mV against 106 mV at ss_hot
    * - pufra_cmp
-     - StrongARM latch with an nfet 8/1 um input pair and output inverters (offset sigma 1.8 mV in 40 instances at tt)
+     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator it switches at -5.5 mV of margin 1 ns before the strobe at tt, with sigma 1.4 mV in 16 instances (model bench of the sign-off run), because the integrator still steers while it decides
    * - pufra_bias
-     - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 10 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
+     - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
 
 Performance
 -----------
@@ -133,52 +133,64 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 0
    * - calibrated code (receiver)
      -
-     - 28
+     - 25
      - 42
-     - 51
-     - 18
+     - 54
+     - 16
    * - calibration time, us (receiver)
      - 8
      - 7.54
      - 7.54
      - 7.54
      - 7.54
+   * - quiet windows decided 1, of 14 after DONE (receiver)
+     -
+     - 1
+     - 2
+     - 0
+     - 0
+   * - carrier windows decided 0, of 24 (receiver)
+     -
+     - 0
+     - 0
+     - 0
+     - 0
    * - accumulated-output step at -70 dBm, mV (receiver)
      -
-     - 72.6
-     - 30.6
-     - 32.7
-     - 73.4
+     - 87.4
+     - 29.3
+     - 29.1
+     - 92.0
    * - supply current over the pattern, mA (receiver)
      - 1.1 at tt
+     - 0.92
+     - 0.94
+     - 1.03
      - 0.90
-     - 0.76
-     - 0.91
-     - 1.04
    * - critical tail code (range bench, nominal)
      -
-     - 10.5
-     - 10.2
-     - 15.1
-     - 6.7
+     - 10.7
+     - 10.4
+     - 15.4
+     - 6.8
    * - codes inside the range, worst of 40 samples (range bench)
      - 4
      -
-     - 8.4
-     - 13.2
+     - 8.9
+     - 13.9
      -
    * - tank resonance, MHz (range bench, nominal)
      -
-     - 914.2
-     - 872.1
-     - 872.6
-     - 960.7
+     - 910.6
+     - 868.8
+     - 869.3
+     - 957.0
    * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
      - -8
-     - -16.6
-     - -18.0
-     - -18.1
-     - -13.9
+     - -17.8
+     - -17.9
+     - -17.9
+     - -16.8
    * - last lossy tail code (noise bench)
      -
      - 10
@@ -187,14 +199,14 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 6
    * - total tank noise over the 50 ohm source's share, 902 to 928 MHz, dB (noise bench)
      - 15 (own row)
-     - 13.3
-     - 14.2
-     - 14.9
-     - 11.5
+     - 13.6
+     - 12.9
+     - 14.1
+     - 13.2
 
-The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, at codes 33, 31 and 29. With the source noise raised by the 15 dB allowance (``excess_db=15``), the receiver at tt calibrated to code 25 and lost 1 of 8 bits (the stretch row receive_total_noise).
+The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, at codes 27, 27 and 25, and decided 0, 0 and 1 of their 14 quiet windows 1. The receiver with the source noise raised by the 15 dB allowance (``excess_db=15``) is given at every corner in one table under Limits of this release.
 
-With RFIN silent the turn-on kick at tt and code 28 is 0.013 uV on the nominal devices, and 0.11 to 1.97 uV in 10 mismatch samples (``make kick-mismatch``), against a median noise start of 8.6 uV in ten windows from the source noise alone (``make kick``). The largest sample is 13 dB under that median. At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``).
+With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.016 uV at tt, 0.073 uV at ss_cold, 0.0047 uV at ss_hot and 0.72 uV at ff_cold, against rms noise starts from the source alone of 74, 190, 99 and 44 uV, all referred to the middle of the DAC's turn-on (sign-off run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
 
 The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same bench on the schematic, before the leaves were extracted, when the total was 13.1 dB):
 
@@ -224,15 +236,15 @@ With the first cut's sink in place of the common-gate branch the same bench gave
 
 The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noise-check``).
 
-The lowest level with no bit error in one 9-bit pattern, from ``make sensitivity`` and the sign-off run, is -82 dBm at tt and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt with the total noise. At ss_hot with the total noise the receiver calibrated to code 44, lost bits down to -64 dBm and received without error at -61 dBm.
+``make sensitivity`` was last run before this release's detector and injector changes. Then the lowest level with no bit error in one 9-bit pattern was -82 dBm at tt and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt with the total noise. At ss_hot with the total noise the receiver calibrated to code 44, lost bits down to -64 dBm and received without error at -61 dBm.
 
 .. figure:: levels.png
 
-   Bit errors of 8 against the carrier level, one pattern a level, extracted core (receiver bench). The -70 dBm points at tt and the source-noise point at ss_hot are the sign-off run's, the rest are ``make sensitivity``. Made by ``doc/plots.py`` (``make plots``), as are the plots below.
+   Bit errors of 8 against the carrier level, one pattern a level, extracted core (receiver bench), before this release's detector and injector changes. The -70 dBm points at tt and the source-noise point at ss_hot are that release's sign-off run, the rest are ``make sensitivity``. Made by ``doc/plots.py`` (``make plots``), as are the plots below, which come from this release's sign-off run.
 
 .. figure:: receiver_tt.png
 
-   Receiver at tt with the extracted core (sign-off run): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +50 mV, quiet windows 10 to 80 mV below zero, and the window that holds a carrier edge near zero.
+   Receiver at tt with the extracted core (sign-off run): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +60 mV, quiet windows 10 to 80 mV below zero, and a window that holds a carrier edge near zero.
 
 .. figure:: codes.png
 
@@ -249,11 +261,11 @@ The lowest level with no bit error in one 9-bit pattern, from ``make sensitivity
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The four corners above pair slow devices with 1.62 V and the high resistor and capacitor corner, and fast devices with 1.98 V, -20 C and the low one. ``make crossed`` runs the range, s11, noise and model benches once at each other combination of ss or ff devices, 1.62 or 1.98 V, -20 or 85 C and low or high passives, at tt devices with each passive corner, and at sf and fs devices at -20 C and 1.98 V and at 85 C and 1.62 V. Every run uses the nominal devices and the extracted core. The receiver bench then ran at four of the crossings: the model's most false windows (tt devices, high passives), its highest and lowest codes, and the most noise. All four received the pattern with no bit error and calibrated in 7.54 us, at codes within 3 of the model's.
+The four corners above pair slow devices with 1.62 V and the high resistor and capacitor corner, and fast devices with 1.98 V, -20 C and the low one. ``make crossed`` runs the range, s11, noise and model benches once at each other combination of ss or ff devices, 1.62 or 1.98 V, -20 or 85 C and low or high passives, at tt devices with each passive corner, and at sf and fs devices at -20 C and 1.98 V and at 85 C and 1.62 V. Every run uses the nominal devices and the extracted core. The receiver bench then ran at four of the crossings, the ones that an earlier run picked for the model's most false windows (tt devices, high passives), its highest and lowest codes, and the most noise. All four received the pattern with no bit error, decided no quiet window 1 and calibrated in 7.54 us, at codes within one of the model's.
 
 .. include:: crossed.rst
 
-The tank follows the capacitor corner, about 874 MHz with high passives and 957 MHz with low ones, as at the locked corners. S11 stays at -14.5 dB or below, the critical code is at least 6.9 codes inside the range, the model's step is within 2.4 % of the transistors', and the accumulator's gain lies between 8.6 and 11.8 mV/ns. The noise bench is the exception. With slow devices, 1.62 V and low passives it gives 15.02 dB at -20 C and 15.68 dB at 85 C, over the 15 dB allowance of noise_excess. Against ss_hot, the source's share falls there, so the coil's loss rises from 7.7 to 9.9 times the source's share and the injector's devices from 10.2 to 13.4 (85 C). These shares are the per-device ``.noise`` contributions of the noise bench's own deck, written out from copies of the deck that make crossed ran at ss, 85 C, 1.62 V with low passives and that the sign-off run ran at ss_hot (extracted core). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
+The tank follows the capacitor corner, about 870 to 874 MHz with high passives and 950 to 956 MHz with low ones, as at the locked corners. S11 stays at -16.2 dB or below, the critical code is at least 7.1 codes inside the range, the model's step is within 1.7 % of the transistors', and the accumulator's gain lies between 8.6 and 11.7 mV/ns. The noise bench gives 15.05 dB with slow devices, 85 C, 1.62 V and low passives, over the 15 dB allowance of noise_excess, and 14.93 dB or less elsewhere. The injector's Vds-matched replicas brought that crossing down from 15.68 dB and the one at -20 C from 15.02 to 13.71 dB. The model bench stopped at sf devices, 85 C and 1.62 V, where one comparator of its deck did not switch exactly once as its margin rose (``doc/failures.rst``). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~
@@ -275,25 +287,25 @@ Calibration logic
      - logic
    * - worst setup slack, slow and fast, 5 % derate, ns
      - 0
-     - 7.31
+     - 7.58
      - flow
    * - worst hold slack, slow and fast, 5 % derate, ns
      - 0
-     - 0.087
+     - 0.145
      - flow
    * - violations after detailed routing
      - 0
      - 0
      - flow
 
-In the CI run's flow the routed block holds 387 standard cells with taps (39 registers) on a square die of 93.2 um at 37 % utilisation. Its worst hold path is the removal check of the slicer's registers after the enable synchroniser, at the fast corner. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
+In the sign-off run's flow the routed block holds 371 standard cells with taps (39 registers) on a square die of 92.0 um at 37 % utilisation. A ``make flow`` run made before CALERR's lower bound moved from 12 to 14 gave 6.06 ns of setup and 0.096 ns of hold slack. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
 
 Model
 -----
 
 ``model/pufra_model.py`` predicts each window from the start amplitude that the carrier, the noise and the turn-on kick leave in the tank, the growth rate at the code, the trigger time at which the integrator's level detector fires, and the accumulator's margin per ns of trigger time. From these it gives the accumulated-output step, the false and missed windows, the bit error rate of the four-window vote, the search's landing with the back-off, and the calibration yield over comparator offset and DAC unit mismatch. ``model/README.md`` gives the equations and where each term comes from.
 
-The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from the model bench of the whole sign-off run that made the plots (``.ci/run`` on a clean clone). The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
+The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from the model bench of the whole ``signoff run signoff/pufra.toml`` that made the plots, run in the development tree on the committed design. The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -306,72 +318,96 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
      - ff_cold
    * - model's calibrated code
      -
-     - 27
+     - 24
      - 40
-     - 47
-     - 17
+     - 53
+     - 15
+   * - receiver bench's calibrated code
+     -
+     - 25
+     - 42
+     - 54
+     - 16
    * - step, transistors (extracted core), mV
      -
-     - 278.8
-     - 110.4
-     - 183.6
-     - 199.0
+     - 363.4
+     - 132.1
+     - 170.7
+     - 279.2
    * - step, model, mV
      -
-     - 277.6
-     - 110.9
-     - 185.8
-     - 196.3
+     - 360.5
+     - 133.1
+     - 169.1
+     - 274.3
    * - step error, %
      - 20
-     - 0.44
-     - 0.43
-     - 1.21
-     - 1.35
+     - 0.80
+     - 0.77
+     - 0.94
+     - 1.74
    * - growth rate at the code, 1/s
      -
-     - 4.0e8
-     - 6.8e8
-     - 5.4e8
-     - 4.0e8
+     - 3.2e8
+     - 6.6e8
+     - 6.4e8
+     - 3.0e8
    * - accumulator gain, mV/ns
      - 7.5 to 12.5 (own row)
-     - 10.10
-     - 8.58
-     - 8.85
-     - 11.62
+     - 10.04
+     - 8.51
+     - 8.80
+     - 11.56
    * - trigger time at the comparator's zero, ns after Q
      -
-     - 47.0
-     - 50.6
-     - 53.2
-     - 39.7
-   * - comparator offset sigma, mV
+     - 55.4
+     - 53.0
+     - 55.0
+     - 47.9
+   * - comparator switching point, mean, mV
      -
-     - 1.05
-     - 1.03
-     - 1.04
-     - 1.05
+     - -5.5
+     - -5.0
+     - -6.0
+     - 4.3
+   * - comparator switching point, sigma, mV
+     -
+     - 1.43
+     - 1.40
+     - 1.46
+     - 8.02
    * - DAC unit sigma, %
      -
-     - 3.1
+     - 3.2
      - 3.4
-     - 2.7
-     - 3.6
+     - 2.8
+     - 3.7
+   * - false windows at the calibrated code, source noise, %
+     -
+     - 0.55
+     - 3.0
+     - 0.88
+     - 7e-19
+   * - total noise over the source's share at the calibrated code, dB
+     -
+     - 14.6
+     - 14.9
+     - 16.3
+     - 14.0
    * - sensitivity at a bit error rate of 1e-3, total noise, dBm (estimate)
      - -85 (stretch)
-     - -67.5
-     - -65.1
-     - -61.5
-     - -65.5
+     - -69.3
+     - bound
+     - bound
+     - -63.4
    * - calibration yield, source noise, % (10,000 draws)
      - 99.9 at ss (stretch)
-     - 75.9
-     - 35.5
-     - 70.9
-     - 81.4
+     - 79.9
+     - 18.9
+     - 38.6
+     - 90.6
 
-The model calibrates 1 to 4 codes below the receiver bench (47 against 51 at ss_hot), so its yield is a guide to the back-off rather than a prediction. Its yield is lost to false windows, because a 32nd of the tail is one code below code 44 while one code moves the false-window probability by one to two orders of magnitude. ``make sar-sizing`` compares tables of steps and back-offs in the model, and ``model/README.md`` records it.
+The model puts its threshold at the comparator's switching point, measured on 16 comparators each driven by its own integrator, because the integrator still steers while the latch decides and the decision kicks back onto the integrating capacitors. It then calibrates one to two codes below the receiver bench at every corner, each inside its landing distribution. At ss_cold and ss_hot false windows alone hold the bit error rate at 0.54 % and 0.46 % at any level with the total noise, so the bench prints the top of its search (-20 dBm) as a bound there. At ff_cold the switching points split into two groups, because the resized level detector releases TRIG near the strobe in the comparator deck (``doc/failures.rst``), and the yield there draws from that spread. The yield is lost to false windows, because a 32nd of the tail is one code below code 44 while one code moves the false-window probability by one to two orders of magnitude. ``make sar-sizing`` compares tables of steps and back-offs in the model, and ``model/README.md`` records it.
 
 .. figure:: model_step.png
 
@@ -466,8 +502,14 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 Limits of this release
 ----------------------
 
-The core's own device noise is 13.3 dB above the 50 ohm source's share at the tank at tt and 14.9 dB at ss_hot (noise bench, extracted core), and 15.7 dB at the worst crossed corner (slow devices, 85 C, 1.62 V, low passives), over the 15 dB allowance. ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver loses 1 of 8 bits at tt, and the model puts the level for a bit error rate of 1e-3 at -61.5 to -67.5 dBm, 18 to 24 dB short of the specification's -85 dBm stretch goal. The tank trim with a narrowband mode is the route to both.
+The core's own device noise is 12.9 to 14.1 dB above the 50 ohm source's share at the tank at the four corners (noise bench, extracted core), 15.05 dB at the worst crossed corner (slow devices, 85 C, 1.62 V, low passives), and at the model's calibrated code, where the pair runs at its operating tail, 16.3 dB at ss_hot (model bench). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver calibrates 3 to 8 codes lower and loses 8 of 8 bits at tt, ss_hot and ff_cold and 2 at ss_cold, and the model puts the level for a bit error rate of 1e-3 at -69.3 dBm at tt and -63.4 dBm at ff_cold, while at ss_cold and ss_hot its false windows alone hold the bit error rate above 1e-3. The tank trim with a narrowband mode is the route to the specification's -85 dBm stretch goal.
 
-The model's calibration yield is 35.5 % at ss_cold and 70.9 % at ss_hot with the source noise alone, against the 99.9 % stretch goal. A 16th of the tail as back-off raises it in the model, but the receiver bench lost the last bit at ss_hot with a 16th and the earlier binary search, and the model calibrates up to 4 codes below the receiver bench, so the back-off stays a 32nd in this release.
+.. include:: total_noise.rst
 
-The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. Each open item stands on ``signoff/pending`` with its reason.
+The table is ``make total-noise`` of this release (extracted core, one noise realisation a corner).
+
+The search lands where the largest of a decision's windows crosses and backs off by a 32nd of the tail current, which is worth 0.25 to 0.74 neper across the corners. The sign-off run decided 1 of 14 quiet windows 1 at tt and 2 at ss_cold, and the model's calibration yield is 18.9 % at ss_cold and 38.6 % at ss_hot with the source noise alone, against the 99.9 % stretch goal. A back-off in trigger time (CALM) is the planned fix and is not built.
+
+The comparator decides while the integrator still steers, and with the resized level detector TRIG falls near the strobe at ff_cold, so the comparator's switching point there is not one figure (two groups near -4 and +12 mV in the model bench's deck). The receiver at ff_cold decided every window right in the sign-off run.
+
+The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The tank trim and the duty-cycled quench that the specification lists as later work are not built. Each open item stands on ``signoff/pending`` with its reason.

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - Comparator offset was not calibrated out, because SAR steps and bits weighed it differently.
      - serious
      - Calibration and reception both use one-window decisions, and the integrator is cleared before every window.
-     - receive_mismatch (0 errors in 3 samples); the model bench measures the comparator's offset sigma (1.03 to 1.05 mV in 16 instances) and draws it in calibration_yield
+     - receive_mismatch (0 errors in 3 samples); the model bench measures the comparator's switching point on its own integrator (sigma 1.40 to 1.46 mV in 16 instances at tt, ss_cold and ss_hot, 8.0 mV at ff_cold, sign-off run) and draws it in calibration_yield
    * - Two-window SAR steps are too noisy.
      - serious
      - Each decision is taken by its largest window, and the search takes 8 decisions over 14 windows (1, 1, 1, 2, 2, 2, 2 and 3) with overlapping steps. In the logic bench's noisy decision model (400 seeded searches a case, a threshold falling 0.35 to 1.2 neper a code) the landing spread is 0.19 to 0.98 code.
@@ -49,7 +49,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - ``make timing``; CI duration in the README
    * - calibration_time could pass vacuously.
      - minor
-     - calibration_us is printed only when CALERR is low and the code lies inside 12 to 58.
+     - calibration_us is printed only when CALERR is low and the code lies inside 14 to 58.
      - ``tests/test_receiver_post.py``
    * - The -85 dBm stretch row is out of reach in this regime.
      - minor
@@ -130,8 +130,8 @@ The first cut was run again with the tank resolved, and its device noise was bro
      - The search landed at code 52 at ss_hot on the extracted core and backed off to 50, inside the 12 to 58 that CALERR allows, with 11 codes to the top.
      - code_range; calibration_time (CALERR withholds it)
 
-Third round: the model against the transistors
-----------------------------------------------
+The model against the transistors
+---------------------------------
 
 The model bench put every term of the plan's charge model beside a block run, and three findings came out of it.
 
@@ -156,12 +156,95 @@ The model bench put every term of the plan's charge model beside a block run, an
      - Written down. The datasheet gives the model's yield as a guide to the back-off, not a prediction.
      - model bench (calibrated_code); receiver bench (code)
 
+Third round: the signed-off design read
+---------------------------------------
+
+The signed-off design was read as landed: its leaf netlists, the receiver's strobe margins in the clean-clone CI run, DC mismatch sweeps and short transients of the detector and the injector, and the model's terms against super-regenerative theory (A). The plan's third version, which adds the trim, the back-off in trigger time, a narrowband mode, listening and a frequency monitor, was then read by hand calculation and small scripts of the slicer and the search (B). This release takes the repairs of the signed-off design. The back-off in trigger time, the trim, the narrowband mode and listening are not built yet, and each finding that waits for them names its row on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1. The level detector fired at 21 mV of ENV - ENVREF at ff_cold, against 38 mV of saturated envelope at the calibrated code 18 and 16 mV at code 12, which CALERR accepted. Near saturation the decision followed the amplitude.
+     - serious
+     - The followers work in weak inversion (30/0.5 um, 2 uA each), where a follower pair rectifies hardest, and the level detector's pair is 20/3 against 24/3 um. The level is 7.2 mV at ff_cold and 5.2 to 7.3 mV over the corners (``benches/level.sp``, DC, schematic). At ff_cold and code 14 the saturated envelope is 30.4 mV, 4.2 times the level, and 26.0 mV at code 13, so CALERR's lower bound is now 14 (``benches/decision.sp``, extracted core). At the other corners' codes the envelope is 8 to 20 times the level. Code 12 would need gain ahead of the followers.
+     - ``make decision`` and the decision deck at ff_cold, code 14; receive at ff_cold; logic_bench (CALERR at 14)
+   * - A2. The level detector's threshold spread with sigma 5.5 mV in DC mismatch, and no run put the baseband in mismatch.
+     - serious
+     - The pair is 20/3 and 24/3 um over a 12/4 um mirror, the followers 30/0.5 um over 8/4 um sinks, and the replica two 60/0.5 um devices, to be drawn common centroid. In 30 samples the level is 7.24 mV with sigma 1.12 mV at ff_cold and 5.28 mV with sigma 1.12 mV at ss_cold, and ENV - ENVREF at rest spreads with sigma 0.75 mV. In 5 samples of the decision deck at ff_cold and code 14 every window fired, and the saturated envelope lay between 24.1 and 30.8 mV, 3.3 times the nominal level at the least.
+     - ``make baseband-mismatch``
+   * - A3. The injector's branch currents followed VDD and process, 208 to 411 uA over the corners, lowest at the crossings where noise_excess missed.
+     - serious
+     - The replicas carry the branch's cascode and sit at the branch's drain voltage, so the mirrors copy at matched Vds. Over the locked corners, 1.62 to 1.98 V at tt and the 19 crossings the common-source branch stays within -5.4 to +9.8 % of its 310 uA at tt and the common-gate branch within -10.6 to +12.6 % of its 312 uA (transient of the extracted core with its loads, Q low). At the crossings the noise bench now gives 13.71 dB at ss, -20 C, 1.62 V with low passives (15.02 dB before) and 15.05 dB at ss, 85 C, 1.62 V with low passives (15.68 dB before), still over the allowance, with the detector's larger input on the tank (``make crossed``, extracted core).
+     - noise bench; ``make crossed``; supply_current; s11; pending (noise_excess_crossed)
+   * - A4. The receive rows rested on one noise realisation and on the votes: at ss_cold and ss_hot the quiet windows ended around the comparator's threshold, against a budget of 1 % false windows.
+     - serious
+     - The receiver's post now counts, after DONE, the quiet windows decided 1 and the carrier windows decided 0, read from DEC where the logic samples it. In the sign-off run 1 of 14 quiet windows after DONE was decided 1 at tt, 2 at ss_cold and none at ss_hot and ff_cold, and no carrier window was decided 0. The rows on these counts and on the model's false and missed windows come with the back-off in trigger time, and so do the recorded runs with three noise realisations.
+     - receiver bench (quiet_windows_fired, carrier_windows_missed, printed); pending (decision_statistics)
+   * - A5. README, datasheet and the review table gave different total-noise results.
+     - serious
+     - ``make total-noise`` runs the four corners in one command and writes ``doc/total_noise.rst`` with ``doc/total_noise.py``, and the README, the datasheet and this table cite that table alone.
+     - ``make total-noise``; tests of ``doc/total_noise.py``
+   * - A6. A back-off in tail current cannot reach 99.9 % calibration yield, because one code is 0.25 to 0.74 neper across the corners.
+     - serious
+     - Not built in this release. CALM's shift of the comparator's zero during the search, and a search that lands where about half the quiet windows fire, replace the back-off.
+     - calibration_yield (stretch); pending (decision_statistics)
+   * - A7. The model voted a 2 to 2 tie as 1 only when windows 2 and 3 were both 1, where the slicer takes the third window.
+     - minor
+     - The model's vote and its probability are the slicer's.
+     - tests of the model (ties in both orders)
+   * - A8. The model calibrated 1 to 4 codes below the receiver bench and predicted 0.04 % false windows where the transient's quiet windows ended around the threshold.
+     - serious
+     - The integrator still steers into INTP while the latch decides, and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV of margin, not at 0. The model bench now measures that switching point on 16 comparators, each on its own integrator, and puts the model's threshold there. Before the baseband's resizing the model then calibrated to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18 (model bench and receiver bench at the four corners, extracted core). With the resized baseband and injector of this release the model calibrates to 24, 40, 53 and 15 against the receiver's 25, 42, 54 and 16 (sign-off run).
+     - model bench (calibrated_code) against the receiver bench (code)
+   * - A9. The level detector's tail and the quench switch had little headroom at ss_cold, DEC was sampled on the edge that drops STROBE, the noise bench worked at a third of the operating tail, and the comparator's offset was given twice, without kickback.
+     - minor
+     - The level detector's tail has 180 mV of Vds against 81 mV of Vdsat at ss_cold, and its pair 131 against 106 mV at ss_hot, the thinnest left. The quench switch is 96/0.15 um in 16 fingers, with 126 mV against 94 mV at ss_cold and code 42. The logic samples DEC one clock after STROBE rises, and STROBE falls one clock after that. The model bench prints the total noise at its calibrated code too (noise_excess_calibrated_db), and the comparator's one figure is its switching point with kickback.
+     - flow_setup, flow_hold; logic_bench; model bench; pending (noise_calibrated_code)
+   * - B1. The envelope's hold node had no reset, so with more gain a saturated window would leave ENV above the level into the next windows.
+     - serious
+     - While RST is high ENV sinks 8 uA more and ENVREF 16 uA more, twice each node's own current, so both are treated alike and ENV - ENVREF returns to its rest offset. After a saturated window ENV - ENVREF is -1.48 mV at the next Q rise at ff_cold (codes 14 and 58) and -0.93 mV at ss_hot (code 58), and the quiet window after a fired one reads -139 mV (decision deck, extracted core). The rest offset comes from the injector's current through the coil, which holds the tank 1 to 2 mV under VDD. In mismatch ENV - ENVREF returns to each sample's own rest offset within 4 uV, which reached -3.9 mV in one of 5 samples.
+     - decision deck (cleared_mv, envelope_mv); baseband bench (env_cleared_mv)
+   * - B2. In narrowband one code is coarser than the decision window.
+     - serious
+     - Not built; the narrowband mode brings a finer actuator.
+     - pending (narrowband)
+   * - B3. A search of 15 windows or more ends after 8 us.
+     - serious
+     - The search keeps 14 windows (DONE 7.54 us after EN), and the new search will too.
+     - calibration_time; logic_bench
+   * - B4. A narrowband receiver run may pass its CPU budget.
+     - serious
+     - Not built; one narrowband run is measured before its rows are fixed.
+     - pending (narrowband)
+   * - B5. A wake-up preamble that runs into the start bit has no edge for the slicer.
+     - serious
+     - Not built; listening comes with the duty-cycled quench.
+     - pending (duty_cycled_quench)
+   * - B6. NB or TRIM changed while EN is high would break the windows' timing or the calibration.
+     - minor
+     - Not built; NB and TRIM come with their modes.
+     - pending (tank_trim, narrowband)
+   * - B7. A trim span of 0.63 pF reaches only 905 MHz at ff_cold.
+     - minor
+     - Not built; the trim's span is about 0.70 pF.
+     - pending (tank_trim)
+
 Recorded runs
 -------------
 
-These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. The kick records and the sensitivity runs below were made with the present logic. The decision, convergence, robustness and total-noise records were made with the same circuits and the earlier binary search (13 windows, 7.04 us), before the overlapping steps, and were not run again.
+These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. This release resized the detector and the level detector, gave the injector's replicas matched Vds and narrowed the quench switch. The baseband-mismatch, total-noise and crossed-corner records were made with those circuits, and so were the decision deck runs named below. The kick records and the sensitivity runs were made before them with the present search, and the convergence and robustness records with the earlier binary search (13 windows, 7.04 us), and none of these was run again.
+
+Baseband in mismatch
+   ``make baseband-mismatch`` runs ``benches/level.sp``, a DC sweep that lifts both tank nodes together and finds the ENV - ENVREF at which TRIG flips less its rest value, in 30 mismatch samples at ff_cold and at ss_cold, and the decision deck at ff_cold and code 14 in 5 samples (schematic baseband, extracted core). The level was 7.24 mV with sigma 1.12 mV at ff_cold (5.0 mV at the least) and 5.28 mV with sigma 1.12 mV at ss_cold (3.0 mV at the least), where the former detector gave 18.8 and 15.8 mV with sigma 4.5 mV. In the decision deck every window fired, between 48 and 70 ns after Q rose, with a saturated envelope of 24.1 to 30.8 mV, and ENV - ENVREF at every Q rise equalled its sample's rest offset (-0.56 to -3.86 mV) within 4 uV. The target took 7 minutes 40 s on two threads.
 
 Decision at fixed codes
+   On the resized baseband the decision deck at ff_cold gave a saturated envelope of 26.0 mV at code 13 and 30.4 mV at code 14 against a level of 7.18 mV, and every window fired at code 14 (carrier windows at about 48 ns, quiet ones at 57 to 59 ns). A fired carrier window followed by a quiet one left ENV - ENVREF at -1.48 mV at the next Q rise, and the quiet window read -139 mV. Near each corner's landing the -70 dBm and quiet windows ended at +17.2 and -1.1 mV (ss_cold, code 39), +2.8 and -13.1 mV (ss_hot, code 47) and +69.5 and +11.1 mV (tt, code 25). The runs below were made on the former baseband.
+
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
 
 Convergence
@@ -171,7 +254,11 @@ Pattern offset, carrier phase and EN inside the ramp
    ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. With the pair's two sides forced 2.55 mV (3 sigma) apart either way, half on each side's extracted device, the receiver calibrated to code 17 at ff_cold and 50 at ss_hot and received without error in all four runs.
 
 Total noise
-   ``make total-noise`` runs the receiver with the source noise raised by the 15 dB allowance of noise_excess. It lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16).
+   ``make total-noise`` runs the receiver at the four corners with the source noise raised by the 15 dB allowance of noise_excess, and writes the table that the README and the datasheet cite:
+
+   .. include:: total_noise.rst
+
+   With the former detector the same record lost 2 of 8 bits at tt (code 25), 1 at ss_cold (code 39), 3 at ss_hot (code 46) and all 8 at ff_cold (code 16). With the present one it calibrates 3 to 8 codes below the source-noise runs, and at tt the -70 dBm windows end 2 to 15 mV under the comparator's zero, so every one is decided 0. The four runs took 251,102 to 260,134 time points and 648 to 715 s of analysis time each, four side by side with four receiver runs of ``make crossed``.
 
 Sensitivity
    ``make sensitivity`` lowers the carrier at tt and at ss_hot, where the decision margins are thinnest, with the present logic. With the source noise alone the pattern was received without error at -76 and -82 dBm at tt, with 2 bit errors at -86 dBm and 8 at -90 dBm, and without error at -73 and -76 dBm at ss_hot. With the source noise raised by the 15 dB allowance the sign-off run lost 1 bit at -70 dBm at tt (code 25), and -67 and -64 dBm were received without error. At ss_hot the receiver calibrated to code 44 with the raised noise and lost 8, 8 and 3 bits at -70, -67 and -64 dBm, and none at -61 and -58 dBm. A single 9-bit pattern gives no bit error rate, and the model's estimate of the level for a bit error rate of 1e-3 with the total noise is -67.5 dBm at tt and -61.5 dBm at ss_hot.
@@ -211,7 +298,7 @@ Kick against the noise start
    The three decks step at 20 ps. With the step halved at tt and code 28 (``--at step=10p``), the kick moved from 0.01302 to 0.01299 uV, the growth rate from 3.883e8 to 3.886e8 per second, and the ten noise starts by 3 % at the most (median 8.58 and 8.57 uV). The mismatch samples of the kick were run on the first cut only (0.03 to 1.55 uV at tt and code 37 in 10 samples).
 
 Timing of the resolved receiver
-   The 28.5 us receiver run with a 4 GHz single-sine probe took 361,000 time points and 1,300 s at tt on the schematic, past 25 minutes with eight runs sharing the machine. The quadrature probe at 3 GHz, a 100 ns window and a 1 ns coarse step brought the extracted run at tt to 253,345 time points and 778 s, and the slowest corner (ss_hot) to 824 s, with eight receiver runs sharing 8 cores.
+   The 28.5 us receiver run with a 4 GHz single-sine probe took 361,000 time points and 1,300 s at tt on the schematic, past 25 minutes with eight runs sharing the machine. The quadrature probe at 3 GHz, a 100 ns window and a 1 ns coarse step brought the extracted run at tt to 253,345 time points and 778 s, and the slowest corner (ss_hot) to 824 s, with eight receiver runs sharing 8 cores. In this release's sign-off run it took 253,155 time points and 758 s at tt, and 265,296 time points and 830 s at ss_hot, the slowest, with eight receiver runs and ``make crossed`` sharing 8 cores.
 
 Crossed corners
    ``make crossed`` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives outside the locked corners, and the receiver at four of them, with the present logic. The four receiver runs had no bit error. Every figure held its row but the noise bench's, which gave 15.02 and 15.68 dB with slow devices, 1.62 V and low passives. The table is in the datasheet.

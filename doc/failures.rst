@@ -103,7 +103,7 @@ The lower level moved the search's landing
    At 7 mV the level detector stays fired about 20 ns longer after Q falls than at 18 mV (TRIG falls at 178 ns against 156 ns at ff_cold), which added about 190 mV to every window's margin at ff_cold, enough to move the landing 3 to 4 codes down to CALERR's new bound (``benches/decision.sp`` at ff_cold, codes 14 to 18, and ss_hot, codes 47 and 50). A 2 uA offset sink on INTP restored ff_cold but left ss_hot's windows 37 mV under the former design at code 50, where the margin moves only 4 mV a code, so the search would have run into CODE_MAX. The sink is now 1.8 uA.
 
 The baseband bench's envelope edges ran past their windows
-   With the followers in weak inversion and the level detector's larger pair on ENV, the detector's input is 67 fF a side at 915 MHz and ENV - ENVREF settles more slowly on the baseband bench's 0.3 V envelope step. Its 90 % rise no longer falls within 11 ns of the step and its 10 % fall not within 20 ns, so those measures find nothing and the run is void (``benches/records.toml`` baseband at tt). The bench's windows have not been widened in this release, and the growth, kick, noise, range and s11 benches still load each tank node with their 30 fF estimate of the detector.
+   With the followers in weak inversion and the level detector's larger pair on ENV, the detector's input is 67 fF a side at 915 MHz and ENV - ENVREF settles more slowly on the baseband bench's 0.3 V envelope step. Its 90 % rise no longer fell within 11 ns of the step and its 10 % fall not within 20 ns, so those measures found nothing and the run was void (``benches/records.toml`` baseband at tt). The rise is now measured over the whole 125 ns burst (25.2 ns from 10 to 90 %), and the fall time, which the clear while RST is high has replaced, gave way to ENV - ENVREF just before RST rises and at the next Q rise (0.08 and 0.02 mV at tt, schematic). The growth, kick, noise, range and s11 benches had loaded each tank node with a 30 fF estimate of the detector, and now take its 67 fF.
 
 Comparator offset
    A strong, short tail and minimum latch devices gave 6.7 mV of offset sigma. A weak long tail, L = 1 um inputs and 2/0.5 um latch devices gave 1.8 mV.
@@ -126,11 +126,17 @@ A shared detector output shifted every comparator
 The sensitivity row went unmeasured
    With the threshold at the switching point and the slicer's tie rule, false windows at the total-noise calibrated code at ss_cold and ss_hot hold the bit error rate above 1e-3 at any level (0.39 % at ss_cold), and the bench printed no sensitivity figure, so the stretch row could not be read. The bench now prints the top of its search (-20 dBm) as the figure with a note and the floor as ``bit_error_floor``.
 
+The resized level detector released near the strobe
+   With the level at about 7 mV the level detector stays fired about 20 ns longer after Q falls, so TRIG falls within about 10 ns of STROBE's rise at ff_cold, and the integrator's steering moves while the latch decides. The model bench's comparator deck, which steps ENV down after Q would fall, then found the 16 switching points at ff_cold in two groups, near -4 mV and near +12 mV (sigma 8.0 mV), where the other corners gave -5.0 to -6.0 mV with sigma 1.4 to 1.5 mV (model bench of the sign-off run, schematic baseband). At the crossing of sf devices, 85 C and 1.62 V one comparator of the deck did not switch exactly once from 0 to 1 as its margin rose, and the model bench stopped there (``make crossed``). The receiver at ff_cold decided every window right (sign-off run). There is no fix in this release: the integrator's steering during the decision is reworked together with CALM's shift of the zero, and the item stands on ``signoff/pending`` as comparator_switching_point.
+
+The resized baseband lost the total-noise record
+   With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. There is no fix in this release: the back-off in trigger time and the narrowband mode are the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.
+
 Crossed corners
 ---------------
 
 Noise over the allowance with slow devices and low passives
-   ``make crossed`` gave 15.02 dB at ss, -20 C, 1.62 V and 15.68 dB at ss, 85 C, 1.62 V, both with low resistors and capacitors, over noise_excess's 15 dB (noise bench, extracted core). Against ss_hot the source's share falls there, so in units of it the coil's loss rises from 7.7 to 9.9 and the injector's devices from 10.2 to 13.4 (per-device ``.noise`` contributions written out from copies of the two runs' noise decks, extracted core). The other 17 crossings stay within the allowance, and the receiver at ss, 85 C, 1.62 V and low passives received the pattern without error at code 37. There is no fix in this release. Lowering the noise needs a change to the drawn injector, so the miss stands on ``signoff/pending`` as noise_excess_crossed.
+   ``make crossed`` gave 15.02 dB at ss, -20 C, 1.62 V and 15.68 dB at ss, 85 C, 1.62 V, both with low resistors and capacitors, over noise_excess's 15 dB (noise bench, extracted core). Against ss_hot the source's share falls there, so in units of it the coil's loss rises from 7.7 to 9.9 and the injector's devices from 10.2 to 13.4 (per-device ``.noise`` contributions written out from copies of the two runs' noise decks, extracted core). The other 17 crossings stay within the allowance, and the receiver at ss, 85 C, 1.62 V and low passives received the pattern without error at code 37. The injector's replicas now hold its branch currents at matched Vds, and ``make crossed`` on that design gave 13.71 dB at -20 C and 15.05 dB at 85 C, with the detector's larger input (67 fF a side) on the tank. The 85 C crossing is still over the allowance and stands on ``signoff/pending`` as noise_excess_crossed.
 
 Calibration logic
 -----------------

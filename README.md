@@ -24,30 +24,36 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro and pufra_d
 | receive | 0 bit errors, every corner, extracted core | 0 at every corner | all | met with the core extracted and the baseband blocks as schematics, which signoff prints as 'met on the schematic' |
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
 | calibration_time | at most 8 us | 7.54 us | all | met |
-| code_range | at least 4 codes inside | 8.4 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
-| s11 | at most -8 dB, extracted | -13.9 dB | ff_cold (worst) | met |
-| supply_current | at most 1.1 mA | 0.90 mA | tt | met |
-| model_step | within 20 % | 1.35 % | ff_cold (worst) | met |
-| sensitivity (stretch) | -85 dBm | -67.5 dBm (model estimate from .noise) | tt (best) | missed, printed |
-| calibration_yield (stretch) | 99.9 % | 35.5 % (model, 10,000 draws) | ss_cold (worst) | missed, printed |
+| code_range | at least 4 codes inside | 8.9 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
+| s11 | at most -8 dB, extracted | -16.8 dB | ff_cold (worst) | met |
+| supply_current | at most 1.1 mA | 0.92 mA | tt | met |
+| model_step | within 20 % | 1.74 % | ff_cold (worst) | met |
+| sensitivity (stretch) | -85 dBm | -69.3 dBm (model estimate from .noise) | tt (best) | missed, printed |
+| calibration_yield (stretch) | 99.9 % | 18.9 % (model, 10,000 draws) | ss_cold (worst) | missed, printed |
 | logic_bench | 0 failures | 0 | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | 7.31 ns, 0.087 ns, 0 | slow and fast | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | 7.58 ns, 0.145 ns, 0 | slow and fast | met |
 | resolved_step (own row) | at most 0.05 ns | 0.0469 ns | all (worst) | met |
-| noise_excess (own row) | at most 15 dB | 14.9 dB | ss_hot (worst) | met |
-| accumulator_gain (own row, model bench) | 7.5 to 12.5 mV/ns | 8.58 to 11.62 | all | met |
-| receive_total_noise (own stretch row) | 0 bit errors | 1 | tt | missed, printed |
+| noise_excess (own row) | at most 15 dB | 14.1 dB | ss_hot (worst) | met |
+| accumulator_gain (own row, model bench) | 7.5 to 12.5 mV/ns | 8.51 to 11.56 | all | met |
+| receive_total_noise (own stretch row) | 0 bit errors | 8 | tt | missed, printed |
 
-The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. CI runs it at tt, and `make total-noise` runs every corner. The table gives the runs made with the present search, the sign-off run at tt and `make sensitivity` at ss_hot:
+The receiver's post also counts the reception windows after DONE. In the sign-off run 1 of 14 quiet windows was decided 1 at tt, 2 at ss_cold and none at ss_hot and ff_cold, and no window with the carrier was decided 0. These counts gate nothing yet. Their rows come with the back-off in trigger time, which is not built (`signoff/pending`, decision_statistics).
 
-| Corner | Source noise: code, bit errors | Total noise: code, bit errors |
-|---|---|---|
-| tt | 28, 0 | 25, 1 |
-| ss_hot | 51, 0 | 44, 8 |
+The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. CI runs it at tt, and `make total-noise` runs every corner and writes `doc/total_noise.rst`, the one table of these runs that the docs cite:
 
-Away from the four locked corners, `make crossed` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives, and the receiver at four of them, with the extracted core and nominal devices. The four receiver runs had no bit error, and every figure held its row but the noise bench's, which gives 15.02 dB and 15.68 dB with slow devices, 1.62 V and low passives, over noise_excess's 15 dB. That miss is on `signoff/pending`, and the table is in the datasheet's Crossed corners section.
+| Corner | Total noise: code, bit errors of 8 |
+|---|---|
+| tt | 21, 8 |
+| ss_cold | 36, 2 |
+| ss_hot | 46, 8 |
+| ff_cold | 15, 8 |
 
-The lowest input level with no bit error, from `make sensitivity` in 3 to 4 dB steps, is -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench estimates the level for a bit error rate of 1e-3 with the total noise at -67.5 dBm at tt and -61.5 dBm at ss_hot.
+That is `make total-noise` of the present design, one noise realisation a corner, which calibrates 3 to 8 codes lower than the source noise alone. At tt the -70 dBm windows then end 2 to 15 mV below the comparator's zero and every one is decided 0. The former detector lost 2, 1, 3 and 8 bits in the same record. The back-off in trigger time, the tank trim and a narrowband mode are the route to receiving with the device noise.
+
+Away from the four locked corners, `make crossed` runs the range, s11, noise and model benches at 19 crossings of process, supply, temperature and passives, and the receiver at four of them, with the extracted core and nominal devices. The four receiver runs had no bit error and decided no quiet window 1. Every figure held its row but the noise bench's, which gives 15.05 dB with slow devices, 85 C, 1.62 V and low passives, over noise_excess's 15 dB (15.68 dB before the injector's replicas were matched in Vds), and the model bench, which stopped at sf devices, 85 C and 1.62 V because one comparator of its deck did not switch exactly once. Both are on `signoff/pending`. The table is in the datasheet's Crossed corners section.
+
+`make sensitivity` was last run before this release's detector and injector changes. Then the lowest input level with no bit error, in 3 to 4 dB steps, was -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench of this release estimates the level for a bit error rate of 1e-3 with the total noise at -69.3 dBm at tt and -63.4 dBm at ff_cold, and at ss_cold and ss_hot false windows alone hold the bit error rate above 1e-3 at any level.
 
 `signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
@@ -70,7 +76,7 @@ make check       # runs the tests, then signoff run on every configuration in si
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make crossed` (the block benches at the crossed corners of `benches/crossed.toml`, the receiver at four of them, and the datasheet's table `doc/crossed.rst`, written by `doc/crossed.py`), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make baseband-mismatch` (the level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision deck at ff_cold's lowest accepted code in 5), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner, and its table `doc/total_noise.rst`, written by `doc/total_noise.py`), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make crossed` (the block benches at the crossed corners of `benches/crossed.toml`, the receiver at four of them, and the datasheet's table `doc/crossed.rst`, written by `doc/crossed.py`), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Calibration logic
 

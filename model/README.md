@@ -37,43 +37,43 @@ The transistor deck (`decks/transistor.sp`) runs the core and baseband at the mo
 
 ## Results
 
-Figures from `signoff sim signoff/pufra.toml model --corner C --samples 0`. The core's drawn leaves (pufra_inj, pufra_sro, pufra_dac) are extracted, the detector, integrator, comparator and bias are schematics. Sensitivity and calibration yield are model estimates. At ss_cold the transistor run is at code 42, where the first calibration landed, and the calibration moved to 41 once that code's core run was added.
+Figures from the model bench of a whole `signoff run signoff/pufra.toml` of the present design (the resized detector and level detector, the injector's Vds-matched replicas and the narrower quench switch). The core's drawn leaves (pufra_inj, pufra_sro, pufra_dac) are extracted, the detector, integrator, comparator and bias are schematics. Sensitivity and calibration yield are model estimates.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| calibrated code (model) | 28 | 41 | 50 | 17 |
-| calibrated code (receiver bench, `benches/records.toml`) | 28 | 42 | 51 | 18 |
-| model step, mV | 260.0 | 105.5 | 171.3 | 196.3 |
-| transistor step, mV | 262.3 | 104.0 | 168.9 | 199.0 |
-| step_error_pct | 0.90 | 1.43 | 1.43 | 1.35 |
-| growth rate at the code, 1/s | 4.27e8 | 7.09e8 | 5.78e8 | 3.99e8 |
-| signal start, V/V at 915 MHz | 4.47 | 4.75 | 2.43 | 3.78 |
-| kick, uV | 0.018 | 0.167 | 0.0063 | 1.94 |
-| noise start rms, source alone, uV | 51.7 | 95.3 | 63.9 | 60.0 |
-| noise start rms, total, uV | 239 | 495 | 358 | 224 |
-| total noise over the source's share, last lossy code, dB | 13.30 | 14.31 | 14.97 | 11.45 |
-| total noise over the source's share, calibrated code, dB | 14.58 | 16.54 | 17.04 | 12.36 |
-| detector level, mV of tank amplitude | 246 | 219 | 286 | 211 |
-| accumulator gain, mV/ns | 10.10 | 8.57 | 8.85 | 11.62 |
-| zero time after Q rises, ns | 47.34 | 50.90 | 53.57 | 39.72 |
-| comparator switching point, mean, mV | 10.25 | 9.43 | 10.89 | 10.84 |
-| comparator switching point, sigma, mV | 1.48 | 1.37 | 1.35 | 1.48 |
-| DAC unit sigma, % | 3.1 | 3.4 | 2.7 | 3.6 |
-| false windows at the code, source noise, % | 0.25 | 1.9 | 0.46 | 2e-21 |
-| sensitivity at BER 1e-3, total noise, dBm | -69.1 | worse than -20 | worse than -20 | -63.5 |
-| calibration yield, source noise, % | 83.3 | 33.4 | 60.0 | 96.8 |
-| calibration yield, total noise, % | 0.9 | 0.0 | 0.0 | 0.0 |
-| CPU of the bench (ngspice and Python), s | 344 | 384 | 352 | 355 |
+| calibrated code (model) | 24 | 40 | 53 | 15 |
+| calibrated code (receiver bench, sign-off run) | 25 | 42 | 54 | 16 |
+| model step, mV | 360.5 | 133.1 | 169.1 | 274.3 |
+| transistor step, mV | 363.4 | 132.1 | 170.7 | 279.2 |
+| step_error_pct | 0.80 | 0.77 | 0.94 | 1.74 |
+| growth rate at the code, 1/s | 3.19e8 | 6.58e8 | 6.36e8 | 3.00e8 |
+| signal start, V/V at 915 MHz | 6.60 | 8.00 | 3.23 | 2.91 |
+| kick, uV | 0.016 | 0.073 | 0.0047 | 0.72 |
+| noise start rms, source alone, uV | 73.8 | 190.1 | 99.4 | 43.7 |
+| noise start rms, total, uV | 353 | 844 | 510 | 198 |
+| total noise over the source's share, last lossy code, dB | 13.59 | 12.95 | 14.20 | 13.13 |
+| total noise over the source's share, calibrated code, dB | 14.62 | 14.88 | 16.29 | 14.03 |
+| detector level, mV of tank amplitude | 238 | 199 | 279 | 181 |
+| accumulator gain, mV/ns | 10.04 | 8.51 | 8.80 | 11.56 |
+| zero time after Q rises, ns | 55.42 | 52.96 | 54.97 | 47.93 |
+| comparator switching point, mean, mV | -5.50 | -4.97 | -5.96 | 4.32 |
+| comparator switching point, sigma, mV | 1.43 | 1.40 | 1.46 | 8.02 |
+| DAC unit sigma, % | 3.2 | 3.4 | 2.8 | 3.7 |
+| false windows at the code, source noise, % | 0.55 | 3 | 0.88 | 7e-19 |
+| sensitivity at BER 1e-3, total noise, dBm | -69.2 | worse than -20 | worse than -20 | -63.4 |
+| calibration yield, source noise, % | 79.9 | 18.9 | 38.5 | 90.6 |
+| calibration yield, total noise, % | 0.8 | 0.0 | 0.0 | 0.0 |
+| CPU of the bench (ngspice and Python), s | 370 | 358 | 322 | 374 |
 
-The step agrees within 1.5 % at every corner. The stretch rows miss. At ss_cold and ss_hot the false windows at the code that the total noise calibrates to hold the bit error rate at 0.39 % and 0.12 % at any input level, so no sensitivity exists there, and the bench prints -20 dBm, the top of its search. No corner reaches a 99.9 % calibration yield even with the source noise alone. The yield is lost to false windows, because the back-off of a 32nd of the tail is worth less than one code below code 44, while one code moves the false-window probability by one to two orders of magnitude. The comparator's deck takes about 210 s of the bench's CPU.
+The step agrees within 1.8 % at every corner. The stretch rows miss. At ss_cold and ss_hot the false windows at the code that the total noise calibrates to hold the bit error rate at 0.54 % and 0.46 % at any input level, so no sensitivity exists there, and the bench prints -20 dBm, the top of its search. No corner reaches a 99.9 % calibration yield even with the source noise alone. The yield is lost to false windows, because the back-off of a 32nd of the tail is worth less than one code below code 44, while one code moves the false-window probability by one to two orders of magnitude. The comparator's deck takes about 210 s of the bench's CPU.
 
 The calibration yield row takes the source noise alone, as the locked receive rows do, and the total-noise yield is printed beside it.
 
-At the calibrated code the detector's level lies close to the tank's saturated amplitude (246 mV against about 300 mV at tt, code 28), so the tank spends 15 to 20 ns of compression between leaving its linear range and firing the detector, and that time still depends on when the window starts. The model measures this trigger delay per code rather than treating the detector as a level and a fixed delay, which put the step 5 % off at tt.
+At the calibrated code the detector's level lies close to the tank's saturated amplitude (238 mV of tank amplitude at tt in the sign-off run, and 246 mV on the former detector against about 300 mV saturated at code 28), so the tank spends 15 to 20 ns of compression between leaving its linear range and firing the detector, and that time still depends on when the window starts. The model measures this trigger delay per code rather than treating the detector as a level and a fixed delay, which put the step 5 % off at tt.
 
 ## The model against the receiver bench
 
-Before the comparator deck drove the comparators from their own integrators, the model put its threshold at about 0 mV of margin and calibrated to 27, 40, 47 and 17 against the receiver's 28, 42, 51 and 17 or 18. The receiver's search shows where its comparator switches, because a decision of one window steps the code down exactly when that window decided 1. The windows below decided 0 although their margin was positive (receiver runs of `benches/records.toml` at `--samples 0`, margins 1 ns before STROBE from `margins.txt`).
+The comparison below was made on the former detector and level detector, before this release resized them. Before the comparator deck drove the comparators from their own integrators, the model put its threshold at about 0 mV of margin and calibrated to 27, 40, 47 and 17 against the receiver's 28, 42, 51 and 17 or 18. The receiver's search shows where its comparator switches, because a decision of one window steps the code down exactly when that window decided 1. The windows below decided 0 although their margin was positive (receiver runs of `benches/records.toml` at `--samples 0`, margins 1 ns before STROBE from `margins.txt`).
 
 | Corner | Window (decision, code) | Margin, mV | Decided |
 |---|---|---|---|
