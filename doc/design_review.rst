@@ -237,7 +237,7 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
 Recorded runs
 -------------
 
-These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. This release resized the detector and the level detector, gave the injector's replicas matched Vds and narrowed the quench switch. The baseband-mismatch, total-noise and crossed-corner records were made with those circuits, and so were the decision deck runs named below. The kick records and the sensitivity runs were made before them with the present search, and the convergence and robustness records with the earlier binary search (13 windows, 7.04 us), and none of these was run again.
+These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. This release resized the detector and the level detector, gave the injector's replicas matched Vds and narrowed the quench switch. The baseband-mismatch, total-noise and crossed-corner records and one convergence run were made with those circuits, and so were the decision deck runs named below. The kick records and the sensitivity runs were made before them with the present search, and the robustness records and the earlier convergence runs with the earlier binary search (13 windows, 7.04 us), and none of these was run again.
 
 Baseband in mismatch
    ``make baseband-mismatch`` runs ``benches/level.sp``, a DC sweep that lifts both tank nodes together and finds the ENV - ENVREF at which TRIG flips less its rest value, in 30 mismatch samples at ff_cold and at ss_cold, and the decision deck at ff_cold and code 14 in 5 samples (schematic baseband, extracted core). The level was 7.24 mV with sigma 1.12 mV at ff_cold (5.0 mV at the least) and 5.28 mV with sigma 1.12 mV at ss_cold (3.0 mV at the least), where the former detector gave 18.8 and 15.8 mV with sigma 4.5 mV. In the decision deck every window fired, between 48 and 70 ns after Q rose, with a saturated envelope of 24.1 to 30.8 mV, and ENV - ENVREF at every Q rise equalled its sample's rest offset (-0.56 to -3.86 mV) within 4 uV. The target took 7 minutes 40 s on two threads.
@@ -248,7 +248,7 @@ Decision at fixed codes
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
 
 Convergence
-   ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). On the extracted core the two runs again both calibrated to code 28 and received all 8 bits, and the margins at the 52 strobes moved by 1.8 mV on average (rms 2.2 mV, 8.9 mV at the most, in a quiet window next to a carrier edge). The halved run took 432,910 time points and 1,257 s.
+   ``make convergence`` runs the receiver at tt twice, with the step probe at 3 GHz (the sign-off run) and at 6 GHz, which halves the fine step, and compares INTP minus INTN at all 54 strobes and the calibrated code. On the schematic before the tank MIMs were resized, both runs calibrated to code 28 and received all 8 bits, and the margins moved by 1.9 mV on average (rms 2.2 mV, 7.2 mV at the most, about 0.2 ns of trigger time). On the extracted core the two runs again both calibrated to code 28 and received all 8 bits, and the margins at the 52 strobes moved by 1.8 mV on average (rms 2.2 mV, 8.9 mV at the most, in a quiet window next to a carrier edge). The halved run took 432,910 time points and 1,257 s. On this release's design the sign-off run at tt was set against the same deck with the probe at 6 GHz (``signoff sim benches/records.toml receiver --corner tt --samples 0 --at probe_freq=6e9``, longest fine step 0.023 ns). Both calibrated to code 25, received all 8 bits and decided the same 1 of 14 quiet windows 1. The margins at the 52 strobes moved 0.7 mV on average (rms 2.5 mV, 6.1 mV at the most), apart from the first window after EN, which ends at -764 mV and moved 80 mV. The halved run took 432,950 time points and 1,226 s.
 
 Pattern offset, carrier phase and EN inside the ramp
    ``make robustness`` runs the receiver at tt with the pattern starting 141, 266 and 16 ns into a window (8.68, 9.305 and 10.555 us), besides the sign-off run's 391 ns (8.93 us), with the carrier at 90 degrees, and with EN rising at 0.25 us, halfway up the VDD ramp. All five received the 8 bits without error at code 28, or 27 with EN in the ramp, where calibration took 7.38 us from EN because the clock starts only at 0.6 us. With the pair's two sides forced 2.55 mV (3 sigma) apart either way, half on each side's extracted device, the receiver calibrated to code 17 at ff_cold and 50 at ss_hot and received without error in all four runs.

@@ -70,7 +70,7 @@ make receive     # builds the netlists, the layout and its extraction, the logic
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 1805 s (30 minutes) of wall time on 8 cores (commit e356dc1, the present design). signoff ran seven receiver runs (four corners and three mismatch samples) side by side with the model, flow, logic, range, s11 and noise benches, at 700 to 753 s each, and the total-noise run at tt (632 s) after them. The faults took 301 s. On a 2-core machine CI would take well over an hour (an estimate, not a measured run).
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 2593 s (43 minutes) of wall time and 166 CPU minutes on 8 cores (commit 05b91c0, the present circuits), while a halved-step receiver run shared the machine for about its first 27 minutes. signoff's spec stage took 1613 s, with seven receiver runs (four corners and three mismatch samples) side by side with the model, flow, logic, range, s11 and noise benches, and the total-noise run at tt. One receiver run took 253,155 time points and 758 s of analysis at tt in the development tree's sign-off run, 830 s at ss_hot, the slowest. The model bench now takes about 360 s a corner, because its comparator deck runs 16 comparators on their own integrators. The faults took 839 s. On a 2-core machine CI would take well over an hour (an estimate, not a measured run).
 
 `make model` runs the model bench at tt (the Model section of `doc/datasheet.rst` and `model/README.md`), `make logic` the logic testbench and reset test, and `make flow` the OpenROAD flow of the logic. `make plots` redraws the datasheet's plots from a whole `signoff run signoff/pufra.toml` and `make sensitivity`.
 
