@@ -171,7 +171,7 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - Covered by
    * - A1. The level detector fired at 21 mV of ENV - ENVREF at ff_cold, against 38 mV of saturated envelope at the calibrated code 18 and 16 mV at code 12, which CALERR accepted. Near saturation the decision followed the amplitude.
      - serious
-     - The followers work in weak inversion (30/0.5 um, 2 uA each), where a follower pair rectifies hardest, and the level detector's pair is 20/3 against 24/3 um. The level is 7.2 mV at ff_cold and 5.2 to 7.3 mV over the corners (``benches/level.sp``, DC, schematic). At ff_cold and code 14 the saturated envelope is 30.4 mV, 4.2 times the level, and 26.0 mV at code 13, so CALERR's lower bound is now 14 (``benches/decision.sp``, extracted core). At the other corners' codes the envelope is 8 to 20 times the level. Code 12 would need gain ahead of the followers.
+     - The followers work in weak inversion (30/0.5 um, 2 uA each), where a follower pair rectifies hardest, and the level detector's pair is 20/3 against 24/3 um. The level is 7.2 mV at ff_cold and 5.2 to 7.3 mV over the corners (``benches/level.sp``, DC, schematic). At ff_cold and code 14 the saturated envelope was 30.4 mV, 4.2 times the level, and 26.0 mV at code 13, so CALERR's lower bound is now 14 (``benches/decision.sp``, extracted core, before the injector's replicas were matched). With the present injector it is 29.0 mV at code 14, 4.0 times the level. At the other corners' codes the envelope is 8 to 20 times the level. Code 12 would need gain ahead of the followers.
      - ``make decision`` and the decision deck at ff_cold, code 14; receive at ff_cold; logic_bench (CALERR at 14)
    * - A2. The level detector's threshold spread with sigma 5.5 mV in DC mismatch, and no run put the baseband in mismatch.
      - serious
@@ -207,7 +207,7 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - flow_setup, flow_hold; logic_bench; model bench; pending (noise_calibrated_code)
    * - B1. The envelope's hold node had no reset, so with more gain a saturated window would leave ENV above the level into the next windows.
      - serious
-     - While RST is high ENV sinks 8 uA more and ENVREF 16 uA more, twice each node's own current, so both are treated alike and ENV - ENVREF returns to its rest offset. After a saturated window ENV - ENVREF is -1.48 mV at the next Q rise at ff_cold (codes 14 and 58) and -0.93 mV at ss_hot (code 58), and the quiet window after a fired one reads -139 mV (decision deck, extracted core). The rest offset comes from the injector's current through the coil, which holds the tank 1 to 2 mV under VDD. In mismatch ENV - ENVREF returns to each sample's own rest offset within 4 uV, which reached -3.9 mV in one of 5 samples.
+     - While RST is high ENV sinks 8 uA more and ENVREF 16 uA more, twice each node's own current, so both are treated alike and ENV - ENVREF returns to its rest offset. After a saturated window ENV - ENVREF was -1.48 mV at the next Q rise at ff_cold (codes 14 and 58) and -0.93 mV at ss_hot (code 58), and the quiet window after a fired one read -139 mV (decision deck, extracted core, before the injector's replicas were matched). With the present injector it is -1.19 mV at ff_cold and code 14, and the quiet window after a fired one reads -168 mV. The rest offset comes from the injector's current through the coil, which holds the tank 1 to 2 mV under VDD. In mismatch ENV - ENVREF returns to each sample's own rest offset within 4 uV, which reached -3.9 mV in one of 5 samples.
      - decision deck (cleared_mv, envelope_mv); baseband bench (env_cleared_mv)
    * - B2. In narrowband one code is coarser than the decision window.
      - serious
@@ -243,7 +243,7 @@ Baseband in mismatch
    ``make baseband-mismatch`` runs ``benches/level.sp``, a DC sweep that lifts both tank nodes together and finds the ENV - ENVREF at which TRIG flips less its rest value, in 30 mismatch samples at ff_cold and at ss_cold, and the decision deck at ff_cold and code 14 in 5 samples (schematic baseband, extracted core). The level was 7.24 mV with sigma 1.12 mV at ff_cold (5.0 mV at the least) and 5.28 mV with sigma 1.12 mV at ss_cold (3.0 mV at the least), where the former detector gave 18.8 and 15.8 mV with sigma 4.5 mV. In the decision deck every window fired, between 48 and 70 ns after Q rose, with a saturated envelope of 24.1 to 30.8 mV, and ENV - ENVREF at every Q rise equalled its sample's rest offset (-0.56 to -3.86 mV) within 4 uV. The target took 7 minutes 40 s on two threads.
 
 Decision at fixed codes
-   On the resized baseband the decision deck at ff_cold gave a saturated envelope of 26.0 mV at code 13 and 30.4 mV at code 14 against a level of 7.18 mV, and every window fired at code 14 (carrier windows at about 48 ns, quiet ones at 57 to 59 ns). A fired carrier window followed by a quiet one left ENV - ENVREF at -1.48 mV at the next Q rise, and the quiet window read -139 mV. Near each corner's landing the -70 dBm and quiet windows ended at +17.2 and -1.1 mV (ss_cold, code 39), +2.8 and -13.1 mV (ss_hot, code 47) and +69.5 and +11.1 mV (tt, code 25). The runs below were made on the former baseband.
+   On the resized baseband, before the injector's replicas were matched, the decision deck at ff_cold gave a saturated envelope of 26.0 mV at code 13 and 30.4 mV at code 14 against a level of 7.18 mV, and every window fired at code 14 (carrier windows at about 48 ns, quiet ones at 57 to 59 ns). A fired carrier window followed by a quiet one left ENV - ENVREF at -1.48 mV at the next Q rise, and the quiet window read -139 mV. Near each corner's landing the -70 dBm and quiet windows ended at +17.2 and -1.1 mV (ss_cold, code 39), +2.8 and -13.1 mV (ss_hot, code 47) and +69.5 and +11.1 mV (tt, code 25). With the present injector the deck at ff_cold and code 14 (``signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14``, 56,446 time points, 97 s) gave an envelope of 29.0 mV, ENV - ENVREF of -1.19 mV at every Q rise, -70 dBm windows firing at 49.2 to 49.6 ns and quiet ones at 58.9 to 60.7 ns. With the probe at 8 GHz, which halves the fine step (103,453 time points, 154 s), the margins moved 1.4 mV at the most in the -70 dBm windows and 4.3 mV in the quiet ones, which end 160 mV or more below zero, and the envelope 0.03 mV. The runs below were made on the former baseband.
 
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
 
