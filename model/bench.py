@@ -47,6 +47,10 @@ DACS = 40
 COMPARATOR_SEED = 7301
 DAC_SEED = 7302
 
+# false and missed windows that a calibrated code must meet
+FALSE_TARGET = 0.003
+MISS_TARGET = 0.01
+
 # the sensitivity is searched up to this level (dBm)
 SENSITIVITY_TOP = -20.0
 
@@ -412,6 +416,7 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     rates_of_code = [sweep[code]["rate"] for code in range(model.LAST_CODE + 1)]
     comparator_mean = float(numpy.mean(offsets))
     comparator_sigma = float(numpy.std(offsets, ddof=1))
+    calm_shift, calm_sigma = 0.0, 0.0
 
     def build():
         terms, checks, silent = [], {}, 0.0
@@ -423,7 +428,7 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
             terms.append(item)
             checks[code] = check
         receiver = model.Receiver(terms, rates_of_code, comparator_mean, comparator_sigma, unit_sigma,
-                                  CARRIER_PEAK, silent)
+                                  CARRIER_PEAK, silent, calm_shift, calm_sigma)
         return receiver, checks
 
     receiver, checks = build()
@@ -521,8 +526,22 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     print("comparator_offset_sigma_mv = %.3f" % (comparator_sigma * 1e3))
     print("dac_unit_sigma_pct = %.3f" % (unit_sigma * 100))
     print("dac_unit_ua = %.3f" % (unit_current * 1e6))
-    print("false_window_pct = %.4g" % (100 * float(receiver.false_probability(chosen))))
-    print("missed_window_pct = %.4g" % (100 * float(receiver.miss_probability(chosen, CARRIER_PEAK))))
+    print("false_window_pct = %.4g" % (100 * float(receiver.false_probability(calibrated))))
+    print("missed_window_pct = %.4g" % (100 * float(receiver.miss_probability(calibrated, CARRIER_PEAK))))
+    codes = numpy.array(sorted(landing))
+    shares = numpy.array([landing[code] for code in codes])
+    mean = float(numpy.sum(codes * shares))
+    print("landing_mean_code = %.3f" % mean)
+    print("landing_sd_codes = %.3f" % math.sqrt(float(numpy.sum(shares * (codes - mean) ** 2))))
+    passing = 0.0
+    for code, share in zip(codes, shares):
+        final, error = model.back_off(int(code))
+        if (not error and receiver.false_probability(final) <= FALSE_TARGET
+                and receiver.miss_probability(final, CARRIER_PEAK) <= MISS_TARGET):
+            passing += share
+    print("Landing share whose code meets %.1f %% false and %.0f %% missed windows, no mismatch:"
+          % (100 * FALSE_TARGET, 100 * MISS_TARGET))
+    print("landing_pass_pct = %.2f" % (100 * passing))
     print("fine_step_ns = %.4f" % (fine_step * 1e9))
 
     # margins that the receiver bench's windows can be set against, codes around the calibrated one

@@ -48,11 +48,13 @@ The transistor deck of the model bench measures the same step on the core
 and baseband blocks together.
 
 The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
-1, 1, 1, 2, 2, 2, 2 and 3 windows, each crossed if any of its windows decided
-1, steps of 16, 8, 4, 2, 2, 1 and 1 after the first seven, the result R one
-below a crossed last trial, and a back-off of (R + 4 + 16) >> 5 clamped to
-14..58. Bits are four windows voted as the slicer does: three or four ones
-give 1, and a tie of two is decided by the third window.
+1, 1, 1, 1, 3, 3, 3 and 1 windows, the three-window ones crossed by a majority,
+steps of 16, 8, 4, 2, 2 and 1 both ways, then two steps of 1 down only, the
+result R the code after the last step, and a back-off of (R + 8) >> 4 clamped
+to 14..58. During the search CALM adds a fixed margin on the integrator, so a
+search window decides 1 once M exceeds the switching point less that shift.
+Bits are four windows voted as the slicer does: three or four ones give 1,
+and a tie of two is decided by the third window.
 """
 import math
 
@@ -62,18 +64,18 @@ QUENCH_PERIOD = 500e-9
 SOURCE_RESISTANCE = 50.0
 BOLTZMANN = 1.380649e-23
 
-# calibration search
+# calibration search: windows, ones needed, step up, step down of each decision
 FIRST_TRIAL = 32
-DECISION_WINDOWS = (1, 1, 1, 2, 2, 2, 2, 3)
-TRIAL_STEPS = (16, 8, 4, 2, 2, 1, 1)
+SEARCH = ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2),
+          (3, 2, 2, 2), (3, 2, 1, 1), (3, 2, 0, 1), (1, 1, 0, 1))
 LAST_CODE = 63
-TAIL_BASE = 4
-BACKOFF_SHIFT = 5
+BACKOFF_BASE = 0
+BACKOFF_SHIFT = 4
 CODE_MIN = 14
 CODE_MAX = 58
 
-# the first cut's binary search, bits 5 to 0
-BINARY_WINDOWS = (1, 1, 2, 2, 3, 4)
+# tail current of code 0 in LSBs (90 uA over 22 uA)
+TAIL_BASE = 4
 
 # a calibration passes when its code gives fewer than these windows wrong
 FALSE_LIMIT = 0.01
@@ -232,9 +234,9 @@ def bit_error_rate(p_hit, p_false):
 
 # calibration search
 
-def back_off(landing, shift=BACKOFF_SHIFT):
+def back_off(landing, shift=BACKOFF_SHIFT, base=BACKOFF_BASE):
     """Final code and CALERR for the search's result R."""
-    lowered = landing - ((landing + TAIL_BASE + (1 << (shift - 1))) >> shift)
+    lowered = landing - ((landing + base + (1 << (shift - 1))) >> shift)
     error = landing in (0, LAST_CODE) or lowered < 0
     final = min(max(lowered, CODE_MIN), CODE_MAX)
     if final != lowered:
@@ -242,41 +244,22 @@ def back_off(landing, shift=BACKOFF_SHIFT):
     return final, error
 
 
-def decision_probability(p_window, count):
-    """A decision of count windows is crossed when any window decided 1."""
-    return 1.0 - (1.0 - p_window) ** count
+def decision_probability(p_window, count, needed=1):
+    """A decision of count windows is crossed when at least needed of them decided 1."""
+    return sum(math.comb(count, ones) * p_window ** ones * (1.0 - p_window) ** (count - ones)
+               for ones in range(needed, count + 1))
 
 
-def landing_distribution(p_cross, windows=DECISION_WINDOWS, steps=TRIAL_STEPS, first=FIRST_TRIAL):
-    """Exact distribution of R for the overlapping search, p_cross(code) per window."""
+def landing_distribution(p_cross, search=SEARCH, first=FIRST_TRIAL):
+    """Exact distribution of R, p_cross(code) per window."""
     states = {first: 1.0}
-    for decision, count in enumerate(windows):
+    for count, needed, up, down in search:
         following = {}
         for trial, weight in states.items():
-            p = decision_probability(p_cross(trial), count)
-            for went_over, share in ((True, p), (False, 1.0 - p)):
-                if share == 0.0:
-                    continue
-                if decision < len(steps):
-                    landed = trial - steps[decision] if went_over else trial + steps[decision]
-                    landed = min(max(landed, 0), LAST_CODE)
-                else:
-                    landed = max(trial - 1, 0) if went_over else trial
-                following[landed] = following.get(landed, 0.0) + weight * share
-        states = following
-    return states
-
-
-def binary_landing_distribution(p_cross, windows=BINARY_WINDOWS):
-    states = {0: 1.0}
-    for bit, count in zip(range(5, -1, -1), windows):
-        following = {}
-        for landing, weight in states.items():
-            trial = landing | (1 << bit)
-            p = decision_probability(p_cross(trial), count)
-            for kept, share in ((landing, p), (trial, 1.0 - p)):
+            p = decision_probability(p_cross(trial), count, needed)
+            for landed, share in ((max(trial - down, 0), p), (min(trial + up, LAST_CODE), 1.0 - p)):
                 if share > 0.0:
-                    following[kept] = following.get(kept, 0.0) + weight * share
+                    following[landed] = following.get(landed, 0.0) + weight * share
         states = following
     return states
 
@@ -291,31 +274,19 @@ def median_code(distribution):
     raise ModelError("an empty landing distribution")
 
 
-def sampled_search(p_cross, draws, rng, windows=DECISION_WINDOWS, steps=TRIAL_STEPS, first=FIRST_TRIAL):
+def sampled_search(p_cross, draws, rng, search=SEARCH, first=FIRST_TRIAL):
     """R for every draw, p_cross(codes) giving each draw's window probability at its trial."""
     trial = numpy.full(draws, first, dtype=int)
-    for decision, count in enumerate(windows):
+    for count, needed, up, down in search:
         p = p_cross(trial)
-        went_over = numpy.any(rng.random((count, draws)) < p, axis=0)
-        if decision < len(steps):
-            trial = numpy.clip(numpy.where(went_over, trial - steps[decision], trial + steps[decision]), 0, LAST_CODE)
-        else:
-            trial = numpy.where(went_over, numpy.maximum(trial - 1, 0), trial)
+        ones = numpy.sum(rng.random((count, draws)) < p, axis=0)
+        trial = numpy.where(ones >= needed, numpy.maximum(trial - down, 0), numpy.minimum(trial + up, LAST_CODE))
     return trial
 
 
-def sampled_binary_search(p_cross, draws, rng, windows=BINARY_WINDOWS):
-    landing = numpy.zeros(draws, dtype=int)
-    for bit, count in zip(range(5, -1, -1), windows):
-        trial = landing | (1 << bit)
-        went_over = numpy.any(rng.random((count, draws)) < p_cross(trial), axis=0)
-        landing = numpy.where(went_over, landing, trial)
-    return landing
-
-
-def sampled_back_off(landing, shift=BACKOFF_SHIFT):
+def sampled_back_off(landing, shift=BACKOFF_SHIFT, base=BACKOFF_BASE):
     landing = numpy.asarray(landing)
-    lowered = landing - ((landing + TAIL_BASE + (1 << (shift - 1))) >> shift)
+    lowered = landing - ((landing + base + (1 << (shift - 1))) >> shift)
     final = numpy.clip(lowered, CODE_MIN, CODE_MAX)
     error = (landing == 0) | (landing == LAST_CODE) | (lowered < 0) | (final != lowered)
     return final, error
@@ -393,7 +364,7 @@ class Receiver:
     """
 
     def __init__(self, terms, small_signal_rate, comparator_offset=0.0, comparator_sigma=0.0, unit_sigma=0.0,
-                 carrier_peak=dbm_to_peak(-70.0), silent_rate=0.0):
+                 carrier_peak=dbm_to_peak(-70.0), silent_rate=0.0, calm_shift=0.0, calm_sigma=0.0):
         if len(terms) < 2:
             raise ModelError("the model needs terms at two codes or more")
         self.terms = sorted(terms, key=lambda item: item.small_signal_rate)
@@ -405,6 +376,8 @@ class Receiver:
         self.unit_sigma = unit_sigma
         self.carrier_peak = carrier_peak
         self.silent_rate = max(silent_rate, 0.0)
+        self.calm_shift = calm_shift
+        self.calm_sigma = calm_sigma
         self.shift = 0.0
         rates = [item.small_signal_rate for item in self.terms]
         if numpy.any(numpy.diff(rates) <= 0):
@@ -413,10 +386,14 @@ class Receiver:
 
         # The threshold is taken at the comparator's mean switching point and followed linearly
         # in the margin from there, so a draw's own offset moves it by the difference.
-        switching = [item.zero_time - comparator_offset / item.accumulator_gain for item in self.terms]
-        self._threshold = numpy.log([item.threshold_start(time) for item, time in zip(self.terms, switching)])
-        self._threshold_slope = numpy.array([item.rate_at(time) / item.accumulator_gain
-                                             for item, time in zip(self.terms, switching)])
+        # CALM's margin moves the switching point later by its own trigger time at each code.
+        self._threshold, self._threshold_slope = {}, {}
+        for calm, extra in ((False, 0.0), (True, calm_shift)):
+            switching = [item.zero_time - (comparator_offset - extra) / item.accumulator_gain for item in self.terms]
+            self._threshold[calm] = numpy.log([item.threshold_start(time)
+                                               for item, time in zip(self.terms, switching)])
+            self._threshold_slope[calm] = numpy.array([item.rate_at(time) / item.accumulator_gain
+                                                       for item, time in zip(self.terms, switching)])
         self._kick = numpy.log([item.kick for item in self.terms])
         self._signal = numpy.log([item.signal_start for item in self.terms])
         self._noise = {"source": numpy.log([item.noise_start_source for item in self.terms]),
@@ -439,35 +416,37 @@ class Receiver:
         high = values[-1] + (values[-1] - values[-2]) * (rate - rates[-1]) / (rates[-1] - rates[-2])
         return numpy.where(rate < rates[0], low, numpy.where(rate > rates[-1], high, inside))
 
-    def window_terms(self, code, offset=None, noise="source"):
+    def window_terms(self, code, offset=None, noise="source", calm=False):
         """Threshold start, kick, signal start and noise start (V) at a code and comparator offset.
 
         The offset is the margin at the strobe's sample at which the comparator switches, its
-        mean unless given.
+        mean unless given. With calm the search's shift is taken off it, and a given offset is
+        then the draw's own switching point less its own shift.
         """
-        offset = self.comparator_offset if offset is None else offset
+        reference = self.comparator_offset - (self.calm_shift if calm else 0.0)
+        offset = reference if offset is None else offset
         rate = self.rate(code)
         growing = rate > self.silent_rate
-        threshold = numpy.exp(self._follow(self._threshold, rate) + self._follow(self._threshold_slope, rate)
-                              * (numpy.asarray(offset) - self.comparator_offset))
+        threshold = numpy.exp(self._follow(self._threshold[calm], rate)
+                              + self._follow(self._threshold_slope[calm], rate) * (numpy.asarray(offset) - reference))
         threshold = numpy.where(growing, threshold, numpy.inf)
         kick = numpy.exp(self._follow(self._kick, rate))
         signal = numpy.exp(self._follow(self._signal, rate))
         noise_start = numpy.exp(self._follow(self._noise[noise], rate))
         return threshold, kick, signal, noise_start
 
-    def _start_terms(self, code, peak, offset, noise):
+    def _start_terms(self, code, peak, offset, noise, calm=False):
         """Threshold (0 where no window can fire), start amplitude around which the noise spreads, and the
         noise's sigma per quadrature."""
-        threshold, kick, signal, noise_start = self.window_terms(code, offset, noise)
+        threshold, kick, signal, noise_start = self.window_terms(code, offset, noise, calm)
         finite = numpy.isfinite(threshold)
         level = numpy.where(finite, threshold, 0.0)
         carrier = numpy.sqrt((signal * peak) ** 2 + kick ** 2)
         return finite, level, carrier, noise_start / math.sqrt(2.0)
 
-    def false_probability(self, code, offset=None, noise="source"):
+    def false_probability(self, code, offset=None, noise="source", calm=False):
         """A window without signal decides 1: Rician around the kick."""
-        finite, level, kick, sigma = self._start_terms(code, 0.0, offset, noise)
+        finite, level, kick, sigma = self._start_terms(code, 0.0, offset, noise, calm)
         return numpy.where(finite, rician_exceed(kick, sigma, level), 0.0)
 
     def hit_probability(self, code, peak, offset=None, noise="source"):
@@ -493,20 +472,20 @@ class Receiver:
         carrier = math.sqrt((float(signal) * peak) ** 2 + float(kick) ** 2)
         spread = float(noise_start) / math.sqrt(2.0)
         start = numpy.abs(carrier + spread * (rng.standard_normal(draws) + 1j * rng.standard_normal(draws)))
-        slope = float(self._follow(self._threshold_slope, self.rate(code)))
+        slope = float(self._follow(self._threshold_slope[False], self.rate(code)))
         drawn = self.comparator_offset + numpy.log(start / float(threshold)) / slope
         return numpy.quantile(drawn, quantiles)
 
-    def calibration(self, noise="source", windows=DECISION_WINDOWS, steps=TRIAL_STEPS):
-        """Exact landing distribution at the comparator's mean offset with no mismatch, and the median result."""
+    def calibration(self, noise="source", search=SEARCH):
+        """Exact landing distribution with CALM's mean shift and no mismatch, and the median result."""
         cache = {}
 
         def p_cross(code):
             if code not in cache:
-                cache[code] = float(self.false_probability(code, noise=noise))
+                cache[code] = float(self.false_probability(code, noise=noise, calm=True))
             return cache[code]
 
-        landing = landing_distribution(p_cross, windows, steps)
+        landing = landing_distribution(p_cross, search)
         median_landing = median_code(landing)
         final, error = back_off(median_landing)
         return landing, median_landing, final, error
@@ -553,26 +532,24 @@ class Receiver:
             current += bits[bit][:, None] * ((codes >> bit) & 1)[None, :]
         return current - TAIL_BASE
 
-    def calibration_yield(self, draws=10000, seed=20261220, noise="source", windows=DECISION_WINDOWS,
-                          steps=TRIAL_STEPS, binary=False, level_dbm=-70.0, shift=BACKOFF_SHIFT):
+    def calibration_yield(self, draws=10000, seed=20261220, noise="source", search=SEARCH, level_dbm=-70.0,
+                          shift=BACKOFF_SHIFT, base=BACKOFF_BASE):
         """Share of draws whose calibrated code gives under 1 % false and 1 % missed windows.
 
-        Every draw has its own comparator offset, DAC unit mismatch and window noise.
+        Every draw has its own comparator offset, CALM shift, DAC unit mismatch and window noise.
         Returns the yield in percent and every draw's landing code.
         """
         rng = numpy.random.default_rng(seed)
         effective = self.draw_codes(rng, draws)
         offset = self.comparator_offset + self.comparator_sigma * rng.standard_normal(draws)
+        calm_offset = offset - (self.calm_shift + self.calm_sigma * rng.standard_normal(draws))
         rows = numpy.arange(draws)
 
         def p_cross(trial):
-            return self.false_probability(effective[rows, trial], offset, noise)
+            return self.false_probability(effective[rows, trial], calm_offset, noise, calm=True)
 
-        if binary:
-            landing = sampled_binary_search(p_cross, draws, rng, windows)
-        else:
-            landing = sampled_search(p_cross, draws, rng, windows, steps)
-        final, error = sampled_back_off(landing, shift)
+        landing = sampled_search(p_cross, draws, rng, search)
+        final, error = sampled_back_off(landing, shift, base)
         code = effective[rows, final]
         peak = dbm_to_peak(level_dbm)
         passed = ((self.false_probability(code, offset, noise) < FALSE_LIMIT)
@@ -607,25 +584,30 @@ def noise_start_rms(kernel_time, kernel, carrier_offset, signal_start, frequency
     return math.sqrt(2.0 * numpy.trapezoid(density * (gain * shape) ** 2, frequency_offset)), gain, response
 
 
+# searches that the sizing compares, each with its back-off
 SEARCHES = {
-    "overlapping 1,1,1,2,2,2,2,3": {"windows": DECISION_WINDOWS, "steps": TRIAL_STEPS},
-    "binary 1,1,2,2,3,4": {"windows": BINARY_WINDOWS, "binary": True},
-    "overlapping 1,1,1,1,2,2,3,3": {"windows": (1, 1, 1, 1, 2, 2, 3, 3), "steps": (16, 8, 4, 2, 1, 1, 1)},
-    "overlapping 1,1,2,2,2,2,2,2": {"windows": (1, 1, 2, 2, 2, 2, 2, 2), "steps": (16, 8, 4, 2, 2, 1, 1)},
-    "overlapping 1,1,1,2,2,2,2,3, a 16th back-off": {"windows": DECISION_WINDOWS, "steps": TRIAL_STEPS, "shift": 4},
+    "product": {"search": SEARCH},
+    "majority of 3 from the fourth decision, no down-only steps": {
+        "search": ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2), (3, 2, 2, 2), (3, 2, 1, 1),
+                   (3, 2, 1, 1), (1, 1, 0, 1))},
+    "single windows then majorities of 5": {
+        "search": ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2), (5, 3, 1, 1), (5, 3, 0, 1))},
+    "product, a 32nd back-off": {"search": SEARCH, "shift": 5},
+    "product, an 8th back-off": {"search": SEARCH, "shift": 3},
 }
 
 
 def search_windows(search):
-    return sum(search["windows"])
+    return sum(count for count, _, _, _ in search["search"])
 
 
 def sar_sizing(receiver, draws=10000, crossings=(None, 15.5, 31.5, 47.5)):
     """Landing spread and calibration yield of each search, at the corner's own crossing code and
     with the noise's crossing code moved just below 16, 32 and 48.
 
-    The crossing code is where a window crosses half the time; moving it shifts the corner's curve of
-    false windows against code without changing its steepness. Returns printable lines.
+    The crossing code is where a search window, with CALM's shift, crosses half the time; moving it
+    shifts the corner's curve of false windows against code without changing its steepness.
+    Returns printable lines.
     """
     natural = _half_crossing(receiver)
     lines = ["sizing: the corner's own crossing code is %.2f" % natural]
@@ -633,36 +615,31 @@ def sar_sizing(receiver, draws=10000, crossings=(None, 15.5, 31.5, 47.5)):
     for crossing in crossings:
         receiver.shift = 0.0 if crossing is None else natural - crossing
         try:
-            for name, search in SEARCHES.items():
+            for name, entry in SEARCHES.items():
                 cache = {}
 
                 def p_cross(code):
                     if code not in cache:
-                        cache[code] = float(receiver.false_probability(code))
+                        cache[code] = float(receiver.false_probability(code, calm=True))
                     return cache[code]
 
-                if search.get("binary"):
-                    landing = binary_landing_distribution(p_cross, search["windows"])
-                else:
-                    landing = landing_distribution(p_cross, search["windows"], search["steps"])
+                landing = landing_distribution(p_cross, entry["search"])
                 codes = numpy.array(sorted(landing))
                 weights = numpy.array([landing[code] for code in codes])
                 mean = float(numpy.sum(codes * weights))
                 spread = math.sqrt(float(numpy.sum(weights * (codes - mean) ** 2)))
-                shift = search.get("shift", BACKOFF_SHIFT)
+                shift = entry.get("shift", BACKOFF_SHIFT)
                 passing = 0.0
                 for code, weight in zip(codes, weights):
                     final, error = back_off(int(code), shift)
                     if (not error and receiver.false_probability(final) < FALSE_LIMIT
                             and receiver.miss_probability(final, peak) < MISS_LIMIT):
                         passing += weight
-                yield_pct, _ = receiver.calibration_yield(draws=draws, windows=search["windows"],
-                                                          steps=search.get("steps", TRIAL_STEPS),
-                                                          binary=bool(search.get("binary")), shift=shift)
+                yield_pct, _ = receiver.calibration_yield(draws=draws, search=entry["search"], shift=shift)
                 lines.append("sizing: crossing %s, %s (%d windows): landing mean %.2f, sd %.2f, "
                              "nominal pass %.2f %%, yield %.2f %%"
                              % ("%.2f" % (natural if crossing is None else crossing), name,
-                                search_windows(search), mean, spread, 100 * passing, yield_pct))
+                                search_windows(entry), mean, spread, 100 * passing, yield_pct))
         finally:
             receiver.shift = 0.0
     return lines
@@ -671,11 +648,11 @@ def sar_sizing(receiver, draws=10000, crossings=(None, 15.5, 31.5, 47.5)):
 def _half_crossing(receiver):
     """Fractional code at which a noise window crosses half the time."""
     low, high = 0.0, float(LAST_CODE)
-    if receiver.false_probability(high) < 0.5:
+    if receiver.false_probability(high, calm=True) < 0.5:
         raise ModelError("noise windows cross less than half the time even at code 63")
     for _ in range(50):
         middle = 0.5 * (low + high)
-        if receiver.false_probability(middle) < 0.5:
+        if receiver.false_probability(middle, calm=True) < 0.5:
             low = middle
         else:
             high = middle

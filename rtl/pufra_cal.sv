@@ -3,18 +3,17 @@
 // Calibration and reception logic of Pufra. A 4-bit counter of the 32 MHz
 // clock makes the 2 MHz quench, and each quench period is one window with one
 // comparator decision. After enable we search the tail code with 8 up/down
-// decisions over 14 windows, back the result off by about a 32nd of its tail
-// current and raise done. From then on the slicer frames bits of four windows
-// from each start bit and votes each bit from its windows.
+// decisions over 14 windows while CALM holds the comparator's zero later, back
+// the result off by about a 16th of its code and raise done. From then on the
+// slicer frames bits of four windows from each start bit and votes each bit.
 module pufra_cal #(
     parameter int CODE_MIN = 14,
     parameter int CODE_MAX = 58,
-    // Tail current of code 0 in LSBs (90 uA over 22 uA), and the back-off as a
-    // right shift: the code drops by (code + TAIL_BASE) / 32, rounded to nearest
-    // with halves up, so code 28 goes to 27 and code 63 to 61. A sixteenth took
-    // the -70 dBm windows at ss_hot down onto the comparator's threshold.
-    parameter int TAIL_BASE = 4,
-    parameter int BACKOFF_SHIFT = 5
+    // The back-off as a right shift: the code drops by (code + BACKOFF_BASE) /
+    // 2^BACKOFF_SHIFT, rounded to nearest with halves up, so code 23 goes to 22
+    // and code 56 to 52.
+    parameter int BACKOFF_BASE = 0,
+    parameter int BACKOFF_SHIFT = 4
 ) (
     input  logic       clk,
     input  logic       en,
@@ -23,6 +22,7 @@ module pufra_cal #(
     output logic       q,
     output logic       rst,
     output logic       strobe,
+    output logic       calm,
     output logic       data,
     output logic       dvalid,
     output logic       done,
@@ -71,47 +71,65 @@ module pufra_cal #(
     end
 
   // Search schedule. Icarus takes no array parameters, so each table is a flat
-  // vector with the first decision in its top field. After decision k the
-  // trial code moves down by STEPS[k] if any of its windows crossed, up if
-  // none did, and later steps can undo an early decision that went too high.
+  // vector with the first decision in its top field. A decision is crossed when
+  // at least NEEDED of its windows decided 1, and the trial code then moves
+  // down by its DOWN step, otherwise up by its UP step. The first decisions
+  // bisect on single windows, the later ones take a majority of three where a
+  // close call matters, and the last two only step down.
   localparam int DECISIONS = 8;
-  localparam int WINDOW_BITS = 3;
+  localparam int WINDOW_BITS = 2;
   localparam int STEP_BITS = 6;
   localparam logic [WINDOW_BITS*DECISIONS-1:0] DECISION_WINDOWS =
-      {3'd1, 3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3};
-  localparam logic [STEP_BITS*(DECISIONS-1)-1:0] STEPS =
-      {6'd16, 6'd8, 6'd4, 6'd2, 6'd2, 6'd1, 6'd1};
+      {2'd1, 2'd1, 2'd1, 2'd1, 2'd3, 2'd3, 2'd3, 2'd1};
+  localparam logic [WINDOW_BITS*DECISIONS-1:0] NEEDED =
+      {2'd1, 2'd1, 2'd1, 2'd1, 2'd2, 2'd2, 2'd2, 2'd1};
+  localparam logic [STEP_BITS*DECISIONS-1:0] UP =
+      {6'd16, 6'd8, 6'd4, 6'd2, 6'd2, 6'd1, 6'd0, 6'd0};
+  localparam logic [STEP_BITS*DECISIONS-1:0] DOWN =
+      {6'd16, 6'd8, 6'd4, 6'd2, 6'd2, 6'd1, 6'd1, 6'd1};
   localparam logic [5:0] START_CODE = 6'd32;
 
   logic [2:0]             decision;
   logic [WINDOW_BITS-1:0] decision_window;
   logic [WINDOW_BITS-1:0] last_window;
-  logic [STEP_BITS-1:0]   step;
+  logic [WINDOW_BITS-1:0] needed;
+  logic [WINDOW_BITS-1:0] ones;
+  logic [STEP_BITS-1:0]   step_up;
+  logic [STEP_BITS-1:0]   step_down;
   logic                   last_decision;
-  logic                   crossed;
   logic                   searching;
 
-  assign last_decision = decision == 3'(DECISIONS - 1);
-  assign last_window   = DECISION_WINDOWS[WINDOW_BITS*(DECISIONS-1-int'(decision)) +: WINDOW_BITS] - 1'b1;
-  assign step          = last_decision ? '0 : STEPS[STEP_BITS*(DECISIONS-2-int'(decision)) +: STEP_BITS];
+  localparam int FIELD = DECISIONS - 1;
+
+  assign last_decision = decision == 3'(FIELD);
+  assign last_window   = DECISION_WINDOWS[WINDOW_BITS*(FIELD-int'(decision)) +: WINDOW_BITS] - 1'b1;
+  assign needed        = NEEDED[WINDOW_BITS*(FIELD-int'(decision)) +: WINDOW_BITS];
+  assign step_up       = UP[STEP_BITS*(FIELD-int'(decision)) +: STEP_BITS];
+  assign step_down     = DOWN[STEP_BITS*(FIELD-int'(decision)) +: STEP_BITS];
+
+  // CALM is the search flag itself, a register, so it falls with the last
+  // decision while Q is low and every window after it is received unshifted.
+  assign calm = searching;
 
   // next trial code, clamped to 0..63
-  logic       crossed_now;
-  logic [6:0] raised;
-  logic [5:0] stepped;
+  logic [WINDOW_BITS-1:0] ones_now;
+  logic                   crossed_now;
+  logic [6:0]             raised;
+  logic [5:0]             stepped;
 
-  assign crossed_now = crossed | dec;
-  assign raised      = {1'b0, code} + 7'(step);
-  assign stepped     = crossed_now ? (code < step ? 6'd0 : code - step)
+  assign ones_now    = ones + WINDOW_BITS'(dec);
+  assign crossed_now = ones_now >= needed;
+  assign raised      = {1'b0, code} + 7'(step_up);
+  assign stepped     = crossed_now ? (code < step_down ? 6'd0 : code - step_down)
                                    : (raised > 7'd63 ? 6'd63 : raised[5:0]);
 
-  // The last trial code is the first one above the result if it crossed.
+  // the result is the code after the last step
   logic [5:0] resolved;
 
-  assign resolved = crossed_now && code != 6'd0 ? code - 6'd1 : code;
+  assign resolved = stepped;
 
   // back-off and plausibility
-  logic [7:0] tail_rounded;
+  logic [7:0] rounded;
   logic [7:0] margin;
   logic       underflow;
   logic [5:0] backed;
@@ -120,8 +138,8 @@ module pufra_cal #(
   logic [5:0] final_code;
   logic       final_error;
 
-  assign tail_rounded = {2'b00, resolved} + 8'(TAIL_BASE + (1 << (BACKOFF_SHIFT - 1)));
-  assign margin       = tail_rounded >> BACKOFF_SHIFT;
+  assign rounded      = {2'b00, resolved} + 8'(BACKOFF_BASE + (1 << (BACKOFF_SHIFT - 1)));
+  assign margin       = rounded >> BACKOFF_SHIFT;
   assign underflow    = margin > {2'b00, resolved};
   assign backed       = underflow ? 6'd0 : resolved - margin[5:0];
   assign too_low      = {2'b00, backed} < 8'(CODE_MIN);
@@ -136,7 +154,7 @@ module pufra_cal #(
       code            <= START_CODE;
       decision        <= 3'd0;
       decision_window <= '0;
-      crossed         <= 1'b0;
+      ones            <= '0;
       searching       <= 1'b1;
       search_error    <= 1'b0;
       done            <= 1'b0;
@@ -145,12 +163,12 @@ module pufra_cal #(
       if (decide && searching) begin
         if (decision_window != last_window) begin
           decision_window <= decision_window + 1'b1;
-          crossed         <= crossed_now;
+          ones            <= ones_now;
         end else if (!last_decision) begin
           code            <= stepped;
           decision        <= decision + 3'd1;
           decision_window <= '0;
-          crossed         <= 1'b0;
+          ones            <= '0;
         end else begin
           code         <= final_code;
           search_error <= final_error;

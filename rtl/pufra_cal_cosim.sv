@@ -4,7 +4,7 @@
 //
 // ngspice gives the first node of an instance's bus to the vector's MSB, so
 // an instance lists its nodes from the top bit down:
-//   a_cal [en dec clk] [calerr done dvalid data strobe rst q code5 code4 code3 code2 code1 code0] cal
+//   a_cal [en dec clk] [calm calerr done dvalid data strobe rst q code5 code4 code3 code2 code1 code0] cal
 //   .model cal d_cosim simulation="ivlng" sim_args=["build/rtl/pufra_cal.vvp"]
 //
 // | Bit       | Signal    |
@@ -12,6 +12,7 @@
 // | din[2]    | en        |
 // | din[1]    | dec       |
 // | din[0]    | clk       |
+// | dout[13]  | calm      |
 // | dout[12]  | calerr    |
 // | dout[11]  | done      |
 // | dout[10]  | dvalid    |
@@ -22,7 +23,7 @@
 // | dout[5:0] | code[5:0] |
 module pufra_cal_cosim (
     input  wire [2:0]  din,
-    output wire [12:0] dout
+    output wire [13:0] dout
 );
 
   pufra_cal cal (
@@ -33,6 +34,7 @@ module pufra_cal_cosim (
       .q     (dout[6]),
       .rst   (dout[7]),
       .strobe(dout[8]),
+      .calm  (dout[13]),
       .data  (dout[9]),
       .dvalid(dout[10]),
       .done  (dout[11]),

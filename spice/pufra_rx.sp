@@ -17,9 +17,9 @@ xenin EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_2
 
 * calibration logic in Icarus, one input and one output vector
 aindig [ENB DEC CLKB] [en_d dec_d clk_d] pufra_sample
-acal [en_d dec_d clk_d] [calerr_d done_d dvalid_d data_d strobe_d rst_d q_d code5_d code4_d code3_d code2_d code1_d code0_d] pufra_cal_logic
-aoutan [calerr_d done_d dvalid_d data_d strobe_d rst_d q_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [calerr_a done_a dvalid_a data_a strobe_a rst_a q_a code5_a code4_a code3_a code2_a code1_a code0_a] pufra_drive
+acal [en_d dec_d clk_d] [calm_d calerr_d done_d dvalid_d data_d strobe_d rst_d q_d code5_d code4_d code3_d code2_d code1_d code0_d] pufra_cal_logic
+aoutan [calm_d calerr_d done_d dvalid_d data_d strobe_d rst_d q_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [calm_a calerr_a done_a dvalid_a data_a strobe_a rst_a q_a code5_a code4_a code3_a code2_a code1_a code0_a] pufra_drive
 .model pufra_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pufra_cal.vvp"]
 .model pufra_sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model pufra_drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
@@ -30,6 +30,7 @@ xbdone done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 xbdvalid dvalid_a VSS VSS VDD VDD DVALID sky130_fd_sc_hd__buf_2
 xbdata data_a VSS VSS VDD VDD DATA sky130_fd_sc_hd__buf_2
 xbstrobe strobe_a VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
+xbcalm calm_a VSS VSS VDD VDD CALM sky130_fd_sc_hd__buf_2
 xbrst rst_a VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
 xbq q_a VSS VSS VDD VDD Q sky130_fd_sc_hd__buf_2
 xbcode5 code5_a VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_2

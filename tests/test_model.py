@@ -66,7 +66,7 @@ def test_code_terms_trigger_and_threshold():
     assert terms.rate_at(50e-9) > 0
 
 
-def two_code_receiver(offset, noise=50e-6):
+def two_code_receiver(offset, noise=50e-6, calm_shift=0.0):
     terms = []
     for code, rate in ((30, 4e8), (40, 6e8)):
         profile = model.GrowthProfile([-5e-9, 0.0, 30e-9], [1.8, 0.0, rate * 30e-9], rate, 3.6e8)
@@ -74,7 +74,23 @@ def two_code_receiver(offset, noise=50e-6):
                                      [5e-9, 25e-9], [10e-9, 12e-9], 10e6, 50e-9))
     rates = numpy.linspace(0.0, 6.3e8, model.LAST_CODE + 1)
     rates[30], rates[40] = 3e8, 5e8
-    return model.Receiver(terms, rates, comparator_offset=offset), terms
+    return model.Receiver(terms, rates, comparator_offset=offset, calm_shift=calm_shift), terms
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 7e-3])
+def test_calm_moves_the_switching_point_later(offset):
+    receiver, terms = two_code_receiver(offset, calm_shift=20e-3)
+    # 20 mV of margin at 10 mV/ns is 2 ns of trigger time later
+    expected = float(terms[0].threshold_start(50e-9 - offset / 10e6 + 2e-9))
+    assert float(receiver.window_terms(30, calm=True)[0]) == pytest.approx(expected, rel=1e-3)
+    assert float(receiver.window_terms(30)[0]) == pytest.approx(
+        float(terms[0].threshold_start(50e-9 - offset / 10e6)), rel=1e-3)
+    assert receiver.false_probability(30, calm=True) > receiver.false_probability(30)
+    # a draw whose own shift is larger crosses more often
+    assert (receiver.false_probability(30, offset - 21e-3, calm=True)
+            > receiver.false_probability(30, offset - 19e-3, calm=True))
+    plain, _ = two_code_receiver(offset)
+    assert float(plain.false_probability(30, calm=True)) == pytest.approx(float(plain.false_probability(30)))
 
 
 @pytest.mark.parametrize("offset", [-4e-3, 7e-3])
@@ -201,17 +217,13 @@ def test_search_on_a_deterministic_threshold(crossing):
         return 1.0 if code >= crossing else 0.0
 
     assert model.landing_distribution(p_cross) == {crossing - 1: 1.0}
-    assert model.binary_landing_distribution(p_cross) == {crossing - 1: 1.0}
     rng = numpy.random.default_rng(1)
     assert set(model.sampled_search(lambda codes: (codes >= crossing).astype(float), 50, rng)) == {crossing - 1}
-    assert set(model.sampled_binary_search(lambda codes: (codes >= crossing).astype(float), 50, rng)) == {crossing - 1}
 
 
 def test_search_never_and_always_crossed():
     assert model.landing_distribution(lambda code: 0.0) == {63: 1.0}
     assert model.landing_distribution(lambda code: 1.0) == {0: 1.0}
-    assert model.binary_landing_distribution(lambda code: 0.0) == {63: 1.0}
-    assert model.binary_landing_distribution(lambda code: 1.0) == {0: 1.0}
     assert model.back_off(63)[1] and model.back_off(0)[1]
 
 
@@ -229,28 +241,40 @@ class CountingRandom:
 def test_search_counts_its_windows():
     rng = CountingRandom()
     model.sampled_search(lambda codes: numpy.zeros(len(codes)), 4, rng)
-    assert rng.counts == [1, 1, 1, 2, 2, 2, 2, 3]
-    rng = CountingRandom()
-    model.sampled_binary_search(lambda codes: numpy.zeros(len(codes)), 4, rng)
-    assert rng.counts == [1, 1, 2, 2, 3, 4]
+    assert rng.counts == [1, 1, 1, 1, 3, 3, 3, 1]
 
 
-def test_search_steps_down_on_a_crossing_and_up_otherwise():
-    # crossed at 32 and 24, not at 16 and 20: the trials go 32, 16, 24, 20, 22, ...
-    visited = []
+@pytest.mark.parametrize("p, count, needed, expected", [
+    (0.5, 3, 2, 0.5), (0.2, 3, 2, 0.104), (0.8, 3, 2, 0.896), (0.2, 1, 1, 0.2), (0.2, 2, 1, 0.36)])
+def test_decision_probability(p, count, needed, expected):
+    assert model.decision_probability(p, count, needed) == pytest.approx(expected, abs=1e-12)
 
-    def p_cross(code):
-        visited.append(code)
-        return 1.0 if code >= 21 else 0.0
 
-    assert model.landing_distribution(p_cross) == {20: 1.0}
-    assert visited == [32, 16, 24, 20, 22, 20, 21, 20]
+def test_a_majority_needs_two_windows_of_three():
+    # Windows cross for sure from code 31 up and half the time at 30, where the three windows of
+    # the fifth decision get the scripted ones: 32, 16, 24, 28, then 30 thrice.
+    def p_cross(codes):
+        return numpy.where(codes >= 31, 1.0, numpy.where(codes == 30, 0.5, 0.0))
+
+    def landing(ones):
+        class Script:
+            def random(self, shape):
+                draws = numpy.full(shape, 0.75)
+                if shape[0] == 3:
+                    draws[:ones] = 0.0
+                return draws
+        return int(model.sampled_search(p_cross, 1, Script())[0])
+
+    # one of three: up to 32, down-only steps to 31 and 30
+    assert landing(1) == 30
+    # two of three: down to 28, then up to 29 and held there
+    assert landing(2) == 29
 
 
 @pytest.mark.parametrize("landing, final, error", [
-    (28, 27, False), (27, 26, False), (11, 14, True), (13, 14, True), (14, 14, True), (15, 14, False),
-    (16, 15, False), (43, 42, False), (44, 42, False), (46, 44, False), (60, 58, False), (61, 58, True),
-    (62, 58, True), (63, 58, True), (0, 14, True)])
+    (28, 26, False), (27, 25, False), (11, 14, True), (13, 14, True), (14, 14, True), (15, 14, False),
+    (16, 15, False), (23, 22, False), (24, 22, False), (43, 40, False), (44, 41, False), (46, 43, False),
+    (60, 56, False), (62, 58, False), (63, 58, True), (0, 14, True)])
 def test_back_off(landing, final, error):
     assert model.back_off(landing) == (final, error)
     sampled_final, sampled_error = model.sampled_back_off(numpy.array([landing]))

@@ -13,16 +13,18 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "pufra
 
 CODE_MIN = 14
 CODE_MAX = 58
-DECISION_WINDOWS = [1, 1, 1, 2, 2, 2, 2, 3]
-STEPS = [16, 8, 4, 2, 2, 1, 1]
+DECISION_WINDOWS = [1, 1, 1, 1, 3, 3, 3, 1]
+NEEDED = [1, 1, 1, 1, 2, 2, 2, 1]
+UP = [16, 8, 4, 2, 2, 1, 0, 0]
+DOWN = [16, 8, 4, 2, 2, 1, 1, 1]
 
 VERDICT = re.compile(r"^VERDICT (PASS|FAIL) failures=(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def expected_code(sar):
-    """Back-off by (sar + 4) / 32 rounded to nearest, then clamp; returns (code, calerr)."""
-    margin = (sar + 4 + 16) // 32
+    """Back-off by sar / 16 rounded to nearest, then clamp; returns (code, calerr)."""
+    margin = (sar + 8) // 16
     if margin > sar:
         return CODE_MIN, True
     code = sar - margin
@@ -34,14 +36,13 @@ def expected_search(crosses):
     """Up/down search; crosses(code) decides one window. Returns (trial code of each window, result)."""
     trial = 32
     codes = []
-    for index, count in enumerate(DECISION_WINDOWS):
-        crossed = False
+    for count, needed, up, down in zip(DECISION_WINDOWS, NEEDED, UP, DOWN):
+        ones = 0
         for _ in range(count):
             codes.append(trial)
-            crossed |= bool(crosses(trial))
-        if index < len(STEPS):
-            trial = max(trial - STEPS[index], 0) if crossed else min(trial + STEPS[index], 63)
-    return codes, max(trial - 1, 0) if crossed else trial
+            ones += bool(crosses(trial))
+        trial = max(trial - down, 0) if ones >= needed else min(trial + up, 63)
+    return codes, trial
 
 
 def expected_sar(windows):
@@ -148,8 +149,8 @@ def check_calibration(figures, sar):
 # expected codes of the reference itself
 @pytest.mark.parametrize(
     "sar, code, calerr",
-    [(37, 36, False), (28, 27, False), (44, 42, False), (15, 14, False), (14, 14, True), (13, 14, True),
-     (62, 58, True), (63, 58, True), (0, 14, True), (1, 14, True), (58, 56, False)],
+    [(37, 35, False), (28, 26, False), (44, 41, False), (15, 14, False), (14, 14, True), (13, 14, True),
+     (62, 58, False), (63, 58, True), (0, 14, True), (1, 14, True), (58, 54, False), (23, 22, False)],
 )
 def test_expected_code(sar, code, calerr):
     assert expected_code(sar) == (code, calerr)
@@ -201,10 +202,10 @@ def test_frames(bench, edge_policy, edge_offset, seed):
     assert figures["received"] == first + second
 
 
-# Scripted decisions: each multi-window decision crosses in one window only,
+# Scripted decisions: majority decisions with one and with two windows decided 1,
 # then noise that must not open a frame (1 0, 1 1 0 0), every 4-window pattern
 # once, and a start with its last window decided 0.
-CALIBRATION_SCRIPT = "0" "1" "0" "10" "01" "10" "01" "010"
+CALIBRATION_SCRIPT = "0" "1" "0" "1" "100" "011" "010" "1"
 RECEPTION_SCRIPT = (
     "0000" "1001" "000" "1010" "00" "1100" "0"
     "1111" + "".join(f"{value:04b}" for value in range(8)) + "00000"
@@ -215,7 +216,7 @@ RECEPTION_SCRIPT = (
 def run_script(bench, reception):
     figures = run_case(bench, "case=script", f"windows={CALIBRATION_SCRIPT + reception}")
     sar = expected_sar([int(c) for c in CALIBRATION_SCRIPT])
-    assert sar == 37
+    assert sar == 42
     check_calibration(figures, sar)
     return figures
 
@@ -272,7 +273,7 @@ def test_expected_bits():
 
 def test_expected_search():
     codes, result = expected_search(lambda code: code > 20)
-    assert codes == [32, 16, 24, 20, 20, 22, 22, 20, 20, 21, 21, 20, 20, 20]
+    assert codes == [32, 16, 24, 20, 22, 22, 22, 20, 20, 20, 21, 21, 21, 20]
     assert result == 20
     assert expected_search(lambda code: code > 63)[1] == 63
     assert expected_search(lambda code: True)[1] == 0
@@ -281,11 +282,15 @@ def test_expected_search():
 def test_expected_sar():
     assert expected_sar([0] * 14) == 63
     assert expected_sar([1] * 14) == 0
-    assert expected_sar([int(c) for c in CALIBRATION_SCRIPT]) == 37
+    assert expected_sar([int(c) for c in CALIBRATION_SCRIPT]) == 42
 
     # a false crossing at the first decision is undone by the later steps
-    assert expected_sar([1] + [0] * 13) == 34
-    assert expected_sar([0, 1] + [0] * 12) == 50
+    assert expected_sar([1] + [0] * 13) == 33
+    assert expected_sar([0, 1] + [0] * 12) == 49
+
+    # one window of three is not a majority, two are
+    assert expected_sar([0, 0, 0, 0] + [1, 0, 0] + [0] * 7) == 63
+    assert expected_sar([1, 1, 1, 1] + [1, 1, 0] + [1] * 7) == 0
 
 
 # parser

@@ -15,13 +15,16 @@ module pufra_cal_bench;
 
   // search schedule
   localparam int DECISIONS = 8;
-  int decision_windows[DECISIONS] = '{1, 1, 1, 2, 2, 2, 2, 3};
-  int steps[DECISIONS-1] = '{16, 8, 4, 2, 2, 1, 1};
+  int decision_windows[DECISIONS] = '{1, 1, 1, 1, 3, 3, 3, 1};
+  int needed[DECISIONS] = '{1, 1, 1, 1, 2, 2, 2, 1};
+  int steps_up[DECISIONS] = '{16, 8, 4, 2, 2, 1, 0, 0};
+  int steps_down[DECISIONS] = '{16, 8, 4, 2, 2, 1, 1, 1};
   int search_windows;
 
   // landing cases
   localparam int LANDING_RUNS = 400;
-  real slopes[3] = '{0.35, 0.7, 1.2};
+  // nepers of start per code, about those of ss_hot, tt and ff_cold
+  real slopes[3] = '{0.25, 0.6, 1.1};
   real crossing_codes[7] = '{15.7, 31.7, 47.7, 17.3, 28.3, 42.3, 50.2};
 
   logic clk = 1'b0;
@@ -32,7 +35,7 @@ module pufra_cal_bench;
 
   // devices under test
   wire [5:0] code;
-  wire q, rst, strobe, data, dvalid, done, calerr;
+  wire q, rst, strobe, calm, data, dvalid, done, calerr;
 
   pufra_cal dut (
       .clk,
@@ -42,21 +45,23 @@ module pufra_cal_bench;
       .q,
       .rst,
       .strobe,
+      .calm,
       .data,
       .dvalid,
       .done,
       .calerr
   );
 
-  // The product's back-off never underflows and its range hides R = 0 and
-  // R = 63 behind the range checks, so two variants with an open range get
-  // the same decisions: one with the product's back-off and one whose
-  // back-off underflows for R of 1 to 5.
+  // The product's back-off never underflows, and its range hides R = 0 and
+  // R = 63 behind the range checks and never clamps a lower R at the top, so
+  // two variants get the same decisions: one with the product's back-off and
+  // an open range, and one whose back-off underflows for R of 1 to 5 and whose
+  // top clamps R = 62.
   localparam int VARIANTS = 3;
   int code_min[VARIANTS] = '{14, 0, 0};
-  int code_max[VARIANTS] = '{58, 63, 63};
-  int tail_base[VARIANTS] = '{4, 4, 40};
-  int backoff_shift[VARIANTS] = '{5, 5, 3};
+  int code_max[VARIANTS] = '{58, 63, 48};
+  int backoff_base[VARIANTS] = '{0, 0, 40};
+  int backoff_shift[VARIANTS] = '{4, 4, 3};
   string variant_names[VARIANTS] = '{"product", "open range", "steep"};
 
   wire [5:0] open_code, steep_code;
@@ -73,6 +78,7 @@ module pufra_cal_bench;
       .q     (),
       .rst   (),
       .strobe(),
+      .calm  (),
       .data  (),
       .dvalid(),
       .done  (open_done),
@@ -81,8 +87,8 @@ module pufra_cal_bench;
 
   pufra_cal #(
       .CODE_MIN(0),
-      .CODE_MAX(63),
-      .TAIL_BASE(40),
+      .CODE_MAX(48),
+      .BACKOFF_BASE(40),
       .BACKOFF_SHIFT(3)
   ) steep (
       .clk,
@@ -92,6 +98,7 @@ module pufra_cal_bench;
       .q     (),
       .rst   (),
       .strobe(),
+      .calm  (),
       .data  (),
       .dvalid(),
       .done  (steep_done),
@@ -123,10 +130,11 @@ module pufra_cal_bench;
     GROUP_QUENCH,
     GROUP_FRAMES,
     GROUP_ENABLE,
+    GROUP_CALM,
     GROUPS
   } group_t;
 
-  string group_names[GROUPS] = '{"search", "backoff", "landing", "timing", "quench", "frames", "enable"};
+  string group_names[GROUPS] = '{"search", "backoff", "landing", "timing", "quench", "frames", "enable", "calm"};
   int group_checks[GROUPS];
   int group_failures[GROUPS];
   int failures = 0;
@@ -293,6 +301,18 @@ module pufra_cal_bench;
   always @(posedge rst)
     if (en) check(GROUP_QUENCH, near($realtime - rst_fall, 12 * CLOCK_PERIOD), "rst is not low for 12 clocks");
 
+  // CALM holds through every search window and falls once, before done
+  int calm_falls = 0;
+
+  always @(negedge calm) if (en) calm_falls++;
+
+  always @(posedge strobe)
+    if (en) check(GROUP_CALM, calm === !done, $sformatf("calm %b at a strobe with done %b", calm, done));
+
+  always @(posedge done)
+    if (en) check(GROUP_CALM, calm === 1'b0 && calm_falls == 1,
+                  $sformatf("calm %b and %0d falls at done", calm, calm_falls));
+
   // received bits, with the window each one was voted in
   localparam int MAX_BITS = 64;
   logic received[MAX_BITS];
@@ -311,22 +331,20 @@ module pufra_cal_bench;
   int expected_trial[MAX_WINDOWS];
 
   function automatic int reference_search();
-    int trial, window, crossed;
+    int trial, window, ones;
     trial = 32;
     window = 0;
     for (int k = 0; k < DECISIONS; k++) begin
-      crossed = 0;
+      ones = 0;
       for (int i = 0; i < decision_windows[k]; i++) begin
         expected_trial[window] = trial;
-        if (window_decision[window] === 1'b1) crossed = 1;
+        if (window_decision[window] === 1'b1) ones++;
         window++;
       end
-      if (k < DECISIONS - 1) begin
-        if (crossed) trial = trial > steps[k] ? trial - steps[k] : 0;
-        else trial = trial + steps[k] < 63 ? trial + steps[k] : 63;
-      end
+      if (ones >= needed[k]) trial = trial > steps_down[k] ? trial - steps_down[k] : 0;
+      else trial = trial + steps_up[k] < 63 ? trial + steps_up[k] : 63;
     end
-    return crossed && trial > 0 ? trial - 1 : trial;
+    return trial;
   endfunction
 
   localparam int CAUSE_ZERO = 1, CAUSE_TOP = 2, CAUSE_UNDERFLOW = 4, CAUSE_BELOW = 8, CAUSE_ABOVE = 16;
@@ -336,7 +354,7 @@ module pufra_cal_bench;
   task automatic reference_backoff(input int variant, input int result, output int expected_code,
                                   output bit expected_error);
     int margin, backed, causes;
-    margin = (result + tail_base[variant] + (1 << (backoff_shift[variant] - 1))) >> backoff_shift[variant];
+    margin = (result + backoff_base[variant] + (1 << (backoff_shift[variant] - 1))) >> backoff_shift[variant];
     causes = 0;
     if (result == 0) causes |= CAUSE_ZERO;
     if (result == 63) causes |= CAUSE_TOP;
@@ -363,7 +381,7 @@ module pufra_cal_bench;
   endtask
 
   task automatic check_reset_outputs(input group_t group, input string where);
-    check(group, code === 6'd32 && q === 1'b0 && rst === 1'b1 && strobe === 1'b0 && data === 1'b0
+    check(group, code === 6'd32 && q === 1'b0 && rst === 1'b1 && strobe === 1'b0 && calm === 1'b1 && data === 1'b0
                  && dvalid === 1'b0 && done === 1'b0 && calerr === 1'b0,
           $sformatf("outputs are not at reset %s", where));
     check(group, open_code === 6'd32 && open_done === 1'b0 && open_calerr === 1'b0
@@ -375,6 +393,7 @@ module pufra_cal_bench;
     @(posedge clk);
     #(offset);
     window_count = 0;
+    calm_falls = 0;
     first_q = -1.0;
     done_rise = -1.0;
     steady_moves = 0;
@@ -458,9 +477,9 @@ module pufra_cal_bench;
     share = 100.0 * landed / LANDING_RUNS;
     $display("landing g %0.2f c50 %0.1f: mean offset %0.2f code, spread %0.2f code, %0.1f %% within 2 codes of c50 - 1, %0d runs",
              slope, middle, mean, sigma, share, LANDING_RUNS);
-    check(GROUP_LANDING, mean >= -2.0 && mean <= 0.0, $sformatf("mean landing %0.2f off c50 %0.1f", mean, middle));
-    check(GROUP_LANDING, sigma <= 1.25, $sformatf("landing spread %0.2f at c50 %0.1f", sigma, middle));
-    check(GROUP_LANDING, share >= 90.0, $sformatf("only %0.1f %% landed near c50 %0.1f", share, middle));
+    check(GROUP_LANDING, mean >= -1.25 && mean <= -0.25, $sformatf("mean landing %0.2f off c50 %0.1f", mean, middle));
+    check(GROUP_LANDING, sigma <= 0.45 + 0.25 / slope, $sformatf("landing spread %0.2f at c50 %0.1f", sigma, middle));
+    check(GROUP_LANDING, share >= 85.0, $sformatf("only %0.1f %% landed near c50 %0.1f", share, middle));
   endtask
 
   // Frames off the window grid. The first window whose Q pulse reaches into

@@ -13,7 +13,7 @@ module pufra_cal_reset;
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
   wire [5:0] code;
-  wire q, rst, strobe, data, dvalid, done, calerr;
+  wire q, rst, strobe, calm, data, dvalid, done, calerr;
 
   pufra_cal dut (
       .clk,
@@ -23,6 +23,7 @@ module pufra_cal_reset;
       .q,
       .rst,
       .strobe,
+      .calm,
       .data,
       .dvalid,
       .done,
@@ -35,15 +36,15 @@ module pufra_cal_reset;
   int unknown_outputs = 0;
 
   task automatic sample();
-    logic [12:0] outputs;
+    logic [13:0] outputs;
     int unknown;
-    outputs = {calerr, done, dvalid, data, strobe, rst, q, code};
+    outputs = {calm, calerr, done, dvalid, data, strobe, rst, q, code};
     unknown = 0;
-    for (int i = 6; i < 13; i++) unknown += $isunknown(outputs[i]);
+    for (int i = 6; i < 14; i++) unknown += $isunknown(outputs[i]);
     unknown += $isunknown(code);
     if (unknown > 0 && unknown_outputs < SHOWN)
-      $display("unknown output at %0.3f ns: code %b q %b rst %b strobe %b data %b dvalid %b done %b calerr %b",
-               $realtime, code, q, rst, strobe, data, dvalid, done, calerr);
+      $display("unknown output at %0.3f ns: code %b q %b rst %b strobe %b calm %b data %b dvalid %b done %b calerr %b",
+               $realtime, code, q, rst, strobe, calm, data, dvalid, done, calerr);
     unknown_outputs += unknown;
     samples++;
   endtask

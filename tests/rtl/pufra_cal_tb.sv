@@ -7,12 +7,12 @@ module pufra_cal_tb;
   localparam real WINDOW = 500.0;
   localparam real BIT_PERIOD = 2000.0;
   localparam real TOLERANCE = 0.01;
-  localparam logic [12:0] RESET_OUTPUTS = 13'b0_0_0_0_0_1_0_100000;
+  localparam logic [13:0] RESET_OUTPUTS = 14'b1_0_0_0_0_0_1_0_100000;
 
   logic clk = 1'b0;
   logic en = 1'b0;
   logic dec = 1'bx;
-  wire [12:0] dout;
+  wire [13:0] dout;
 
   pufra_cal_cosim dut (
       .din ({en, dec, clk}),
@@ -27,6 +27,7 @@ module pufra_cal_tb;
   wire dvalid = dout[10];
   wire done = dout[11];
   wire calerr = dout[12];
+  wire calm = dout[13];
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
@@ -159,6 +160,10 @@ module pufra_cal_tb;
 
   always @(negedge strobe) #2 dec = 1'bx;
 
+  // CALM is high through every search window and low in every window after done
+  always @(posedge strobe)
+    if (en && calm !== !done) fail($sformatf("calm %b at a strobe with done %b", calm, done));
+
   // Outputs are known from the first clock edge on, in reset or not.
   int unknown_outputs = 0;
 
@@ -249,11 +254,12 @@ module pufra_cal_tb;
   endtask
 
   // Every window of a decision keeps its trial code, and the code moves
-  // between decisions unless it is held at 0 or 63.
+  // between the bisecting decisions unless it is held at 0 or 63. The last
+  // two decisions only step down.
   task automatic report_calibration();
     int windows[8], first, crossed, sar;
     string codes, decisions;
-    windows = '{1, 1, 1, 2, 2, 2, 2, 3};
+    windows = '{1, 1, 1, 1, 3, 3, 3, 1};
     $display("calibration_windows = %0d", calibration_windows);
     if (calibration_windows != 14) fail("calibration did not take 14 windows");
     codes = "";
@@ -268,13 +274,12 @@ module pufra_cal_tb;
     for (int k = 0; k < 8 && calibration_windows >= 14; k++) begin
       for (int i = first + 1; i < first + windows[k]; i++)
         if (window_codes[i] !== window_codes[first]) fail("trial code moved inside a decision");
-      if (k > 0 && window_codes[first] === window_codes[first-1]
+      if (k > 0 && k < 7 && window_codes[first] === window_codes[first-1]
           && window_codes[first] != 0 && window_codes[first] != 63)
         fail("trial code did not move between decisions");
       first += windows[k];
     end
-    crossed = 0;
-    for (int i = 11; i < 14; i++) if (window_decisions[i] === 1'b1) crossed = 1;
+    crossed = window_decisions[13] === 1'b1;
     sar = crossed && window_codes[13] != 0 ? window_codes[13] - 1 : window_codes[13];
     $display("sar_code = %0d", sar);
     $display("code = %0d", code);
