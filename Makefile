@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision convergence total-noise robustness sensitivity kick kick-mismatch baseband-mismatch plots logic flow model model-convergence sar-sizing crossed clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision decision-statistics convergence total-noise robustness sensitivity kick kick-mismatch baseband-mismatch plots logic flow model model-convergence sar-sizing crossed clean
 
 all: netlists rtl noise layout extraction
 
@@ -128,6 +128,12 @@ total-noise: all
 	-signoff sim benches/records.toml receiver --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at excess_db=15 \
 		-j 4 --out build/total_noise
 	$(PYTHON) doc/total_noise.py
+
+# The receiver at the slow corners with three noise realisations each, for the quiet windows decided 1 and the
+# bit errors. The post's log of each run gives both.
+decision-statistics: all
+	signoff sim benches/records.toml receiver --corner ss_cold,ss_hot --samples 0 --at noise_delay=0,1.1e-6,2.3e-6 \
+		-j 2 --out build/decision_statistics
 
 # kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
 KICK_CODES := tt:25 ss_cold:42 ss_hot:54 ff_cold:16

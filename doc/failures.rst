@@ -147,5 +147,8 @@ A false one just before a start bit
 A tie broken by the middle windows
    With the new start rule a noise window directly before a start bit whose edge window is decided 1 still frames the pattern one window early. Each bit then holds the last window of the bit before it, and an edge window decided as the old level makes a 2 to 2 tie. The two middle windows were then one old and one new window, so a bit rising from 0 to 1 read 0, in 7 of 12 such cases in the logic bench. A tie is now decided by the third window, which lies inside the bit whether the frame opened on the edge window, after it or one window early, and the logic bench counts those cases with the rest.
 
+A fixed shift in trigger time fits no two corners
+   The plan was to land the search where about half of the quiet windows fire with the comparator's zero moved about 3 ns later, and to receive with no code back-off. The model's terms from the sign-off run (replayed offline for every shift from 0 to 5 ns and many search tables) show that a shift in trigger time is worth twice as many nepers at ss_cold and ss_hot (growth at the trigger near 6.5e8 per second) as at tt and ff_cold (3.0 to 3.2e8). At ss_hot the -70 dBm windows miss once the threshold lies more than about 1.8 nepers over the landing point, while at tt quiet windows fire more than 0.3 % of the time until it lies about 1.1 nepers over it, so any single shift that keeps ss_hot receiving leaves tt with false windows, and the other way round. A back-off in codes is worth more nepers at the low codes of tt and ff_cold (0.6 and 1.1 a code) than at the high codes of the slow corners (0.24 to 0.28), which is the opposite trend, so the two together fit every corner. The search now lands with majority decisions, CALM moves the zero by a small fixed shift and the code backs off by a 16th, sized by the model's Monte Carlo (``doc/datasheet.rst``, Calibration logic).
+
 Stale simulation binary
    vvp ran the previous binary after a failed compile. The smoke bench builds into a fresh temporary folder every run.
