@@ -12,10 +12,11 @@ T {bit k: 2^k units a side with the switch at the virtual ground between them,
 2.25 x 2^k um at L 0.15 in fingers of 4.5 um or less (144u for bit 6). The switch's Ron at ss_hot
 and 1.62 V sets the width: 40u for bit 6 gave a bank Q of 14 at full setting
 there, 144u gives about 43 (70 at tt)} -560 -660 0 0 0.2 0.2 {}
-T {DC paths 0.42u/4 on both switch nodes, to VSS while the bit is on and to VDD
+T {DC paths 0.42u/1 on both switch nodes, to VSS while the bit is on and to VDD
 while it is off, so an off switch sits with its junctions reverse-biased and
-nothing draws static current. At L 1 the pull-ups' channel loaded the off nodes
-and the bank's Q at code 0 was 5; at L 4 it is 18} -560 -560 0 0 0.2 0.2 {}
+nothing draws static current. Their size is fixed, so the small bits lose some
+of their step (bit 0 gives 0.8 of a unit at tt). L 1 is the best of 0.15 to 8:
+shorter loads the off nodes with the channel, longer with the gate} -560 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -900 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -700 -870 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -700 -840 0 0 {name=p3 lab=T0}
@@ -41,7 +42,7 @@ C {lab_pin.sym} -480 -150 2 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=N0}
 C {lab_pin.sym} -500 30 0 0 {name=l8 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,7 +50,7 @@ C {lab_pin.sym} -380 -330 0 0 {name=l9 lab=P0}
 C {lab_pin.sym} -420 -300 0 0 {name=l10 lab=T0}
 C {lab_pin.sym} -380 -270 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -380 -300 2 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -150 0 0 {name=MPU0 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 -150 0 0 {name=MPU0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +58,7 @@ C {lab_pin.sym} -380 -180 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -420 -150 0 0 {name=l14 lab=T0}
 C {lab_pin.sym} -380 -120 0 0 {name=l15 lab=P0}
 C {lab_pin.sym} -380 -150 2 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MND0 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=MND0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +66,7 @@ C {lab_pin.sym} -380 70 0 0 {name=l17 lab=N0}
 C {lab_pin.sym} -420 100 0 0 {name=l18 lab=T0}
 C {lab_pin.sym} -380 130 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} -380 100 2 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -400 250 0 0 {name=MNU0 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 250 0 0 {name=MNU0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -87,7 +88,7 @@ C {lab_pin.sym} -220 -150 2 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=N1}
 C {lab_pin.sym} -240 30 0 0 {name=l32 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,7 +96,7 @@ C {lab_pin.sym} -120 -330 0 0 {name=l33 lab=P1}
 C {lab_pin.sym} -160 -300 0 0 {name=l34 lab=T1}
 C {lab_pin.sym} -120 -270 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} -120 -300 2 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -140 -150 0 0 {name=MPU1 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -140 -150 0 0 {name=MPU1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -103,7 +104,7 @@ C {lab_pin.sym} -120 -180 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} -160 -150 0 0 {name=l38 lab=T1}
 C {lab_pin.sym} -120 -120 0 0 {name=l39 lab=P1}
 C {lab_pin.sym} -120 -150 2 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -140 100 0 0 {name=MND1 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -140 100 0 0 {name=MND1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -111,7 +112,7 @@ C {lab_pin.sym} -120 70 0 0 {name=l41 lab=N1}
 C {lab_pin.sym} -160 100 0 0 {name=l42 lab=T1}
 C {lab_pin.sym} -120 130 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} -120 100 2 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -140 250 0 0 {name=MNU1 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -140 250 0 0 {name=MNU1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 40 -150 2 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=N2}
 C {lab_pin.sym} 20 30 0 0 {name=l56 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,7 +142,7 @@ C {lab_pin.sym} 140 -330 0 0 {name=l57 lab=P2}
 C {lab_pin.sym} 100 -300 0 0 {name=l58 lab=T2}
 C {lab_pin.sym} 140 -270 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 140 -300 2 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -150 0 0 {name=MPU2 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 120 -150 0 0 {name=MPU2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 140 -180 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 100 -150 0 0 {name=l62 lab=T2}
 C {lab_pin.sym} 140 -120 0 0 {name=l63 lab=P2}
 C {lab_pin.sym} 140 -150 2 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MND2 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MND2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,7 +158,7 @@ C {lab_pin.sym} 140 70 0 0 {name=l65 lab=N2}
 C {lab_pin.sym} 100 100 0 0 {name=l66 lab=T2}
 C {lab_pin.sym} 140 130 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 140 100 2 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 250 0 0 {name=MNU2 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 120 250 0 0 {name=MNU2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -179,7 +180,7 @@ C {lab_pin.sym} 300 -150 2 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=N3}
 C {lab_pin.sym} 280 30 0 0 {name=l80 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -187,7 +188,7 @@ C {lab_pin.sym} 400 -330 0 0 {name=l81 lab=P3}
 C {lab_pin.sym} 360 -300 0 0 {name=l82 lab=T3}
 C {lab_pin.sym} 400 -270 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 400 -300 2 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -150 0 0 {name=MPU3 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 380 -150 0 0 {name=MPU3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -195,7 +196,7 @@ C {lab_pin.sym} 400 -180 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 360 -150 0 0 {name=l86 lab=T3}
 C {lab_pin.sym} 400 -120 0 0 {name=l87 lab=P3}
 C {lab_pin.sym} 400 -150 2 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=MND3 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=MND3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -203,7 +204,7 @@ C {lab_pin.sym} 400 70 0 0 {name=l89 lab=N3}
 C {lab_pin.sym} 360 100 0 0 {name=l90 lab=T3}
 C {lab_pin.sym} 400 130 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 400 100 2 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 380 250 0 0 {name=MNU3 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 380 250 0 0 {name=MNU3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -225,7 +226,7 @@ C {lab_pin.sym} 560 -150 2 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=N4}
 C {lab_pin.sym} 540 30 0 0 {name=l104 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -233,7 +234,7 @@ C {lab_pin.sym} 660 -330 0 0 {name=l105 lab=P4}
 C {lab_pin.sym} 620 -300 0 0 {name=l106 lab=T4}
 C {lab_pin.sym} 660 -270 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 660 -300 2 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -150 0 0 {name=MPU4 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 -150 0 0 {name=MPU4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -241,7 +242,7 @@ C {lab_pin.sym} 660 -180 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 620 -150 0 0 {name=l110 lab=T4}
 C {lab_pin.sym} 660 -120 0 0 {name=l111 lab=P4}
 C {lab_pin.sym} 660 -150 2 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MND4 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MND4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -249,7 +250,7 @@ C {lab_pin.sym} 660 70 0 0 {name=l113 lab=N4}
 C {lab_pin.sym} 620 100 0 0 {name=l114 lab=T4}
 C {lab_pin.sym} 660 130 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 660 100 2 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 250 0 0 {name=MNU4 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 250 0 0 {name=MNU4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -271,7 +272,7 @@ C {lab_pin.sym} 820 -150 2 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=N5}
 C {lab_pin.sym} 800 30 0 0 {name=l128 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -279,7 +280,7 @@ C {lab_pin.sym} 920 -330 0 0 {name=l129 lab=P5}
 C {lab_pin.sym} 880 -300 0 0 {name=l130 lab=T5}
 C {lab_pin.sym} 920 -270 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 920 -300 2 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MPU5 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MPU5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -287,7 +288,7 @@ C {lab_pin.sym} 920 -180 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 880 -150 0 0 {name=l134 lab=T5}
 C {lab_pin.sym} 920 -120 0 0 {name=l135 lab=P5}
 C {lab_pin.sym} 920 -150 2 0 {name=l136 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MND5 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MND5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -295,7 +296,7 @@ C {lab_pin.sym} 920 70 0 0 {name=l137 lab=N5}
 C {lab_pin.sym} 880 100 0 0 {name=l138 lab=T5}
 C {lab_pin.sym} 920 130 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 920 100 2 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MNU5 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MNU5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -317,7 +318,7 @@ C {lab_pin.sym} 1080 -150 2 0 {name=l150 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=N6}
 C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -325,7 +326,7 @@ C {lab_pin.sym} 1180 -330 0 0 {name=l153 lab=P6}
 C {lab_pin.sym} 1140 -300 0 0 {name=l154 lab=T6}
 C {lab_pin.sym} 1180 -270 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1180 -300 2 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -150 0 0 {name=MPU6 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -150 0 0 {name=MPU6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -333,7 +334,7 @@ C {lab_pin.sym} 1180 -180 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 1140 -150 0 0 {name=l158 lab=T6}
 C {lab_pin.sym} 1180 -120 0 0 {name=l159 lab=P6}
 C {lab_pin.sym} 1180 -150 2 0 {name=l160 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 100 0 0 {name=MND6 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1160 100 0 0 {name=MND6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -341,7 +342,7 @@ C {lab_pin.sym} 1180 70 0 0 {name=l161 lab=N6}
 C {lab_pin.sym} 1140 100 0 0 {name=l162 lab=T6}
 C {lab_pin.sym} 1180 130 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1180 100 2 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 250 0 0 {name=MNU6 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1160 250 0 0 {name=MNU6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
