@@ -1,10 +1,11 @@
-* Pufra range: differential conductance at the tank's resonance for every tail code, Q held on
+* Pufra range: the tank's resonance at every trim code, the trim bank's Q, and the differential conductance at
+* resonance for every tail code at the trim code nearest 915 MHz, Q held on
 .include spice/pufra_coil.sp
 .include spice/pufra_core.sp
 .csparam vddc={vdd}
 
 vsupply vdd 0 {vdd}
-xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
+xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q t0 t1 t2 t3 t4 t5 t6 vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
 rsource rfin 0 50
 
@@ -26,15 +27,79 @@ vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+vtrim4 t4 0 0
+vtrim5 t5 0 0
+vtrim6 t6 0 0
+
+* a second trim bank alone at full setting, its plates held at VDD, for its Q
+xbank bankp bankn vdd vdd vdd vdd vdd vdd vdd vdd 0 pufra_trim
+rbankp bankp vdd 1g
+rbankn bankn vdd 1g
+ibank bankn bankp dc 0 ac 1
 
 * differential test current into the tank
 itest outn outp dc 0 ac 1
 
 .control
-save outp outn
+save outp outn bankp bankn
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+
+* bank Q at 915 MHz
+ac lin 1 915e6 915e6
+let bank = 1 / (v(bankp) - v(bankn))
+let bank_g = real(bank)
+let bank_b = imag(bank)
+wrdata range_bank.txt bank_g bank_b
+destroy all
+
+* every trim code with Q on at tail code 32, the nearest to 915 MHz kept
+alter vd5 dc = $&vddc
+set trim = 0
+set offset = 1e12
+let trial = 0
+while trial < 128
+  let rest = trial
+  let bit = 0
+  while bit < 7
+    let level = (rest - 2 * floor(rest / 2)) * vddc
+    alter vtrim$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  ac lin 176 750e6 1100e6
+  let admittance = 1 / (v(outp) - v(outn))
+  let g = real(admittance)
+  let b = imag(admittance)
+  let codes = 0 * g + trial
+  wrdata range_trim.txt codes g b
+  let fres = 0
+  meas ac fres when b=0 rise=1
+  let distance = abs(fres - 915e6)
+  set distance = "$&distance"
+  destroy all
+  if $distance < $offset
+    set trim = "$&trial"
+    set offset = $distance
+  end
+  let trial = trial + 1
+end
+echo "trim code $trim, $offset Hz from 915 MHz"
+let rest = $trim
+let bit = 0
+while bit < 7
+  let level = (rest - 2 * floor(rest / 2)) * vddc
+  alter vtrim$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
+
+* every tail code at that trim
 let code = 0
 while code < 64
   let rest = code

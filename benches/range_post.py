@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Critical tail code from the range bench's admittance sweep."""
+"""Critical tail code and the trim's reach, step and Q from the range bench's admittance sweeps."""
+import os
 import sys
 
 from table import numeric_rows, print_figures
@@ -7,20 +8,26 @@ from table import numeric_rows, print_figures
 CODES = 64
 FILE = "range_admittance.txt"
 HEADER = ["frequency", "codes", "g", "b"]
+TRIM_CODES = 128
+TRIM_FILE = "range_trim.txt"
+BANK_FILE = "range_bank.txt"
+BANK_HEADER = ["frequency", "bank_g", "bank_b"]
+BAND_MHZ = (902.0, 928.0)
+CENTRE_MHZ = 915.0
 
 
 class RangeError(Exception):
     pass
 
 
-def read_sweep(path):
+def read_sweep(path, codes=CODES):
     """Return {code: [(frequency, g, b), ...]} from the appended wrdata blocks."""
     sweep = {}
     for number, (frequency, code, g, b) in numeric_rows(path, HEADER, RangeError):
-        if code != int(code) or not 0 <= code < CODES:
+        if code != int(code) or not 0 <= code < codes:
             raise RangeError("line %d of %s has code %g" % (number, path, code))
         sweep.setdefault(int(code), []).append((frequency, g, b))
-    missing = [code for code in range(CODES) if code not in sweep]
+    missing = [code for code in range(codes) if code not in sweep]
     if missing:
         raise RangeError("%s lacks codes %s" % (path, " ".join(str(code) for code in missing)))
     return sweep
@@ -62,8 +69,48 @@ def measure(path):
     }
 
 
+def measure_trim(path):
+    """Reach, in-band step and chosen code of the trim sweep (frequency falls as the code rises)."""
+    sweep = read_sweep(path, TRIM_CODES)
+    frequencies = [resonance(sweep[code])[0] / 1e6 for code in range(TRIM_CODES)]
+    steps = [frequencies[code] - frequencies[code + 1] for code in range(TRIM_CODES - 1)]
+    in_band = [steps[code] for code in range(TRIM_CODES - 1)
+               if any(BAND_MHZ[0] <= frequency <= BAND_MHZ[1] for frequency in frequencies[code:code + 2])]
+    if not in_band:
+        raise RangeError("no trim code resonates between %g and %g MHz (%.1f to %.1f MHz)"
+                         % (BAND_MHZ[0], BAND_MHZ[1], min(frequencies), max(frequencies)))
+    chosen = min(range(TRIM_CODES), key=lambda code: abs(frequencies[code] - CENTRE_MHZ))
+    return {
+        "trim_low_mhz": min(frequencies),
+        "trim_high_mhz": max(frequencies),
+        "trim_step_mhz": max(abs(step) for step in in_band),
+        "trim_min_step_mhz": min(steps),
+        "trim_code": chosen,
+        "trim_mhz": frequencies[chosen],
+    }
+
+
+def measure_bank(path):
+    """Q of the trim bank alone at full setting from its single-frequency admittance."""
+    rows = [values for _, values in numeric_rows(path, BANK_HEADER, RangeError)]
+    if len(rows) != 1:
+        raise RangeError("%s has %d rows, expected one" % (path, len(rows)))
+    _, conductance, susceptance = rows[0]
+    if conductance <= 0 or susceptance <= 0:
+        raise RangeError("%s has G %.3g S and B %.3g S, not a lossy capacitance" % (path, conductance, susceptance))
+    return {"trim_q": susceptance / conductance}
+
+
+def measure_all(path):
+    folder = os.path.dirname(path)
+    figures = measure(path)
+    figures.update(measure_trim(os.path.join(folder, TRIM_FILE)))
+    figures.update(measure_bank(os.path.join(folder, BANK_FILE)))
+    return figures
+
+
 def main():
-    return print_figures("range_post", measure, FILE, RangeError)
+    return print_figures("range_post", measure_all, FILE, RangeError)
 
 
 if __name__ == "__main__":

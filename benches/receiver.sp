@@ -30,8 +30,28 @@
 .csparam stopc={stop_us*1e-6}
 .csparam offsetc={pair_offset / 2}
 .csparam coarsec={coarse_step}
+.csparam vddc={vdd}
 
-xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr pufra_rx
+xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr t6 t5 t4 t3 t2 t1 t0 pufra_rx
+
+* TRIM is set before the run from the AC sweeps of a replica core and coil, held at Q on and tail code 32
+* from its own supply with the bias currents that pufra_bias delivers. Its trim pins share the receiver's.
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+vtrim4 t4 0 0
+vtrim5 t5 0 0
+vtrim6 t6 0 0
+vreplica rvdd 0 {vdd}
+xrcore rrfin routp routn rvbi ridac 0 0 0 0 0 rvdd rvdd t0 t1 t2 t3 t4 t5 t6 rvdd 0 pufra_core
+xrcoil routp routn rvdd pufra_coil
+rrsource rrfin 0 50
+irdac rvdd ridac 20u
+irinj rvdd rvbi 10u
+crdetp routp 0 67f
+crdetn routn 0 67f
+itest routn routp dc 0 ac 1
 
 * supply and reference, EN only after both are up
 vsupply vdd 0 pwl(0 0 0.5u {vdd})
@@ -80,9 +100,81 @@ bprobecosine probecosine 0 v = v(window) * cos(6.283185307 * {probe_freq} * time
 cprobecosine probecosine 0 1p
 
 .save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(xrx.dec)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q) v(routp) v(routn)
 
 .control
+* trim search: bisection for the highest code whose resonance lies at or above 915 MHz,
+* then the nearer of that code and the next
+set trim = 0
+set step = 64
+while $step > 0
+  let trial = $trim + $step
+  let rest = trial
+  let bit = 0
+  while bit < 7
+    let level = (rest - 2 * floor(rest / 2)) * vddc
+    alter vtrim$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  ac lin 176 750e6 1100e6
+  let susceptance = imag(1 / (v(routp) - v(routn)))
+  let fres = 0
+  meas ac fres when susceptance=0 rise=1
+  set resonance = "$&fres"
+  destroy all
+  if $resonance >= 915e6
+    set trim = "$&trial"
+  end
+  let half = floor($step / 2)
+  set step = "$&half"
+end
+set offset = 1e12
+set trim_hz = 0
+let trial = $trim
+let last = $trim + 1
+while trial <= last
+  if trial < 128
+    let rest = trial
+    let bit = 0
+    while bit < 7
+      let level = (rest - 2 * floor(rest / 2)) * vddc
+      alter vtrim$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    ac lin 176 750e6 1100e6
+    let susceptance = imag(1 / (v(routp) - v(routn)))
+    let fres = 0
+    meas ac fres when susceptance=0 rise=1
+    let distance = abs(fres - 915e6)
+    set distance = "$&distance"
+    set resonance = "$&fres"
+    destroy all
+    if $distance < $offset
+      set trim = "$&trial"
+      set offset = $distance
+      set trim_hz = $resonance
+    end
+  end
+  let trial = trial + 1
+end
+if $offset > 5e6
+  echo "trim: no code resonates within 5 MHz of 915 MHz"
+  quit 1
+end
+let rest = $trim
+let bit = 0
+while bit < 7
+  let level = (rest - 2 * floor(rest / 2)) * vddc
+  alter vtrim$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
+echo "trim_code = $trim"
+let trim_mhz = $trim_hz / 1e6
+echo "trim_mhz = $&trim_mhz"
+
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7
 if offsetc <> 0

@@ -77,12 +77,15 @@ class Runner:
         self.netlist = netlist
         self.cpu = 0.0
         self.runs = []
+        self.trim = None
 
     def prepare(self, name, deck, parameters, replacements=None):
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
+        if self.trim is not None:
+            parameters = dict(parameters, trim=self.trim)
         with open(os.path.join(folder, "parameters.spice"), "w") as handle:
             for key, value in parameters.items():
                 handle.write(".param %s=%s\n" % (key, value))
@@ -375,6 +378,10 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     # small signal first: it picks the codes of the growth runs
     first = runner.run([("small_signal", "small_signal.sp", {}, None), comparator_job(fine), dac_job(vdd)])
     sweep = blocks.small_signal(os.path.join(first[0], "admittance.txt"))
+    # every later deck runs at the trim code that the small-signal deck chose
+    runner.trim, trim_frequency = blocks.trim_code(os.path.join(first[0], "run.log"))
+    print("trim_code = %d" % runner.trim)
+    print("trim_mhz = %.4g" % (trim_frequency / 1e6))
     critical, lossy = blocks.critical_code(sweep)
     codes = growth_codes(critical)
     offsets = blocks.comparator_offsets(os.path.join(first[1], "comparator.txt"), COMPARATORS, vdd)

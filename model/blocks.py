@@ -23,6 +23,30 @@ RESOLVED_FROM = -20e-9
 RESOLVED_TO = 75e-9
 
 
+def trim_code(path):
+    """Trim code and its resonance (Hz) that the small-signal deck's search printed in its log."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle]
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error))
+    found = {}
+    for fields in lines:
+        if len(fields) == 3 and fields[0] in ("trim_code", "trim_mhz") and fields[1] == "=":
+            if fields[0] in found:
+                raise MeasureError("%s prints %s twice" % (path, fields[0]))
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError:
+                raise MeasureError("%s prints %s as %s" % (path, fields[0], fields[2]))
+    if set(found) != {"trim_code", "trim_mhz"}:
+        raise MeasureError("%s does not print the trim code and its resonance" % path)
+    code = found["trim_code"]
+    if code != int(code) or not 0 <= code <= 127:
+        raise MeasureError("%s prints trim code %g" % (path, code))
+    return int(code), found["trim_mhz"] * 1e6
+
+
 def small_signal(path):
     """Tank resonance, conductance and capacitance at Q off and at every code."""
     table = read_table(path, ["frequency", "codes", "g", "b"])

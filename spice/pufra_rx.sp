@@ -2,10 +2,11 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt pufra_rx VDD VSS RFIN IREF CLK EN DATA DVALID DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CALERR
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * analog blocks
 xbias IREF IDAC VBI IDET ITH IINT VDD VSS pufra_bias
-xcore RFIN OUTP OUTN VBI IDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 Q VDD VSS pufra_core
+xcore RFIN OUTP OUTN VBI IDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 Q TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VDD VSS pufra_core
 xcoil OUTP OUTN VDD pufra_coil
 xdet OUTP OUTN ENV ENVREF IDET RST VDD VSS pufra_det
 xint ENV ENVREF INTP INTN RST ITH IINT VDD VSS pufra_int

@@ -1,4 +1,4 @@
-"""Known-answer cases for the range bench's critical-code measurement."""
+"""Known-answer cases for the range bench's critical-code and trim measurements."""
 import math
 import os
 import subprocess
@@ -87,10 +87,14 @@ def run_script(folder):
 
 def test_script_prints_figures(tmp_path):
     write_sweep(tmp_path / range_post.FILE, critical=12.5)
+    write_trim(tmp_path / range_post.TRIM_FILE, ramp())
+    write_bank(tmp_path / range_post.BANK_FILE, 1e-4, 4e-3)
     result = run_script(tmp_path)
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
     assert "critical_code = 12.5\n" in result.stdout
     assert "inside_codes = 12.5\n" in result.stdout
+    assert "trim_code = 68\n" in result.stdout
+    assert "trim_q = 40\n" in result.stdout
 
 
 @pytest.mark.parametrize("case", ["range_garbled", "range_truncated"])
@@ -98,3 +102,105 @@ def test_script_fails_without_figures(case):
     result = run_script(os.path.join(CASES, case))
     assert result.returncode != 0
     assert "inside_codes" not in result.stdout
+
+
+def write_trim(path, frequencies_mhz, span=20e6):
+    """Appended wrdata sweep of a lossy parallel RLC per trim code, resonating at the given frequency."""
+    with open(path, "w") as handle:
+        for code, resonance_mhz in enumerate(frequencies_mhz):
+            capacitance = 1 / ((2 * math.pi * resonance_mhz * 1e6) ** 2 * INDUCTANCE)
+            handle.write(" frequency         codes             g                 b\n")
+            for step in range(21):
+                frequency = resonance_mhz * 1e6 - span / 2 + span * step / 20
+                omega = 2 * math.pi * frequency
+                susceptance = omega * capacitance - 1 / (omega * INDUCTANCE)
+                handle.write(" %.10e  %.10e  %.10e  %.10e\n" % (frequency, code, 1e-3, susceptance))
+    return path
+
+
+def ramp(jumps=None):
+    """990 MHz at code 0 falling 1.1 MHz a code, with extra falls {code: MHz} after the given codes."""
+    frequencies, frequency = [], 990.0
+    for code in range(range_post.TRIM_CODES):
+        frequencies.append(frequency)
+        frequency -= 1.1 + (jumps or {}).get(code, 0.0)
+    return frequencies
+
+
+def test_trim_known_ramp(tmp_path):
+    figures = range_post.measure_trim(write_trim(tmp_path / "trim.txt", ramp()))
+    assert figures["trim_high_mhz"] == pytest.approx(990.0, abs=0.01)
+    assert figures["trim_low_mhz"] == pytest.approx(990.0 - 127 * 1.1, abs=0.01)
+    assert figures["trim_step_mhz"] == pytest.approx(1.1, abs=0.01)
+    assert figures["trim_min_step_mhz"] == pytest.approx(1.1, abs=0.01)
+    assert figures["trim_code"] == 68
+    assert figures["trim_mhz"] == pytest.approx(990.0 - 68 * 1.1, abs=0.01)
+
+
+@pytest.mark.parametrize("jumps", [{60: 0.3, 66: 0.2}, {60: 0.2, 66: 0.3}])
+def test_trim_step_is_the_largest_in_band_in_either_order(tmp_path, jumps):
+    figures = range_post.measure_trim(write_trim(tmp_path / "trim.txt", ramp(jumps)))
+    assert figures["trim_step_mhz"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_trim_step_leaves_out_steps_outside_the_band(tmp_path):
+    figures = range_post.measure_trim(write_trim(tmp_path / "trim.txt", ramp({2: 0.9, 120: 0.9})))
+    assert figures["trim_step_mhz"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_trim_reversal_gives_a_negative_smallest_step(tmp_path):
+    figures = range_post.measure_trim(write_trim(tmp_path / "trim.txt", ramp({40: -2.6})))
+    assert figures["trim_min_step_mhz"] == pytest.approx(-1.5, abs=0.01)
+    assert figures["trim_step_mhz"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_trim_out_of_band_fails(tmp_path):
+    with pytest.raises(range_post.RangeError, match="no trim code"):
+        range_post.measure_trim(write_trim(tmp_path / "trim.txt", [1100.0 - 0.5 * code for code in range(128)]))
+
+
+def test_trim_truncated_fails():
+    with pytest.raises(range_post.RangeError, match="lacks codes"):
+        range_post.measure_trim(os.path.join(CASES, "range_trim_truncated", range_post.TRIM_FILE))
+
+
+def test_trim_garbled_fails():
+    with pytest.raises(range_post.RangeError, match="not numeric"):
+        range_post.measure_trim(os.path.join(CASES, "range_trim_garbled", range_post.TRIM_FILE))
+
+
+def write_bank(path, conductance, susceptance, rows=1):
+    with open(path, "w") as handle:
+        handle.write(" frequency         bank_g            bank_b\n")
+        for _ in range(rows):
+            handle.write(" 9.1500000000e+08  %.10e  %.10e\n" % (conductance, susceptance))
+    return path
+
+
+def test_bank_q_known(tmp_path):
+    figures = range_post.measure_bank(write_bank(tmp_path / "bank.txt", 1e-4, 4e-3))
+    assert figures["trim_q"] == pytest.approx(40.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("conductance, susceptance", [(-1e-4, 4e-3), (1e-4, -4e-3)])
+def test_bank_without_lossy_capacitance_fails(tmp_path, conductance, susceptance):
+    with pytest.raises(range_post.RangeError, match="not a lossy capacitance"):
+        range_post.measure_bank(write_bank(tmp_path / "bank.txt", conductance, susceptance))
+
+
+def test_bank_with_two_rows_fails(tmp_path):
+    with pytest.raises(range_post.RangeError, match="2 rows"):
+        range_post.measure_bank(write_bank(tmp_path / "bank.txt", 1e-4, 4e-3, rows=2))
+
+
+def test_bank_missing_fails(tmp_path):
+    with pytest.raises(range_post.RangeError, match="no file"):
+        range_post.measure_bank(tmp_path / "absent.txt")
+
+
+def test_script_fails_without_the_trim_sweep(tmp_path):
+    write_sweep(tmp_path / range_post.FILE, critical=12.5)
+    write_bank(tmp_path / range_post.BANK_FILE, 1e-4, 4e-3)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "trim_q" not in result.stdout

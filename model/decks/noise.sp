@@ -13,7 +13,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
-xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
+xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q t0 t1 t2 t3 t4 t5 t6 vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
 xdet outp outn env envref idet 0 vdd 0 pufra_det
 vth ith 0 0.9
@@ -29,6 +29,13 @@ vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vtrim0 t0 0 {vdd * (floor(trim / 1) - 2 * floor(trim / 2))}
+vtrim1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+vtrim2 t2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+vtrim3 t3 0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+vtrim4 t4 0 {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
+vtrim5 t5 0 {vdd * (floor(trim / 32) - 2 * floor(trim / 64))}
+vtrim6 t6 0 {vdd * (floor(trim / 64) - 2 * floor(trim / 128))}
 
 .control
 noise v(outp, outn) vsignal lin 81 $&startc $&stopc 1
