@@ -34,8 +34,7 @@
 
 xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr t6 t5 t4 t3 t2 t1 t0 pufra_rx
 
-* TRIM is set before the run from the AC sweeps of a replica core and coil, held at Q on and tail code 32
-* from its own supply with the bias currents that pufra_bias delivers. Its trim pins share the receiver's.
+* TRIM, set before the run from the trim search on a replica
 vtrim0 t0 0 0
 vtrim1 t1 0 0
 vtrim2 t2 0 0
@@ -43,15 +42,6 @@ vtrim3 t3 0 0
 vtrim4 t4 0 0
 vtrim5 t5 0 0
 vtrim6 t6 0 0
-vreplica rvdd 0 {vdd}
-xrcore rrfin routp routn rvbi ridac 0 0 0 0 0 rvdd rvdd t0 t1 t2 t3 t4 t5 t6 rvdd 0 pufra_core
-xrcoil routp routn rvdd pufra_coil
-rrsource rrfin 0 50
-irdac rvdd ridac 20u
-irinj rvdd rvbi 10u
-crdetp routp 0 67f
-crdetn routn 0 67f
-itest routn routp dc 0 ac 1
 
 * supply and reference, EN only after both are up
 vsupply vdd 0 pwl(0 0 0.5u {vdd})
@@ -100,9 +90,35 @@ bprobecosine probecosine 0 v = v(window) * cos(6.283185307 * {probe_freq} * time
 cprobecosine probecosine 0 1p
 
 .save v(en) v(done) v(calerr) v(data) v(dvalid) v(xrx.strobe) v(xrx.intp) v(xrx.intn) v(tx_env) v(vdd) v(xrx.dec)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q) v(routp) v(routn)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q)
 
 .control
+* The trim search runs on a replica core and coil in a circuit of its own, held at Q on and tail
+* code 32 from its own supply with the bias currents that pufra_bias delivers. An AC sweep of the
+* receiver itself would start the logic's co-simulation before the transient, and such a run
+* hung in it. The replica takes the run's models and cells from the head of the deck signoff wrote.
+shell sed -n -e wtrim_header.sp -e /include.cells.spice/q run.sp
+circbyline * trim search replica
+circbyline .include trim_header.sp
+circbyline .include $ROOT/spice/pufra_coil.sp
+circbyline .include $ROOT/spice/pufra_core.sp
+circbyline vreplica rvdd 0 {vdd}
+circbyline xrcore rrfin routp routn rvbi ridac 0 0 0 0 0 rvdd rvdd t0 t1 t2 t3 t4 t5 t6 rvdd 0 pufra_core
+circbyline xrcoil routp routn rvdd pufra_coil
+circbyline rrsource rrfin 0 50
+circbyline irdac rvdd ridac 20u
+circbyline irinj rvdd rvbi 10u
+circbyline crdetp routp 0 67f
+circbyline crdetn routn 0 67f
+circbyline vtrim0 t0 0 0
+circbyline vtrim1 t1 0 0
+circbyline vtrim2 t2 0 0
+circbyline vtrim3 t3 0 0
+circbyline vtrim4 t4 0 0
+circbyline vtrim5 t5 0 0
+circbyline vtrim6 t6 0 0
+circbyline itest routn routp dc 0 ac 1
+circbyline .end
 * trim search: bisection for the highest code whose resonance lies at or above 915 MHz,
 * then the nearer of that code and the next
 set trim = 0
@@ -159,9 +175,10 @@ while trial <= last
   end
   let trial = trial + 1
 end
+* quit hangs once the co-simulation is loaded, so a failed search voids the run with an error and a short transient
 if $offset > 5e6
-  echo "trim: no code resonates within 5 MHz of 915 MHz"
-  quit 1
+  echo "Error: trim search found no code within 5 MHz of 915 MHz"
+  let stopc = 10n
 end
 let rest = $trim
 let bit = 0
@@ -174,6 +191,17 @@ end
 echo "trim_code = $trim"
 let trim_mhz = $trim_hz / 1e6
 echo "trim_mhz = $&trim_mhz"
+
+* back to the receiver, at the chosen code
+setcirc 2
+let rest = $trim
+let bit = 0
+while bit < 7
+  let level = (rest - 2 * floor(rest / 2)) * vddc
+  alter vtrim$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
 
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7

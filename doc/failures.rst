@@ -132,6 +132,24 @@ The resized level detector released near the strobe
 The resized baseband lost the total-noise record
    With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. There is no fix in this release: the back-off in trigger time and the narrowband mode are the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.
 
+Tank trim
+---------
+
+The planned switch gave a bank Q of 14
+   With a 40 um top switch, halved a bit, and 11 fF units, an AC run of pufra_trim alone at full setting and 915 MHz gave a Q of 22 at tt and 13.6 at ss_hot (schematic), against the 40 that the tank's loss budget allows. The switch's on-resistance at ss, 85 C and a 1.62 V gate sets it. The switches are now 2.3 x 2^k um (147.2 um for bit 6), which gives 43 at ss_hot and 69 at tt on the range bench.
+
+The DC paths shortened the small bits
+   With the switch-node paths at 0.42/0.15 um, the pull-up's channel holds an off node close to VDD at 915 MHz, so an off bit still couples most of its units to the supply, and bit 0 stepped 0.43 of a unit while bit 6 stepped 1.02 (AC runs of the bank alone, tt, schematic). At L 4 and 8 the gate capacitance behind the channel did the same from the other side (0.68 and 0.53 of a unit). L 1 was the best at 0.80, but with equal units the step from code 63 to 64 was still 2.3 MHz at tt on the core, where the other steps were near 1.1 MHz. Bits 0 to 4 now have units of 2.61, 2.50, 2.44, 2.40 and 2.39 um against 2.38 um for bits 5 and 6, and every bit is within 1 % of its binary weight at tt and within 7 % at ff_cold, so the largest in-band step at tt is 1.26 MHz (range bench, tt).
+
+The trim could not reach 902 MHz at ff_cold with the middle code at 915 MHz
+   A span of 0.73 pF at tt, with the fixed MIM set for 915 MHz at code 64, left ff_cold's lowest resonance at 907 MHz (AC sweep of the core with the extracted pair). Widening the span to 0.82 pF reached 900 MHz there but made the in-band step 1.56 MHz at ss, because the small units' capacitance is 1.5 times higher at ss than at ff_cold, where the MIM's area term alone moves by 1.25 times: the kit's perimeter term is 0.35 fF/um at high caps and 0.03 fF/um at low caps. The span is now 0.75 pF at tt and the fixed MIM is 0.69 pF a half, so the top code reaches 899 MHz at ff_cold and the in-band step is 1.44 MHz at ss_cold (range bench). The cost is that 915 MHz at tt is code 58, not the middle code.
+
+A trim search with Q off would have missed by 15 codes
+   With Q low the pair carries no current and its capacitance falls, so the tank resonates 16 MHz higher than at tail code 10 (931.8 against 915.8 MHz at trim code 64, tt, AC sweep of the core with the first trim sizing). The receiver's own deck can only take an operating point with EN low, where the logic holds Q low, so a search there would have set the trim about 15 codes low. The searches are made with Q on at tail code 32, where the resonance is within 2.5 MHz of that at tail codes 10 to 40, and the receiver deck makes its search on a replica core and coil held there from its own supply.
+
+An AC sweep of the receiver broke its logic
+   The first receiver deck with the trim searched on the receiver circuit itself, with a replica core beside it, before the transient. Icarus runs a VVP simulation once in an ngspice process, so the AC sweeps used it up: the transient printed "This VVP simulation has already run and can not be reused" 18 times, and the other run of the pair hung in the co-simulation's thread with 3 s of CPU (``signoff sim signoff/pufra.toml receiver --corner tt``, both runs stopped). The deck now loads the replica as a circuit of its own with ``circbyline``, with the models and cells from the head of the deck that signoff wrote, makes its AC sweeps there, and returns to the receiver with ``setcirc``, so the logic runs first in the transient. ``quit`` also hung once the co-simulation was loaded, so a failed search prints an error and shortens the transient to 10 ns.
+
 Crossed corners
 ---------------
 
