@@ -39,6 +39,9 @@ Pins
    * - CODE[5:0]
      - output
      - calibrated tail code
+   * - TRIM[6:0]
+     - input
+     - tank trim, binary, higher codes tune lower. It may change only while EN is low, because a new trim moves the growth at the calibrated code
 
 Operation
 ---------
@@ -97,7 +100,9 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_inj
      - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.310 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias, and a common-gate nfet 252/0.15 um (0.312 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. Each branch's replica has a cascode of its own and sits at the branch's drain voltage, so the mirrors copy the 14 uA of VBI at matched Vds. Over the four corners, 1.62 to 1.98 V at tt and the 19 crossed corners the common-source branch stays within -5.4 to +9.8 % of its tt current and the common-gate branch within -10.6 to +12.6 % (transient of the extracted core, Q low)
    * - pufra_sro
-     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.91 pF halves
+     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.69 pF halves (18.71 x 18.11 um)
+   * - pufra_trim
+     - 7-bit differential MIM bank on OUTP and OUTN. Bit k has 2^k unit MIMs a side, each its own instance, with an nfet switch of 2.3 x 2^k / 0.15 um between them at the virtual ground, and 0.42/1 um nfet and pfet paths that hold both switch nodes at VSS while the bit is on and at VDD while it is off. The units are 2.38 um square on bits 5 and 6 and 2.61, 2.50, 2.44, 2.40 and 2.39 um on bits 0 to 4, which makes up for the share of each step that the DC paths take from the small bits
    * - pufra_dac
      - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch of 96/0.15 um in 16 fingers on TAIL (126 mV of Vds against 94 mV of Vdsat at ss_cold and code 42), driven from Q through two RC stages whose second MIM (12 x 12 um) keeps the tank's start at tt where the wider switch had it (``benches/growth.sp``, code 37)
    * - pufra_coil
@@ -110,6 +115,49 @@ The figures in this table come from block runs on the schematic made while each 
      - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator it switches at -5.5 mV of margin 1 ns before the strobe at tt, with sigma 1.4 mV in 16 instances (model bench of the sign-off run), because the integrator still steers while it decides
    * - pufra_bias
      - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
+
+The trim adds 0.75 pF differential at tt over its 128 codes (0.61 pF at ff_cold, 0.90 pF at ss), so that the tank reaches 902 and 928 MHz at every corner with steps of 1.5 MHz or less in that band. The fixed MIM is set so that the lowest frequency at ff_cold stays under 902 MHz, which puts 915 MHz at code 58 at tt rather than at the middle code. Every bench that sets TRIM takes the code whose small-signal resonance lies nearest 915 MHz, found by a bisection of AC sweeps with Q on at tail code 32 (within 2.5 MHz of the resonance at tail codes 10 to 40). The receiver deck runs this search on a replica core and coil in a circuit of its own before the transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, MHz
+     - Highest, MHz
+     - Largest step in band, MHz
+     - Smallest step, MHz
+     - Bank Q at full setting
+     - Code nearest 915 MHz
+   * - tt
+     - 846.8
+     - 985.6
+     - 1.26
+     - 0.87
+     - 69
+     - 58 (914.6 MHz)
+   * - ss_cold
+     - 798.5
+     - 943.1
+     - 1.44
+     - 0.82
+     - 55
+     - 20 (915.2 MHz)
+   * - ss_hot
+     - 799.5
+     - 944.5
+     - 1.44
+     - 0.82
+     - 43
+     - 21 (915.1 MHz)
+   * - ff_cold
+     - 899.2
+     - 1031
+     - 1.12
+     - 0.77
+     - 123
+     - 109 (914.9 MHz)
+
+These figures come from the range bench (``signoff sim signoff/pufra.toml range``, one run a corner) with pufra_trim as a schematic and pufra_sro's extraction with its tank MIMs at the schematic's size, since the tank's redrawn layout was not in the tree when they were run. The bank's Q is taken on a second pufra_trim alone at 915 MHz with every bit on.
 
 Performance
 -----------
