@@ -11,6 +11,7 @@ HEADER = ["frequency", "codes", "g", "b"]
 TRIM_CODES = 128
 TRIM_FILE = "range_trim.txt"
 BANK_FILE = "range_bank.txt"
+BISECTION_FILE = "range_trim_bisection.txt"
 BANK_HEADER = ["frequency", "bank_g", "bank_b"]
 BAND_MHZ = (902.0, 928.0)
 CENTRE_MHZ = 915.0
@@ -102,9 +103,15 @@ def measure_bank(path):
 
 
 def measure_all(path):
+    """A mismatch sample bisects for its trim code instead of sweeping, and leaves a note that it did."""
     folder = os.path.dirname(path)
     figures = measure(path)
-    figures.update(measure_trim(os.path.join(folder, TRIM_FILE)))
+    bisected = os.path.isfile(os.path.join(folder, BISECTION_FILE))
+    swept = os.path.isfile(os.path.join(folder, TRIM_FILE))
+    if bisected and swept:
+        raise RangeError("%s holds both a trim sweep and a bisection note" % folder)
+    if not bisected:
+        figures.update(measure_trim(os.path.join(folder, TRIM_FILE)))
     figures.update(measure_bank(os.path.join(folder, BANK_FILE)))
     return figures
 

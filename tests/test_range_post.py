@@ -204,3 +204,22 @@ def test_script_fails_without_the_trim_sweep(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "trim_q" not in result.stdout
+
+
+def test_bisected_sample_prints_no_trim_sweep_figures(tmp_path):
+    write_sweep(tmp_path / range_post.FILE, critical=12.5)
+    write_bank(tmp_path / range_post.BANK_FILE, 1e-4, 4e-3)
+    (tmp_path / range_post.BISECTION_FILE).write_text("bisection\n")
+    figures = range_post.measure_all(str(tmp_path / range_post.FILE))
+    assert figures["critical_code"] == pytest.approx(12.5, abs=1e-6)
+    assert figures["trim_q"] == pytest.approx(40.0, rel=1e-6)
+    assert "trim_step_mhz" not in figures
+
+
+def test_sweep_and_bisection_note_together_fail(tmp_path):
+    write_sweep(tmp_path / range_post.FILE, critical=12.5)
+    write_trim(tmp_path / range_post.TRIM_FILE, ramp())
+    write_bank(tmp_path / range_post.BANK_FILE, 1e-4, 4e-3)
+    (tmp_path / range_post.BISECTION_FILE).write_text("bisection\n")
+    with pytest.raises(range_post.RangeError, match="both"):
+        range_post.measure_all(str(tmp_path / range_post.FILE))
