@@ -139,7 +139,7 @@ The planned switch gave a bank Q of 14
    With a 40 um top switch, halved a bit, and 11 fF units, an AC run of pufra_trim alone at full setting and 915 MHz gave a Q of 22 at tt and 13.6 at ss_hot (schematic), against the 40 that the tank's loss budget allows. The switch's on-resistance at ss, 85 C and a 1.62 V gate sets it. The switches are now 2.3 x 2^k um (147.2 um for bit 6), which gives 43 at ss_hot and 69 at tt on the range bench.
 
 The DC paths shortened the small bits
-   With the switch-node paths at 0.42/0.15 um, the pull-up's channel holds an off node close to VDD at 915 MHz, so an off bit still couples most of its units to the supply, and bit 0 stepped 0.43 of a unit while bit 6 stepped 1.02 (AC runs of the bank alone, tt, schematic). At L 4 and 8 the gate capacitance behind the channel did the same from the other side (0.68 and 0.53 of a unit). L 1 was the best at 0.80, but with equal units the step from code 63 to 64 was still 2.3 MHz at tt on the core, where the other steps were near 1.1 MHz. Bits 0 to 4 now have units of 2.61, 2.50, 2.44, 2.40 and 2.39 um against 2.38 um for bits 5 and 6, and every bit is within 1 % of its binary weight at tt and within 7 % at ff_cold, so the largest in-band step at tt is 1.26 MHz (range bench, tt).
+   With the switch-node paths at 0.42/0.15 um, the pull-up's channel holds an off node close to VDD at 915 MHz, so an off bit still couples most of its units to the supply, and bit 0 stepped 0.43 of a unit while bit 6 stepped 1.02 (AC runs of the bank alone, tt, schematic). At L 4 and 8 the gate capacitance behind the channel did the same from the other side (0.68 and 0.53 of a unit). L 1 was the best at 0.80, but with equal units the step from code 63 to 64 was still 2.3 MHz at tt on the core, where the other steps were near 1.1 MHz. Bits 0 to 4 now have units of 2.61, 2.50, 2.44, 2.40 and 2.39 um against 2.38 um for bits 5 and 6, and every bit is within 1 % of its binary weight at tt, 4 % at ss_hot and 5 % at ff_cold, so the largest in-band step at tt is 1.26 MHz (range bench, tt).
 
 The trim could not reach 902 MHz at ff_cold with the middle code at 915 MHz
    A span of 0.73 pF at tt, with the fixed MIM set for 915 MHz at code 64, left ff_cold's lowest resonance at 907 MHz (AC sweep of the core with the extracted pair). Widening the span to 0.82 pF reached 900 MHz there but made the in-band step 1.56 MHz at ss, because the small units' capacitance is 1.5 times higher at ss than at ff_cold, where the MIM's area term alone moves by 1.25 times: the kit's perimeter term is 0.35 fF/um at high caps and 0.03 fF/um at low caps. The span is now 0.75 pF at tt and the fixed MIM is 0.69 pF a half, so the top code reaches 899 MHz at ff_cold and the in-band step is 1.44 MHz at ss_cold (range bench). The cost is that 915 MHz at tt is code 58, not the middle code.
