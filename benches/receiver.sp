@@ -30,8 +30,18 @@
 .csparam stopc={stop_us*1e-6}
 .csparam offsetc={pair_offset / 2}
 .csparam coarsec={coarse_step}
+.csparam vddc={vdd}
 
-xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr pufra_rx
+xrx vdd 0 rfin iref clk en data dvalid done code5 code4 code3 code2 code1 code0 calerr t6 t5 t4 t3 t2 t1 t0 pufra_rx
+
+* TRIM, set before the run from the trim search on a replica
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+vtrim4 t4 0 0
+vtrim5 t5 0 0
+vtrim6 t6 0 0
 
 * supply and reference, EN only after both are up
 vsupply vdd 0 pwl(0 0 0.5u {vdd})
@@ -83,6 +93,116 @@ cprobecosine probecosine 0 1p
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vsupply) v(xrx.q)
 
 .control
+* The trim search runs on a replica core and coil in a circuit of its own, held at Q on and tail
+* code 32 from its own supply with the bias currents that pufra_bias delivers. An AC sweep of the
+* receiver itself would start the logic's co-simulation before the transient, and such a run
+* hung in it. The replica takes the run's models and cells from the head of the deck signoff wrote.
+shell sed -n -e wtrim_header.sp -e /include.cells.spice/q run.sp
+circbyline * trim search replica
+circbyline .include trim_header.sp
+circbyline .include $ROOT/spice/pufra_coil.sp
+circbyline .include $ROOT/spice/pufra_core.sp
+circbyline vreplica rvdd 0 {vdd}
+circbyline xrcore rrfin routp routn rvbi ridac 0 0 0 0 0 rvdd rvdd t0 t1 t2 t3 t4 t5 t6 rvdd 0 pufra_core
+circbyline xrcoil routp routn rvdd pufra_coil
+circbyline rrsource rrfin 0 50
+circbyline irdac rvdd ridac 20u
+circbyline irinj rvdd rvbi 10u
+circbyline crdetp routp 0 67f
+circbyline crdetn routn 0 67f
+circbyline vtrim0 t0 0 0
+circbyline vtrim1 t1 0 0
+circbyline vtrim2 t2 0 0
+circbyline vtrim3 t3 0 0
+circbyline vtrim4 t4 0 0
+circbyline vtrim5 t5 0 0
+circbyline vtrim6 t6 0 0
+circbyline itest routn routp dc 0 ac 1
+circbyline .end
+* trim search: bisection for the highest code whose resonance lies at or above 915 MHz,
+* then the nearer of that code and the next
+set trim = 0
+set step = 64
+while $step > 0
+  let trial = $trim + $step
+  let rest = trial
+  let bit = 0
+  while bit < 7
+    let level = (rest - 2 * floor(rest / 2)) * vddc
+    alter vtrim$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  ac lin 176 750e6 1100e6
+  let susceptance = imag(1 / (v(routp) - v(routn)))
+  let fres = 0
+  meas ac fres when susceptance=0 rise=1
+  set resonance = "$&fres"
+  destroy all
+  if $resonance >= 915e6
+    set trim = "$&trial"
+  end
+  let half = floor($step / 2)
+  set step = "$&half"
+end
+set offset = 1e12
+set trim_hz = 0
+let trial = $trim
+let last = $trim + 1
+while trial <= last
+  if trial < 128
+    let rest = trial
+    let bit = 0
+    while bit < 7
+      let level = (rest - 2 * floor(rest / 2)) * vddc
+      alter vtrim$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    ac lin 176 750e6 1100e6
+    let susceptance = imag(1 / (v(routp) - v(routn)))
+    let fres = 0
+    meas ac fres when susceptance=0 rise=1
+    let distance = abs(fres - 915e6)
+    set distance = "$&distance"
+    set resonance = "$&fres"
+    destroy all
+    if $distance < $offset
+      set trim = "$&trial"
+      set offset = $distance
+      set trim_hz = $resonance
+    end
+  end
+  let trial = trial + 1
+end
+* quit hangs once the co-simulation is loaded, so a failed search voids the run with an error and a short transient
+if $offset > 5e6
+  echo "Error: trim search found no code within 5 MHz of 915 MHz"
+  let stopc = 10n
+end
+let rest = $trim
+let bit = 0
+while bit < 7
+  let level = (rest - 2 * floor(rest / 2)) * vddc
+  alter vtrim$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
+echo "trim_code = $trim"
+let trim_mhz = $trim_hz / 1e6
+echo "trim_mhz = $&trim_mhz"
+
+* back to the receiver, at the chosen code
+setcirc 2
+let rest = $trim
+let bit = 0
+while bit < 7
+  let level = (rest - 2 * floor(rest / 2)) * vddc
+  alter vtrim$&bit dc = $&level
+  let rest = floor(rest / 2)
+  let bit = bit + 1
+end
+
 * XSPICE lowers trtol to 1 for the whole circuit, which tripled the steps; keep the analog default
 set xtrtol=7
 if offsetc <> 0
