@@ -34,7 +34,7 @@ build/rtl/pufra_cal.vvp: $(RTL)
 	iverilog -g2012 -Wall -s pufra_cal_cosim -o $@ $(RTL)
 
 # Magic exits 0 after a Tcl error, so every leaf's GDS is looked for
-LAYOUT_CELLS := pufra_sro pufra_dac pufra_inj
+LAYOUT_CELLS := pufra_sro pufra_dac pufra_inj pufra_trim
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["pufra_inj", "pufra_sro", "pufra_dac"]
+CELLS = ["pufra_inj", "pufra_sro", "pufra_trim", "pufra_dac"]
 
 
 def main():

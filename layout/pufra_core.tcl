@@ -1,4 +1,4 @@
-# Pufra drawn core: pufra_sro, pufra_dac and pufra_inj, one cell each, written as GDS into build/layout
+# Pufra drawn core: pufra_sro, pufra_trim, pufra_dac and pufra_inj, one cell each, written as GDS into build/layout
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -134,8 +134,8 @@ proc dummy_short {cx cy nf w ring_x} {
 ##################################################################
 
 load scratch
-set tank_w 21.5
-set tank_l 20.9
+set tank_w 18.5
+set tank_l 17.9
 set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
 set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
 set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w $tank_w l $tank_l]
@@ -944,5 +944,338 @@ draw_pin VDD m2 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
 draw_pin VSS m2 -1.0 [lindex $vss_rail 0] 1.0 [lindex $vss_rail 1]
 
 write_cell pufra_inj
+
+##################################################################
+# pufra_trim
+##################################################################
+
+load scratch
+set unit_size 2.35
+set pull_w 0.42
+set pull_l 1
+# bit: switch width, fingers
+set switch_sizes {0 {2.25 1} 1 {4.5 1} 2 {9 2} 3 {18 4} 4 {36 8} 5 {72 16} 6 {144 32}}
+set pull_n_cell [kit_device sky130_fd_pr__nfet_01v8 w $pull_w l $pull_l nf 1 guard 1]
+set pull_p_cell [kit_device sky130_fd_pr__pfet_01v8 w $pull_w l $pull_l nf 1 guard 1]
+
+start_cell pufra_trim
+
+# MIM unit: the capacitor, its top-plate contact and metal4, and its own metal3 plate
+proc mim_unit {x y size} {
+    set half [expr {$size / 2.0}]
+    paint_rect mimcap [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_rect m3 [expr {$x - $half - 0.2}] [expr {$y - $half - 0.2}] [expr {$x + $half + 0.2}] [expr {$y + $half + 0.2}]
+    set inner [expr {$half - 0.2}]
+    paint_rect mimcc [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+    paint_rect m4 [expr {$x - $inner - 0.005}] [expr {$y - $inner - 0.005}] [expr {$x + $inner + 0.005}] [expr {$y + $inner + 0.005}]
+}
+
+# via1 on a strip, with the wider metal1 enclosure toward dir (-1 or 1) only,
+# for strips too close for the kit's drawing
+proc via1_tight {x y dir} {
+    set_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint via1
+    paint_rect m1 [expr {$x + $dir * 0.16}] [expr {$y - 0.16}] [expr {$x - $dir * 0.13}] [expr {$y + 0.16}]
+}
+
+# metal3 pad under a via stack, for the metal3 minimum area
+proc m3_pad {x y} {
+    paint_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Array of each half: 14 rows by 13 columns, the outer ring dummies. Rows come in
+# pairs about a channel of metal2 tracks, one for each bit and one for the half's
+# own tank node, and each unit reaches its track with a tail at the side of its
+# column. OUTP's half has the tank node on the top plates, OUTN's on the bottom
+# plates, as in the schematic, so the tails are metal3 plate tails on the left and
+# metal4 top-plate tails with a via stack on the right.
+set rows 14
+set columns 13
+set column_pitch 4.0
+set track_pitch 0.6
+set track_nets {C 0 1 2 3 4 5 6}
+set plate_half [expr {$unit_size / 2.0 + 0.2}]
+# unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
+set track_clear [expr {1.34 + 0.25}]
+set channel [expr {2 * $track_clear + $track_pitch * ([llength $track_nets] - 1)}]
+set pair_pitch [expr {2 * $unit_size + $channel + 1.6}]
+set tail_offset 0.7
+
+proc row_y {r} {
+    global pair_pitch unit_size channel
+    set pair [expr {$r / 2}]
+    set y [expr {-$pair * $pair_pitch}]
+    if {$r % 2} { set y [expr {$y - $unit_size - $channel}] }
+    return $y
+}
+
+proc track_y {pair net} {
+    global unit_size track_clear track_pitch track_nets
+    set y [row_y [expr {2 * $pair}]]
+    return [expr {$y - $unit_size / 2.0 - $track_clear - $track_pitch * [lsearch $track_nets $net]}]
+}
+
+# Common centroid: each core position is paired with its point reflection, and
+# the pairs, from the centre out, go to the bit furthest behind its share. Bit 0
+# shares the centre pair with a dummy, and the two outermost pairs are dummies.
+set core_positions {}
+for {set r 1} {$r < $rows - 1} {incr r} {
+    for {set c 1} {$c < $columns - 1} {incr c} {
+        lappend core_positions [list $r $c]
+    }
+}
+set centre_y [expr {([row_y 1] + [row_y [expr {$rows - 2}]]) / 2.0}]
+set pairs {}
+set paired {}
+foreach position $core_positions {
+    lassign $position r c
+    set mate [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+    if {[lsearch -exact $paired $position] >= 0} continue
+    lappend paired $position $mate
+    set distance [expr {hypot([row_y $r] - $centre_y, ($c - ($columns - 1) / 2.0) * $column_pitch)}]
+    lappend pairs [list $position $mate $distance]
+}
+set pairs [lsort -real -index 2 $pairs]
+
+set unit_net [dict create]
+set centre [lindex $pairs 0]
+dict set unit_net [lindex $centre 0] 0
+foreach outer [lrange $pairs end-1 end] {
+    dict set unit_net [lindex $outer 0] C
+    dict set unit_net [lindex $outer 1] C
+}
+set share [dict create 1 1 2 2 3 4 4 8 5 16 6 32]
+set given [dict create 1 0 2 0 3 0 4 0 5 0 6 0]
+foreach pair [lrange $pairs 1 end-2] {
+    set best ""
+    foreach net [dict keys $share] {
+        if {[dict get $given $net] >= [dict get $share $net]} continue
+        set behind [expr {([dict get $given $net] + 0.5) / [dict get $share $net]}]
+        if {$best eq "" || $behind < $best_behind} {
+            set best $net
+            set best_behind $behind
+        }
+    }
+    dict incr given $best
+    dict set unit_net [lindex $pair 0] $best
+    dict set unit_net [lindex $pair 1] $best
+}
+
+# Centre column, from the middle out on each side: the switches under the T
+# lines, a VSS strap, the pull-up, the pull-down, then the trunks (bits, then
+# the tank node) and the array.
+set widest 0
+dict for {bit size} $switch_sizes {
+    lassign $size w nf
+    set widest [expr {max($widest, [strip_x 0 $nf $nf [expr {$nf == 1 ? 0.44 : 0.48}]])}]
+}
+set pull_strip [expr {($pull_l + 0.29) / 2.0}]
+set pull_gate_x [expr {$pull_strip + 1.105}]
+set strap_x [expr {$widest + 1.2}]
+set up_x [expr {$strap_x + 0.55 + $pull_strip + 0.835}]
+set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
+set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
+set trunk_pitch 0.9
+set trunk_order {6 5 4 3 2 1 0 C}
+proc trunk_x {net} {
+    global first_trunk trunk_pitch trunk_order
+    return [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
+}
+set array_x [expr {[trunk_x C] + 0.3 + 1.34 + $unit_size / 2.0 + 0.1}]
+proc column_x {c} {
+    global array_x column_pitch columns
+    return [expr {$array_x + $column_pitch * ($columns - 1 - $c)}]
+}
+
+# bit, then the pair of rows whose channel carries its slice on the bit's own track
+set slice_pair {6 3 5 2 4 4 3 1 2 5 1 0 0 6}
+set track_top [dict create]
+set track_bottom [dict create]
+
+foreach side {-1 1} {
+    set near_x [expr {$side * ($array_x - $unit_size / 2.0 - 0.2)}]
+    set far_x [expr {$side * ([column_x 0] + $unit_size / 2.0 + 0.2)}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [row_y $r]
+        set pair [expr {$r / 2}]
+        set upper [expr {$r % 2 == 0}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$side * [column_x $c]}]
+            set net C
+            if {[dict exists $unit_net [list $r $c]]} { set net [dict get $unit_net [list $r $c]] }
+            mim_unit $x $y $unit_size
+            set tail [expr {$x + $side * ($upper ? -$tail_offset : $tail_offset)}]
+            set track [track_y $pair $net]
+            set plate_edge [expr {$upper ? $y - $plate_half : $y + $plate_half}]
+            if {$side < 0} {
+                paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
+            } else {
+                set top_edge [expr {$upper ? $y - $unit_size / 2.0 + 0.3 : $y + $unit_size / 2.0 - 0.3}]
+                paint_rect m4 [expr {$tail - 0.2}] $top_edge [expr {$tail + 0.2}] $track
+                draw_via via3 $tail $track 0.4 0.4
+                m3_pad $tail $track
+            }
+            draw_via via2 $tail $track 0.3 0.3
+        }
+
+        # the tank node: top plates under a metal4 sheet on OUTP's side, bottom
+        # plates joined in metal3 on OUTN's side, both to the tank node's trunk
+        set trunk [expr {$side * [trunk_x C]}]
+        if {$side < 0} {
+            set half [expr {$unit_size / 2.0 - 0.1}]
+            paint_rect m4 $far_x [expr {$y - $half}] [expr {$trunk + 0.3}] [expr {$y + $half}]
+            draw_via via3 $trunk $y 0.4 0.6
+        } else {
+            paint_rect m3 $far_x [expr {$y - $plate_half}] [expr {$trunk + 0.3}] [expr {$y + $plate_half}]
+        }
+    }
+
+    # channel tracks, each out to its trunk
+    for {set pair 0} {$pair < $rows / 2} {incr pair} {
+        foreach net $track_nets {
+            set y [track_y $pair $net]
+            set trunk [expr {$side * [trunk_x $net]}]
+            paint_rect m2 [expr {$far_x + $side * 0.2}] [expr {$y - 0.15}] [expr {$trunk - $side * 0.2}] [expr {$y + 0.15}]
+            draw_via via2 $trunk $y 0.3 0.3
+        }
+    }
+}
+
+# trunks
+set top_y [expr {[row_y 0] + $plate_half}]
+set bottom_y [expr {[row_y [expr {$rows - 1}]] - $plate_half}]
+foreach side {-1 1} {
+    foreach net [lrange $trunk_order 0 end-1] {
+        set x [expr {$side * [trunk_x $net]}]
+        paint_rect m3 [expr {$x - 0.3}] [expr {[track_y [expr {$rows / 2 - 1}] $net] - 0.3}] [expr {$x + 0.3}] [expr {[track_y 0 $net] + 0.3}]
+    }
+    set x [expr {$side * [trunk_x C]}]
+    paint_rect m3 [expr {$x - 0.3}] $bottom_y [expr {$x + 0.3}] [expr {$top_y + 3.0}]
+    draw_pin [expr {$side < 0 ? "OUTP" : "OUTN"}] m3 [expr {$x - 0.3}] [expr {$top_y + 2.0}] [expr {$x + 0.3}] [expr {$top_y + 3.0}]
+}
+
+# Slices: a switch, P's pull-down and pull-up on the left, N's on the right.
+# The switch's P strips are the even ones, its N strips the odd ones, and both
+# lines leave it on the slice's track. Its gate bars meet on a metal3 rail that
+# takes the pulls' gates and goes up to the bit's T line.
+set pull_gate_y [expr {$pull_w / 2.0 + 0.275}]
+set pull_gate_y_p [expr {$pull_w / 2.0 + 0.32}]
+set ring_y_n [expr {$pull_w / 2.0 + 0.785}]
+set ring_y_p [expr {$pull_w / 2.0 + 0.83}]
+set t_pitch 0.8
+set slice_ys {}
+foreach {bit pair} $slice_pair {
+    lassign [dict get $switch_sizes $bit] w nf
+    set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+    set y0 [track_y $pair $bit]
+    lappend slice_ys $y0
+    set fw [expr {double($w) / $nf}]
+    place_cell [kit_device sky130_fd_pr__nfet_01v8 w $fw l 0.15 nf $nf guard 1] 0 $y0
+    set left [strip_x 0 $nf 0 $pitch]
+    set right [strip_x 0 $nf $nf $pitch]
+
+    # drains and sources
+    if {$nf == 1} {
+        via1_tight $left $y0 -1
+        via1_tight $right $y0 1
+        set p_start [expr {$left + 0.13}]
+        set n_start [expr {$right - 0.13}]
+    } else {
+        set p_jog [expr {$left - 0.5}]
+        set n_jog [expr {$right + 0.5}]
+        strip_bus 0 $nf 0 [expr {$y0 + 0.4}] [expr {$y0 + $fw / 2.0 - 0.1}] $pitch [expr {$p_jog - 0.15}]
+        strip_bus 0 $nf 1 [expr {$y0 - $fw / 2.0 + 0.1}] [expr {$y0 - 0.4}] $pitch "" [expr {$n_jog + 0.15}]
+        paint_rect m2 [expr {$p_jog - 0.15}] [expr {$y0 - 0.18}] [expr {$p_jog + 0.15}] [expr {$y0 + 0.5}]
+        paint_rect m2 [expr {$n_jog - 0.15}] [expr {$y0 - 0.5}] [expr {$n_jog + 0.15}] [expr {$y0 + 0.18}]
+        set p_start [expr {$p_jog + 0.15}]
+        set n_start [expr {$n_jog - 0.15}]
+    }
+    paint_rect m2 [expr {-[trunk_x $bit] - 0.2}] [expr {$y0 - 0.18}] $p_start [expr {$y0 + 0.18}]
+    paint_rect m2 $n_start [expr {$y0 - 0.18}] [expr {[trunk_x $bit] + 0.2}] [expr {$y0 + 0.18}]
+
+    # gate: both bars, a metal3 jog between them in the middle, the rail on the lower bar
+    set gate_top [gate_bar 0 $y0 $nf $fw 1]
+    set gate_bottom [gate_bar 0 $y0 $nf $fw -1]
+    draw_via via2 0 $gate_top 0.3 0.3
+    draw_via via2 0 $gate_bottom 0.3 0.3
+    paint_rect m3 -0.2 $gate_bottom 0.2 $gate_top
+    set rail_end [expr {$down_x + $pull_gate_x + 0.2}]
+    paint_rect m3 -$rail_end [expr {$gate_bottom - 0.2}] $rail_end [expr {$gate_bottom + 0.2}]
+    set tx [expr {($bit - 3) * $t_pitch}]
+    draw_via via3 $tx $gate_bottom 0.4 0.4
+    paint_rect m4 [expr {$tx - 0.2}] [expr {$bottom_y - 3.0}] [expr {$tx + 0.2}] [expr {$gate_bottom + 0.2}]
+    draw_pin T$bit m4 [expr {$tx - 0.2}] [expr {$bottom_y - 3.0}] [expr {$tx + 0.2}] [expr {$bottom_y - 2.0}]
+
+    # ring to the VSS strap on each side
+    foreach side {-1 1} {
+        set ring [expr {$side * ([strip_x 0 $nf $nf $pitch] + 0.57)}]
+        paint_rect m1 [expr {min($ring, $side * $strap_x)}] [expr {$y0 - 0.2}] [expr {max($ring, $side * $strap_x)}] [expr {$y0 + 0.2}]
+        draw_via mcon $ring $y0 0.17 0.17
+    }
+
+    # Pulls: the drain is the inner strip, on the line; the source is tied to the
+    # ring, the ring goes up to its supply line in metal4, and the gate pad runs
+    # out past the ring and down to the rail.
+    foreach side {-1 1} {
+        foreach {kind x} [list p $up_x n $down_x] {
+            set cx [expr {$side * $x}]
+            set cy [expr {$y0 - 0.08}]
+            if {$kind eq "p"} {
+                place_cell $pull_p_cell $cx $cy
+                set gate_y [expr {$cy - $pull_gate_y_p}]
+                set ring_top [expr {$cy + $ring_y_p}]
+            } else {
+                place_cell $pull_n_cell $cx $cy
+                set gate_y [expr {$cy - $pull_gate_y}]
+                set ring_top [expr {$cy + $ring_y_n}]
+            }
+            set drain [expr {$cx - $side * $pull_strip}]
+            via1_tight $drain $cy [expr {-$side}]
+            paint_rect m1 [expr {$drain - 0.16}] [expr {$cy - 0.13}] [expr {$drain + 0.16}] [expr {$cy + 0.13}]
+            paint_rect m2 [expr {$drain - 0.16}] [expr {$cy - 0.16}] [expr {$drain + 0.16}] [expr {$y0 + 0.18}]
+
+            set outer [expr {$cx + $side * $pull_strip}]
+            set ring [expr {$outer + $side * 0.57}]
+            paint_rect m1 [expr {$ring - $side * 0.1}] [expr {$cy - 0.2}] $outer [expr {$cy + 0.2}]
+            draw_via mcon $ring $cy 0.17 0.17
+
+            set gx [expr {$cx + $side * $pull_gate_x}]
+            paint_rect m1 $gx [expr {$gate_y - 0.115}] [expr {$cx - $side * ($pull_l / 2.0 - 0.02)}] [expr {$gate_y + 0.115}]
+            draw_via via1 $gx $gate_y 0.26 0.26
+            draw_via via2 $gx $gate_y 0.3 0.3
+            m3_pad $gx $gate_y
+            paint_rect m3 [expr {$gx - 0.2}] [expr {$gate_bottom - 0.2}] [expr {$gx + 0.2}] [expr {$gate_y + 0.175}]
+
+            draw_via mcon $cx $ring_top 0.17 0.17
+            draw_via via1 $cx $ring_top 0.26 0.26
+            draw_via via2 $cx $ring_top 0.3 0.3
+            draw_via via3 $cx $ring_top 0.4 0.4
+            m3_pad $cx $ring_top
+        }
+    }
+}
+
+# supplies: metal4 lines over the pulls, joined by metal3 bars over the array's top
+set lowest [expr {[tcl::mathfunc::min {*}$slice_ys] - 0.08 + $ring_y_n - 0.3}]
+set vdd_y [expr {$top_y + 1.0}]
+set vss_y [expr {$top_y + 2.2}]
+foreach side {-1 1} {
+    set x [expr {$side * $up_x}]
+    paint_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] [expr {$vdd_y + 0.3}]
+    draw_via via3 $x $vdd_y 0.4 0.4
+    set x [expr {$side * $down_x}]
+    paint_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] [expr {$vss_y + 0.3}]
+    draw_via via3 $x $vss_y 0.4 0.4
+    set x [expr {$side * $strap_x}]
+    paint_rect m1 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$slice_ys] - 0.3}] [expr {$x + 0.15}] [expr {$vss_y + 0.2}]
+    draw_via via1 $x $vss_y 0.26 0.26
+    draw_via via2 $x $vss_y 0.3 0.3
+}
+paint_rect m3 -$up_x [expr {$vdd_y - 0.3}] $up_x [expr {$vdd_y + 0.3}]
+paint_rect m3 -$down_x [expr {$vss_y - 0.3}] $down_x [expr {$vss_y + 0.3}]
+draw_pin VDD m3 -1.0 [expr {$vdd_y - 0.3}] 1.0 [expr {$vdd_y + 0.3}]
+draw_pin VSS m3 -1.0 [expr {$vss_y - 0.3}] 1.0 [expr {$vss_y + 0.3}]
+
+write_cell pufra_trim
 
 quit -noprompt
