@@ -993,7 +993,7 @@ set rows 14
 set columns 13
 set column_pitch 4.0
 set track_pitch 0.6
-set track_nets {C 0 1 2 3 4 5 6}
+set track_nets {6 C 5 4 3 2 1 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
@@ -1092,8 +1092,15 @@ set slice_pair {6 3 5 2 4 4 3 1 2 5 1 0 0 6}
 set track_top [dict create]
 set track_bottom [dict create]
 
+# A track runs only as far as the last unit of its bit in the channel, and a
+# trunk only over the channels that have its track, so that a small bit carries
+# little wiring of its own.
+set reach [dict create]
+set trunk_ys [dict create]
+foreach {bit pair} $slice_pair {
+    dict lappend trunk_ys $bit [track_y $pair $bit]
+}
 foreach side {-1 1} {
-    set near_x [expr {$side * ($array_x - $unit_size / 2.0 - 0.2)}]
     set far_x [expr {$side * ([column_x 0] + $unit_size / 2.0 + 0.2)}]
     for {set r 0} {$r < $rows} {incr r} {
         set y [row_y $r]
@@ -1116,6 +1123,8 @@ foreach side {-1 1} {
                 m3_pad $tail $track
             }
             draw_via via2 $tail $track 0.3 0.3
+            set key [list $pair $net]
+            if {![dict exists $reach $key] || abs($tail) > [dict get $reach $key]} { dict set reach $key [expr {abs($tail)}] }
         }
 
         # the tank node: top plates under a metal4 sheet on OUTP's side, bottom
@@ -1133,10 +1142,13 @@ foreach side {-1 1} {
     # channel tracks, each out to its trunk
     for {set pair 0} {$pair < $rows / 2} {incr pair} {
         foreach net $track_nets {
+            if {![dict exists $reach [list $pair $net]]} continue
             set y [track_y $pair $net]
+            set end [expr {$side * ([dict get $reach [list $pair $net]] + 0.2)}]
             set trunk [expr {$side * [trunk_x $net]}]
-            paint_rect m2 [expr {$far_x + $side * 0.2}] [expr {$y - 0.15}] [expr {$trunk - $side * 0.2}] [expr {$y + 0.15}]
+            paint_rect m2 $end [expr {$y - 0.15}] [expr {$trunk - $side * 0.2}] [expr {$y + 0.15}]
             draw_via via2 $trunk $y 0.3 0.3
+            if {$side > 0} { dict lappend trunk_ys $net $y }
         }
     }
 }
@@ -1147,7 +1159,8 @@ set bottom_y [expr {[row_y [expr {$rows - 1}]] - $plate_half}]
 foreach side {-1 1} {
     foreach net [lrange $trunk_order 0 end-1] {
         set x [expr {$side * [trunk_x $net]}]
-        paint_rect m3 [expr {$x - 0.3}] [expr {[track_y [expr {$rows / 2 - 1}] $net] - 0.3}] [expr {$x + 0.3}] [expr {[track_y 0 $net] + 0.3}]
+        set ys [dict get $trunk_ys $net]
+        paint_rect m3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
     set x [expr {$side * [trunk_x C]}]
     paint_rect m3 [expr {$x - 0.3}] $bottom_y [expr {$x + 0.3}] [expr {$top_y + 3.0}]
@@ -1192,6 +1205,8 @@ foreach {bit pair} $slice_pair {
     }
     paint_rect m2 [expr {-[trunk_x $bit] - 0.2}] [expr {$y0 - 0.18}] $p_start [expr {$y0 + 0.18}]
     paint_rect m2 $n_start [expr {$y0 - 0.18}] [expr {[trunk_x $bit] + 0.2}] [expr {$y0 + 0.18}]
+    draw_via via2 -[trunk_x $bit] $y0 0.3 0.3
+    draw_via via2 [trunk_x $bit] $y0 0.3 0.3
 
     # gate: both bars, a metal3 jog between them in the middle, the rail on the lower bar
     set gate_top [gate_bar 0 $y0 $nf $fw 1]
