@@ -416,7 +416,7 @@ The model puts its threshold at the comparator's switching point, measured on 16
 Layout
 ------
 
-The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
+The injector (pufra_inj), the oscillator (pufra_sro), its tank trim (pufra_trim) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
 
 The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the three leaves from our own extraction, which ``make extraction`` writes into ``build/extraction/`` with ``layout/extract.tcl``. Magic extracts each leaf flat, with capacitance only, and ``ext2spice merge conservative`` folds the parallel fingers of a device into one line with its W and L and an m, so the leaves hold 77 devices where signoff's own extraction has 561. Every wiring capacitor is kept (``cthresh 0``), and the port order is taken from the xschem netlist.
 
@@ -432,9 +432,13 @@ The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the 
      - 0 errors
      - match, 18 devices and 6 ports
    * - pufra_sro
-     - 50.6 x 41.2
+     - 50.6 x 38.2
      - 0 errors
      - match, 10 devices and 4 ports
+   * - pufra_trim
+     - 152.0 x 100.6
+     - 0 errors
+     - match, 289 devices and 11 ports
    * - pufra_dac
      - 104.5 x 88.3
      - 0 errors
@@ -462,7 +466,7 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
 
 Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
-In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 21.5 x 20.9 um (0.91 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 29.9 fF (OUTP) and 28.3 fF (OUTN) to VSS, 95 fF from each to TAIL and 122 fF between them (``signoff extract signoff/core.toml pufra_sro``).
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.5 x 17.9 um (0.67 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.6 fF (OUTP) and 25.9 fF (OUTN) to VSS, 95 fF from each to TAIL and 102 fF between them (``signoff extract signoff/core.toml pufra_sro``).
 
 The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
 
@@ -495,9 +499,69 @@ In pufra_dac the units and the reference form a 20 by 6 array whose outer ring i
 
 The rows above and below the map are dummies too. Every unit has its own instance. Its drain and source drop on metal1 into the channel below its row, where metal2 tracks for Y and the eight source nets run out to metal3 trunks on the right, and its gate rises to the IDAC track in the channel above. The bit switches are stacked to the right of the trunks and reach them over metal4, because the channel tracks fill metal2 up to the trunks. MQ lies under the array, the turn-on resistors and their MIMs under MQ, and the reference MIM to the left.
 
+In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node.
+
+Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring.
+
+Each bit's switch sits in the middle column on a channel where the bit's own track runs straight from the trunks into it, with the even strips on P and the odd ones on N. The P side's pull-down and pull-up lie left of the switch on the P line and the N side's lie right of it on the N line. Their sources are tied to their guard rings, the rings go up to VSS and VDD lines of metal4, and their gates share a metal3 rail with the switch's gate bars. The T lines run on metal4 over the switches to the pins on the bottom edge, and each switch's ring goes to VSS over metal1 straps beside it. The extraction gives this wiring capacitance on the switch nodes, each node's total to every other net (``signoff extract signoff/core.toml pufra_trim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Units a side
+     - P total, fF
+     - P to VSS, fF
+     - N total, fF
+     - N to VSS, fF
+   * - 0
+     - 1
+     - 19.1
+     - 5.1
+     - 18.1
+     - 4.9
+   * - 1
+     - 2
+     - 31.2
+     - 7.2
+     - 29.8
+     - 6.9
+   * - 2
+     - 4
+     - 47.1
+     - 9.6
+     - 43.3
+     - 7.9
+   * - 3
+     - 8
+     - 81.5
+     - 13.7
+     - 75.4
+     - 11.4
+   * - 4
+     - 16
+     - 115.2
+     - 14.1
+     - 106.1
+     - 10.3
+   * - 5
+     - 32
+     - 158.3
+     - 19.5
+     - 143.2
+     - 12.7
+   * - 6
+     - 64
+     - 203.3
+     - 43.9
+     - 181.0
+     - 30.6
+
+Part of each total is to the node's own tank side, in parallel with its units (84 fF for bit 6, 6.2 fF for bit 0), and part is across the switch to the other side (28.7 fF for bit 6). OUTP has 58.7 fF to VSS and OUTN 75.7 fF, because OUTN's bottom plates face the substrate.
+
 .. figure:: layout.png
 
-   pufra_inj (left), pufra_sro (middle) and pufra_dac (right) as drawn, from ``make layout-png`` (``doc/layout_plot.py``).
+   pufra_inj, pufra_sro, pufra_trim and pufra_dac as drawn, left to right, from ``make layout-png`` (``doc/layout_plot.py``).
 
 Limits of this release
 ----------------------

@@ -81,6 +81,27 @@ Narrower quench switch turned on earlier
 The INJD sink made noise and no signal
    The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
 
+Layout
+------
+
+MIM bottom plates too close
+   The first pufra_trim array put its units at a 3.8 um pitch, which left the 2.75 um metal3 plates of OUTP's half 1.05 um apart, under the kit's 1.2 um between bottom plates (capm.2b), and each plate 1.25 um from its neighbour's MIM, under the 1.34 um of capm.11. The pitch is now 4.0 um.
+
+Every track across the whole array
+   In the first cut every channel of pufra_trim carried all eight tracks from end to end, so bit 0, a single 12.5 fF unit a side, carried 100 fF of wiring, 44 fF of it to OUTP and 40 fF to bit 1's track (``make extraction``). A track now runs from its trunk only to the last unit of its bit in that channel, and a trunk only over the channels that use it, which brought bit 0 to 19 fF.
+
+A slice line lost its via
+   With the shorter tracks, a bit whose switch sits on a channel with none of its units also lost the via from its line to its trunk, which the channel's track had carried, and LVS found bits 0 and 1 open from their units. The line now has its own via on the trunk.
+
+Tracks short of their trunk
+   On OUTN's side the first tracks of pufra_trim ended 0.2 um outside their trunk, 0.1 um from the trunk's via (m2.2), because the end's offset was not mirrored with the side. Both ends now follow the side.
+
+Switch fingers from an integer division
+   Tcl's ``expr`` divided the schematic's whole-number switch widths by the finger count as integers, so bits 2 to 6 were drawn with 4 um fingers and LVS found MS2 at W = 8 against 9. The finger width is now formed as a double.
+
+Via1 on narrow strips
+   The pulls' 0.23 um drain strips and the small switches' strips, 0.18 um apart, leave no room for the kit's via1 drawing, which widens metal1 on both sides, and the first vias there broke via.5a and Magic's via1 overlap rules. Each now widens metal1 only away from its neighbour (``via1_tight``), with metal2 widened over it. The via stacks on OUTN's top-plate tails and the pulls also left metal3 islands under the 0.24 um2 minimum area, and each now sits on a 0.5 um square of metal3.
+
 Baseband
 --------
 

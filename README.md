@@ -55,7 +55,7 @@ Away from the four locked corners, `make crossed` runs the range, s11, noise and
 
 `make sensitivity` was last run before this release's detector and injector changes. Then the lowest input level with no bit error, in 3 to 4 dB steps, was -82 dBm at tt (2 errors at -86 dBm) and -76 dBm or lower at ss_hot with the source noise alone, and -67 dBm at tt and -61 dBm at ss_hot with the total noise. These are single 9-bit patterns, not a bit error rate. The model bench of this release estimates the level for a bit error rate of 1e-3 with the total noise at -69.3 dBm at tt and -63.4 dBm at ff_cold, and at ss_cold and ss_hot false windows alone hold the bit error rate above 1e-3 at any level.
 
-`signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
+`signoff/core.toml` judges the drawn leaves on their own: DRC and LVS of pufra_inj, pufra_sro, pufra_trim and pufra_dac, and the s11_core row on the extracted core. More figures, the block sizes and the plots are in `doc/datasheet.rst`. The project's own table of the design review's findings is `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
 
 ## Sign-off
 
@@ -102,7 +102,7 @@ The flow's GDS is not checked with KLayout's DRC or LVS here, because the logic 
 | rtl/ | pufra_cal.sv and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow of pufra_cal: run script, configuration, SDC and report reader |
 | model/ | the receiver model, its command bench and decks, and its own README |
-| layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro and pufra_dac, and their extraction script |
+| layout/ | pufra_core.tcl, the Magic script that draws pufra_inj, pufra_sro, pufra_trim and pufra_dac, and their extraction script |
 | benches/ | ngspice decks and the scripts that measure them |
 | signoff/ | pufra.toml, core.toml for the drawn core, the copied locked limits, pending |
 | tests/ | tests of our measurement code and the logic smoke bench, tests/cases, tests/faults |
