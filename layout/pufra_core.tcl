@@ -950,7 +950,10 @@ write_cell pufra_inj
 ##################################################################
 
 load scratch
-set unit_size 2.35
+# MIM side of each bit's units, and of the dummies
+set unit_sizes {0 2.35 1 2.35 2 2.35 3 2.35 4 2.35 5 2.35 6 2.35 C 2.35}
+set unit_size [tcl::mathfunc::max {*}[dict values $unit_sizes]]
+set sheet_half [expr {[tcl::mathfunc::min {*}[dict values $unit_sizes]] / 2.0 - 0.1}]
 set pull_w 0.42
 set pull_l 1
 # bit: switch width, fingers
@@ -991,7 +994,8 @@ proc m3_pad {x y} {
 # metal4 top-plate tails with a via stack on the right.
 set rows 14
 set columns 13
-set column_pitch 4.0
+# the bottom plates keep 1.2 um apart (capm.2b)
+set column_pitch [expr {$unit_size + 1.65}]
 set track_pitch 0.6
 set track_nets {6 C 5 4 3 2 1 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
@@ -1077,9 +1081,12 @@ set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
 set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
 set trunk_pitch 0.9
 set trunk_order {6 5 4 3 2 1 0 C}
+# the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order
-    return [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
+    set x [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
+    if {$net eq "C"} { set x [expr {$x + 0.2}] }
+    return $x
 }
 set array_x [expr {[trunk_x C] + 0.3 + 1.34 + $unit_size / 2.0 + 0.1}]
 proc column_x {c} {
@@ -1110,14 +1117,15 @@ foreach side {-1 1} {
             set x [expr {$side * [column_x $c]}]
             set net C
             if {[dict exists $unit_net [list $r $c]]} { set net [dict get $unit_net [list $r $c]] }
-            mim_unit $x $y $unit_size
+            set size [dict get $unit_sizes $net]
+            mim_unit $x $y $size
             set tail [expr {$x + $side * ($upper ? -$tail_offset : $tail_offset)}]
             set track [track_y $pair $net]
-            set plate_edge [expr {$upper ? $y - $plate_half : $y + $plate_half}]
+            set plate_edge [expr {$upper ? $y - $size / 2.0 - 0.2 : $y + $size / 2.0 + 0.2}]
             if {$side < 0} {
                 paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
             } else {
-                set top_edge [expr {$upper ? $y - $unit_size / 2.0 + 0.3 : $y + $unit_size / 2.0 - 0.3}]
+                set top_edge [expr {$upper ? $y - $size / 2.0 + 0.3 : $y + $size / 2.0 - 0.3}]
                 paint_rect m4 [expr {$tail - 0.2}] $top_edge [expr {$tail + 0.2}] $track
                 draw_via via3 $tail $track 0.4 0.4
                 m3_pad $tail $track
@@ -1131,8 +1139,7 @@ foreach side {-1 1} {
         # plates joined in metal3 on OUTN's side, both to the tank node's trunk
         set trunk [expr {$side * [trunk_x C]}]
         if {$side < 0} {
-            set half [expr {$unit_size / 2.0 - 0.1}]
-            paint_rect m4 $far_x [expr {$y - $half}] [expr {$trunk + 0.3}] [expr {$y + $half}]
+            paint_rect m4 $far_x [expr {$y - $sheet_half}] [expr {$trunk + 0.3}] [expr {$y + $sheet_half}]
             draw_via via3 $trunk $y 0.4 0.6
         } else {
             paint_rect m3 $far_x [expr {$y - $plate_half}] [expr {$trunk + 0.3}] [expr {$y + $plate_half}]
