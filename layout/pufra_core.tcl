@@ -134,8 +134,8 @@ proc dummy_short {cx cy nf w ring_x} {
 ##################################################################
 
 load scratch
-set tank_w 18.5
-set tank_l 17.9
+set tank_w 18.71
+set tank_l 18.11
 set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
 set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
 set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w $tank_w l $tank_l]
@@ -951,13 +951,13 @@ write_cell pufra_inj
 
 load scratch
 # MIM side of each bit's units, and of the dummies
-set unit_sizes {0 2.35 1 2.35 2 2.35 3 2.35 4 2.35 5 2.35 6 2.35 C 2.35}
+set unit_sizes {0 2.61 1 2.50 2 2.44 3 2.40 4 2.39 5 2.38 6 2.38 C 2.38}
 set unit_size [tcl::mathfunc::max {*}[dict values $unit_sizes]]
 set sheet_half [expr {[tcl::mathfunc::min {*}[dict values $unit_sizes]] / 2.0 - 0.1}]
 set pull_w 0.42
 set pull_l 1
 # bit: switch width, fingers
-set switch_sizes {0 {2.25 1} 1 {4.5 1} 2 {9 2} 3 {18 4} 4 {36 8} 5 {72 16} 6 {144 32}}
+set switch_sizes {0 {2.3 1} 1 {4.6 1} 2 {9.2 2} 3 {18.4 4} 4 {36.8 8} 5 {73.6 16} 6 {147.2 32}}
 set pull_n_cell [kit_device sky130_fd_pr__nfet_01v8 w $pull_w l $pull_l nf 1 guard 1]
 set pull_p_cell [kit_device sky130_fd_pr__pfet_01v8 w $pull_w l $pull_l nf 1 guard 1]
 

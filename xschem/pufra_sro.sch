@@ -7,9 +7,10 @@ E {}
 T {cross-coupled pair, 4 x 100u a side for a common-centroid quad} -300 -420 0 0 0.25 0.25 {}
 T {W 400u a side keeps gm/Id at 18.4 for a 0.85 mA tail at ss_hot
 (twice critical), WL 60 um2 a side gives sigma(dVth) of 0.85 mV} -300 -380 0 0 0.2 0.2 {}
-T {tank MIM, two mirrored halves, 2 x 0.67 pF (18.5u x 17.9u), so that
-pufra_trim's middle code (64) puts the extracted core at 915 MHz at tt
-with 12 nH, Q held on at tail code 32 (0.91 pF a half before the trim)} 500 -420 0 0 0.2 0.2 {}
+T {tank MIM, two mirrored halves, 2 x 0.69 pF (18.71u x 18.11u), 0.91 pF a half
+before pufra_trim. With the trim's span set by ff_cold, the fixed part is chosen
+so that ff_cold's highest code still reaches 899 MHz; 915 MHz at tt is then
+code 58 (Q on, tail code 32, extracted core with 12 nH)} 500 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 -200 0 0 {name=MA1 W=100 L=0.15 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,10 +75,10 @@ C {lab_pin.sym} 240 -30 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 200 0 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} 240 30 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} 240 0 2 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -200 0 0 {name=C1 model=cap_mim_m3_1 W=18.5 L=17.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -200 0 0 {name=C1 model=cap_mim_m3_1 W=18.71 L=18.11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 0 {name=l33 lab=OUTP}
 C {lab_pin.sym} 540 -170 0 0 {name=l34 lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=C2 model=cap_mim_m3_1 W=18.5 L=17.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=C2 model=cap_mim_m3_1 W=18.71 L=18.11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 680 -230 0 0 {name=l35 lab=OUTN}
 C {lab_pin.sym} 680 -170 0 0 {name=l36 lab=OUTP}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=OUTP}

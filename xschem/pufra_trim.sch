@@ -4,19 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {unit MIM 2.35u x 2.35u, about 12.5 fF. A unit pair in series adds 6.3 fF between
-OUTP and OUTN while its switch is on and about 0.6 fF while it is off, so the
-127 pairs span 0.70 pF differential. Every unit is its own instance
-(bus instances) so the units mismatch} -560 -760 0 0 0.2 0.2 {}
+T {unit MIM 2.38u x 2.38u, about 12.9 fF. A unit pair in series adds 6.4 fF between
+OUTP and OUTN while its switch is on. The 127 pairs span 0.75 pF differential
+at tt, 0.61 pF at ff_cold and 0.90 pF at ss: the span is set by ff_cold's
+lowest frequency and the step by ss, where the small units' perimeter makes
+them 1.5 times their ff_cold value. Every unit is its own instance (bus
+instances) so the units mismatch} -560 -920 0 0 0.2 0.2 {}
+T {bits 0 to 4 have larger units (2.61u, 2.50u, 2.44u, 2.40u, 2.39u). The DC paths
+load every switch node alike, so with equal units bit 0 stepped 0.80 of a
+unit and bit 6 1.01, and the step from code 63 to 64 was 2.3 MHz at tt.
+With these sizes every bit is within 1 % of its binary weight at tt,
+within 3 % at ss_cold and ss_hot and within 7 % at ff_cold} -560 -790 0 0 0.2 0.2 {}
 T {bit k: 2^k units a side with the switch at the virtual ground between them,
-2.25 x 2^k um at L 0.15 in fingers of 4.5 um or less (144u for bit 6). The switch's Ron at ss_hot
-and 1.62 V sets the width: 40u for bit 6 gave a bank Q of 14 at full setting
-there, 144u gives about 43 (70 at tt)} -560 -660 0 0 0.2 0.2 {}
+2.3 x 2^k um at L 0.15 in fingers of 4.6 um or less (147.2u for bit 6).
+The switch's Ron at ss_hot and 1.62 V sets the width: 40u for bit 6 gave a
+bank Q of 14 at full setting there, 147.2u gives 43 (69 at tt)} -560 -680 0 0 0.2 0.2 {}
 T {DC paths 0.42u/1 on both switch nodes, to VSS while the bit is on and to VDD
 while it is off, so an off switch sits with its junctions reverse-biased and
-nothing draws static current. Their size is fixed, so the small bits lose some
-of their step (bit 0 gives 0.8 of a unit at tt). L 1 is the best of 0.15 to 8:
-shorter loads the off nodes with the channel, longer with the gate} -560 -560 0 0 0.2 0.2 {}
+nothing draws static current. They are the same on every bit, which is why the
+small bits have larger units. L 1 gave the small bits the largest step of
+L 0.15 to 8: shorter loads an off node with the channel, longer with the gate} -560 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -900 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -700 -870 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -700 -840 0 0 {name=p3 lab=T0}
@@ -28,10 +35,10 @@ C {ipin.sym} -700 -690 0 0 {name=p8 lab=T5}
 C {ipin.sym} -700 -660 0 0 {name=p9 lab=T6}
 C {iopin.sym} -700 -630 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -700 -600 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -500 -270 0 0 {name=l2 lab=P0}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -150 0 0 {name=MS0 W=2.25 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 -150 0 0 {name=MS0 W=2.3 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +46,7 @@ C {lab_pin.sym} -480 -180 0 0 {name=l3 lab=P0}
 C {lab_pin.sym} -520 -150 0 0 {name=l4 lab=T0}
 C {lab_pin.sym} -480 -120 0 0 {name=l5 lab=N0}
 C {lab_pin.sym} -480 -150 2 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=N0}
 C {lab_pin.sym} -500 30 0 0 {name=l8 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=1 nf=1 mult=1
@@ -74,10 +81,10 @@ C {lab_pin.sym} -380 220 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -420 250 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} -380 280 0 0 {name=l23 lab=N0}
 C {lab_pin.sym} -380 250 2 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -330 0 0 {name=l25 lab=OUTP}
 C {lab_pin.sym} -240 -270 0 0 {name=l26 lab=P1}
-C {sky130_fd_pr/nfet_01v8.sym} -240 -150 0 0 {name=MS1 W=4.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -240 -150 0 0 {name=MS1 W=4.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -85,7 +92,7 @@ C {lab_pin.sym} -220 -180 0 0 {name=l27 lab=P1}
 C {lab_pin.sym} -260 -150 0 0 {name=l28 lab=T1}
 C {lab_pin.sym} -220 -120 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} -220 -150 2 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=N1}
 C {lab_pin.sym} -240 30 0 0 {name=l32 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1
@@ -120,10 +127,10 @@ C {lab_pin.sym} -120 220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -160 250 0 0 {name=l46 lab=T1}
 C {lab_pin.sym} -120 280 0 0 {name=l47 lab=N1}
 C {lab_pin.sym} -120 250 2 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 20 -270 0 0 {name=l50 lab=P2}
-C {sky130_fd_pr/nfet_01v8.sym} 20 -150 0 0 {name=MS2 W=9 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 20 -150 0 0 {name=MS2 W=9.2 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -131,7 +138,7 @@ C {lab_pin.sym} 40 -180 0 0 {name=l51 lab=P2}
 C {lab_pin.sym} 0 -150 0 0 {name=l52 lab=T2}
 C {lab_pin.sym} 40 -120 0 0 {name=l53 lab=N2}
 C {lab_pin.sym} 40 -150 2 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=N2}
 C {lab_pin.sym} 20 30 0 0 {name=l56 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1
@@ -166,10 +173,10 @@ C {lab_pin.sym} 140 220 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 100 250 0 0 {name=l70 lab=T2}
 C {lab_pin.sym} 140 280 0 0 {name=l71 lab=N2}
 C {lab_pin.sym} 140 250 2 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -330 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} 280 -270 0 0 {name=l74 lab=P3}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MS3 W=18 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MS3 W=18.4 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,7 +184,7 @@ C {lab_pin.sym} 300 -180 0 0 {name=l75 lab=P3}
 C {lab_pin.sym} 260 -150 0 0 {name=l76 lab=T3}
 C {lab_pin.sym} 300 -120 0 0 {name=l77 lab=N3}
 C {lab_pin.sym} 300 -150 2 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=N3}
 C {lab_pin.sym} 280 30 0 0 {name=l80 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=1 nf=1 mult=1
@@ -212,10 +219,10 @@ C {lab_pin.sym} 400 220 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 360 250 0 0 {name=l94 lab=T3}
 C {lab_pin.sym} 400 280 0 0 {name=l95 lab=N3}
 C {lab_pin.sym} 400 250 2 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 0 {name=l97 lab=OUTP}
 C {lab_pin.sym} 540 -270 0 0 {name=l98 lab=P4}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -150 0 0 {name=MS4 W=36 L=0.15 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 540 -150 0 0 {name=MS4 W=36.8 L=0.15 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -223,7 +230,7 @@ C {lab_pin.sym} 560 -180 0 0 {name=l99 lab=P4}
 C {lab_pin.sym} 520 -150 0 0 {name=l100 lab=T4}
 C {lab_pin.sym} 560 -120 0 0 {name=l101 lab=N4}
 C {lab_pin.sym} 560 -150 2 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=N4}
 C {lab_pin.sym} 540 30 0 0 {name=l104 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1
@@ -258,10 +265,10 @@ C {lab_pin.sym} 660 220 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 620 250 0 0 {name=l118 lab=T4}
 C {lab_pin.sym} 660 280 0 0 {name=l119 lab=N4}
 C {lab_pin.sym} 660 250 2 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 800 -270 0 0 {name=l122 lab=P5}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MS5 W=72 L=0.15 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MS5 W=73.6 L=0.15 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -269,7 +276,7 @@ C {lab_pin.sym} 820 -180 0 0 {name=l123 lab=P5}
 C {lab_pin.sym} 780 -150 0 0 {name=l124 lab=T5}
 C {lab_pin.sym} 820 -120 0 0 {name=l125 lab=N5}
 C {lab_pin.sym} 820 -150 2 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=N5}
 C {lab_pin.sym} 800 30 0 0 {name=l128 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1
@@ -304,10 +311,10 @@ C {lab_pin.sym} 920 220 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 880 250 0 0 {name=l142 lab=T5}
 C {lab_pin.sym} 920 280 0 0 {name=l143 lab=N5}
 C {lab_pin.sym} 920 250 2 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 0 {name=l145 lab=OUTP}
 C {lab_pin.sym} 1060 -270 0 0 {name=l146 lab=P6}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -150 0 0 {name=MS6 W=144 L=0.15 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -150 0 0 {name=MS6 W=147.2 L=0.15 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -315,7 +322,7 @@ C {lab_pin.sym} 1080 -180 0 0 {name=l147 lab=P6}
 C {lab_pin.sym} 1040 -150 0 0 {name=l148 lab=T6}
 C {lab_pin.sym} 1080 -120 0 0 {name=l149 lab=N6}
 C {lab_pin.sym} 1080 -150 2 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=N6}
 C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=1 nf=1 mult=1
