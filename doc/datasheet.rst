@@ -432,11 +432,11 @@ The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the 
      - 0 errors
      - match, 18 devices and 6 ports
    * - pufra_sro
-     - 50.6 x 38.2
+     - 50.6 x 38.4
      - 0 errors
      - match, 10 devices and 4 ports
    * - pufra_trim
-     - 152.0 x 100.6
+     - 159.1 x 104.2
      - 0 errors
      - match, 289 devices and 11 ports
    * - pufra_dac
@@ -466,7 +466,7 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
 
 Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
-In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.5 x 17.9 um (0.67 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.6 fF (OUTP) and 25.9 fF (OUTN) to VSS, 95 fF from each to TAIL and 102 fF between them (``signoff extract signoff/core.toml pufra_sro``).
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.71 x 18.11 um with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.7 fF (OUTP) and 26.1 fF (OUTN) to VSS, 95 fF from each to TAIL and 103 fF between them (``signoff extract signoff/core.toml pufra_sro``).
 
 The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
 
@@ -499,7 +499,7 @@ In pufra_dac the units and the reference form a 20 by 6 array whose outer ring i
 
 The rows above and below the map are dummies too. Every unit has its own instance. Its drain and source drop on metal1 into the channel below its row, where metal2 tracks for Y and the eight source nets run out to metal3 trunks on the right, and its gate rises to the IDAC track in the channel above. The bit switches are stacked to the right of the trunks and reach them over metal4, because the channel tracks fill metal2 up to the trunks. MQ lies under the array, the turn-on resistors and their MIMs under MQ, and the reference MIM to the left.
 
-In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node.
+In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node. Each unit has its bit's size from the schematic (2.61 um for bit 0 down to 2.38 um for bits 5 and 6, and the dummies), and the column pitch of 4.26 um follows the largest, so that bottom plates keep the kit's 1.2 um apart.
 
 Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring.
 
@@ -516,48 +516,48 @@ Each bit's switch sits in the middle column on a channel where the bit's own tra
      - N to VSS, fF
    * - 0
      - 1
-     - 19.1
+     - 18.7
+     - 5.3
+     - 17.8
      - 5.1
-     - 18.1
-     - 4.9
    * - 1
      - 2
-     - 31.2
+     - 32.1
+     - 7.6
+     - 30.8
      - 7.2
-     - 29.8
-     - 6.9
    * - 2
      - 4
-     - 47.1
-     - 9.6
-     - 43.3
-     - 7.9
+     - 48.9
+     - 10.0
+     - 45.2
+     - 8.2
    * - 3
      - 8
-     - 81.5
-     - 13.7
-     - 75.4
-     - 11.4
+     - 84.4
+     - 14.5
+     - 78.6
+     - 11.9
    * - 4
      - 16
-     - 115.2
-     - 14.1
-     - 106.1
-     - 10.3
+     - 120.0
+     - 15.1
+     - 111.6
+     - 10.9
    * - 5
      - 32
-     - 158.3
-     - 19.5
-     - 143.2
-     - 12.7
+     - 161.7
+     - 20.6
+     - 148.3
+     - 13.7
    * - 6
      - 64
-     - 203.3
-     - 43.9
-     - 181.0
-     - 30.6
+     - 209.6
+     - 46.7
+     - 189.5
+     - 32.7
 
-Part of each total is to the node's own tank side, in parallel with its units (84 fF for bit 6, 6.2 fF for bit 0), and part is across the switch to the other side (28.7 fF for bit 6). OUTP has 58.7 fF to VSS and OUTN 75.7 fF, because OUTN's bottom plates face the substrate.
+Part of each total is to the node's own tank side, in parallel with its units (87 fF for bit 6, 5.3 fF for bit 0), and part is across the switch to the other side (29 fF for bit 6). OUTP has 64 fF to VSS and OUTN 84 fF, because OUTN's bottom plates face the substrate.
 
 .. figure:: layout.png
 
