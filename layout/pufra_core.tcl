@@ -996,8 +996,11 @@ set rows 14
 set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
 set column_pitch [expr {$unit_size + 1.65}]
+# Coupling between two bits' switch nodes moves with the other bits' states and
+# breaks the binary steps, so VSS shields (V) separate the long tracks of bits 3
+# to 6. The tank node's track lies beside bit 6's alone.
 set track_pitch 0.6
-set track_nets {6 C 5 4 3 2 1 0}
+set track_nets {C 6 V 5 V 4 V 3 2 1 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
@@ -1013,10 +1016,15 @@ proc row_y {r} {
     return $y
 }
 
-proc track_y {pair net} {
-    global unit_size track_clear track_pitch track_nets
+proc track_at {pair index} {
+    global unit_size track_clear track_pitch
     set y [row_y [expr {2 * $pair}]]
-    return [expr {$y - $unit_size / 2.0 - $track_clear - $track_pitch * [lsearch $track_nets $net]}]
+    return [expr {$y - $unit_size / 2.0 - $track_clear - $track_pitch * $index}]
+}
+
+proc track_y {pair net} {
+    global track_nets
+    return [track_at $pair [lsearch $track_nets $net]]
 }
 
 # Common centroid: each core position is paired with its point reflection, and
@@ -1079,8 +1087,9 @@ set strap_x [expr {$widest + 1.2}]
 set up_x [expr {$strap_x + 0.55 + $pull_strip + 0.835}]
 set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
 set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
-set trunk_pitch 0.9
-set trunk_order {6 5 4 3 2 1 0 C}
+set trunk_pitch 1.2
+# VSS trunks (V) between the trunks of bits 3 to 6; the shield tracks end on the outer one
+set trunk_order {0 1 2 3 V3 4 V4 5 V5 6 C}
 # the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order
@@ -1094,10 +1103,10 @@ proc column_x {c} {
     return [expr {$array_x + $column_pitch * ($columns - 1 - $c)}]
 }
 
-# bit, then the pair of rows whose channel carries its slice on the bit's own track
-set slice_pair {6 3 5 2 4 4 3 1 2 5 1 0 0 6}
-set track_top [dict create]
-set track_bottom [dict create]
+# bit, then the pair of rows whose channel carries its slice on the bit's own
+# track: the small bits in the middle, next to their units, so that their
+# trunks stay short
+set slice_pair {0 3 1 2 2 4 3 1 4 5 5 0 6 6}
 
 # A track runs only as far as the last unit of its bit in the channel, and a
 # trunk only over the channels that have its track, so that a small bit carries
@@ -1148,14 +1157,24 @@ foreach side {-1 1} {
 
     # channel tracks, each out to its trunk
     for {set pair 0} {$pair < $rows / 2} {incr pair} {
+        set index 0
         foreach net $track_nets {
-            if {![dict exists $reach [list $pair $net]]} continue
-            set y [track_y $pair $net]
-            set end [expr {$side * ([dict get $reach [list $pair $net]] + 0.2)}]
+            set y [track_at $pair $index]
+            incr index
+            if {$net eq "V"} {
+                set net V5
+                set end [expr {$far_x + $side * 0.2}]
+            } elseif {$net eq "C"} {
+                set end [expr {$far_x + $side * 0.2}]
+            } elseif {[dict exists $reach [list $pair $net]]} {
+                set end [expr {$side * ([dict get $reach [list $pair $net]] + 0.2)}]
+                if {$side > 0} { dict lappend trunk_ys $net $y }
+            } else {
+                continue
+            }
             set trunk [expr {$side * [trunk_x $net]}]
             paint_rect m2 $end [expr {$y - 0.15}] [expr {$trunk - $side * 0.2}] [expr {$y + 0.15}]
             draw_via via2 $trunk $y 0.3 0.3
-            if {$side > 0} { dict lappend trunk_ys $net $y }
         }
     }
 }
@@ -1166,6 +1185,10 @@ set bottom_y [expr {[row_y [expr {$rows - 1}]] - $plate_half}]
 foreach side {-1 1} {
     foreach net [lrange $trunk_order 0 end-1] {
         set x [expr {$side * [trunk_x $net]}]
+        if {[string index $net 0] eq "V"} {
+            paint_rect m3 [expr {$x - 0.3}] [expr {[track_at [expr {$rows / 2 - 1}] [llength $track_nets]] - 0.3}] [expr {$x + 0.3}] [expr {$top_y + 2.5}]
+            continue
+        }
         set ys [dict get $trunk_ys $net]
         paint_rect m3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
@@ -1295,6 +1318,14 @@ foreach side {-1 1} {
 }
 paint_rect m3 -$up_x [expr {$vdd_y - 0.3}] $up_x [expr {$vdd_y + 0.3}]
 paint_rect m3 -$down_x [expr {$vss_y - 0.3}] $down_x [expr {$vss_y + 0.3}]
+
+# the VSS trunks meet the supply on a metal4 bar over the tank nodes' trunks
+set shield_x [trunk_x V5]
+paint_rect m4 -[expr {$shield_x + 0.3}] [expr {$vss_y - 0.3}] [expr {$shield_x + 0.3}] [expr {$vss_y + 0.3}]
+foreach net {V3 V4 V5} {
+    draw_via via3 -[trunk_x $net] $vss_y 0.4 0.4
+    draw_via via3 [trunk_x $net] $vss_y 0.4 0.4
+}
 draw_pin VDD m3 -1.0 [expr {$vdd_y - 0.3}] 1.0 [expr {$vdd_y + 0.3}]
 draw_pin VSS m3 -1.0 [expr {$vss_y - 0.3}] 1.0 [expr {$vss_y + 0.3}]
 
