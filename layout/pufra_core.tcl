@@ -997,10 +997,10 @@ set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
 set column_pitch [expr {$unit_size + 1.65}]
 # Coupling between two bits' switch nodes moves with the other bits' states and
-# breaks the binary steps, so VSS shields (V) separate the long tracks of bits 3
-# to 6. The tank node's track lies beside bit 6's alone.
+# breaks the binary steps, so VSS shields (V) separate the bit tracks. The tank
+# node's track lies beside bit 6's alone.
 set track_pitch 0.6
-set track_nets {C 6 V 5 V 4 V 3 2 1 0}
+set track_nets {C 6 V 5 V 4 V 3 V 2 V 1 V 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
