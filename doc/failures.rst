@@ -97,7 +97,7 @@ Tracks short of their trunk
    On OUTN's side the first tracks of pufra_trim ended 0.2 um outside their trunk, 0.1 um from the trunk's via (m2.2), because the end's offset was not mirrored with the side. Both ends now follow the side.
 
 Neighbouring bit tracks bent the trim's steps
-   With the tracks of neighbouring bits side by side at a 0.6 um pitch, bits 5 and 6 coupled by 36 fF and bits 4 and 5 by 29 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). VSS shield tracks now lie between every two bit tracks and VSS trunks between the trunks of bits 3 to 6, which brought the largest coupling between two bits to 9 fF, the sum to 130 LSB and the smallest step to 0.34 MHz at tt (0.31 MHz at ff_cold, 0.38 MHz at ss_cold and ss_hot).
+   With the tracks of neighbouring bits side by side at a 0.6 um pitch, the switch nodes of neighbouring large bits coupled by up to 37 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). VSS shield tracks now lie between every two bit tracks and VSS trunks between the trunks of bits 3 to 6, which brought the largest coupling between two bits to 9 fF, the sum to 130 LSB and the smallest step to 0.34 MHz at tt (0.31 MHz at ff_cold, 0.38 MHz at ss_cold and ss_hot).
 
 OUTP's tracks as shields weighted the small bits
    A first try put the tank node's own tracks between the bit tracks. Their coupling lies in parallel with each bit's units and grows with the track's length, not with the bit, so it reached half the units' capacitance on bits 1 to 3, and the same sweep went backwards by 11.8 MHz at code 63 to 64 (tt). The shields are on VSS.
