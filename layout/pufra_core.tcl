@@ -997,10 +997,12 @@ set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
 set column_pitch [expr {$unit_size + 1.65}]
 # Coupling between two bits' switch nodes moves with the other bits' states and
-# breaks the binary steps, so VSS shields (V) separate the bit tracks. The tank
-# node's track lies beside bit 6's alone.
-set track_pitch 0.6
-set track_nets {C 6 V 5 V 4 V 3 V 2 V 1 V 0}
+# bends the binary steps, so the tracks keep 0.5 um apart. VSS shields between
+# them (V, on the outer VSS trunk) cut that coupling but add fixed capacitance
+# that the tank cannot spare at the slow corners. The tank node's track lies
+# beside bit 6's alone.
+set track_pitch 0.8
+set track_nets {C 6 5 4 3 2 1 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
@@ -1088,8 +1090,8 @@ set up_x [expr {$strap_x + 0.55 + $pull_strip + 0.835}]
 set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
 set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
 set trunk_pitch 1.2
-# VSS trunks (V) between the trunks of bits 3 to 6; the shield tracks end on the outer one
-set trunk_order {0 1 2 3 V3 4 V4 5 V5 6 C}
+# VSS trunks for shields go in as V3, V4 and V5 between the trunks of bits 3 to 6
+set trunk_order {0 1 2 3 4 5 6 C}
 # the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order
@@ -1319,12 +1321,15 @@ foreach side {-1 1} {
 paint_rect m3 -$up_x [expr {$vdd_y - 0.3}] $up_x [expr {$vdd_y + 0.3}]
 paint_rect m3 -$down_x [expr {$vss_y - 0.3}] $down_x [expr {$vss_y + 0.3}]
 
-# the VSS trunks meet the supply on a metal4 bar over the tank nodes' trunks
-set shield_x [trunk_x V5]
-paint_rect m4 -[expr {$shield_x + 0.3}] [expr {$vss_y - 0.3}] [expr {$shield_x + 0.3}] [expr {$vss_y + 0.3}]
-foreach net {V3 V4 V5} {
-    draw_via via3 -[trunk_x $net] $vss_y 0.4 0.4
-    draw_via via3 [trunk_x $net] $vss_y 0.4 0.4
+# any VSS trunks meet the supply on a metal4 bar over the tank nodes' trunks
+set shields [lsearch -all -inline $trunk_order V*]
+if {[llength $shields]} {
+    set shield_x [trunk_x [lindex $shields end]]
+    paint_rect m4 -[expr {$shield_x + 0.3}] [expr {$vss_y - 0.3}] [expr {$shield_x + 0.3}] [expr {$vss_y + 0.3}]
+    foreach net $shields {
+        draw_via via3 -[trunk_x $net] $vss_y 0.4 0.4
+        draw_via via3 [trunk_x $net] $vss_y 0.4 0.4
+    }
 }
 draw_pin VDD m3 -1.0 [expr {$vdd_y - 0.3}] 1.0 [expr {$vdd_y + 0.3}]
 draw_pin VSS m3 -1.0 [expr {$vss_y - 0.3}] 1.0 [expr {$vss_y + 0.3}]
