@@ -501,7 +501,7 @@ The rows above and below the map are dummies too. Every unit has its own instanc
 
 In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node. Each unit has its bit's size from the schematic (2.61 um for bit 0 down to 2.38 um for bits 5 and 6, and the dummies), and the column pitch of 4.26 um follows the largest, so that bottom plates keep the kit's 1.2 um apart.
 
-Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring. The tracks keep 0.5 um apart and OUTP's own track lies beside bit 6's alone. VSS shields between the tracks would remove the coupling between neighbouring bits, which counts only while one of the two is on, but they add about 0.15 pF of fixed capacitance, and the tank then no longer reaches 915 MHz at the slow corners (see ``doc/failures.rst``).
+Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring. The tracks keep 0.5 um apart and OUTP's own track lies beside bit 6's alone. VSS shields between the tracks would remove the coupling between neighbouring bits, which counts only while one of the two is on, but they add about 0.08 pF of fixed differential capacitance, and the tank then no longer reaches 915 MHz at the slow corners (see ``doc/failures.rst``).
 
 Each bit's switch sits in the middle column on a channel where the bit's own track runs straight from the trunks into it, with the even strips on P and the odd ones on N. The small bits' switches lie in the middle rows next to their units, so their trunks stay short. The P side's pull-down and pull-up lie left of the switch on the P line and the N side's lie right of it on the N line. Their sources are tied to their guard rings, the rings go up to VSS and VDD lines of metal4, and their gates share a metal3 rail with the switch's gate bars. The T lines run on metal4 over the switches to the pins on the bottom edge, and each switch's ring goes to VSS over metal1 straps beside it. The extraction gives this wiring capacitance on the switch nodes, each node's total to every other net (``signoff extract signoff/core.toml pufra_trim``):
 

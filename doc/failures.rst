@@ -100,7 +100,7 @@ Neighbouring bit tracks bent the trim's steps
    With the tracks of neighbouring bits side by side at a 0.6 um pitch, the switch nodes of neighbouring large bits coupled by up to 37 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). The tracks now keep 0.5 um apart in bit order, with OUTP's track beside bit 6's, and the sweep rises at every code (smallest step 0.42 MHz at tt, 0.45 MHz at ss_cold and ss_hot, 0.38 MHz at ff_cold). The bits still couple by up to 36 fF (bits 5 and 6), and the step from code 63 to 64 is 5.3 LSB, 4.3 MHz at tt.
 
 Shields between the tracks moved the tank
-   OUTP's own tracks as shields between the bit tracks lie in parallel with each bit's units and grow with the track's length, not with the bit, so they reached half the units' capacitance on bits 1 to 3, and the sweep went backwards by 11.8 MHz at code 63 to 64 (tt). VSS shields cut the largest coupling between two bits to 9 fF and the bits' sum to 130 LSB, but they added about 0.15 pF of differential capacitance at code 0, so code 0 resonated at only 903.5 MHz at ss_cold, and the s11 deck's trim search found no code within 5 MHz of 915 MHz there. The bank has no shields until the tank MIMs are set on the extracted bank.
+   OUTP's own tracks as shields between the bit tracks lie in parallel with each bit's units and grow with the track's length, not with the bit, so they reached half the units' capacitance on bits 1 to 3, and the sweep went backwards by 11.8 MHz at code 63 to 64 (tt). VSS shields cut the largest coupling between two bits to 9 fF and the bits' sum to 130 LSB, but they added about 0.08 pF of differential capacitance at code 0 (from the sweeps' resonances and the 12 nH coil), so code 0 resonated at only 903.5 MHz at ss_cold, and the s11 deck's trim search found no code within 5 MHz of 915 MHz there. The bank has no shields until the tank MIMs are set on the extracted bank.
 
 The bank's wiring moved the tank and the binary weights
    The unit sizes and the tank MIMs were set on the schematic, whose bank has no wiring. With the drawn bank extracted, code 0 resonates at 918.9 MHz at ss_cold, 920.2 MHz at ss_hot, 958.8 MHz at tt and 1002 MHz at ff_cold, so the trim's reach misses 928 MHz at the slow corners, and bit 6 weighs 68.7 LSB against 35.4 for bit 5 at tt. The unit sizes and the tank MIMs are to be set again on the extracted bank.
