@@ -14,7 +14,7 @@ T {bits 0 to 4 have larger units (2.61u, 2.50u, 2.44u, 2.40u, 2.39u). The DC pat
 load every switch node alike, so with equal units bit 0 stepped 0.80 of a
 unit and bit 6 1.01, and the step from code 63 to 64 was 2.3 MHz at tt.
 With these sizes every bit is within 1 % of its binary weight at tt,
-within 3 % at ss_cold and ss_hot and within 7 % at ff_cold} -560 -790 0 0 0.2 0.2 {}
+within 4 % at ss_cold and ss_hot and within 5 % at ff_cold} -560 -790 0 0 0.2 0.2 {}
 T {bit k: 2^k units a side with the switch at the virtual ground between them,
 2.3 x 2^k um at L 0.15 in fingers of 4.6 um or less (147.2u for bit 6).
 The switch's Ron at ss_hot and 1.62 V sets the width: 40u for bit 6 gave a
