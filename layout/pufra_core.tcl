@@ -1202,7 +1202,7 @@ foreach side {-1 1} {
 # Slices: a switch, P's pull-down and pull-up on the left, N's on the right.
 # The switch's P strips are the even ones, its N strips the odd ones, and both
 # lines leave it on the slice's track. Its gate bars meet on a metal3 rail that
-# takes the pulls' gates and goes up to the bit's T line.
+# takes the pulls' gates and meets the bit's T line, which runs on metal4.
 set pull_gate_y [expr {$pull_w / 2.0 + 0.275}]
 set pull_gate_y_p [expr {$pull_w / 2.0 + 0.32}]
 set ring_y_n [expr {$pull_w / 2.0 + 0.785}]
