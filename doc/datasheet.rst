@@ -464,7 +464,7 @@ The model puts its threshold at the comparator's switching point, measured on 16
 Layout
 ------
 
-The injector (pufra_inj), the oscillator (pufra_sro) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
+The injector (pufra_inj), the oscillator (pufra_sro), its tank trim (pufra_trim) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
 
 The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the three leaves from our own extraction, which ``make extraction`` writes into ``build/extraction/`` with ``layout/extract.tcl``. Magic extracts each leaf flat, with capacitance only, and ``ext2spice merge conservative`` folds the parallel fingers of a device into one line with its W and L and an m, so the leaves hold 77 devices where signoff's own extraction has 561. Every wiring capacitor is kept (``cthresh 0``), and the port order is taken from the xschem netlist.
 
@@ -480,9 +480,13 @@ The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the 
      - 0 errors
      - match, 18 devices and 6 ports
    * - pufra_sro
-     - 50.6 x 41.2
+     - 50.6 x 38.4
      - 0 errors
      - match, 10 devices and 4 ports
+   * - pufra_trim
+     - 163.7 x 114.0
+     - 0 errors
+     - match, 289 devices and 11 ports
    * - pufra_dac
      - 104.5 x 88.3
      - 0 errors
@@ -510,7 +514,7 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
 
 Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
-In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 21.5 x 20.9 um (0.91 pF each at tt) with their bottom-plate contacts on the outer sides. The extracted wiring puts 29.9 fF (OUTP) and 28.3 fF (OUTN) to VSS, 95 fF from each to TAIL and 122 fF between them (``signoff extract signoff/core.toml pufra_sro``).
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.71 x 18.11 um with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.7 fF (OUTP) and 26.1 fF (OUTN) to VSS, 95 fF from each to TAIL and 103 fF between them (``signoff extract signoff/core.toml pufra_sro``).
 
 The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
 
@@ -543,9 +547,77 @@ In pufra_dac the units and the reference form a 20 by 6 array whose outer ring i
 
 The rows above and below the map are dummies too. Every unit has its own instance. Its drain and source drop on metal1 into the channel below its row, where metal2 tracks for Y and the eight source nets run out to metal3 trunks on the right, and its gate rises to the IDAC track in the channel above. The bit switches are stacked to the right of the trunks and reach them over metal4, because the channel tracks fill metal2 up to the trunks. MQ lies under the array, the turn-on resistors and their MIMs under MQ, and the reference MIM to the left.
 
+In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node. Each unit has its bit's size from the schematic (2.61 um for bit 0 down to 2.38 um for bits 5 and 6, and the dummies), and the column pitch of 4.26 um follows the largest, so that bottom plates keep the kit's 1.2 um apart.
+
+Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring. The tracks keep 0.5 um apart and OUTP's own track lies beside bit 6's alone. VSS shields between the tracks would remove the coupling between neighbouring bits, which counts only while one of the two is on, but they add about 0.08 pF of fixed differential capacitance, and the tank then no longer reaches 915 MHz at the slow corners (see ``doc/failures.rst``).
+
+Each bit's switch sits in the middle column on a channel where the bit's own track runs straight from the trunks into it, with the even strips on P and the odd ones on N. The small bits' switches lie in the middle rows next to their units, so their trunks stay short. The P side's pull-down and pull-up lie left of the switch on the P line and the N side's lie right of it on the N line. Their sources are tied to their guard rings, the rings go up to VSS and VDD lines of metal4, and their gates share a metal3 rail with the switch's gate bars. The T lines run on metal4 over the switches to the pins on the bottom edge, and each switch's ring goes to VSS over metal1 straps beside it. The extraction gives this wiring capacitance on the switch nodes, each node's total to every other net (``signoff extract signoff/core.toml pufra_trim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Units a side
+     - P total, fF
+     - P to VSS, fF
+     - N total, fF
+     - N to VSS, fF
+     - P to other bits, fF
+   * - 0
+     - 1
+     - 10.7
+     - 5.2
+     - 10.0
+     - 5.0
+     - 2.3
+   * - 1
+     - 2
+     - 26.6
+     - 10.1
+     - 25.3
+     - 9.7
+     - 12.0
+   * - 2
+     - 4
+     - 45.1
+     - 11.4
+     - 41.3
+     - 9.6
+     - 26.0
+   * - 3
+     - 8
+     - 71.4
+     - 16.2
+     - 65.7
+     - 13.5
+     - 41.0
+   * - 4
+     - 16
+     - 104.5
+     - 17.6
+     - 95.5
+     - 13.2
+     - 61.4
+   * - 5
+     - 32
+     - 146.4
+     - 24.9
+     - 132.0
+     - 16.8
+     - 70.4
+   * - 6
+     - 64
+     - 209.7
+     - 37.1
+     - 185.6
+     - 21.4
+     - 50.3
+
+Most of the rest is to the node's own tank side, in parallel with its units (86 fF for bit 6, 1.7 fF for bit 0), and across the switch to the other side (29 fF for bit 6). OUTP has 92 fF to VSS and OUTN 106 fF, more on OUTN because its bottom plates face the substrate.
+
 .. figure:: layout.png
 
-   pufra_inj (left), pufra_sro (middle) and pufra_dac (right) as drawn, from ``make layout-png`` (``doc/layout_plot.py``).
+   pufra_inj, pufra_sro, pufra_trim and pufra_dac as drawn, left to right, from ``make layout-png`` (``doc/layout_plot.py``).
 
 Limits of this release
 ----------------------

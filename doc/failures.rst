@@ -81,6 +81,36 @@ Narrower quench switch turned on earlier
 The INJD sink made noise and no signal
    The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
 
+Layout
+------
+
+MIM bottom plates too close
+   The first pufra_trim array put its units at a 3.8 um pitch, which left the 2.75 um metal3 plates of OUTP's half 1.05 um apart, under the kit's 1.2 um between bottom plates (capm.2b), and each plate 1.25 um from its neighbour's MIM, under the 1.34 um of capm.11. The pitch is now 4.0 um.
+
+Every track across the whole array
+   In the first cut every channel of pufra_trim carried all eight tracks from end to end, so bit 0, a single 12.5 fF unit a side, carried 100 fF of wiring, 44 fF of it to OUTP and 40 fF to bit 1's track (``make extraction``). A track now runs from its trunk only to the last unit of its bit in that channel, and a trunk only over the channels that use it, which brought bit 0 to 19 fF.
+
+A slice line lost its via
+   With the shorter tracks, a bit whose switch sits on a channel with none of its units also lost the via from its line to its trunk, which the channel's track had carried, and LVS found bits 0 and 1 open from their units. The line now has its own via on the trunk.
+
+Tracks short of their trunk
+   On OUTN's side the first tracks of pufra_trim ended 0.2 um outside their trunk, 0.1 um from the trunk's via (m2.2), because the end's offset was not mirrored with the side. Both ends now follow the side.
+
+Neighbouring bit tracks bent the trim's steps
+   With the tracks of neighbouring bits side by side at a 0.6 um pitch, the switch nodes of neighbouring large bits coupled by up to 37 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). The tracks now keep 0.5 um apart in bit order, with OUTP's track beside bit 6's, and the sweep rises at every code (smallest step 0.42 MHz at tt, 0.45 MHz at ss_cold and ss_hot, 0.38 MHz at ff_cold). The bits still couple by up to 36 fF (bits 5 and 6), and the step from code 63 to 64 is 5.3 LSB, 4.3 MHz at tt.
+
+Shields between the tracks moved the tank
+   OUTP's own tracks as shields between the bit tracks lie in parallel with each bit's units and grow with the track's length, not with the bit, so they reached half the units' capacitance on bits 1 to 3, and the sweep went backwards by 11.8 MHz at code 63 to 64 (tt). VSS shields cut the largest coupling between two bits to 9 fF and the bits' sum to 130 LSB, but they added about 0.08 pF of differential capacitance at code 0 (from the sweeps' resonances and the 12 nH coil), so code 0 resonated at only 903.5 MHz at ss_cold, and the s11 deck's trim search found no code within 5 MHz of 915 MHz there. The bank has no shields until the tank MIMs are set on the extracted bank.
+
+The bank's wiring moved the tank and the binary weights
+   The unit sizes and the tank MIMs were set on the schematic, whose bank has no wiring. With the drawn bank extracted, code 0 resonates at 918.9 MHz at ss_cold, 920.2 MHz at ss_hot, 958.8 MHz at tt and 1002 MHz at ff_cold, so the trim's reach misses 928 MHz at the slow corners, and bit 6 weighs 68.7 LSB against 35.4 for bit 5 at tt. The unit sizes and the tank MIMs are to be set again on the extracted bank.
+
+Switch fingers from an integer division
+   Tcl's ``expr`` divided the schematic's whole-number switch widths by the finger count as integers, so bits 2 to 6 were drawn with 4 um fingers and LVS found MS2 at W = 8 against 9. The finger width is now formed as a double.
+
+Via1 on narrow strips
+   The pulls' 0.23 um drain strips and the small switches' strips, 0.18 um apart, leave no room for the kit's via1 drawing, which widens metal1 on both sides, and the first vias there broke via.5a and Magic's via1 overlap rules. Each now widens metal1 only away from its neighbour (``via1_tight``), with metal2 widened over it. The via stacks on OUTN's top-plate tails and the pulls also left metal3 islands under the 0.24 um2 minimum area, and each now sits on a 0.5 um square of metal3.
+
 Baseband
 --------
 
