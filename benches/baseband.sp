@@ -40,7 +40,8 @@ vacp outp_r outp dc 0 ac 1
 rtankn tankn outn 280
 
 xdet outp outn env envref idet rst vdd_det 0 pufra_det
-xint env envref intp intn rst ith iint vdd_int 0 pufra_int
+xint env envref intp intn rst strobe calm ith iint vdd_int 0 pufra_int
+vcalm calm 0 0
 xcmp intp intn strobe dec vdd_cmp 0 pufra_cmp
 * input of the logic's first gate
 cdec dec 0 5f

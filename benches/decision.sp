@@ -6,6 +6,7 @@
 .param carrier_peak=200u
 .param excess_db=0
 .param probe_freq=4e9
+.param calm=0
 .csparam stopc={8 * 500n + 20n}
 
 vsupply vdd 0 {vdd}
@@ -14,7 +15,7 @@ xbias iref idac vbi idet ith iint vdd 0 pufra_bias
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
 xdet outp outn env envref idet rst vdd 0 pufra_det
-xint env envref intp intn rst ith iint vdd 0 pufra_int
+xint env envref intp intn rst strobe calm ith iint vdd 0 pufra_int
 xcmp intp intn strobe dec vdd 0 pufra_cmp
 
 * quench, reset and strobe as the logic times them, through kit buffers
@@ -24,6 +25,9 @@ vstrobe strobe_in 0 pulse(0 {vdd} 207.5n 200p 200p 62.5n 500n)
 xbq quench 0 0 vdd vdd q sky130_fd_sc_hd__buf_2
 xbr reset 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbs strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+
+* CALM high shifts the comparator's zero later, as during the search
+vcalm calm 0 {vdd * calm}
 vd0 d0 0 {vdd * (code - 2 * floor(code / 2))}
 vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}

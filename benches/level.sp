@@ -13,7 +13,7 @@ vlift lift 0 0
 blift outp 0 v = {vdd} + v(lift)
 rtank outp outn 1m
 xdet outp outn env envref idet 0 vdd 0 pufra_det
-xint env envref intp intn 0 ith iint vdd 0 pufra_int
+xint env envref intp intn 0 0 0 ith iint vdd 0 pufra_int
 
 .control
 save env envref xint.trig xint.ct

@@ -150,8 +150,9 @@ def core_job(code, sweep, fine):
     return ("core_%d" % code, "core_windows.sp", parameters, None)
 
 
-def comparator_job(fine):
-    """Comparators on their own integrators, each bisecting the trigger time at which it switches."""
+def comparator_job(fine, calm=False):
+    """Comparators on their own integrators, each bisecting the trigger time at which it switches,
+    with CALM low as in reception or high as during the search."""
     instances, saves, columns, starts, alters, measures, values, bisects = [], [], [], [], [], [], [], []
     for index in range(COMPARATORS):
         instances.append("\n".join(line % {"i": index} for line in (
@@ -163,20 +164,21 @@ def comparator_job(fine):
             "vidac%(i)d idac%(i)d 0 0.9",
             "vvbi%(i)d vbi%(i)d 0 0.9",
             "videt%(i)d idet%(i)d 0 0.9",
-            "xint%(i)d env%(i)d envref intp%(i)d intn%(i)d rst%(i)d ith%(i)d iint%(i)d vdd 0 pufra_int",
+            "xint%(i)d env%(i)d envref intp%(i)d intn%(i)d rst%(i)d strobe%(i)d calm ith%(i)d iint%(i)d vdd 0"
+            " pufra_int",
             "xcmp%(i)d intp%(i)d intn%(i)d strobe%(i)d dec%(i)d vdd 0 pufra_cmp",
             "cdec%(i)d dec%(i)d 0 5f",
             "xbr%(i)d reset 0 0 vdd vdd rst%(i)d sky130_fd_sc_hd__buf_2",
             "xbs%(i)d strobe_in 0 0 vdd vdd strobe%(i)d sky130_fd_sc_hd__buf_2")))
         saves.append("intp%d intn%d dec%d" % (index, index, index))
-        columns.append("m%d d%d" % (index, index))
+        columns.append("m%d d%d c%d" % (index, index, index))
         starts.append("let early%d = earlyc\nlet late%d = latec" % (index, index))
         alters.append("alterparam cross%d = $&c%d" % (index, index))
         measures.append("meas tran p%d find v(intp%d) at=$&samplec" % (index, index))
         measures.append("meas tran n%d find v(intn%d) at=$&samplec" % (index, index))
         measures.append("meas tran d%d find v(dec%d) at=$&settledc" % (index, index))
         measures.append("let m%d = p%d - n%d" % (index, index, index))
-        values.append("$&m%d $&d%d" % (index, index))
+        values.append("$&m%d $&d%d $&c%d" % (index, index, index))
         bisects.append("  if d%d > halfc\n    let early%d = c%d\n  else\n    let late%d = c%d\n  end"
                        % (index, index, index, index, index))
     pick = ["if window < 1"] + ["  let c%d = early%d" % (index, index) for index in range(COMPARATORS)]
@@ -186,8 +188,9 @@ def comparator_job(fine):
     parameters = {"first_q": "%gn" % (FIRST_Q * 1e9), "stop": "%gn" % ((FIRST_Q + COMPARATOR_STOP) * 1e9),
                   "step": "%gp" % (COMPARATOR_STEP * 1e12 * fine), "windows": COMPARATOR_WINDOWS,
                   "early": "%.6g" % COMPARATOR_EARLY, "late": "%.6g" % COMPARATOR_LATE,
-                  "swing": "%.6g" % COMPARATOR_SWING, "fall": "%gn" % (COMPARATOR_FALL * 1e9)}
-    return ("comparator", "comparator.sp", parameters,
+                  "swing": "%.6g" % COMPARATOR_SWING, "fall": "%gn" % (COMPARATOR_FALL * 1e9),
+                  "calm": 1 if calm else 0}
+    return ("comparator_calm" if calm else "comparator", "comparator.sp", parameters,
             {"INSTANCES": "\n\n".join(instances), "SAVES": " ".join(saves), "SEED": str(COMPARATOR_SEED),
              "COLUMNS": " ".join(columns), "START": "\n".join(starts), "ALTER": "\n  ".join(pick),
              "MEASURES": "\n  ".join(measures), "VALUES": " ".join(values),
@@ -377,7 +380,14 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     sweep = blocks.small_signal(os.path.join(first[0], "admittance.txt"))
     critical, lossy = blocks.critical_code(sweep)
     codes = growth_codes(critical)
-    offsets = blocks.comparator_offsets(os.path.join(first[1], "comparator.txt"), COMPARATORS, vdd)
+    switching = blocks.comparator_switching(os.path.join(first[1], "comparator.txt"), COMPARATORS, vdd)
+    offsets = switching["margin"]
+
+    # the same comparators with CALM high; its switching points are referred to the margin with CALM low
+    calm_folder = runner.run([comparator_job(fine, calm=True)])[0]
+    calm_switching = blocks.comparator_switching(os.path.join(calm_folder, "comparator.txt"), COMPARATORS, vdd)
+    calm_shift = blocks.calm_shift(switching, calm_switching)
+    calm_offsets = offsets - calm_shift
     unit_sigma, unit_current = blocks.dac_unit_sigma(os.path.join(first[2], "dac.txt"), DACS)
     if unit_sigma <= 0 or numpy.std(offsets) <= 0:
         raise BenchError("no mismatch in the fixed-seed sets; the kit's mismatch switch did not take")
@@ -519,6 +529,11 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     print("zero_time_ns = %.3f" % (item.zero_time * 1e9))
     print("comparator_offset_mean_mv = %.3f" % (comparator_mean * 1e3))
     print("comparator_offset_sigma_mv = %.3f" % (comparator_sigma * 1e3))
+    print("comparator_offset_calm_mean_mv = %.3f" % (float(numpy.mean(calm_offsets)) * 1e3))
+    print("comparator_offset_calm_sigma_mv = %.3f" % (float(numpy.std(calm_offsets, ddof=1)) * 1e3))
+    print("calm_shift_mv = %.3f" % (float(numpy.mean(calm_shift)) * 1e3))
+    print("calm_shift_sigma_mv = %.3f" % (float(numpy.std(calm_shift, ddof=1)) * 1e3))
+    print("calm_shift_ns = %.3f" % (float(numpy.mean(calm_shift)) / item.accumulator_gain * 1e9))
     print("dac_unit_sigma_pct = %.3f" % (unit_sigma * 100))
     print("dac_unit_ua = %.3f" % (unit_current * 1e6))
     print("false_window_pct = %.4g" % (100 * float(receiver.false_probability(chosen))))

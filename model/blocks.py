@@ -279,28 +279,55 @@ def accumulator(fired, margins):
     return gain, intercept / gain, residual
 
 
-def comparator_offsets(path, instances, vdd):
-    """Margin at the strobe's sample at which every comparator instance switches (V).
+def comparator_switching(path, instances, vdd):
+    """Switching point of every comparator instance, as a margin (V) and as a trigger time (s).
 
-    Each window gives an instance's measured margin and its decision. Sorted by margin the
-    decisions must go from 0 to 1 exactly once, and the switching point lies halfway between
-    the last 0 and the first 1.
+    Each window gives an instance's trigger time, its measured margin and its decision. Sorted by
+    margin the decisions must go from 0 to 1 exactly once, and the switching point lies halfway
+    between the last 0 and the first 1, in margin and in trigger time alike. The gain is the
+    margin lost per second of later trigger, fitted over all of the instance's windows.
     """
-    columns = ["window"] + ["%s%d" % (kind, index) for index in range(instances) for kind in ("m", "d")]
+    columns = ["window"] + ["%s%d" % (kind, index) for index in range(instances) for kind in ("m", "d", "c")]
     table = read_table(path, columns)
     if len(table["window"]) < 8:
         raise MeasureError("%s holds %d windows, too few for a switching point" % (path, len(table["window"])))
-    offsets = []
+    margin, trigger, gain = [], [], []
     for index in range(instances):
         margins = table["m%d" % index]
+        crosses = table["c%d" % index]
         order = numpy.argsort(margins)
         decisions = (table["d%d" % index][order] > 0.5 * vdd).astype(int)
         changes = numpy.nonzero(numpy.diff(decisions))[0]
         if len(changes) != 1 or decisions[0] != 0 or decisions[-1] != 1:
             raise MeasureError("comparator %d does not switch exactly once from 0 to 1 as its margin rises" % index)
-        below, above = margins[order][changes[0]], margins[order][changes[0] + 1]
-        offsets.append(0.5 * (below + above))
-    return numpy.array(offsets)
+        below, above = order[changes[0]], order[changes[0] + 1]
+        margin.append(0.5 * (margins[below] + margins[above]))
+        trigger.append(0.5 * (crosses[below] + crosses[above]))
+        if numpy.ptp(crosses) <= 0:
+            raise MeasureError("comparator %d saw a single trigger time" % index)
+        slope = -numpy.polyfit(crosses, margins, 1)[0]
+        if slope <= 0:
+            raise MeasureError("comparator %d: the margin does not fall as the trigger comes later" % index)
+        gain.append(slope)
+    return {"margin": numpy.array(margin), "trigger": numpy.array(trigger), "gain": numpy.array(gain)}
+
+
+def comparator_offsets(path, instances, vdd):
+    """Margin at the strobe's sample at which every comparator instance switches (V)."""
+    return comparator_switching(path, instances, vdd)["margin"]
+
+
+def calm_shift(low, high):
+    """Shift of every instance's zero with CALM high, in margin with CALM low (V).
+
+    low and high are comparator_switching results of the same instances. CALM adds its own charge
+    to the measured margin, so the two switching points are compared in trigger time and referred
+    to margin through the instance's gain with CALM low. A later zero gives a positive shift.
+    """
+    if len(low["trigger"]) != len(high["trigger"]):
+        raise MeasureError("CALM low and high hold %d and %d comparators"
+                           % (len(low["trigger"]), len(high["trigger"])))
+    return low["gain"] * (high["trigger"] - low["trigger"])
 
 
 def dac_unit_sigma(path, instances):

@@ -8,7 +8,7 @@ xbias IREF IDAC VBI IDET ITH IINT VDD VSS pufra_bias
 xcore RFIN OUTP OUTN VBI IDAC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 Q VDD VSS pufra_core
 xcoil OUTP OUTN VDD pufra_coil
 xdet OUTP OUTN ENV ENVREF IDET RST VDD VSS pufra_det
-xint ENV ENVREF INTP INTN RST ITH IINT VDD VSS pufra_int
+xint ENV ENVREF INTP INTN RST STROBE CALM ITH IINT VDD VSS pufra_int
 xcmp INTP INTN STROBE DEC VDD VSS pufra_cmp
 
 * clock and enable pins

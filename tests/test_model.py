@@ -359,14 +359,20 @@ def test_baseband_reader_refuses_a_garbled_table():
         blocks.fired_times(case("model_baseband_garbled.txt"), ["signal", "tank", "kick", "ring"], 20e-9)
 
 
-def comparator_table(path, margins, switches, vdd, flip=None):
-    """Two instances over the same windows, instance k deciding 1 above switches[k]."""
-    lines = ["window m0 d0 m1 d1"]
+def comparator_table(path, margins, switches, vdd, flip=None, gain=10e6, zero=60e-9, extra=0.0):
+    """Two instances over the same windows, instance k deciding 1 above switches[k].
+
+    Each window's trigger time lies where a gain of 10 mV/ns from a zero at 60 ns gives its margin,
+    and extra is a charge of CALM's kind that adds to every measured margin.
+    """
+    lines = ["window m0 d0 c0 m1 d1 c1"]
     for window, margin in enumerate(margins):
         decisions = [vdd if margin + 0.1e-3 * index > switch else 0.0 for index, switch in enumerate(switches)]
         if flip == window:
             decisions[1] = vdd - decisions[1]
-        lines.append("%d %.6e %g %.6e %g" % (window, margin, decisions[0], margin + 0.1e-3, decisions[1]))
+        cross = zero - (margin - extra) / gain
+        lines.append("%d %.6e %g %.6e %.6e %g %.6e" % (window, margin, decisions[0], cross, margin + 0.1e-3,
+                                                      decisions[1], cross - 0.1e-3 / gain))
     path.write_text("\n".join(lines) + "\n")
     return str(path)
 
@@ -382,6 +388,46 @@ def test_comparator_offsets(tmp_path, order):
     assert offsets[1] == pytest.approx(2.5e-3 + 0.1e-3, abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparator_switching_in_trigger_time(tmp_path, order):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 25)[::order]
+    path = comparator_table(tmp_path / "comparator.txt", margins, [7.3e-3, 2.2e-3], vdd)
+    switching = blocks.comparator_switching(path, 2, vdd)
+    # 7.5 and 2.6 mV of margin are 0.75 and 0.26 ns before the zero at 10 mV/ns
+    assert switching["trigger"][0] == pytest.approx(59.25e-9, abs=1e-12)
+    assert switching["trigger"][1] == pytest.approx(59.74e-9, abs=1e-12)
+    assert switching["gain"] == pytest.approx([10e6, 10e6], rel=1e-4)
+
+
+@pytest.mark.parametrize("shifts", [(25e-3, 20e-3), (20e-3, 25e-3)])
+def test_calm_shift_refers_the_later_zero_to_margin(tmp_path, shifts):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 49)
+    low = blocks.comparator_switching(comparator_table(tmp_path / "low.txt", margins, [7.3e-3, 2.2e-3], vdd),
+                                      2, vdd)
+    # With CALM high each instance switches at the same measured margin, but its windows carry the extra
+    # charge, so it switches on a trigger that comes shift / gain later.
+    high = []
+    for index, shift in enumerate(shifts):
+        path = comparator_table(tmp_path / ("high%d.txt" % index), margins, [7.3e-3, 2.2e-3], vdd, extra=shift)
+        high.append(blocks.comparator_switching(path, 2, vdd))
+    mixed = {key: numpy.array([high[0][key][0], high[1][key][1]]) for key in high[0]}
+    shift = blocks.calm_shift(low, mixed)
+    assert shift == pytest.approx(list(shifts), abs=1e-6)
+    # swapped, CALM high would move the zero earlier, which reads as a negative shift
+    assert blocks.calm_shift(mixed, low) == pytest.approx([-value for value in shifts], abs=1e-6)
+
+
+def test_calm_shift_refuses_unequal_sets(tmp_path):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 25)
+    low = blocks.comparator_switching(comparator_table(tmp_path / "low.txt", margins, [7.3e-3, 2.2e-3], vdd), 2, vdd)
+    short = {key: value[:1] for key, value in low.items()}
+    with pytest.raises(measure.MeasureError):
+        blocks.calm_shift(low, short)
+
+
 def test_comparator_offsets_refuse_a_stuck_or_wandering_comparator(tmp_path):
     vdd = 1.8
     margins = numpy.linspace(-6e-3, 18e-3, 25)
@@ -395,6 +441,14 @@ def test_comparator_offsets_refuse_a_stuck_or_wandering_comparator(tmp_path):
         blocks.comparator_offsets(case("model_comparator_garbled.txt"), 2, vdd)
     with pytest.raises(measure.MeasureError):
         blocks.comparator_offsets(str(tmp_path / "missing.txt"), 2, vdd)
+
+
+def test_comparator_switching_refuses_a_margin_that_rises_with_later_trigger(tmp_path):
+    vdd = 1.8
+    margins = numpy.linspace(-6e-3, 18e-3, 25)
+    path = comparator_table(tmp_path / "reversed.txt", margins, [7.3e-3, 2.2e-3], vdd, gain=-10e6)
+    with pytest.raises(measure.MeasureError):
+        blocks.comparator_switching(path, 2, vdd)
 
 
 def test_dac_unit_sigma(tmp_path):

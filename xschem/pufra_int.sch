@@ -18,11 +18,13 @@ above ENVREF over the corners, a quarter of the saturated envelope at ff_cold, c
 Long pair and mirror hold the level's sigma near 1.1 mV with the followers included.
 A longer mirror was slower and fired near saturation. Pair and mirror to be drawn
 common centroid} -100 -450 0 0 0.2 0.2 {}
-T {level detector output CO, two inverters to rail-to-rail
-TRIG and TRIGB} 500 -400 0 0 0.2 0.2 {}
+T {level detector output CO, an inverter to rail-to-rail TRIG} 500 -400 0 0 0.2 0.2 {}
+T {NOR of TRIG and STROBE drives the INTP side (TRIGB),
+series PMOS at twice the inverter's width} 700 -420 0 0 0.2 0.2 {}
 T {steering pair: the whole 5 uA goes to INTN while the envelope
 is above the level and to INTP otherwise, so INTP - INTN counts
-time above the level and not the envelope's height} 300 -120 0 0 0.2 0.2 {}
+time above the level and not the envelope's height.
+Both gates are low while STROBE is high} 300 -120 0 0 0.2 0.2 {}
 T {integrating capacitors, 0.98 pF each} 700 180 0 0 0.2 0.2 {}
 T {reset to VDD while RST is high} 1100 -400 0 0 0.2 0.2 {}
 T {route to the comparator, estimate} 1100 180 0 0 0.2 0.2 {}
@@ -31,6 +33,8 @@ C {ipin.sym} -400 -570 0 0 {name=p2 lab=ENVREF}
 C {opin.sym} -200 -600 0 0 {name=p3 lab=INTP}
 C {opin.sym} -200 -570 0 0 {name=p4 lab=INTN}
 C {ipin.sym} -400 -540 0 0 {name=p5 lab=RST}
+C {ipin.sym} -300 -540 0 0 {name=p10 lab=STROBE}
+C {ipin.sym} -300 -510 0 0 {name=p11 lab=CALM}
 C {ipin.sym} -400 -510 0 0 {name=p6 lab=ITH}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=IINT}
 C {iopin.sym} -400 -450 0 0 {name=p8 lab=VDD}
@@ -123,13 +127,13 @@ C {lab_pin.sym} 520 -230 0 0 {name=lM11d lab=TRIG}
 C {lab_pin.sym} 480 -200 0 0 {name=lM11g lab=CO}
 C {lab_pin.sym} 520 -170 0 0 {name=lM11s lab=VSS}
 C {lab_pin.sym} 520 -200 2 0 {name=lM11b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -320 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -320 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -350 0 0 {name=lM12d lab=VDD}
 C {lab_pin.sym} 680 -320 0 0 {name=lM12g lab=TRIG}
-C {lab_pin.sym} 720 -290 0 0 {name=lM12s lab=TRIGB}
+C {lab_pin.sym} 720 -290 0 0 {name=lM12s lab=NORP}
 C {lab_pin.sym} 720 -320 2 0 {name=lM12b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,7 +148,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -50 0 0 {name=lM14d lab=INTN}
-C {lab_pin.sym} 280 -20 0 0 {name=lM14g lab=TRIG}
+C {lab_pin.sym} 280 -20 0 0 {name=lM14g lab=STEERN}
 C {lab_pin.sym} 320 10 0 0 {name=lM14s lab=SS}
 C {lab_pin.sym} 320 -20 2 0 {name=lM14b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=M15 W=2 L=0.5 nf=1 mult=1
@@ -199,3 +203,152 @@ C {lab_pin.sym} 1100 180 0 0 {name=l46 lab=VSS}
 C {capa.sym} 1200 150 0 0 {name=C4 value=10f m=1}
 C {lab_pin.sym} 1200 120 0 0 {name=l47 lab=INTN}
 C {lab_pin.sym} 1200 180 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -590 0 0 {name=lM20d lab=NORP}
+C {lab_pin.sym} 680 -560 0 0 {name=lM20g lab=STROBE}
+C {lab_pin.sym} 720 -530 0 0 {name=lM20s lab=TRIGB}
+C {lab_pin.sym} 720 -560 2 0 {name=lM20b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -200 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -230 0 0 {name=lM21d lab=TRIGB}
+C {lab_pin.sym} 830 -200 0 0 {name=lM21g lab=STROBE}
+C {lab_pin.sym} 870 -170 0 0 {name=lM21s lab=VSS}
+C {lab_pin.sym} 870 -200 2 0 {name=lM21b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -320 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -350 0 0 {name=lM22d lab=VDD}
+C {lab_pin.sym} 880 -320 0 0 {name=lM22g lab=TRIG}
+C {lab_pin.sym} 920 -290 0 0 {name=lM22s lab=TRIGI}
+C {lab_pin.sym} 920 -320 2 0 {name=lM22b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 0 {name=lM23d lab=TRIGI}
+C {lab_pin.sym} 880 -200 0 0 {name=lM23g lab=TRIG}
+C {lab_pin.sym} 920 -170 0 0 {name=lM23s lab=VSS}
+C {lab_pin.sym} 920 -200 2 0 {name=lM23b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -590 0 0 {name=lM24d lab=VDD}
+C {lab_pin.sym} 980 -560 0 0 {name=lM24g lab=TRIGI}
+C {lab_pin.sym} 1020 -530 0 0 {name=lM24s lab=NORN}
+C {lab_pin.sym} 1020 -560 2 0 {name=lM24b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -460 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -490 0 0 {name=lM25d lab=NORN}
+C {lab_pin.sym} 980 -460 0 0 {name=lM25g lab=STROBE}
+C {lab_pin.sym} 1020 -430 0 0 {name=lM25s lab=STEERN}
+C {lab_pin.sym} 1020 -460 2 0 {name=lM25b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=M26 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -110 0 0 {name=lM26d lab=STEERN}
+C {lab_pin.sym} 980 -80 0 0 {name=lM26g lab=TRIGI}
+C {lab_pin.sym} 1020 -50 0 0 {name=lM26s lab=VSS}
+C {lab_pin.sym} 1020 -80 2 0 {name=lM26b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -80 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 -110 0 0 {name=lM27d lab=STEERN}
+C {lab_pin.sym} 1130 -80 0 0 {name=lM27g lab=STROBE}
+C {lab_pin.sym} 1170 -50 0 0 {name=lM27s lab=VSS}
+C {lab_pin.sym} 1170 -80 2 0 {name=lM27b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -20 0 0 {name=M28 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -50 0 0 {name=lM28d lab=VDD}
+C {lab_pin.sym} 80 -20 0 0 {name=lM28g lab=STROBE}
+C {lab_pin.sym} 120 10 0 0 {name=lM28s lab=SS}
+C {lab_pin.sym} 120 -20 2 0 {name=lM28b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M29 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=lM29d lab=INTN}
+C {lab_pin.sym} 880 300 0 0 {name=lM29g lab=CALM}
+C {lab_pin.sym} 920 330 0 0 {name=lM29s lab=CALMS}
+C {lab_pin.sym} 920 300 2 0 {name=lM29b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M30 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 420 0 0 {name=lM30d lab=CALMS}
+C {lab_pin.sym} 880 450 0 0 {name=lM30g lab=ITH}
+C {lab_pin.sym} 920 480 0 0 {name=lM30s lab=CS6}
+C {lab_pin.sym} 920 450 2 0 {name=lM30b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 450 0 0 {name=M31 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 420 0 0 {name=lM31d lab=CS6}
+C {lab_pin.sym} 1030 450 0 0 {name=lM31g lab=ITH}
+C {lab_pin.sym} 1070 480 0 0 {name=lM31s lab=CS5}
+C {lab_pin.sym} 1070 450 2 0 {name=lM31b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=M32 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 0 {name=lM32d lab=CS5}
+C {lab_pin.sym} 1180 450 0 0 {name=lM32g lab=ITH}
+C {lab_pin.sym} 1220 480 0 0 {name=lM32s lab=CS4}
+C {lab_pin.sym} 1220 450 2 0 {name=lM32b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 450 0 0 {name=M33 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 420 0 0 {name=lM33d lab=CS4}
+C {lab_pin.sym} 1330 450 0 0 {name=lM33g lab=ITH}
+C {lab_pin.sym} 1370 480 0 0 {name=lM33s lab=CS3}
+C {lab_pin.sym} 1370 450 2 0 {name=lM33b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=M34 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=lM34d lab=CS3}
+C {lab_pin.sym} 1480 450 0 0 {name=lM34g lab=ITH}
+C {lab_pin.sym} 1520 480 0 0 {name=lM34s lab=CS2}
+C {lab_pin.sym} 1520 450 2 0 {name=lM34b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 450 0 0 {name=M35 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1670 420 0 0 {name=lM35d lab=CS2}
+C {lab_pin.sym} 1630 450 0 0 {name=lM35g lab=ITH}
+C {lab_pin.sym} 1670 480 0 0 {name=lM35s lab=CS1}
+C {lab_pin.sym} 1670 450 2 0 {name=lM35b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=M36 W=2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 420 0 0 {name=lM36d lab=CS1}
+C {lab_pin.sym} 1780 450 0 0 {name=lM36g lab=ITH}
+C {lab_pin.sym} 1820 480 0 0 {name=lM36s lab=VSS}
+C {lab_pin.sym} 1820 450 2 0 {name=lM36b lab=VSS}
+T {NOR of TRIGI and STROBE drives the INTN side (STEERN).
+TRIGI to STEERN adds one gate against TRIG to TRIGB, as the former
+TRIG to TRIGB inverter did} 900 -620 0 0 0.2 0.2 {}
+T {Hold: while STROBE is high both steering gates are low and the tail
+flows into VDD through M28, the pair's own size, so SS and the tail mirror
+stay where they were and a TRIG edge during the decision moves neither side.
+Switching the tail off instead would leave SS to float on whichever side conducts} -150 -80 0 0 0.2 0.2 {}
+T {CALM sink on INTN while CALM is high, about 0.13 uA for a 2.5 ns shift.
+Seven units of ITH's diode in series give 1/7 of ITH and track it over the
+corners, where a single long or narrow device moved 15 to 20 percent.
+The shift goes as 17.5 ns over the count of units, and the top unit's width W
+trims it (each unit adds 2/W to the count). 28 um2 keep its sigma near 4 percent} 900 530 0 0 0.2 0.2 {}
+T {CALM switch, long, so that it leaks a few pA when off} 900 220 0 0 0.2 0.2 {}

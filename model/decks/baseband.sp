@@ -12,7 +12,8 @@ vsupply vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref idac vbi idet ith iint vdd 0 pufra_bias
 xdet outp outn env envref idet rst vdd 0 pufra_det
-xint env envref intp intn rst ith iint vdd 0 pufra_int
+xint env envref intp intn rst strobe calm ith iint vdd 0 pufra_int
+vcalm calm 0 0
 xcmp intp intn strobe dec vdd 0 pufra_cmp
 cdec dec 0 5f
 

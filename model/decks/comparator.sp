@@ -16,6 +16,7 @@
 .csparam windowsc={windows}
 
 vsupply vdd 0 {vdd}
+vcalm calm 0 {vdd * calm}
 
 * ENVREF from a detector on a silent tank
 iref vdd iref 10u

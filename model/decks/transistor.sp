@@ -14,7 +14,8 @@ xbias iref idac vbi idet ith iint vdd 0 pufra_bias
 xcore rfin outp outn vbi idac d0 d1 d2 d3 d4 d5 q vdd 0 pufra_core
 xcoil outp outn vdd pufra_coil
 xdet outp outn env envref idet rst vdd 0 pufra_det
-xint env envref intp intn rst ith iint vdd 0 pufra_int
+xint env envref intp intn rst strobe calm ith iint vdd 0 pufra_int
+vcalm calm 0 0
 xcmp intp intn strobe dec vdd 0 pufra_cmp
 cdec dec 0 5f
 
