@@ -33,13 +33,14 @@ BASEBAND_STEP = 50e-12
 TAIL_MULTIPLES = (2.0, 2.8, 3.8)
 
 # Each comparator bisects the trigger time at which it switches, between ENV stepping above ENVREF
-# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). ENV falls back onto ENVREF 150 ns after
-# the Q rise, after the tank's own envelope would have, so the integrator steers into INTP at the strobe.
+# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). ENV falls back onto ENVREF as Q would fall,
+# so that every level detector has released TRIG before the margin is sampled, as in the receiver. With
+# ENV held to 150 ns, most detectors at ff_cold released only during the strobe.
 COMPARATORS = 16
 COMPARATOR_WINDOWS = 14
 COMPARATOR_EARLY = 5e-9
 COMPARATOR_LATE = 110e-9
-COMPARATOR_FALL = 150e-9
+COMPARATOR_FALL = 125e-9
 COMPARATOR_SWING = 0.1
 COMPARATOR_STOP = 250e-9
 COMPARATOR_STEP = 0.5e-9

@@ -35,7 +35,7 @@ vstrobe strobe_in 0 pulse(0 {vdd} {first_q + 187.5n} 200p 200p 62.5n 500n)
 
 * Every instance has its own bias, integrator and buffers, so that its kickback lands on its own
 * integrating capacitors while the integrator is still steering current into them. Each ENV steps
-* 100 mV above ENVREF at its own trigger time and falls back onto it after Q would have fallen. ENV
+* 100 mV above ENVREF at its own trigger time and falls back onto it as Q would fall. ENV
 * is taken from ENVREF rather than from the detector's own ENV, so that the detector's mismatch does
 * not leave the quiet ENV near the integrator's level.
 @INSTANCES@
