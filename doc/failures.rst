@@ -111,6 +111,12 @@ Comparator offset
 ngspice control language
    ``round`` is a built-in function and cannot name a vector. ``meas ... find`` of an expression fails, so the difference is formed with ``let`` first. A difference of two failed measures computed in ngspice reads as a passing 0, so the deck writes raw values and the post script computes differences and refuses the failure value.
 
+A single CALM device did not track ITH
+   The shift of the zero that CALM makes is its sink's charge over the integration against the steered 5 uA, so the sink must be a fixed fraction of ITH. A single nfet of 0.83/8 um mirrored from ITH's 2/2 um diode gave 112 to 151 nA over the four corners, and one of 0.42/2 um gave 198 to 300 nA, because the threshold moves with channel length and with narrow width (operating point of 30 sinks on ideal 1 uA references at each corner, schematic, a deck not kept in the tree). Eight units of the diode's own size in series gave 115 to 117 nA at every corner. The sink is now seven such units in series behind a 0.42/0.5 um switch on CALM.
+
+The steering pair followed TRIG's slow fall
+   At ff_cold the level detector releases slowly, and TRIG took about 4 ns to fall from 1.9 to 0.2 V. The former pair had TRIG itself on its INTN gate, so SS followed the falling gate down, and for about 2 ns the tail drew its current from SS instead of from either integrating capacitor, then took the charge back from INTP when TRIGB rose (the decision deck's first two windows at ff_cold and code 14, written out). Each pair gate is now driven by a NOR gate with STROBE, so the edge is sharp and the tail stays on INTN until the flip. Every window's margin at ff_cold and code 14 rose by 15.5 to 19.4 mV with this (``benches/decision.sp`` on the former and the present integrator). The search's landing at ff_cold therefore has to be taken again on the present integrator.
+
 Model bench
 -----------
 
@@ -127,7 +133,10 @@ The sensitivity row went unmeasured
    With the threshold at the switching point and the slicer's tie rule, false windows at the total-noise calibrated code at ss_cold and ss_hot hold the bit error rate above 1e-3 at any level (0.39 % at ss_cold), and the bench printed no sensitivity figure, so the stretch row could not be read. The bench now prints the top of its search (-20 dBm) as the figure with a note and the floor as ``bit_error_floor``.
 
 The resized level detector released near the strobe
-   With the level at about 7 mV the level detector stays fired about 20 ns longer after Q falls, so TRIG falls within about 10 ns of STROBE's rise at ff_cold, and the integrator's steering moves while the latch decides. The model bench's comparator deck, which steps ENV down after Q would fall, then found the 16 switching points at ff_cold in two groups, near -4 mV and near +12 mV (sigma 8.0 mV), where the other corners gave -5.0 to -6.0 mV with sigma 1.4 to 1.5 mV (model bench of the sign-off run, schematic baseband). At the crossing of sf devices, 85 C and 1.62 V one comparator of the deck did not switch exactly once from 0 to 1 as its margin rose, and the model bench stopped there (``make crossed``). The receiver at ff_cold decided every window right (sign-off run). There is no fix in this release: the integrator's steering during the decision is reworked together with CALM's shift of the zero, and the item stands on ``signoff/pending`` as comparator_switching_point.
+   With the level at about 7 mV the level detector stays fired about 20 ns longer after Q falls, so TRIG falls within about 10 ns of STROBE's rise at ff_cold, and the integrator's steering moves while the latch decides. The model bench's comparator deck, which steps ENV down after Q would fall, then found the 16 switching points at ff_cold in two groups, near -4 mV and near +12 mV (sigma 8.0 mV), where the other corners gave -5.0 to -6.0 mV with sigma 1.4 to 1.5 mV (model bench of the sign-off run, schematic baseband). At the crossing of sf devices, 85 C and 1.62 V one comparator of the deck did not switch exactly once from 0 to 1 as its margin rose, and the model bench stopped there (``make crossed``). The receiver at ff_cold decided every window right (sign-off run). The integrator now holds its steering while STROBE is high, and the comparator deck's ENV falls earlier (next entry).
+
+The hold alone left the comparator deck split
+   With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group (model bench at ff_cold).
 
 The resized baseband lost the total-noise record
    With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. There is no fix in this release: the back-off in trigger time and the narrowband mode are the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.

@@ -284,14 +284,14 @@ def comparator_switching(path, instances, vdd):
 
     Each window gives an instance's trigger time, its measured margin and its decision. Sorted by
     margin the decisions must go from 0 to 1 exactly once, and the switching point lies halfway
-    between the last 0 and the first 1, in margin and in trigger time alike. The gain is the
-    margin lost per second of later trigger, fitted over all of the instance's windows.
+    between the last 0 and the first 1, in margin and in trigger time alike. Every window's trigger
+    time and margin are kept, one row an instance.
     """
     columns = ["window"] + ["%s%d" % (kind, index) for index in range(instances) for kind in ("m", "d", "c")]
     table = read_table(path, columns)
     if len(table["window"]) < 8:
         raise MeasureError("%s holds %d windows, too few for a switching point" % (path, len(table["window"])))
-    margin, trigger, gain = [], [], []
+    margin, trigger = [], []
     for index in range(instances):
         margins = table["m%d" % index]
         crosses = table["c%d" % index]
@@ -303,13 +303,9 @@ def comparator_switching(path, instances, vdd):
         below, above = order[changes[0]], order[changes[0] + 1]
         margin.append(0.5 * (margins[below] + margins[above]))
         trigger.append(0.5 * (crosses[below] + crosses[above]))
-        if numpy.ptp(crosses) <= 0:
-            raise MeasureError("comparator %d saw a single trigger time" % index)
-        slope = -numpy.polyfit(crosses, margins, 1)[0]
-        if slope <= 0:
-            raise MeasureError("comparator %d: the margin does not fall as the trigger comes later" % index)
-        gain.append(slope)
-    return {"margin": numpy.array(margin), "trigger": numpy.array(trigger), "gain": numpy.array(gain)}
+    return {"margin": numpy.array(margin), "trigger": numpy.array(trigger),
+            "margins": numpy.array([table["m%d" % index] for index in range(instances)]),
+            "crosses": numpy.array([table["c%d" % index] for index in range(instances)])}
 
 
 def comparator_offsets(path, instances, vdd):
@@ -320,14 +316,25 @@ def comparator_offsets(path, instances, vdd):
 def calm_shift(low, high):
     """Shift of every instance's zero with CALM high, in margin with CALM low (V).
 
-    low and high are comparator_switching results of the same instances. CALM adds its own charge
-    to the measured margin, so the two switching points are compared in trigger time and referred
-    to margin through the instance's gain with CALM low. A later zero gives a positive shift.
+    low and high are comparator_switching results of the same instances. CALM's charge is the
+    margin that CALM adds at equal trigger times, from the windows that both runs share (the two
+    that open the bisection). The zero moves by that charge plus any change in the switching point
+    itself, and a zero that moves later in trigger time gives a positive shift.
     """
-    if len(low["trigger"]) != len(high["trigger"]):
+    if low["margins"].shape[0] != high["margins"].shape[0]:
         raise MeasureError("CALM low and high hold %d and %d comparators"
-                           % (len(low["trigger"]), len(high["trigger"])))
-    return low["gain"] * (high["trigger"] - low["trigger"])
+                           % (low["margins"].shape[0], high["margins"].shape[0]))
+    shifts = []
+    for index in range(low["margins"].shape[0]):
+        charge = []
+        for cross, margin in zip(low["crosses"][index], low["margins"][index]):
+            same = numpy.isclose(high["crosses"][index], cross, rtol=1e-9, atol=0.0)
+            if numpy.any(same):
+                charge.append(high["margins"][index][same][0] - margin)
+        if not charge:
+            raise MeasureError("comparator %d shares no trigger time between CALM low and high" % index)
+        shifts.append(float(numpy.mean(charge)) + low["margin"][index] - high["margin"][index])
+    return numpy.array(shifts)
 
 
 def dac_unit_sigma(path, instances):

@@ -363,15 +363,16 @@ def comparator_table(path, margins, switches, vdd, flip=None, gain=10e6, zero=60
     """Two instances over the same windows, instance k deciding 1 above switches[k].
 
     Each window's trigger time lies where a gain of 10 mV/ns from a zero at 60 ns gives its margin,
-    and extra is a charge of CALM's kind that adds to every measured margin.
+    and extra is a charge of CALM's kind that adds to every measured margin at that trigger time.
     """
     lines = ["window m0 d0 c0 m1 d1 c1"]
     for window, margin in enumerate(margins):
-        decisions = [vdd if margin + 0.1e-3 * index > switch else 0.0 for index, switch in enumerate(switches)]
+        measured = margin + extra
+        decisions = [vdd if measured + 0.1e-3 * index > switch else 0.0 for index, switch in enumerate(switches)]
         if flip == window:
             decisions[1] = vdd - decisions[1]
-        cross = zero - (margin - extra) / gain
-        lines.append("%d %.6e %g %.6e %.6e %g %.6e" % (window, margin, decisions[0], cross, margin + 0.1e-3,
+        cross = zero - margin / gain
+        lines.append("%d %.6e %g %.6e %.6e %g %.6e" % (window, measured, decisions[0], cross, measured + 0.1e-3,
                                                       decisions[1], cross - 0.1e-3 / gain))
     path.write_text("\n".join(lines) + "\n")
     return str(path)
@@ -397,17 +398,17 @@ def test_comparator_switching_in_trigger_time(tmp_path, order):
     # 7.5 and 2.6 mV of margin are 0.75 and 0.26 ns before the zero at 10 mV/ns
     assert switching["trigger"][0] == pytest.approx(59.25e-9, abs=1e-12)
     assert switching["trigger"][1] == pytest.approx(59.74e-9, abs=1e-12)
-    assert switching["gain"] == pytest.approx([10e6, 10e6], rel=1e-4)
+    assert switching["margins"].shape == (2, 25)
 
 
 @pytest.mark.parametrize("shifts", [(25e-3, 20e-3), (20e-3, 25e-3)])
 def test_calm_shift_refers_the_later_zero_to_margin(tmp_path, shifts):
     vdd = 1.8
-    margins = numpy.linspace(-6e-3, 18e-3, 49)
+    margins = numpy.linspace(-40e-3, 40e-3, 161)
     low = blocks.comparator_switching(comparator_table(tmp_path / "low.txt", margins, [7.3e-3, 2.2e-3], vdd),
                                       2, vdd)
-    # With CALM high each instance switches at the same measured margin, but its windows carry the extra
-    # charge, so it switches on a trigger that comes shift / gain later.
+    # With CALM high each instance switches at the same measured margin, but every window carries the
+    # extra charge, so the zero moves by that charge.
     high = []
     for index, shift in enumerate(shifts):
         path = comparator_table(tmp_path / ("high%d.txt" % index), margins, [7.3e-3, 2.2e-3], vdd, extra=shift)
@@ -426,6 +427,10 @@ def test_calm_shift_refuses_unequal_sets(tmp_path):
     short = {key: value[:1] for key, value in low.items()}
     with pytest.raises(measure.MeasureError):
         blocks.calm_shift(low, short)
+    # no trigger time in common
+    moved = comparator_table(tmp_path / "moved.txt", margins, [7.3e-3, 2.2e-3], vdd, zero=61.05e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.calm_shift(low, blocks.comparator_switching(moved, 2, vdd))
 
 
 def test_comparator_offsets_refuse_a_stuck_or_wandering_comparator(tmp_path):
@@ -441,14 +446,6 @@ def test_comparator_offsets_refuse_a_stuck_or_wandering_comparator(tmp_path):
         blocks.comparator_offsets(case("model_comparator_garbled.txt"), 2, vdd)
     with pytest.raises(measure.MeasureError):
         blocks.comparator_offsets(str(tmp_path / "missing.txt"), 2, vdd)
-
-
-def test_comparator_switching_refuses_a_margin_that_rises_with_later_trigger(tmp_path):
-    vdd = 1.8
-    margins = numpy.linspace(-6e-3, 18e-3, 25)
-    path = comparator_table(tmp_path / "reversed.txt", margins, [7.3e-3, 2.2e-3], vdd, gain=-10e6)
-    with pytest.raises(measure.MeasureError):
-        blocks.comparator_switching(path, 2, vdd)
 
 
 def test_dac_unit_sigma(tmp_path):
