@@ -45,7 +45,7 @@ Operation
 
 The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is high for the first 4 clock periods (125 ns), the integrator integrates over counts 0 to 11, the comparator is strobed in counts 6 and 7, and DEC is taken at the start of count 7, while STROBE is still high. The integrator is cleared in counts 12 to 15, and so is the detector's hold node.
 
-Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 5:6 pair and fires once the envelope is about 7 mV up (5.2 to 7.3 mV over the corners, ``benches/level.sp``), at least four times under the saturated envelope at every accepted code, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. INTP also loses 1.8 uA throughout. At the strobe, INTP minus INTN is therefore positive when the detector fired about 55 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1. While RST is high the detector pulls ENV and ENVREF down alike, so a saturated window leaves ENV back at its rest offset from ENVREF at the next Q rise.
+Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 5:6 pair and fires once the envelope is about 7 mV up (5.2 to 7.3 mV over the corners, ``benches/level.sp``), at least four times under the saturated envelope at every accepted code, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. While STROBE is high the 5 uA goes to VDD instead, so the margin holds while the comparator decides. INTP also loses 1.8 uA throughout, and while CALM is high INTN loses about 0.13 uA more, which moves the comparator's zero about 2.5 ns later in trigger time. At the strobe, INTP minus INTN is therefore positive when the detector fired about 55 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1. While RST is high the detector pulls ENV and ENVREF down alike, so a saturated window leaves ENV back at its rest offset from ENVREF at the next Q rise.
 
 After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows. The trial code starts at 32. Each decision is taken at one trial code over 1, 1, 1, 2, 2, 2, 2 and 3 windows, and it counts as crossed when any of its windows is decided 1. After each of the first seven decisions the trial code moves down by 16, 8, 4, 2, 2, 1 and 1 when it crossed and up by the same step when it did not, within 0 to 63. The steps add up to more than the 31 that a binary search needs, so a noisy early decision can be undone by the later ones. After the last decision the result is the trial code, or one less when it crossed, which is the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises about 7.54 us after EN.
 
@@ -105,9 +105,9 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_det
      - two nfet followers of 30/0.5 um on OUTP and OUTN, in weak inversion at 2 uA each, onto a 54 fF MIM with a 4 uA sink, and an idle replica of two 60/0.5 um followers on 8 uA for ENVREF, with half the followers' offset. While RST is high ENV sinks 8 uA more and ENVREF 16 uA more. The input is 67 fF a side at 915 MHz (baseband bench)
    * - pufra_int
-     - level detector of an nfet pair 20/3 um on ENV against 24/3 um on ENVREF with a 12 uA tail and a 12/4 um PMOS mirror load (threshold sigma 1.12 mV in 30 samples at ff_cold and at ss_cold, ``make baseband-mismatch``), two inverters, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise; two 0.98 pF MIMs cleared to VDD and a 1.8 uA sink on INTP. The tail has 180 mV of Vds against 81 mV of Vdsat at ss_cold, and the pair 131 mV against 106 mV at ss_hot
+     - level detector of an nfet pair 20/3 um on ENV against 24/3 um on ENVREF with a 12 uA tail and a 12/4 um PMOS mirror load (threshold sigma 1.12 mV in 30 samples at ff_cold and at ss_cold, ``make baseband-mismatch``), an inverter to TRIG, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise. Each pair gate is driven by a NOR gate with STROBE, so while STROBE is high both are off, the tail flows into VDD through a third nfet of the pair's size, and a TRIG edge during the decision moves neither side. Two 0.98 pF MIMs are cleared to VDD and INTP has a 1.8 uA sink. While CALM is high INTN has one more sink, seven 2/2 um nfets in series on ITH behind a 0.42/0.5 um switch, about a seventh of ITH, which moves the comparator's zero 28.7 mV later at ff_cold and 21.5 mV at ss_cold (2.49 and 2.53 ns at the accumulator's gain), with sigma 1.4 and 1.2 mV in 16 instances (model bench). The shift is about 17.5 ns over the number of nfets in series, and the top one's width trims it. The tail had 180 mV of Vds against 81 mV of Vdsat at ss_cold, and the pair 131 mV against 106 mV at ss_hot, before the hold was added
    * - pufra_cmp
-     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator it switches at -5.5 mV of margin 1 ns before the strobe at tt, with sigma 1.4 mV in 16 instances (model bench of the sign-off run), because the integrator still steers while it decides
+     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator, which holds its steering while the latch decides, it switches at +12.2 mV of margin 1 ns before the strobe at ff_cold and -3.8 mV at ss_cold, with sigma 2.5 and 2.3 mV in 16 instances (model bench). The margin still falls about 7 mV/ns from that sample to the strobe, while the 5 uA flows into INTP
    * - pufra_bias
      - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
 

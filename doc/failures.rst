@@ -138,6 +138,9 @@ The resized level detector released near the strobe
 The hold alone left the comparator deck split
    With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group (model bench at ff_cold).
 
+CALM's shift read through a straight line
+   The first reading of CALM's shift took each comparator's switching trigger time with CALM low and high and turned the difference into margin with a straight line fitted through all 14 windows of the instance. With ENV falling at 125 ns the level detector releases sooner after a short pulse than after a long one, so the margin is not straight in the trigger time, and the fitted gains spread from 11.9 to 16.3 mV/ns at ff_cold. The shift then read 33.3 mV with sigma 3.5 mV (model bench at ff_cold). The bench now takes the margin that CALM adds at the two trigger times that both runs share, the bisection's opening windows, and adds the change of the switching point itself. The same tables then give 28.7 mV with sigma 1.4 mV, and 28.7 mV on the deck with ENV held to 150 ns.
+
 The resized baseband lost the total-noise record
    With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. There is no fix in this release: the back-off in trigger time and the narrowband mode are the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.
 
