@@ -340,15 +340,15 @@ C {lab_pin.sym} 1780 450 0 0 {name=lM36g lab=ITH}
 C {lab_pin.sym} 1820 480 0 0 {name=lM36s lab=VSS}
 C {lab_pin.sym} 1820 450 2 0 {name=lM36b lab=VSS}
 T {NOR of TRIGI and STROBE drives the INTN side (STEERN).
-TRIGI to STEERN adds one gate against TRIG to TRIGB, as the former
-TRIG to TRIGB inverter did} 900 -620 0 0 0.2 0.2 {}
+STEERN follows TRIG one gate after TRIGB, so the pair breaks before
+it makes as TRIG rises and overlaps for one gate as it falls} 900 -620 0 0 0.2 0.2 {}
 T {Hold: while STROBE is high both steering gates are low and the tail
-flows into VDD through M28, the pair's own size, so SS and the tail mirror
-stay where they were and a TRIG edge during the decision moves neither side.
+flows into VDD through M28, the pair's own size, so the tail mirror stays
+in saturation and a TRIG edge during the decision moves neither side.
 Switching the tail off instead would leave SS to float on whichever side conducts} -150 -80 0 0 0.2 0.2 {}
 T {CALM sink on INTN while CALM is high, about 0.13 uA for a 2.5 ns shift.
 Seven units of ITH's diode in series give 1/7 of ITH and track it over the
 corners, where a single long or narrow device moved 15 to 20 percent.
 The shift goes as 17.5 ns over the count of units, and the top unit's width W
-trims it (each unit adds 2/W to the count). 28 um2 keep its sigma near 4 percent} 900 530 0 0 0.2 0.2 {}
+trims it (each unit adds 2/W to the count). The shift's sigma is about 5 percent} 900 530 0 0 0.2 0.2 {}
 T {CALM switch, long, so that it leaks a few pA when off} 900 220 0 0 0.2 0.2 {}
