@@ -6,7 +6,7 @@
 
 Every window starts the tank from a start amplitude V0 at the turn-on reference tref, where the DAC's QS node passes 0.65 V. The tank grows along its growth profile, which settles to the growth rate b once the tail has turned on, leaves its linear range at 10 mV of differential amplitude, and the integrator's level detector fires a trigger delay later. The accumulator turns the trigger time T into the margin M = G (T_zero - T), read 1 ns before the strobe, and the comparator decides 1 when M exceeds its switching point. The docstring of `pufra_model.py` gives the equations.
 
-The switching point is not the comparator's offset on an ideal input. When STROBE rises the envelope has long fallen below the level, so the integrator steers its 5 uA and the 1 uA offset sink into INTP, and INTP - INTN is still falling by about 6 mV/ns while the latch decides. The decision also kicks back onto the 0.98 pF integrating capacitors. Both move the switching point to about +10 mV of margin at the sample (+10.2 mV at tt), so a quiet window with +5 mV of margin still decides 0.
+The switching point is not the comparator's offset on an ideal input. Between the sample and STROBE's rise the envelope has long fallen below the level, so the integrator steers its 5 uA and the 1.8 uA offset sink into INTP, and INTP - INTN falls by about 7 mV/ns. While STROBE is high the integrator sends the 5 uA to VDD, and only the offset sink still moves the margin. The decision also kicks back onto the 0.98 pF integrating capacitors. With the hold the switching point lies at +12.2 mV of margin at the sample at ff_cold and -3.8 mV at ss_cold (sigma 2.5 and 2.3 mV, model bench with the hold).
 
 | Term | Where it comes from |
 |---|---|
@@ -23,7 +23,7 @@ The switching point is not the comparator's offset on an ideal input. When STROB
 
 The extracted DAC merges each bit's units into one device, whose mismatch draw has the statistics of the sum of its units, so the unit sigma is taken from each bit's share of the full scale.
 
-The comparator deck (`decks/comparator.sp`) drives each comparator from its own pufra_int, so the comparator's inputs are the integrator's own cap_mim_m3_1 capacitors (22 x 22 um), charged by the integrator as in the receiver, with no source on INTP or INTN. ENV is ENVREF plus a 100 mV step from the trigger time until 150 ns after the Q rise, and ENVREF comes from a pufra_det on a silent tank. The first two windows of each instance bracket the switching point (trigger 5 ns after the Q rise decides 1, 110 ns decides 0), and the other twelve bisect it. The margin of every window is read at the sample 1 ns before the strobe, as in the baseband decks, and the switching point lies halfway between the nearest margins decided 0 and 1.
+The comparator deck (`decks/comparator.sp`) drives each comparator from its own pufra_int, so the comparator's inputs are the integrator's own cap_mim_m3_1 capacitors (22 x 22 um), charged by the integrator as in the receiver, with no source on INTP or INTN. ENV is ENVREF plus a 100 mV step from the trigger time until 125 ns after the Q rise, as Q falls, and ENVREF comes from a pufra_det on a silent tank. The first two windows of each instance bracket the switching point (trigger 5 ns after the Q rise decides 1, 110 ns decides 0), and the other twelve bisect it. The margin of every window is read at the sample 1 ns before the strobe, as in the baseband decks, and the switching point lies halfway between the nearest margins decided 0 and 1. The deck runs twice, with CALM low and high. CALM's shift of the zero is the margin that CALM adds in the two opening windows, whose trigger times both runs share, plus the change of the switching point, and the bench prints its mean and sigma over the 16 instances (`calm_shift_mv`, `calm_shift_sigma_mv`) and the mean over the accumulator's gain at the model's code (`calm_shift_ns`).
 
 The kit draws device mismatch only when MC_MM_SWITCH is 1. signoff's header sets it to 0 at `--samples 0`, so the two mismatch decks set it to 1 after the header and fix their own seeds (`.option seed`).
 
