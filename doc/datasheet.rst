@@ -107,7 +107,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_int
      - level detector of an nfet pair 20/3 um on ENV against 24/3 um on ENVREF with a 12 uA tail and a 12/4 um PMOS mirror load (threshold sigma 1.12 mV in 30 samples at ff_cold and at ss_cold, ``make baseband-mismatch``), an inverter to TRIG, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise. Each pair gate is driven by a NOR gate with STROBE, so while STROBE is high both are off, the tail flows into VDD through a third nfet of the pair's size, and a TRIG edge during the decision moves neither side. Two 0.98 pF MIMs are cleared to VDD and INTP has a 1.8 uA sink. While CALM is high INTN has one more sink, seven 2/2 um nfets in series on ITH behind a 0.42/0.5 um switch, about a seventh of ITH, which moves the comparator's zero 28.7 mV later at ff_cold and 21.5 mV at ss_cold (2.49 and 2.53 ns at the accumulator's gain), with sigma 1.4 and 1.2 mV in 16 instances (model bench). The shift is about 17.5 ns over the number of nfets in series, and the top one's width trims it. The tail had 180 mV of Vds against 81 mV of Vdsat at ss_cold, and the pair 131 mV against 106 mV at ss_hot, before the hold was added
    * - pufra_cmp
-     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator, which holds its steering while the latch decides, it switches at +12.2 mV of margin 1 ns before the strobe at ff_cold and -3.8 mV at ss_cold, with sigma 2.5 and 2.3 mV in 16 instances (model bench). The margin still falls about 7 mV/ns from that sample to the strobe, while the 5 uA flows into INTP
+     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator, which holds its steering while the latch decides, it switches at +12.2 mV of margin 1 ns before the strobe at ff_cold and -3.8 mV at ss_cold and ss_hot, with sigma 2.3 to 2.5 mV in 16 instances (model bench). The margin still moves from that sample to the strobe, by the 5 uA into INTP, or into INTN while the level detector has not yet released, so at tt three instances that released before the sample switch near +11 mV and the rest near -4.7 mV (sigma 6.9 mV)
    * - pufra_bias
      - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
 

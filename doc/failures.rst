@@ -136,7 +136,7 @@ The resized level detector released near the strobe
    With the level at about 7 mV the level detector stays fired about 20 ns longer after Q falls, so TRIG falls within about 10 ns of STROBE's rise at ff_cold, and the integrator's steering moves while the latch decides. The model bench's comparator deck, which steps ENV down after Q would fall, then found the 16 switching points at ff_cold in two groups, near -4 mV and near +12 mV (sigma 8.0 mV), where the other corners gave -5.0 to -6.0 mV with sigma 1.4 to 1.5 mV (model bench of the sign-off run, schematic baseband). At the crossing of sf devices, 85 C and 1.62 V one comparator of the deck did not switch exactly once from 0 to 1 as its margin rose, and the model bench stopped there (``make crossed``). The receiver at ff_cold decided every window right (sign-off run). The integrator now holds its steering while STROBE is high, and the comparator deck's ENV falls earlier (next entry).
 
 The hold alone left the comparator deck split
-   With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group (model bench at ff_cold).
+   With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group, and those at ss_cold and ss_hot to -3.8 mV with sigma 2.3 and 2.4 mV (model bench). At tt, though, the same three instances now released before the sample and the other 13 after it, and the points split into +10.0 to +12.4 mV and -8.8 to 0 mV (mean -1.7 mV, sigma 6.9 mV, model bench at tt), where the deck with ENV held to 150 ns gave one group at -5.5 mV. The level detector takes 28 to 53 ns to release after ENV falls back at ff_cold (written out) and longer at the other corners, most likely because ENV then lies only the level's 5 to 7 mV under the threshold and the mirror recovers on a small current. Wherever ENV falls, some corner has TRIG falling within a nanosecond or two of the sample. The hold cannot reach the steering before STROBE rises. Reading the margin and the switching point at STROBE's rise, in the model's decks and in the receiver's post alike, would leave no such interval, and the item stays on ``signoff/pending`` as comparator_switching_point.
 
 CALM's shift read through a straight line
    The first reading of CALM's shift took each comparator's switching trigger time with CALM low and high and turned the difference into margin with a straight line fitted through all 14 windows of the instance. With ENV falling at 125 ns the level detector releases sooner after a short pulse than after a long one, so the margin is not straight in the trigger time, and the fitted gains spread from 11.9 to 16.3 mV/ns at ff_cold. The shift then read 33.3 mV with sigma 3.5 mV (model bench at ff_cold). The bench now takes the margin that CALM adds at the two trigger times that both runs share, the bisection's opening windows, and adds the change of the switching point itself. The same tables then give 28.7 mV with sigma 1.4 mV, and 28.7 mV on the deck with ENV held to 150 ns.

@@ -6,7 +6,7 @@
 
 Every window starts the tank from a start amplitude V0 at the turn-on reference tref, where the DAC's QS node passes 0.65 V. The tank grows along its growth profile, which settles to the growth rate b once the tail has turned on, leaves its linear range at 10 mV of differential amplitude, and the integrator's level detector fires a trigger delay later. The accumulator turns the trigger time T into the margin M = G (T_zero - T), read 1 ns before the strobe, and the comparator decides 1 when M exceeds its switching point. The docstring of `pufra_model.py` gives the equations.
 
-The switching point is not the comparator's offset on an ideal input. Between the sample and STROBE's rise the envelope has long fallen below the level, so the integrator steers its 5 uA and the 1.8 uA offset sink into INTP, and INTP - INTN falls by about 7 mV/ns. While STROBE is high the integrator sends the 5 uA to VDD, and only the offset sink still moves the margin. The decision also kicks back onto the 0.98 pF integrating capacitors. With the hold the switching point lies at +12.2 mV of margin at the sample at ff_cold and -3.8 mV at ss_cold (sigma 2.5 and 2.3 mV, model bench with the hold).
+The switching point is not the comparator's offset on an ideal input. Between the sample and STROBE's rise the envelope has long fallen below the level, so the integrator steers its 5 uA and the 1.8 uA offset sink into INTP, and INTP - INTN falls by about 7 mV/ns. While STROBE is high the integrator sends the 5 uA to VDD, and only the offset sink still moves the margin. The decision also kicks back onto the 0.98 pF integrating capacitors. With the hold the switching point lies at +12.2 mV of margin at the sample at ff_cold and -3.8 mV at ss_cold and ss_hot (sigma 2.3 to 2.5 mV, model bench with the hold). At tt three of the 16 level detectors release TRIG before the sample and the rest after it, so the points split near +11 and -4.7 mV (sigma 6.9 mV), because the margin between the sample and STROBE's rise is still steered.
 
 | Term | Where it comes from |
 |---|---|
