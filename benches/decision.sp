@@ -28,6 +28,7 @@ xbs strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * CALM high shifts the comparator's zero later, as during the search
 vcalm calm 0 {vdd * calm}
+
 vd0 d0 0 {vdd * (code - 2 * floor(code / 2))}
 vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
