@@ -33,14 +33,16 @@ BASEBAND_STEP = 50e-12
 TAIL_MULTIPLES = (2.0, 2.8, 3.8)
 
 # Each comparator bisects the trigger time at which it switches, between ENV stepping above ENVREF
-# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). ENV falls back onto ENVREF as Q would fall,
-# so that every level detector has released TRIG before the margin is sampled, as in the receiver. With
-# ENV held to 150 ns, most detectors at ff_cold released only during the strobe.
+# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). The level detector releases 28 to 60 ns after
+# ENV falls back, and a release between the margin's sample and STROBE's rise moves the margin that the
+# latch sees but not the sampled one. ENV therefore falls at 175 ns, so that every detector releases
+# after STROBE has risen and the hold has frozen both capacitors. Falls at 125 and 150 ns split the
+# switching points at tt and at ff_cold.
 COMPARATORS = 16
 COMPARATOR_WINDOWS = 14
 COMPARATOR_EARLY = 5e-9
 COMPARATOR_LATE = 110e-9
-COMPARATOR_FALL = 125e-9
+COMPARATOR_FALL = 175e-9
 COMPARATOR_SWING = 0.1
 COMPARATOR_STOP = 250e-9
 COMPARATOR_STEP = 0.5e-9
