@@ -436,7 +436,8 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     rates_of_code = [sweep[code]["rate"] for code in range(model.LAST_CODE + 1)]
     comparator_mean = float(numpy.mean(offsets))
     comparator_sigma = float(numpy.std(offsets, ddof=1))
-    calm_shift, calm_sigma = 0.0, 0.0
+    calm_mean = float(numpy.mean(calm_shift))
+    calm_sigma = float(numpy.std(calm_shift, ddof=1))
 
     def build():
         terms, checks, silent = [], {}, 0.0
@@ -448,7 +449,7 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
             terms.append(item)
             checks[code] = check
         receiver = model.Receiver(terms, rates_of_code, comparator_mean, comparator_sigma, unit_sigma,
-                                  CARRIER_PEAK, silent, calm_shift, calm_sigma)
+                                  CARRIER_PEAK, silent, calm_mean, calm_sigma)
         return receiver, checks
 
     receiver, checks = build()
