@@ -50,7 +50,7 @@ and baseband blocks together.
 The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
 1, 1, 1, 1, 3, 3, 3 and 1 windows, the three-window ones crossed by a majority,
 steps of 16, 8, 4, 2, 2 and 1 both ways, then two steps of 1 down only, the
-result R the code after the last step, and a back-off of (R + 8) >> 4 clamped
+result R the code after the last step, and a back-off of (R - 2) >> 4 clamped
 to 14..58. During the search CALM adds a fixed margin on the integrator, so a
 search window decides 1 once M exceeds the switching point less that shift.
 Bits are four windows voted as the slicer does: three or four ones give 1,
@@ -69,7 +69,7 @@ FIRST_TRIAL = 32
 SEARCH = ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2),
           (3, 2, 2, 2), (3, 2, 1, 1), (3, 2, 0, 1), (1, 1, 0, 1))
 LAST_CODE = 63
-BACKOFF_BASE = 0
+BACKOFF_BASE = -10
 BACKOFF_SHIFT = 4
 CODE_MIN = 14
 CODE_MAX = 58
@@ -236,7 +236,7 @@ def bit_error_rate(p_hit, p_false):
 
 def back_off(landing, shift=BACKOFF_SHIFT, base=BACKOFF_BASE):
     """Final code and CALERR for the search's result R."""
-    lowered = landing - ((landing + base + (1 << (shift - 1))) >> shift)
+    lowered = landing - (max(landing + base + (1 << (shift - 1)), 0) >> shift)
     error = landing in (0, LAST_CODE) or lowered < 0
     final = min(max(lowered, CODE_MIN), CODE_MAX)
     if final != lowered:
@@ -286,13 +286,31 @@ def sampled_search(p_cross, draws, rng, search=SEARCH, first=FIRST_TRIAL):
 
 def sampled_back_off(landing, shift=BACKOFF_SHIFT, base=BACKOFF_BASE):
     landing = numpy.asarray(landing)
-    lowered = landing - ((landing + base + (1 << (shift - 1))) >> shift)
+    lowered = landing - (numpy.maximum(landing + base + (1 << (shift - 1)), 0) >> shift)
     final = numpy.clip(lowered, CODE_MIN, CODE_MAX)
     error = (landing == 0) | (landing == LAST_CODE) | (lowered < 0) | (final != lowered)
     return final, error
 
 
 # the receiver at one corner
+
+# Windows that leave the linear range closer together than this are averaged into one point, because
+# their trigger delays differ by the measurement's own scatter (about 0.1 ns), which over a shorter
+# spacing would read as a delay falling faster than time passes.
+MERGE_ARRIVAL = 0.5e-9
+
+
+def _merge_close(arrival, delay):
+    """Sorted arrival times and their delays, with runs closer than MERGE_ARRIVAL averaged."""
+    groups = [[0]]
+    for index in range(1, len(arrival)):
+        if arrival[index] - arrival[groups[-1][0]] < MERGE_ARRIVAL:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return (numpy.array([numpy.mean(arrival[group]) for group in groups]),
+            numpy.array([numpy.mean(delay[group]) for group in groups]))
+
 
 class CodeTerms:
     """Terms measured at one tail code.
@@ -318,8 +336,8 @@ class CodeTerms:
         self.noise_start_source = noise_start_source
         self.noise_start_total = noise_start_total
         self.linear_top = linear_top
-        self.arrival = numpy.asarray(arrival, dtype=float)[order]
-        self.trigger_delay = numpy.asarray(trigger_delay, dtype=float)[order]
+        self.arrival, self.trigger_delay = _merge_close(numpy.asarray(arrival, dtype=float)[order],
+                                                        numpy.asarray(trigger_delay, dtype=float)[order])
         self.accumulator_gain = accumulator_gain
         self.zero_time = zero_time
         if len(self.arrival) < 2 or numpy.any(numpy.diff(self.arrival) <= 0):

@@ -272,9 +272,9 @@ def test_a_majority_needs_two_windows_of_three():
 
 
 @pytest.mark.parametrize("landing, final, error", [
-    (28, 26, False), (27, 25, False), (11, 14, True), (13, 14, True), (14, 14, True), (15, 14, False),
-    (16, 15, False), (23, 22, False), (24, 22, False), (43, 40, False), (44, 41, False), (46, 43, False),
-    (60, 56, False), (62, 58, False), (63, 58, True), (0, 14, True)])
+    (28, 27, False), (27, 26, False), (11, 14, True), (13, 14, True), (14, 14, False), (15, 15, False),
+    (17, 17, False), (18, 17, False), (33, 32, False), (34, 32, False), (49, 47, False), (50, 47, False),
+    (61, 58, False), (62, 58, True), (63, 58, True), (1, 14, True), (0, 14, True)])
 def test_back_off(landing, final, error):
     assert model.back_off(landing) == (final, error)
     sampled_final, sampled_error = model.sampled_back_off(numpy.array([landing]))
@@ -533,3 +533,17 @@ def test_bench_needs_signoff():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, BENCH], env=environment, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
+
+
+def test_windows_arriving_together_are_averaged():
+    # 0.1 ns apart with delays 0.135 ns apart would read as the delay falling faster than time
+    profile = model.GrowthProfile([-5e-9, 0.0, 30e-9], [1.8, 0.0, 15.0], 5e8, 3.6e8)
+    terms = model.CodeTerms(21, 4e8, 12e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
+                            [15.7e-9, 8.16e-9, 8.054e-9, 25.1e-9], [19.4e-9, 18.696e-9, 18.831e-9, 20.17e-9],
+                            10e6, 50e-9)
+    assert list(terms.arrival) == pytest.approx([8.107e-9, 15.7e-9, 25.1e-9])
+    assert list(terms.trigger_delay) == pytest.approx([18.7635e-9, 19.4e-9, 20.17e-9])
+    assert float(terms.threshold_start(60e-9)) > 0
+    with pytest.raises(model.ModelError):
+        model.CodeTerms(21, 4e8, 12e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
+                        [8.0e-9, 8.2e-9], [18e-9, 19e-9], 10e6, 50e-9)

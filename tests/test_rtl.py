@@ -23,8 +23,8 @@ FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def expected_code(sar):
-    """Back-off by sar / 16 rounded to nearest, then clamp; returns (code, calerr)."""
-    margin = (sar + 8) // 16
+    """Back-off by (sar - 10) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
+    margin = max(sar - 2, 0) // 16
     if margin > sar:
         return CODE_MIN, True
     code = sar - margin
@@ -149,8 +149,9 @@ def check_calibration(figures, sar):
 # expected codes of the reference itself
 @pytest.mark.parametrize(
     "sar, code, calerr",
-    [(37, 35, False), (28, 26, False), (44, 41, False), (15, 14, False), (14, 14, True), (13, 14, True),
-     (62, 58, False), (63, 58, True), (0, 14, True), (1, 14, True), (58, 54, False), (23, 22, False)],
+    [(37, 35, False), (28, 27, False), (44, 42, False), (15, 15, False), (14, 14, False), (13, 14, True),
+     (17, 17, False), (18, 17, False), (33, 32, False), (34, 32, False), (50, 47, False), (62, 58, True),
+     (61, 58, False), (63, 58, True), (0, 14, True), (1, 14, True), (58, 55, False), (23, 22, False)],
 )
 def test_expected_code(sar, code, calerr):
     assert expected_code(sar) == (code, calerr)

@@ -52,15 +52,14 @@ module pufra_cal_bench;
       .calerr
   );
 
-  // The product's back-off never underflows, and its range hides R = 0 and
-  // R = 63 behind the range checks and never clamps a lower R at the top, so
-  // two variants get the same decisions: one with the product's back-off and
-  // an open range, and one whose back-off underflows for R of 1 to 5 and whose
-  // top clamps R = 62.
+  // The product's range hides R = 0 and R = 63 behind the underflow and range
+  // checks, so two variants get the same decisions: one with an open range and
+  // a back-off that neither underflows nor reaches the top, and one whose
+  // back-off underflows for R of 1 to 5 and whose top clamps R = 62.
   localparam int VARIANTS = 3;
   int code_min[VARIANTS] = '{14, 0, 0};
   int code_max[VARIANTS] = '{58, 63, 48};
-  int backoff_base[VARIANTS] = '{0, 0, 40};
+  int backoff_base[VARIANTS] = '{-10, 0, 40};
   int backoff_shift[VARIANTS] = '{4, 4, 3};
   string variant_names[VARIANTS] = '{"product", "open range", "steep"};
 
@@ -69,7 +68,8 @@ module pufra_cal_bench;
 
   pufra_cal #(
       .CODE_MIN(0),
-      .CODE_MAX(63)
+      .CODE_MAX(63),
+      .BACKOFF_BASE(0)
   ) open_range (
       .clk,
       .en,
