@@ -133,7 +133,7 @@ total-noise: all
 # bit errors. The post's log of each run gives both.
 decision-statistics: all
 	signoff sim benches/records.toml receiver --corner ss_cold,ss_hot --samples 0 --at noise_delay=0,1.1e-6,2.3e-6 \
-		-j 2 --out build/decision_statistics
+		-j 3 --out build/decision_statistics
 
 # kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
 KICK_CODES := tt:25 ss_cold:42 ss_hot:54 ff_cold:16

@@ -50,7 +50,9 @@ The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is hi
 
 Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 5:6 pair and fires once the envelope is about 7 mV up (5.2 to 7.3 mV over the corners, ``benches/level.sp``), at least four times under the saturated envelope at every accepted code, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. While STROBE is high the 5 uA goes to VDD instead, so the margin holds while the comparator decides. INTP also loses 1.8 uA throughout, and while CALM is high INTN loses about 0.13 uA more, which moves the comparator's zero about 2.5 ns later in trigger time. At the strobe, INTP minus INTN is therefore positive when the detector fired about 55 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1. While RST is high the detector pulls ENV and ENVREF down alike, so a saturated window leaves ENV back at its rest offset from ENVREF at the next Q rise.
 
-After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows. The trial code starts at 32. Each decision is taken at one trial code over 1, 1, 1, 2, 2, 2, 2 and 3 windows, and it counts as crossed when any of its windows is decided 1. After each of the first seven decisions the trial code moves down by 16, 8, 4, 2, 2, 1 and 1 when it crossed and up by the same step when it did not, within 0 to 63. The steps add up to more than the 31 that a binary search needs, so a noisy early decision can be undone by the later ones. After the last decision the result is the trial code, or one less when it crossed, which is the highest code at which the source noise alone does not trigger the oscillator before the trigger time. The result is backed off by (code + 4 + 16) >> 5, about a 32nd of its own tail current, and DONE rises about 7.54 us after EN.
+After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows with CALM high. The trial code starts at 32. The first four decisions take one window each, and the code moves down by 16, 8, 4 and 2 when the window is decided 1 and up by the same step when it is not, within 0 to 63. The next three take three windows each and count as crossed when two or three of them are decided 1, so they land where about half of the quiet windows fire rather than where the largest of a few does. The fifth moves the code by 2 and the sixth by 1 either way, and the seventh and the last, a single window, step down by 1 when crossed and otherwise leave the code. The code after the last step is the result. It lies on average 0.7 codes below the code at which half of the search's windows are decided 1 (logic testbench). CALM falls with the last decision, so every window after it is decided against the unshifted zero, and the result is backed off by (code - 2) >> 4: by nothing below code 18, one code up to 33, two up to 49 and three above. DONE rises about 7.54 us after EN.
+
+The back-off is then partly in trigger time and partly in codes. CALM's 2.5 ns is worth about 1.3 nepers of start amplitude at the slow corners, where the growth at the trigger is near 5e8 per second at the calibrated code, and about 0.7 neper at tt. One code is worth more at the low codes of tt and ff_cold than at the high codes of the slow corners, so the two together give every corner a similar distance from the landing to its false and missed windows. The model bench sized both (see Model).
 
 .. list-table::
    :header-rows: 1
@@ -68,12 +70,21 @@ After EN rises and is synchronised, one quench period clears the integrator, and
      - 1
      - 1
      - 1
-     - 2
-     - 2
-     - 2
-     - 2
+     - 1
      - 3
-   * - Step after it
+     - 3
+     - 3
+     - 1
+   * - Crossed with
+     - 1
+     - 1
+     - 1
+     - 1
+     - 2
+     - 2
+     - 2
+     - 1
+   * - Step down if crossed
      - 16
      - 8
      - 4
@@ -81,9 +92,18 @@ After EN rises and is synchronised, one quench period clears the integrator, and
      - 2
      - 1
      - 1
-     - result
+     - 1
+   * - Step up if not
+     - 16
+     - 8
+     - 4
+     - 2
+     - 2
+     - 1
+     - 0
+     - 0
 
-For example, when every window above code 28 crosses and none at or below it, the trial codes run 32, 16, 24, 28, 30, 28, 29 and 28, and the search ends at 28, which backs off to 27. CALERR is raised when the result is 0 or 63, when the back-off underflows, or when the backed-off code falls outside 14 to 58, where it is clamped. The lower bound is the lowest code at which ff_cold's saturated envelope is still four times the level detector's threshold.
+For example, when every window above code 28 crosses and none at or below it, the trial codes run 32, 16, 24, 28, 30, 28, 29 and 28, and the search ends at 28, which backs off to 27. CALERR is raised when the result is 0 or 63, when the back-off underflows (results 0 and 1), or when the backed-off code falls outside 14 to 58, where it is clamped. The lower bound is the lowest code at which ff_cold's saturated envelope is still four times the level detector's threshold.
 
 The slicer then waits for a start bit. A frame opens on two consecutive windows decided 1 followed by at least one 1 in the next two windows, so a lone noise window is dropped at the window after it and never frames a pattern two windows early. The frame holds the start bit and 8 data bits of four windows each. Each bit is voted: 3 or 4 ones give 1, 0 or 1 give 0, and a 2 to 2 tie takes the third window, which lies inside the bit whether the frame opened on the start's edge window, on the window after it, or one window early on a noise window. After the eighth bit the slicer waits for the next start.
 
