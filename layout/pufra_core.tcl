@@ -135,7 +135,7 @@ proc dummy_short {cx cy nf w ring_x} {
 
 load scratch
 set tank_w 18.71
-set tank_l 18.11
+set tank_l 16.96
 set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
 set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
 set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w $tank_w l $tank_l]
@@ -951,7 +951,7 @@ write_cell pufra_inj
 
 load scratch
 # MIM side of each bit's units, and of the dummies
-set unit_sizes {0 2.61 1 2.50 2 2.44 3 2.40 4 2.39 5 2.38 6 2.38 C 2.38}
+set unit_sizes {0 2.38 1 2.21 2 2.12 3 2.15 4 2.10 5 2.16 6 2.19 C 2.38}
 set unit_size [tcl::mathfunc::max {*}[dict values $unit_sizes]]
 set sheet_half [expr {[tcl::mathfunc::min {*}[dict values $unit_sizes]] / 2.0 - 0.1}]
 set pull_w 0.42
@@ -997,12 +997,10 @@ set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
 set column_pitch [expr {$unit_size + 1.65}]
 # Coupling between two bits' switch nodes moves with the other bits' states and
-# bends the binary steps, so the tracks keep 0.5 um apart. VSS shields between
-# them (V, on the outer VSS trunk) cut that coupling but add fixed capacitance
-# that the tank cannot spare at the slow corners. The tank node's track lies
-# beside bit 6's alone.
-set track_pitch 0.8
-set track_nets {C 6 5 4 3 2 1 0}
+# bends the binary steps, so a track of the half's own tank node lies between
+# every two bit tracks. Its coupling counts with the bit's units at every code.
+set track_pitch 0.6
+set track_nets {C 6 C 5 C 4 C 3 C 2 C 1 C 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
@@ -1090,8 +1088,8 @@ set up_x [expr {$strap_x + 0.55 + $pull_strip + 0.835}]
 set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
 set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
 set trunk_pitch 1.2
-# VSS trunks for shields go in as V3, V4 and V5 between the trunks of bits 3 to 6
-set trunk_order {0 1 2 3 4 5 6 C}
+# VSS trunks between the bits' trunks
+set trunk_order {0 V0 1 V1 2 V2 3 V3 4 V4 5 V5 6 C}
 # the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order

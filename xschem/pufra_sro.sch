@@ -75,10 +75,10 @@ C {lab_pin.sym} 240 -30 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 200 0 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} 240 30 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} 240 0 2 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -200 0 0 {name=C1 model=cap_mim_m3_1 W=18.71 L=18.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -200 0 0 {name=C1 model=cap_mim_m3_1 W=18.71 L=16.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 0 {name=l33 lab=OUTP}
 C {lab_pin.sym} 540 -170 0 0 {name=l34 lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=C2 model=cap_mim_m3_1 W=18.71 L=18.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -200 0 0 {name=C2 model=cap_mim_m3_1 W=18.71 L=16.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 680 -230 0 0 {name=l35 lab=OUTN}
 C {lab_pin.sym} 680 -170 0 0 {name=l36 lab=OUTP}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=OUTP}

@@ -35,7 +35,7 @@ C {ipin.sym} -700 -690 0 0 {name=p8 lab=T5}
 C {ipin.sym} -700 -660 0 0 {name=p9 lab=T6}
 C {iopin.sym} -700 -630 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -700 -600 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -500 -270 0 0 {name=l2 lab=P0}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -150 0 0 {name=MS0 W=2.3 L=0.15 nf=1 mult=1
@@ -46,7 +46,7 @@ C {lab_pin.sym} -480 -180 0 0 {name=l3 lab=P0}
 C {lab_pin.sym} -520 -150 0 0 {name=l4 lab=T0}
 C {lab_pin.sym} -480 -120 0 0 {name=l5 lab=N0}
 C {lab_pin.sym} -480 -150 2 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=N0}
 C {lab_pin.sym} -500 30 0 0 {name=l8 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=1 nf=1 mult=1
@@ -81,7 +81,7 @@ C {lab_pin.sym} -380 220 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -420 250 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} -380 280 0 0 {name=l23 lab=N0}
 C {lab_pin.sym} -380 250 2 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -330 0 0 {name=l25 lab=OUTP}
 C {lab_pin.sym} -240 -270 0 0 {name=l26 lab=P1}
 C {sky130_fd_pr/nfet_01v8.sym} -240 -150 0 0 {name=MS1 W=4.6 L=0.15 nf=1 mult=1
@@ -92,7 +92,7 @@ C {lab_pin.sym} -220 -180 0 0 {name=l27 lab=P1}
 C {lab_pin.sym} -260 -150 0 0 {name=l28 lab=T1}
 C {lab_pin.sym} -220 -120 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} -220 -150 2 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=N1}
 C {lab_pin.sym} -240 30 0 0 {name=l32 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1
@@ -127,7 +127,7 @@ C {lab_pin.sym} -120 220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -160 250 0 0 {name=l46 lab=T1}
 C {lab_pin.sym} -120 280 0 0 {name=l47 lab=N1}
 C {lab_pin.sym} -120 250 2 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 20 -270 0 0 {name=l50 lab=P2}
 C {sky130_fd_pr/nfet_01v8.sym} 20 -150 0 0 {name=MS2 W=9.2 L=0.15 nf=2 mult=1
@@ -138,7 +138,7 @@ C {lab_pin.sym} 40 -180 0 0 {name=l51 lab=P2}
 C {lab_pin.sym} 0 -150 0 0 {name=l52 lab=T2}
 C {lab_pin.sym} 40 -120 0 0 {name=l53 lab=N2}
 C {lab_pin.sym} 40 -150 2 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=N2}
 C {lab_pin.sym} 20 30 0 0 {name=l56 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1
@@ -173,7 +173,7 @@ C {lab_pin.sym} 140 220 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 100 250 0 0 {name=l70 lab=T2}
 C {lab_pin.sym} 140 280 0 0 {name=l71 lab=N2}
 C {lab_pin.sym} 140 250 2 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -330 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} 280 -270 0 0 {name=l74 lab=P3}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MS3 W=18.4 L=0.15 nf=4 mult=1
@@ -184,7 +184,7 @@ C {lab_pin.sym} 300 -180 0 0 {name=l75 lab=P3}
 C {lab_pin.sym} 260 -150 0 0 {name=l76 lab=T3}
 C {lab_pin.sym} 300 -120 0 0 {name=l77 lab=N3}
 C {lab_pin.sym} 300 -150 2 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=N3}
 C {lab_pin.sym} 280 30 0 0 {name=l80 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=1 nf=1 mult=1
@@ -219,7 +219,7 @@ C {lab_pin.sym} 400 220 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 360 250 0 0 {name=l94 lab=T3}
 C {lab_pin.sym} 400 280 0 0 {name=l95 lab=N3}
 C {lab_pin.sym} 400 250 2 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.10 L=2.10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 0 {name=l97 lab=OUTP}
 C {lab_pin.sym} 540 -270 0 0 {name=l98 lab=P4}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -150 0 0 {name=MS4 W=36.8 L=0.15 nf=8 mult=1
@@ -230,7 +230,7 @@ C {lab_pin.sym} 560 -180 0 0 {name=l99 lab=P4}
 C {lab_pin.sym} 520 -150 0 0 {name=l100 lab=T4}
 C {lab_pin.sym} 560 -120 0 0 {name=l101 lab=N4}
 C {lab_pin.sym} 560 -150 2 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.10 L=2.10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=N4}
 C {lab_pin.sym} 540 30 0 0 {name=l104 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1
@@ -265,7 +265,7 @@ C {lab_pin.sym} 660 220 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 620 250 0 0 {name=l118 lab=T4}
 C {lab_pin.sym} 660 280 0 0 {name=l119 lab=N4}
 C {lab_pin.sym} 660 250 2 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 800 -270 0 0 {name=l122 lab=P5}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MS5 W=73.6 L=0.15 nf=16 mult=1
@@ -276,7 +276,7 @@ C {lab_pin.sym} 820 -180 0 0 {name=l123 lab=P5}
 C {lab_pin.sym} 780 -150 0 0 {name=l124 lab=T5}
 C {lab_pin.sym} 820 -120 0 0 {name=l125 lab=N5}
 C {lab_pin.sym} 820 -150 2 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=N5}
 C {lab_pin.sym} 800 30 0 0 {name=l128 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1
@@ -311,7 +311,7 @@ C {lab_pin.sym} 920 220 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 880 250 0 0 {name=l142 lab=T5}
 C {lab_pin.sym} 920 280 0 0 {name=l143 lab=N5}
 C {lab_pin.sym} 920 250 2 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 0 {name=l145 lab=OUTP}
 C {lab_pin.sym} 1060 -270 0 0 {name=l146 lab=P6}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -150 0 0 {name=MS6 W=147.2 L=0.15 nf=32 mult=1
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1080 -180 0 0 {name=l147 lab=P6}
 C {lab_pin.sym} 1040 -150 0 0 {name=l148 lab=T6}
 C {lab_pin.sym} 1080 -120 0 0 {name=l149 lab=N6}
 C {lab_pin.sym} 1080 -150 2 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=N6}
 C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=1 nf=1 mult=1
