@@ -988,10 +988,9 @@ proc m3_pad {x y} {
 
 # Array of each half: 14 rows by 13 columns, the outer ring dummies. Rows come in
 # pairs about a channel of metal2 tracks, one for each bit and one for the half's
-# own tank node, and each unit reaches its track with a tail at the side of its
-# column. OUTP's half has the tank node on the top plates, OUTN's on the bottom
-# plates, as in the schematic, so the tails are metal3 plate tails on the left and
-# metal4 top-plate tails with a via stack on the right.
+# own tank node, and each unit reaches its track with a metal3 tail from its
+# bottom plate at the side of its column. Both halves have the tank node on the
+# top plates, so their switch nodes see the same plate.
 set rows 14
 set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
@@ -1090,12 +1089,9 @@ set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
 set trunk_pitch 1.2
 # VSS trunks between the bits' trunks
 set trunk_order {0 V0 1 V1 2 V2 3 V3 4 V4 5 V5 6 C}
-# the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order
-    set x [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
-    if {$net eq "C"} { set x [expr {$x + 0.2}] }
-    return $x
+    return [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
 }
 set array_x [expr {[trunk_x C] + 0.3 + 1.34 + $unit_size / 2.0 + 0.1}]
 proc column_x {c} {
@@ -1131,28 +1127,16 @@ foreach side {-1 1} {
             set tail [expr {$x + $side * ($upper ? -$tail_offset : $tail_offset)}]
             set track [track_y $pair $net]
             set plate_edge [expr {$upper ? $y - $size / 2.0 - 0.2 : $y + $size / 2.0 + 0.2}]
-            if {$side < 0} {
-                paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
-            } else {
-                set top_edge [expr {$upper ? $y - $size / 2.0 + 0.3 : $y + $size / 2.0 - 0.3}]
-                paint_rect m4 [expr {$tail - 0.2}] $top_edge [expr {$tail + 0.2}] $track
-                draw_via via3 $tail $track 0.4 0.4
-                m3_pad $tail $track
-            }
+            paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
             draw_via via2 $tail $track 0.3 0.3
             set key [list $pair $net]
             if {![dict exists $reach $key] || abs($tail) > [dict get $reach $key]} { dict set reach $key [expr {abs($tail)}] }
         }
 
-        # the tank node: top plates under a metal4 sheet on OUTP's side, bottom
-        # plates joined in metal3 on OUTN's side, both to the tank node's trunk
+        # the tank node: the row's top plates under a metal4 sheet to its trunk
         set trunk [expr {$side * [trunk_x C]}]
-        if {$side < 0} {
-            paint_rect m4 $far_x [expr {$y - $sheet_half}] [expr {$trunk + 0.3}] [expr {$y + $sheet_half}]
-            draw_via via3 $trunk $y 0.4 0.6
-        } else {
-            paint_rect m3 $far_x [expr {$y - $plate_half}] [expr {$trunk + 0.3}] [expr {$y + $plate_half}]
-        }
+        paint_rect m4 $far_x [expr {$y - $sheet_half}] [expr {$trunk - $side * 0.3}] [expr {$y + $sheet_half}]
+        draw_via via3 $trunk $y 0.4 0.6
     }
 
     # channel tracks, each out to its trunk

@@ -47,8 +47,8 @@ C {lab_pin.sym} -520 -150 0 0 {name=l4 lab=T0}
 C {lab_pin.sym} -480 -120 0 0 {name=l5 lab=N0}
 C {lab_pin.sym} -480 -150 2 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=N0}
-C {lab_pin.sym} -500 30 0 0 {name=l8 lab=OUTN}
+C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=OUTN}
+C {lab_pin.sym} -500 30 0 0 {name=l8 lab=N0}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,8 +93,8 @@ C {lab_pin.sym} -260 -150 0 0 {name=l28 lab=T1}
 C {lab_pin.sym} -220 -120 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} -220 -150 2 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
-C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=N1}
-C {lab_pin.sym} -240 30 0 0 {name=l32 lab=OUTN}
+C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=OUTN}
+C {lab_pin.sym} -240 30 0 0 {name=l32 lab=N1}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,8 +139,8 @@ C {lab_pin.sym} 0 -150 0 0 {name=l52 lab=T2}
 C {lab_pin.sym} 40 -120 0 0 {name=l53 lab=N2}
 C {lab_pin.sym} 40 -150 2 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=N2}
-C {lab_pin.sym} 20 30 0 0 {name=l56 lab=OUTN}
+C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=OUTN}
+C {lab_pin.sym} 20 30 0 0 {name=l56 lab=N2}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -185,8 +185,8 @@ C {lab_pin.sym} 260 -150 0 0 {name=l76 lab=T3}
 C {lab_pin.sym} 300 -120 0 0 {name=l77 lab=N3}
 C {lab_pin.sym} 300 -150 2 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=N3}
-C {lab_pin.sym} 280 30 0 0 {name=l80 lab=OUTN}
+C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=OUTN}
+C {lab_pin.sym} 280 30 0 0 {name=l80 lab=N3}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,8 +231,8 @@ C {lab_pin.sym} 520 -150 0 0 {name=l100 lab=T4}
 C {lab_pin.sym} 560 -120 0 0 {name=l101 lab=N4}
 C {lab_pin.sym} 560 -150 2 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.10 L=2.10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=N4}
-C {lab_pin.sym} 540 30 0 0 {name=l104 lab=OUTN}
+C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=OUTN}
+C {lab_pin.sym} 540 30 0 0 {name=l104 lab=N4}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -277,8 +277,8 @@ C {lab_pin.sym} 780 -150 0 0 {name=l124 lab=T5}
 C {lab_pin.sym} 820 -120 0 0 {name=l125 lab=N5}
 C {lab_pin.sym} 820 -150 2 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=N5}
-C {lab_pin.sym} 800 30 0 0 {name=l128 lab=OUTN}
+C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=OUTN}
+C {lab_pin.sym} 800 30 0 0 {name=l128 lab=N5}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -323,8 +323,8 @@ C {lab_pin.sym} 1040 -150 0 0 {name=l148 lab=T6}
 C {lab_pin.sym} 1080 -120 0 0 {name=l149 lab=N6}
 C {lab_pin.sym} 1080 -150 2 0 {name=l150 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=N6}
-C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=OUTN}
+C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=OUTN}
+C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=N6}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
