@@ -100,9 +100,9 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_inj
      - two res_high_po 5.73/0.95 um in parallel (63 ohm), a common-source nfet 252/0.15 um (0.310 mA at tt) behind a 3.2 pF MIM DC block with 41 kohm gate bias, and a common-gate nfet 252/0.15 um (0.312 mA at tt) behind its own 6 pF MIM DC block, with 1.1 kohm of res_high_po from its source to VSS. Each branch drives its half of the tank through a 105/0.15 um cascode (common source into OUTP, common gate into OUTN), so their signal currents add differentially. Each branch's replica has a cascode of its own and sits at the branch's drain voltage, so the mirrors copy the 14 uA of VBI at matched Vds. Over the four corners, 1.62 to 1.98 V at tt and the 19 crossed corners the common-source branch stays within -5.4 to +9.8 % of its tt current and the common-gate branch within -10.6 to +12.6 % (transient of the extracted core, Q low)
    * - pufra_sro
-     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.69 pF halves (18.71 x 18.11 um)
+     - cross-coupled nfet pair of 4 x 100/0.15 um a side, each its own instance (sigma(dVth) 0.85 mV, gm/Id 18.4 at ss_hot), tank MIM of two mirrored 0.65 pF halves (18.71 x 16.96 um)
    * - pufra_trim
-     - 7-bit differential MIM bank on OUTP and OUTN. Bit k has 2^k unit MIMs a side, each its own instance, with an nfet switch of 2.3 x 2^k / 0.15 um between them at the virtual ground, and 0.42/1 um nfet and pfet paths that hold both switch nodes at VSS while the bit is on and at VDD while it is off. The units are 2.38 um square on bits 5 and 6 and 2.61, 2.50, 2.44, 2.40 and 2.39 um on bits 0 to 4, which makes up for the share of each step that the DC paths take from the small bits
+     - 7-bit differential MIM bank on OUTP and OUTN. Bit k has 2^k unit MIMs a side, each its own instance, with an nfet switch of 2.3 x 2^k / 0.15 um between them at the virtual ground, and 0.42/1 um nfet and pfet paths that hold both switch nodes at VSS while the bit is on and at VDD while it is off. Both halves have their tank node on the top plates. The units are 2.38, 2.21, 2.12, 2.15, 2.10, 2.16 and 2.19 um square on bits 0 to 6, set on the extracted bank so that each bit's units and its wiring to the tank node together make its binary weight
    * - pufra_dac
      - 67 units of 2/0.5 um, each its own instance (4 base, 2^k for bit k), bit switches in the unit sources, one quench switch of 96/0.15 um in 16 fingers on TAIL (126 mV of Vds against 94 mV of Vdsat at ss_cold and code 42), driven from Q through two RC stages whose second MIM (12 x 12 um) keeps the tank's start at tt where the wider switch had it (``benches/growth.sp``, code 37)
    * - pufra_coil
@@ -116,7 +116,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_bias
      - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
 
-The trim adds 0.75 pF differential at tt over its 128 codes (0.61 pF at ff_cold, 0.90 pF at ss), so that the tank reaches 902 and 928 MHz at every corner with steps of 1.5 MHz or less in that band. The fixed MIM is set so that the lowest frequency at ff_cold stays under 902 MHz, which puts 915 MHz at code 58 at tt rather than at the middle code. Every bench that sets TRIM takes the code whose small-signal resonance lies nearest 915 MHz, found by a bisection of AC sweeps with Q on at tail code 32 (within 2.5 MHz of the resonance at tail codes 10 to 40). The receiver deck runs this search on a replica core and coil in a circuit of its own before the transient.
+The extracted trim adds 0.69 pF differential at tt over its 128 codes (0.57 pF at ff_cold, 0.83 pF at ss_cold), so that the tank reaches 902 and 928 MHz at every corner with steps of 1.5 MHz or less in that band. The span is set by the two ends that bound it: code 0 must reach 928 MHz at ss, and code 127 must fall under 902 MHz at ff_cold. The in-band step at ss, where the units are largest and the band lies at the top codes, limits how wide it can be. The fixed MIM then puts code 0 at 931.7 MHz at ss_cold and 915 MHz at code 51 at tt. Every bench that sets TRIM takes the code whose small-signal resonance lies nearest 915 MHz, found by a bisection of AC sweeps with Q on at tail code 32 (within 2.5 MHz of the resonance at tail codes 10 to 40). The receiver deck runs this search on a replica core and coil in a circuit of its own before the transient.
 
 .. list-table::
    :header-rows: 1
@@ -129,35 +129,35 @@ The trim adds 0.75 pF differential at tt over its 128 codes (0.61 pF at ff_cold,
      - Bank Q at full setting
      - Code nearest 915 MHz
    * - tt
-     - 846.8
-     - 985.6
-     - 1.26
-     - 0.87
-     - 69
-     - 58 (914.6 MHz)
+     - 849.0
+     - 971.2
+     - 1.17
+     - 0.71
+     - 85
+     - 51 (914.8 MHz)
    * - ss_cold
-     - 798.5
-     - 943.1
-     - 1.44
-     - 0.82
-     - 55
-     - 20 (915.2 MHz)
+     - 804.4
+     - 931.7
+     - 1.36
+     - 0.71
+     - 68
+     - 13 (915.2 MHz)
    * - ss_hot
-     - 799.5
-     - 944.5
-     - 1.44
-     - 0.82
-     - 43
-     - 21 (915.1 MHz)
+     - 805.4
+     - 933.0
+     - 1.36
+     - 0.70
+     - 51
+     - 14 (915.3 MHz)
    * - ff_cold
-     - 899.2
-     - 1031
-     - 1.12
-     - 0.77
-     - 123
-     - 109 (914.9 MHz)
+     - 896.6
+     - 1014
+     - 0.99
+     - 0.36
+     - 160
+     - 103 (914.8 MHz)
 
-These figures come from the range bench (``signoff sim signoff/pufra.toml range``, one run a corner) with pufra_trim as a schematic and pufra_sro's extraction with its tank MIMs at the schematic's size, since the tank's redrawn layout was not in the tree when they were run. The bank's Q is taken on a second pufra_trim alone at 915 MHz with every bit on.
+These figures come from the range bench with pufra_inj, pufra_sro, pufra_trim and pufra_dac extracted and the bias as a schematic (``signoff sim signoff/pufra.toml range --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2``). The bank's Q is taken on a second pufra_trim alone at 915 MHz with every bit on. Averaged over the other bits' states, the codes where bits 0 to 5 turn on step 0.91 to 1.05 LSB at tt, and code 63 to 64 steps 1.24 LSB. The wiring does not move with the cap corner, so the large bits, whose wiring is the smallest share, weigh more at ss and less at ff_cold. Bits 5 and 6 step 1.19 and 1.78 LSB at ss_cold, where those codes lie below the band, and 0.53 and 0.51 LSB at ff_cold.
 
 Performance
 -----------
@@ -480,11 +480,11 @@ The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the 
      - 0 errors
      - match, 18 devices and 6 ports
    * - pufra_sro
-     - 50.6 x 38.4
+     - 50.6 x 37.3
      - 0 errors
      - match, 10 devices and 4 ports
    * - pufra_trim
-     - 163.7 x 114.0
+     - 171.7 x 126.2
      - 0 errors
      - match, 289 devices and 11 ports
    * - pufra_dac
@@ -514,7 +514,7 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
 
 Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
-In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.71 x 18.11 um with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.7 fF (OUTP) and 26.1 fF (OUTN) to VSS, 95 fF from each to TAIL and 103 fF between them (``signoff extract signoff/core.toml pufra_sro``).
+In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.71 x 16.96 um with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.3 fF (OUTP) and 25.7 fF (OUTN) to VSS, 95 fF from each to TAIL and 99 fF between them (``make extraction``).
 
 The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
 
@@ -547,11 +547,11 @@ In pufra_dac the units and the reference form a 20 by 6 array whose outer ring i
 
 The rows above and below the map are dummies too. Every unit has its own instance. Its drain and source drop on metal1 into the channel below its row, where metal2 tracks for Y and the eight source nets run out to metal3 trunks on the right, and its gate rises to the IDAC track in the channel above. The bit switches are stacked to the right of the trunks and reach them over metal4, because the channel tracks fill metal2 up to the trunks. MQ lies under the array, the turn-on resistors and their MIMs under MQ, and the reference MIM to the left.
 
-In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node. Each unit has its bit's size from the schematic (2.61 um for bit 0 down to 2.38 um for bits 5 and 6, and the dummies), and the column pitch of 4.26 um follows the largest, so that bottom plates keep the kit's 1.2 um apart.
+In pufra_trim each half's MIM units form a 14 by 13 array whose outer ring is dummies, OUTP's half on the left and OUTN's on the right as its mirror image, with the switches in a column between them. As in pufra_dac, each of the 132 inner places is paired with its point reflection and a pair carries one bit, so bits 1 to 6 have their centroid at the array's centre. Bit 0 shares the centre pair with a dummy, and the two outermost pairs are dummies. A dummy has both plates on its half's tank node. Each unit has its bit's size from the schematic (2.10 to 2.38 um), and the column pitch of 4.03 um follows the largest, bit 0's and the dummies' 2.38 um, so that bottom plates keep the kit's 1.2 um apart.
 
-Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a tail beside its column. The schematic puts OUTP on the top plates of its half and OUTN on the bottom plates of its half, so the two halves are wired differently. On OUTP's side a metal4 sheet over each row joins the top plates, and metal3 tails take the bottom plates to the tracks. On OUTN's side the bottom plates of a row are one metal3 strip, and metal4 tails with a via stack take the top plates to the tracks. A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring. The tracks keep 0.5 um apart and OUTP's own track lies beside bit 6's alone. VSS shields between the tracks would remove the coupling between neighbouring bits, which counts only while one of the two is on, but they add about 0.08 pF of fixed differential capacitance, and the tank then no longer reaches 915 MHz at the slow corners (see ``doc/failures.rst``).
+Rows come in pairs about a channel of metal2 tracks, and every unit reaches its bit's track with a metal3 tail from its bottom plate beside its column. Both halves have their tank node on the top plates, which a metal4 sheet over each row joins to the tank node's trunk, so OUTP and OUTN see the same wiring (130.4 fF each to VSS). A track runs from a metal3 trunk between the array and the middle column only as far as its bit's last unit in that channel, so a small bit carries little wiring. A track of the half's own tank node lies between every two bit tracks, 0.3 um from each, and a VSS trunk lies between every two bit trunks. Coupling between two bits' switch nodes counts only while one of the two is on, so it bends the steps with the other bits' states, while coupling to the tank node counts with the bit's own units at every code and is taken into the unit sizes. The shields cut the largest coupling between two bits from 36 fF (bits 5 and 6, unshielded tracks) to 9.4 fF.
 
-Each bit's switch sits in the middle column on a channel where the bit's own track runs straight from the trunks into it, with the even strips on P and the odd ones on N. The small bits' switches lie in the middle rows next to their units, so their trunks stay short. The P side's pull-down and pull-up lie left of the switch on the P line and the N side's lie right of it on the N line. Their sources are tied to their guard rings, the rings go up to VSS and VDD lines of metal4, and their gates share a metal3 rail with the switch's gate bars. The T lines run on metal4 over the switches to the pins on the bottom edge, and each switch's ring goes to VSS over metal1 straps beside it. The extraction gives this wiring capacitance on the switch nodes, each node's total to every other net (``signoff extract signoff/core.toml pufra_trim``):
+Each bit's switch sits in the middle column on a channel where the bit's own track runs straight from the trunks into it, with the even strips on P and the odd ones on N. The small bits' switches lie in the middle rows next to their units, so their trunks stay short. The P side's pull-down and pull-up lie left of the switch on the P line and the N side's lie right of it on the N line. Their sources are tied to their guard rings, the rings go up to VSS and VDD lines of metal4, and their gates share a metal3 rail with the switch's gate bars. The T lines run on metal4 over the switches to the pins on the bottom edge, and each switch's ring goes to VSS over metal1 straps beside it. The extraction gives this wiring capacitance on the switch nodes, each node's total to every other net (``make extraction``):
 
 .. list-table::
    :header-rows: 1
@@ -565,55 +565,55 @@ Each bit's switch sits in the middle column on a channel where the bit's own tra
      - P to other bits, fF
    * - 0
      - 1
-     - 10.7
-     - 5.2
-     - 10.0
-     - 5.0
-     - 2.3
+     - 13.3
+     - 5.7
+     - 13.2
+     - 5.7
+     - 1.8
    * - 1
      - 2
-     - 26.6
-     - 10.1
-     - 25.3
-     - 9.7
-     - 12.0
+     - 29.3
+     - 12.3
+     - 29.3
+     - 12.3
+     - 3.9
    * - 2
      - 4
-     - 45.1
-     - 11.4
-     - 41.3
-     - 9.6
-     - 26.0
+     - 55.0
+     - 20.8
+     - 53.8
+     - 19.8
+     - 8.2
    * - 3
      - 8
-     - 71.4
-     - 16.2
-     - 65.7
-     - 13.5
-     - 41.0
+     - 67.0
+     - 21.6
+     - 66.0
+     - 20.6
+     - 10.3
    * - 4
      - 16
-     - 104.5
-     - 17.6
-     - 95.5
-     - 13.2
-     - 61.4
+     - 120.7
+     - 33.0
+     - 119.7
+     - 32.0
+     - 16.8
    * - 5
      - 32
-     - 146.4
-     - 24.9
-     - 132.0
-     - 16.8
-     - 70.4
+     - 159.1
+     - 38.6
+     - 158.3
+     - 37.6
+     - 20.4
    * - 6
      - 64
-     - 209.7
-     - 37.1
-     - 185.6
-     - 21.4
-     - 50.3
+     - 224.6
+     - 42.1
+     - 224.0
+     - 41.0
+     - 22.4
 
-Most of the rest is to the node's own tank side, in parallel with its units (86 fF for bit 6, 1.7 fF for bit 0), and across the switch to the other side (29 fF for bit 6). OUTP has 92 fF to VSS and OUTN 106 fF, more on OUTN because its bottom plates face the substrate.
+Most of the rest is to the node's own tank side, in parallel with its units (124 fF for bit 6, 4.2 fF for bit 0), and across the switch to the other side (29 fF for bit 6). That wiring is 17 % of bit 6's units and 32 to 53 % of those of bits 0 to 4, which is why the small bits' units are not the largest.
 
 .. figure:: layout.png
 
@@ -632,4 +632,4 @@ The search lands where the largest of a decision's windows crosses and backs off
 
 The comparator decides while the integrator still steers, and with the resized level detector TRIG falls near the strobe at ff_cold, so the comparator's switching point there is not one figure (two groups near -4 and +12 mV in the model bench's deck). The receiver at ff_cold decided every window right in the sign-off run.
 
-The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The tank trim and the duty-cycled quench that the specification lists as later work are not built. Each open item stands on ``signoff/pending`` with its reason.
+The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The duty-cycled quench that the specification lists as later work is not built. Each open item stands on ``signoff/pending`` with its reason.

@@ -97,13 +97,13 @@ Tracks short of their trunk
    On OUTN's side the first tracks of pufra_trim ended 0.2 um outside their trunk, 0.1 um from the trunk's via (m2.2), because the end's offset was not mirrored with the side. Both ends now follow the side.
 
 Neighbouring bit tracks bent the trim's steps
-   With the tracks of neighbouring bits side by side at a 0.6 um pitch, the switch nodes of neighbouring large bits coupled by up to 37 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). The tracks now keep 0.5 um apart in bit order, with OUTP's track beside bit 6's, and the sweep rises at every code (smallest step 0.42 MHz at tt, 0.45 MHz at ss_cold and ss_hot, 0.38 MHz at ff_cold). The bits still couple by up to 36 fF (bits 5 and 6), and the step from code 63 to 64 is 5.3 LSB, 4.3 MHz at tt.
+   With the tracks of neighbouring bits side by side at a 0.6 um pitch, the switch nodes of neighbouring large bits coupled by up to 37 fF on each side, and such a coupling counts only while one of the two bits is on. On the range bench's trim sweep with the drawn bank extracted, the bits' own steps then added up to 140 LSB against 127 for the whole bank, and the resonance stepped 4.6 MHz at code 31 to 32 and went backwards by 0.39 MHz at 23 to 24 (tt). Setting the tracks 0.5 um apart in bit order made the sweep rise at every code (smallest step 0.42 MHz at tt), but the bits still coupled by up to 36 fF (bits 5 and 6), and the step from code 63 to 64 was 5.3 LSB, 4.3 MHz at tt. The shields that stand now are in the entry on the bank's wiring below.
 
 Shields between the tracks moved the tank
-   OUTP's own tracks as shields between the bit tracks lie in parallel with each bit's units and grow with the track's length, not with the bit, so they reached half the units' capacitance on bits 1 to 3, and the sweep went backwards by 11.8 MHz at code 63 to 64 (tt). VSS shields cut the largest coupling between two bits to 9 fF and the bits' sum to 130 LSB, but they added about 0.08 pF of differential capacitance at code 0 (from the sweeps' resonances and the 12 nH coil), so code 0 resonated at only 903.5 MHz at ss_cold, and the s11 deck's trim search found no code within 5 MHz of 915 MHz there. The bank has no shields until the tank MIMs are set on the extracted bank.
+   OUTP's own tracks as shields between the bit tracks lie in parallel with each bit's units and grow with the track's length, not with the bit, so they reached half the units' capacitance on bits 1 to 3, and the sweep went backwards by 11.8 MHz at code 63 to 64 (tt). VSS shields cut the largest coupling between two bits to 9 fF and the bits' sum to 130 LSB, but they added about 0.08 pF of differential capacitance at code 0 (from the sweeps' resonances and the 12 nH coil), so code 0 resonated at only 903.5 MHz at ss_cold, and the s11 deck's trim search found no code within 5 MHz of 915 MHz there. The shields are now tracks of the half's own tank node, and the tank MIMs are set on the extracted bank (next entry).
 
 The bank's wiring moved the tank and the binary weights
-   The unit sizes and the tank MIMs were set on the schematic, whose bank has no wiring. With the drawn bank extracted, code 0 resonates at 918.9 MHz at ss_cold, 920.2 MHz at ss_hot, 958.8 MHz at tt and 1002 MHz at ff_cold, so the trim's reach misses 928 MHz at the slow corners, and bit 6 weighs 68.7 LSB against 35.4 for bit 5 at tt. The unit sizes and the tank MIMs are to be set again on the extracted bank.
+   The unit sizes and the tank MIMs were set on the schematic, whose bank has no wiring. With the drawn bank extracted, code 0 resonated at 918.9 MHz at ss_cold and 920.2 MHz at ss_hot, under trim_high's 928 MHz, and the largest in-band step was 4.30 MHz at tt, 2.51 MHz at ss_cold and ss_hot and 2.66 MHz at ff_cold, against trim_step's 1.5 MHz (range bench, every corner). Bit 6 weighed 68.7 LSB against 35.4 for bit 5 at tt. New unit sizes alone could not have closed the step. The step where a bit turns on moved with the other bits' states, by up to 2.5 LSB for bit 5 at tt (1.40 to 3.92 LSB), because neighbouring bits' tracks coupled their switch nodes by up to 36 fF. With a track of the half's own tank node between every two bit tracks, bit 2's step still moved by 0.7 LSB with bit 3's state, through their trunks, which lay side by side. A VSS trunk now lies between every two bit trunks too, and no bit's step moves by more than 0.3 LSB at tt. The shield tracks add wiring in parallel with each bit's units, a third to a half of the units on bits 0 to 4, so the units were sized from each bit's weight fitted over all 128 codes of the extracted sweep. The first resize still left steps of 0.44 to 2.66 LSB at tt, because the smaller units shortened the array's pitch and with it the wiring. Two more, with the pitch held by bit 0's and the dummies' 2.38 um, brought the units to 2.38, 2.21, 2.12, 2.15, 2.10, 2.16 and 2.19 um on bits 0 to 6, and the tank MIMs went from 18.71 x 18.11 to 18.71 x 16.96 um. With both halves' tank nodes on the top plates, code 0 now reaches 931.7 MHz at ss_cold and 933.0 MHz at ss_hot, code 127 falls to 896.6 MHz at ff_cold, and the largest in-band step is 1.36 MHz at ss_hot (range bench, every corner).
 
 Switch fingers from an integer division
    Tcl's ``expr`` divided the schematic's whole-number switch widths by the finger count as integers, so bits 2 to 6 were drawn with 4 um fingers and LVS found MS2 at W = 8 against 9. The finger width is now formed as a double.
@@ -169,10 +169,10 @@ The planned switch gave a bank Q of 14
    With a 40 um top switch, halved a bit, and 11 fF units, an AC run of pufra_trim alone at full setting and 915 MHz gave a Q of 22 at tt and 13.6 at ss_hot (schematic), against the 40 that the tank's loss budget allows. The switch's on-resistance at ss, 85 C and a 1.62 V gate sets it. The switches are now 2.3 x 2^k um (147.2 um for bit 6), which gives 43 at ss_hot and 69 at tt on the range bench.
 
 The DC paths shortened the small bits
-   With the switch-node paths at 0.42/0.15 um, the pull-up's channel holds an off node close to VDD at 915 MHz, so an off bit still couples most of its units to the supply, and bit 0 stepped 0.43 of a unit while bit 6 stepped 1.02 (AC runs of the bank alone, tt, schematic). At L 4 and 8 the gate capacitance behind the channel did the same from the other side (0.68 and 0.53 of a unit). L 1 was the best at 0.80, but with equal units the step from code 63 to 64 was still 2.3 MHz at tt on the core, where the other steps were near 1.1 MHz. Bits 0 to 4 now have units of 2.61, 2.50, 2.44, 2.40 and 2.39 um against 2.38 um for bits 5 and 6, and every bit is within 1 % of its binary weight at tt, 4 % at ss_hot and 5 % at ff_cold, so the largest in-band step at tt is 1.26 MHz (range bench, tt).
+   With the switch-node paths at 0.42/0.15 um, the pull-up's channel holds an off node close to VDD at 915 MHz, so an off bit still couples most of its units to the supply, and bit 0 stepped 0.43 of a unit while bit 6 stepped 1.02 (AC runs of the bank alone, tt, schematic). At L 4 and 8 the gate capacitance behind the channel did the same from the other side (0.68 and 0.53 of a unit). L 1 was the best at 0.80, but with equal units the step from code 63 to 64 was still 2.3 MHz at tt on the core, where the other steps were near 1.1 MHz. Bits 0 to 4 were given units of 2.61, 2.50, 2.44, 2.40 and 2.39 um against 2.38 um for bits 5 and 6, and every bit was within 1 % of its binary weight at tt, 4 % at ss_hot and 5 % at ff_cold, so the largest in-band step at tt was 1.26 MHz (range bench, tt, schematic bank). The sizes that stand were set on the extracted bank (Layout, the bank's wiring).
 
 The trim could not reach 902 MHz at ff_cold with the middle code at 915 MHz
-   A span of 0.73 pF at tt, with the fixed MIM set for 915 MHz at code 64, left ff_cold's lowest resonance at 907 MHz (AC sweep of the core with the extracted pair). Widening the span to 0.82 pF reached 900 MHz there but made the in-band step 1.56 MHz at ss, because the small units' capacitance is 1.5 times higher at ss than at ff_cold, where the MIM's area term alone moves by 1.25 times: the kit's perimeter term is 0.35 fF/um at high caps and 0.03 fF/um at low caps. The span is now 0.75 pF at tt and the fixed MIM is 0.69 pF a half, so the top code reaches 899 MHz at ff_cold and the in-band step is 1.44 MHz at ss_cold (range bench). The cost is that 915 MHz at tt is code 58, not the middle code.
+   A span of 0.73 pF at tt, with the fixed MIM set for 915 MHz at code 64, left ff_cold's lowest resonance at 907 MHz (AC sweep of the core with the extracted pair). Widening the span to 0.82 pF reached 900 MHz there but made the in-band step 1.56 MHz at ss, because the small units' capacitance is 1.5 times higher at ss than at ff_cold, where the MIM's area term alone moves by 1.25 times: the kit's perimeter term is 0.35 fF/um at high caps and 0.03 fF/um at low caps. A span of 0.75 pF at tt with a fixed MIM of 0.69 pF a half reached 899 MHz at ff_cold with an in-band step of 1.44 MHz at ss_cold (range bench, schematic bank), and 915 MHz at tt was then code 58, not the middle code. On the extracted bank the span is 0.69 pF at tt and the fixed MIM 0.65 pF a half (Layout, the bank's wiring).
 
 A trim search with Q off would have missed by 15 codes
    With Q low the pair carries no current and its capacitance falls, so the tank resonates 16 MHz higher than at tail code 10 (931.8 against 915.8 MHz at trim code 64, tt, AC sweep of the core with the first trim sizing). The receiver's own deck can only take an operating point with EN low, where the logic holds Q low, so a search there would have set the trim about 15 codes low. The searches are made with Q on at tail code 32, where the resonance is within 2.5 MHz of that at tail codes 10 to 40, and the receiver deck makes its search on a replica core and coil held there from its own supply.

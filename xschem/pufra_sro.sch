@@ -7,10 +7,9 @@ E {}
 T {cross-coupled pair, 4 x 100u a side for a common-centroid quad} -300 -420 0 0 0.25 0.25 {}
 T {W 400u a side keeps gm/Id at 18.4 for a 0.85 mA tail at ss_hot
 (twice critical), WL 60 um2 a side gives sigma(dVth) of 0.85 mV} -300 -380 0 0 0.2 0.2 {}
-T {tank MIM, two mirrored halves, 2 x 0.69 pF (18.71u x 18.11u), 0.91 pF a half
-before pufra_trim. With the trim's span set by ff_cold, the fixed part is chosen
-so that ff_cold's highest code still reaches 899 MHz; 915 MHz at tt is then
-code 58 (Q on, tail code 32, extracted core with 12 nH)} 500 -420 0 0 0.2 0.2 {}
+T {tank MIM, two mirrored halves, 2 x 0.65 pF (18.71u x 16.96u). Set with the trim
+bank extracted, so that code 0 reaches 931.7 MHz at ss_cold and code 127 falls to
+896.6 MHz at ff_cold; 915 MHz at tt is then code 51 (Q on, tail code 32, 12 nH)} 500 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 -200 0 0 {name=MA1 W=100 L=0.15 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

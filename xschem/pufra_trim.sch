@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {unit MIM 2.38u x 2.38u, about 12.9 fF. A unit pair in series adds 6.4 fF between
-OUTP and OUTN while its switch is on. The 127 pairs span 0.75 pF differential
-at tt, 0.61 pF at ff_cold and 0.90 pF at ss: the span is set by ff_cold's
-lowest frequency and the step by ss, where the small units' perimeter makes
-them 1.5 times their ff_cold value. Every unit is its own instance (bus
+T {unit MIMs 2.10u to 2.38u square, 10.4 to 13.1 fF at tt, the tank node on the
+top plate in both halves. On the extracted bank the 127 codes span 0.69 pF
+differential at tt, 0.57 pF at ff_cold and 0.83 pF at ss_cold: the span is set
+by ff_cold's lowest frequency and the step by ss, where the perimeter makes
+the units 1.45 times their ff_cold value. Every unit is its own instance (bus
 instances) so the units mismatch} -560 -920 0 0 0.2 0.2 {}
-T {bits 0 to 4 have larger units (2.61u, 2.50u, 2.44u, 2.40u, 2.39u). The DC paths
-load every switch node alike, so with equal units bit 0 stepped 0.80 of a
-unit and bit 6 1.01, and the step from code 63 to 64 was 2.3 MHz at tt.
-With these sizes every bit is within 1 % of its binary weight at tt,
-within 4 % at ss_cold and ss_hot and within 5 % at ff_cold} -560 -790 0 0 0.2 0.2 {}
+T {units of bits 0 to 6: 2.38u, 2.21u, 2.12u, 2.15u, 2.10u, 2.16u, 2.19u. A switch
+node's wiring to its own tank node counts with its units, 4 fF on bit 0 and
+124 fF on bit 6, a third to a half of the units on bits 0 to 4 and a
+sixth on bit 6 (extraction). With these sizes the bits step 0.91 to 1.05
+LSB at tt and code 63 to 64 steps 1.24 LSB (range bench, extracted bank)} -560 -790 0 0 0.2 0.2 {}
 T {bit k: 2^k units a side with the switch at the virtual ground between them,
 2.3 x 2^k um at L 0.15 in fingers of 4.6 um or less (147.2u for bit 6).
 The switch's Ron at ss_hot and 1.62 V sets the width: 40u for bit 6 gave a
-bank Q of 14 at full setting there, 147.2u gives 43 (69 at tt)} -560 -680 0 0 0.2 0.2 {}
+bank Q of 14 at full setting there, 147.2u gives 51 (85 at tt, extracted bank)} -560 -680 0 0 0.2 0.2 {}
 T {DC paths 0.42u/1 on both switch nodes, to VSS while the bit is on and to VDD
 while it is off, so an off switch sits with its junctions reverse-biased and
-nothing draws static current. They are the same on every bit, which is why the
-small bits have larger units. L 1 gave the small bits the largest step of
+nothing draws static current. They are the same on every bit.
+L 1 gave the small bits the largest step of
 L 0.15 to 8: shorter loads an off node with the channel, longer with the gate} -560 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -900 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -700 -870 0 0 {name=p2 lab=OUTN}
