@@ -135,7 +135,7 @@ proc dummy_short {cx cy nf w ring_x} {
 
 load scratch
 set tank_w 18.71
-set tank_l 18.11
+set tank_l 16.96
 set pair_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1]
 set pair_dummy_cell [kit_device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 1]
 set tank_cell [kit_device sky130_fd_pr__cap_mim_m3_1 w $tank_w l $tank_l]
@@ -951,7 +951,7 @@ write_cell pufra_inj
 
 load scratch
 # MIM side of each bit's units, and of the dummies
-set unit_sizes {0 2.61 1 2.50 2 2.44 3 2.40 4 2.39 5 2.38 6 2.38 C 2.38}
+set unit_sizes {0 2.38 1 2.21 2 2.12 3 2.15 4 2.10 5 2.16 6 2.19 C 2.38}
 set unit_size [tcl::mathfunc::max {*}[dict values $unit_sizes]]
 set sheet_half [expr {[tcl::mathfunc::min {*}[dict values $unit_sizes]] / 2.0 - 0.1}]
 set pull_w 0.42
@@ -988,21 +988,18 @@ proc m3_pad {x y} {
 
 # Array of each half: 14 rows by 13 columns, the outer ring dummies. Rows come in
 # pairs about a channel of metal2 tracks, one for each bit and one for the half's
-# own tank node, and each unit reaches its track with a tail at the side of its
-# column. OUTP's half has the tank node on the top plates, OUTN's on the bottom
-# plates, as in the schematic, so the tails are metal3 plate tails on the left and
-# metal4 top-plate tails with a via stack on the right.
+# own tank node, and each unit reaches its track with a metal3 tail from its
+# bottom plate at the side of its column. Both halves have the tank node on the
+# top plates, so their switch nodes see the same plate.
 set rows 14
 set columns 13
 # the bottom plates keep 1.2 um apart (capm.2b)
 set column_pitch [expr {$unit_size + 1.65}]
 # Coupling between two bits' switch nodes moves with the other bits' states and
-# bends the binary steps, so the tracks keep 0.5 um apart. VSS shields between
-# them (V, on the outer VSS trunk) cut that coupling but add fixed capacitance
-# that the tank cannot spare at the slow corners. The tank node's track lies
-# beside bit 6's alone.
-set track_pitch 0.8
-set track_nets {C 6 5 4 3 2 1 0}
+# bends the binary steps, so a track of the half's own tank node lies between
+# every two bit tracks. Its coupling counts with the bit's units at every code.
+set track_pitch 0.6
+set track_nets {C 6 C 5 C 4 C 3 C 2 C 1 C 0}
 set plate_half [expr {$unit_size / 2.0 + 0.2}]
 # unrelated metal3 keeps 1.34 um from a MIM (capm.11), a via pad reaches 0.25 um past its track
 set track_clear [expr {1.34 + 0.25}]
@@ -1090,14 +1087,11 @@ set up_x [expr {$strap_x + 0.55 + $pull_strip + 0.835}]
 set down_x [expr {$up_x + $pull_gate_x + 0.65 + $pull_strip + 0.78}]
 set first_trunk [expr {$down_x + $pull_gate_x + 0.9}]
 set trunk_pitch 1.2
-# VSS trunks for shields go in as V3, V4 and V5 between the trunks of bits 3 to 6
-set trunk_order {0 1 2 3 4 5 6 C}
-# the tank node's trunk joins OUTN's wide plate strips, so it keeps the wide-metal spacing (m3.3cd)
+# VSS trunks between the bits' trunks
+set trunk_order {0 V0 1 V1 2 V2 3 V3 4 V4 5 V5 6 C}
 proc trunk_x {net} {
     global first_trunk trunk_pitch trunk_order
-    set x [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
-    if {$net eq "C"} { set x [expr {$x + 0.2}] }
-    return $x
+    return [expr {$first_trunk + $trunk_pitch * [lsearch $trunk_order $net]}]
 }
 set array_x [expr {[trunk_x C] + 0.3 + 1.34 + $unit_size / 2.0 + 0.1}]
 proc column_x {c} {
@@ -1133,28 +1127,16 @@ foreach side {-1 1} {
             set tail [expr {$x + $side * ($upper ? -$tail_offset : $tail_offset)}]
             set track [track_y $pair $net]
             set plate_edge [expr {$upper ? $y - $size / 2.0 - 0.2 : $y + $size / 2.0 + 0.2}]
-            if {$side < 0} {
-                paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
-            } else {
-                set top_edge [expr {$upper ? $y - $size / 2.0 + 0.3 : $y + $size / 2.0 - 0.3}]
-                paint_rect m4 [expr {$tail - 0.2}] $top_edge [expr {$tail + 0.2}] $track
-                draw_via via3 $tail $track 0.4 0.4
-                m3_pad $tail $track
-            }
+            paint_rect m3 [expr {$tail - 0.2}] $plate_edge [expr {$tail + 0.2}] [expr {$track + ($upper ? -0.2 : 0.2)}]
             draw_via via2 $tail $track 0.3 0.3
             set key [list $pair $net]
             if {![dict exists $reach $key] || abs($tail) > [dict get $reach $key]} { dict set reach $key [expr {abs($tail)}] }
         }
 
-        # the tank node: top plates under a metal4 sheet on OUTP's side, bottom
-        # plates joined in metal3 on OUTN's side, both to the tank node's trunk
+        # the tank node: the row's top plates under a metal4 sheet to its trunk
         set trunk [expr {$side * [trunk_x C]}]
-        if {$side < 0} {
-            paint_rect m4 $far_x [expr {$y - $sheet_half}] [expr {$trunk + 0.3}] [expr {$y + $sheet_half}]
-            draw_via via3 $trunk $y 0.4 0.6
-        } else {
-            paint_rect m3 $far_x [expr {$y - $plate_half}] [expr {$trunk + 0.3}] [expr {$y + $plate_half}]
-        }
+        paint_rect m4 $far_x [expr {$y - $sheet_half}] [expr {$trunk - $side * 0.3}] [expr {$y + $sheet_half}]
+        draw_via via3 $trunk $y 0.4 0.6
     }
 
     # channel tracks, each out to its trunk

@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {unit MIM 2.38u x 2.38u, about 12.9 fF. A unit pair in series adds 6.4 fF between
-OUTP and OUTN while its switch is on. The 127 pairs span 0.75 pF differential
-at tt, 0.61 pF at ff_cold and 0.90 pF at ss: the span is set by ff_cold's
-lowest frequency and the step by ss, where the small units' perimeter makes
-them 1.5 times their ff_cold value. Every unit is its own instance (bus
+T {unit MIMs 2.10u to 2.38u square, 10.4 to 13.1 fF at tt, the tank node on the
+top plate in both halves. On the extracted bank the 127 codes span 0.69 pF
+differential at tt, 0.57 pF at ff_cold and 0.83 pF at ss_cold: the span is set
+by ff_cold's lowest frequency and the step by ss, where the perimeter makes
+the units 1.45 times their ff_cold value. Every unit is its own instance (bus
 instances) so the units mismatch} -560 -920 0 0 0.2 0.2 {}
-T {bits 0 to 4 have larger units (2.61u, 2.50u, 2.44u, 2.40u, 2.39u). The DC paths
-load every switch node alike, so with equal units bit 0 stepped 0.80 of a
-unit and bit 6 1.01, and the step from code 63 to 64 was 2.3 MHz at tt.
-With these sizes every bit is within 1 % of its binary weight at tt,
-within 4 % at ss_cold and ss_hot and within 5 % at ff_cold} -560 -790 0 0 0.2 0.2 {}
+T {units of bits 0 to 6: 2.38u, 2.21u, 2.12u, 2.15u, 2.10u, 2.16u, 2.19u. A switch
+node's wiring to its own tank node counts with its units, 4 fF on bit 0 and
+124 fF on bit 6, a third to a half of the units on bits 0 to 4 and a
+sixth on bit 6 (extraction). With these sizes the bits step 0.91 to 1.05
+LSB at tt and code 63 to 64 steps 1.24 LSB (range bench, extracted bank)} -560 -790 0 0 0.2 0.2 {}
 T {bit k: 2^k units a side with the switch at the virtual ground between them,
 2.3 x 2^k um at L 0.15 in fingers of 4.6 um or less (147.2u for bit 6).
 The switch's Ron at ss_hot and 1.62 V sets the width: 40u for bit 6 gave a
-bank Q of 14 at full setting there, 147.2u gives 43 (69 at tt)} -560 -680 0 0 0.2 0.2 {}
+bank Q of 14 at full setting there, 147.2u gives 51 (85 at tt, extracted bank)} -560 -680 0 0 0.2 0.2 {}
 T {DC paths 0.42u/1 on both switch nodes, to VSS while the bit is on and to VDD
 while it is off, so an off switch sits with its junctions reverse-biased and
-nothing draws static current. They are the same on every bit, which is why the
-small bits have larger units. L 1 gave the small bits the largest step of
+nothing draws static current. They are the same on every bit.
+L 1 gave the small bits the largest step of
 L 0.15 to 8: shorter loads an off node with the channel, longer with the gate} -560 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -900 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -700 -870 0 0 {name=p2 lab=OUTN}
@@ -35,7 +35,7 @@ C {ipin.sym} -700 -690 0 0 {name=p8 lab=T5}
 C {ipin.sym} -700 -660 0 0 {name=p9 lab=T6}
 C {iopin.sym} -700 -630 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -700 -600 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 0 0 {name=CP0 model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -500 -270 0 0 {name=l2 lab=P0}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -150 0 0 {name=MS0 W=2.3 L=0.15 nf=1 mult=1
@@ -46,9 +46,9 @@ C {lab_pin.sym} -480 -180 0 0 {name=l3 lab=P0}
 C {lab_pin.sym} -520 -150 0 0 {name=l4 lab=T0}
 C {lab_pin.sym} -480 -120 0 0 {name=l5 lab=N0}
 C {lab_pin.sym} -480 -150 2 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=N0}
-C {lab_pin.sym} -500 30 0 0 {name=l8 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CN0 model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {lab_pin.sym} -500 -30 0 0 {name=l7 lab=OUTN}
+C {lab_pin.sym} -500 30 0 0 {name=l8 lab=N0}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -300 0 0 {name=MPD0 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +81,7 @@ C {lab_pin.sym} -380 220 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -420 250 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} -380 280 0 0 {name=l23 lab=N0}
 C {lab_pin.sym} -380 250 2 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -300 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} -240 -330 0 0 {name=l25 lab=OUTP}
 C {lab_pin.sym} -240 -270 0 0 {name=l26 lab=P1}
 C {sky130_fd_pr/nfet_01v8.sym} -240 -150 0 0 {name=MS1 W=4.6 L=0.15 nf=1 mult=1
@@ -92,9 +92,9 @@ C {lab_pin.sym} -220 -180 0 0 {name=l27 lab=P1}
 C {lab_pin.sym} -260 -150 0 0 {name=l28 lab=T1}
 C {lab_pin.sym} -220 -120 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} -220 -150 2 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.50 L=2.50 MF=1 spiceprefix=X}
-C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=N1}
-C {lab_pin.sym} -240 30 0 0 {name=l32 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 0 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
+C {lab_pin.sym} -240 -30 0 0 {name=l31 lab=OUTN}
+C {lab_pin.sym} -240 30 0 0 {name=l32 lab=N1}
 C {sky130_fd_pr/nfet_01v8.sym} -140 -300 0 0 {name=MPD1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,7 +127,7 @@ C {lab_pin.sym} -120 220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -160 250 0 0 {name=l46 lab=T1}
 C {lab_pin.sym} -120 280 0 0 {name=l47 lab=N1}
 C {lab_pin.sym} -120 250 2 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -300 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 20 -270 0 0 {name=l50 lab=P2}
 C {sky130_fd_pr/nfet_01v8.sym} 20 -150 0 0 {name=MS2 W=9.2 L=0.15 nf=2 mult=1
@@ -138,9 +138,9 @@ C {lab_pin.sym} 40 -180 0 0 {name=l51 lab=P2}
 C {lab_pin.sym} 0 -150 0 0 {name=l52 lab=T2}
 C {lab_pin.sym} 40 -120 0 0 {name=l53 lab=N2}
 C {lab_pin.sym} 40 -150 2 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.44 L=2.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=N2}
-C {lab_pin.sym} 20 30 0 0 {name=l56 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 0 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l55 lab=OUTN}
+C {lab_pin.sym} 20 30 0 0 {name=l56 lab=N2}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=MPD2 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {lab_pin.sym} 140 220 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 100 250 0 0 {name=l70 lab=T2}
 C {lab_pin.sym} 140 280 0 0 {name=l71 lab=N2}
 C {lab_pin.sym} 140 250 2 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -300 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 -330 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} 280 -270 0 0 {name=l74 lab=P3}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MS3 W=18.4 L=0.15 nf=4 mult=1
@@ -184,9 +184,9 @@ C {lab_pin.sym} 300 -180 0 0 {name=l75 lab=P3}
 C {lab_pin.sym} 260 -150 0 0 {name=l76 lab=T3}
 C {lab_pin.sym} 300 -120 0 0 {name=l77 lab=N3}
 C {lab_pin.sym} 300 -150 2 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.40 L=2.40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=N3}
-C {lab_pin.sym} 280 30 0 0 {name=l80 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 0 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l79 lab=OUTN}
+C {lab_pin.sym} 280 30 0 0 {name=l80 lab=N3}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MPD3 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -219,7 +219,7 @@ C {lab_pin.sym} 400 220 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 360 250 0 0 {name=l94 lab=T3}
 C {lab_pin.sym} 400 280 0 0 {name=l95 lab=N3}
 C {lab_pin.sym} 400 250 2 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -300 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=2.10 L=2.10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 0 {name=l97 lab=OUTP}
 C {lab_pin.sym} 540 -270 0 0 {name=l98 lab=P4}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -150 0 0 {name=MS4 W=36.8 L=0.15 nf=8 mult=1
@@ -230,9 +230,9 @@ C {lab_pin.sym} 560 -180 0 0 {name=l99 lab=P4}
 C {lab_pin.sym} 520 -150 0 0 {name=l100 lab=T4}
 C {lab_pin.sym} 560 -120 0 0 {name=l101 lab=N4}
 C {lab_pin.sym} 560 -150 2 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=N4}
-C {lab_pin.sym} 540 30 0 0 {name=l104 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=2.10 L=2.10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l103 lab=OUTN}
+C {lab_pin.sym} 540 30 0 0 {name=l104 lab=N4}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ C {lab_pin.sym} 660 220 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 620 250 0 0 {name=l118 lab=T4}
 C {lab_pin.sym} 660 280 0 0 {name=l119 lab=N4}
 C {lab_pin.sym} 660 250 2 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 800 -270 0 0 {name=l122 lab=P5}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MS5 W=73.6 L=0.15 nf=16 mult=1
@@ -276,9 +276,9 @@ C {lab_pin.sym} 820 -180 0 0 {name=l123 lab=P5}
 C {lab_pin.sym} 780 -150 0 0 {name=l124 lab=T5}
 C {lab_pin.sym} 820 -120 0 0 {name=l125 lab=N5}
 C {lab_pin.sym} 820 -150 2 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=N5}
-C {lab_pin.sym} 800 30 0 0 {name=l128 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l127 lab=OUTN}
+C {lab_pin.sym} 800 30 0 0 {name=l128 lab=N5}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ C {lab_pin.sym} 920 220 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 880 250 0 0 {name=l142 lab=T5}
 C {lab_pin.sym} 920 280 0 0 {name=l143 lab=N5}
 C {lab_pin.sym} 920 250 2 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -300 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 0 {name=l145 lab=OUTP}
 C {lab_pin.sym} 1060 -270 0 0 {name=l146 lab=P6}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -150 0 0 {name=MS6 W=147.2 L=0.15 nf=32 mult=1
@@ -322,9 +322,9 @@ C {lab_pin.sym} 1080 -180 0 0 {name=l147 lab=P6}
 C {lab_pin.sym} 1040 -150 0 0 {name=l148 lab=T6}
 C {lab_pin.sym} 1080 -120 0 0 {name=l149 lab=N6}
 C {lab_pin.sym} 1080 -150 2 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.38 L=2.38 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=N6}
-C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 0 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l151 lab=OUTN}
+C {lab_pin.sym} 1060 30 0 0 {name=l152 lab=N6}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -300 0 0 {name=MPD6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
