@@ -1,7 +1,7 @@
 Pufra datasheet
 ===============
 
-Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. The injector, the oscillator and the tail DAC are drawn (see Layout), and every receiver, range, S11 and noise figure below is taken with those three leaves extracted (capacitance only) and the detector, integrator, comparator and bias as schematics with junction areas. Each figure names the run that made it.
+Pufra receives a 500 kb/s on-off-keyed pattern at 915 MHz for a sub-GHz radio SoC on SKY130. It is a super-regenerative receiver whose detected envelope is integrated over each 500 ns quench window, and it calibrates its own quench current from the source noise at every enable. The injector, the oscillator, the tank trim and the tail DAC are drawn (see Layout), and every receiver, range, S11 and noise figure below is taken with those four leaves extracted (capacitance only) and the detector, integrator, comparator and bias as schematics with junction areas. Each figure names the run that made it.
 
 Pins
 ----
@@ -52,7 +52,7 @@ Each window measures how early the oscillator triggers. The oscillator grows fro
 
 After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows with CALM high. The trial code starts at 32. The first four decisions take one window each, and the code moves down by 16, 8, 4 and 2 when the window is decided 1 and up by the same step when it is not, within 0 to 63. The next three take three windows each and count as crossed when two or three of them are decided 1, so they land where about half of the quiet windows fire rather than where the largest of a few does. The fifth moves the code by 2 and the sixth by 1 either way, and the seventh and the last, a single window, step down by 1 when crossed and otherwise leave the code. The code after the last step is the result. It lies on average 0.7 codes below the code at which half of the search's windows are decided 1 (logic testbench). CALM falls with the last decision, so every window after it is decided against the unshifted zero, and the result is backed off by (code - 2) >> 4: by nothing below code 18, one code up to 33, two up to 49 and three above. DONE rises about 7.54 us after EN.
 
-The back-off is then partly in trigger time and partly in codes. CALM's 2.5 ns is worth about 1.3 nepers of start amplitude at the slow corners, where the growth at the trigger is near 5e8 per second at the calibrated code, and about 0.7 neper at tt. One code is worth more at the low codes of tt and ff_cold than at the high codes of the slow corners, so the two together give every corner a similar distance from the landing to its false and missed windows. The model bench sized both (see Model).
+The back-off is then partly in trigger time and partly in codes. CALM's 2.5 ns is worth about 1.4 nepers of start amplitude at the slow corners, where the growth at the trigger is near 5.5e8 per second at the calibrated code, and about 0.7 neper at tt and ff_cold. One code is worth more at the low codes of tt and ff_cold than at the high codes of the slow corners, so the two together give every corner a similar distance from the landing to its false and missed windows. The model bench sized both (see Model).
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ These figures come from the range bench with pufra_inj, pufra_sro, pufra_trim an
 Performance
 -----------
 
-All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --corner C`` with the three drawn leaves extracted, the same runs that ``signoff run`` makes. The receiver bench resolves the tank (longest step 0.047 ns from 20 ns before each Q rise to 75 ns after it) and feeds -70 dBm with the 50 ohm source's seeded noise alone.
+All figures in this section come from ``signoff run signoff/pufra.toml`` in the clean-clone CI run named in the README, with the four drawn leaves extracted. The receiver bench resolves the tank (longest step 0.047 ns from 20 ns before each Q rise to 75 ns after it) and feeds -70 dBm with the 50 ohm source's seeded noise alone.
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +201,16 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 0
    * - calibrated code (receiver)
      -
-     - 25
-     - 42
-     - 54
-     - 16
+     - 23
+     - 31
+     - 44
+     - 19
+   * - trim code, nearest 915 MHz (receiver)
+     -
+     - 51
+     - 13
+     - 14
+     - 103
    * - calibration time, us (receiver)
      - 8
      - 7.54
@@ -212,9 +218,9 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 7.54
      - 7.54
    * - quiet windows decided 1, of 14 after DONE (receiver)
-     -
-     - 1
-     - 2
+     - 1 (own row)
+     - 0
+     - 0
      - 0
      - 0
    * - carrier windows decided 0, of 24 (receiver)
@@ -225,56 +231,80 @@ All figures in this section come from ``signoff sim signoff/pufra.toml BENCH --c
      - 0
    * - accumulated-output step at -70 dBm, mV (receiver)
      -
-     - 87.4
-     - 29.3
-     - 29.1
-     - 92.0
+     - 101.2
+     - 47.9
+     - 47.0
+     - 110.5
    * - supply current over the pattern, mA (receiver)
      - 1.1 at tt
+     - 0.91
+     - 0.88
+     - 0.98
      - 0.92
-     - 0.94
-     - 1.03
-     - 0.90
    * - critical tail code (range bench, nominal)
      -
-     - 10.7
-     - 10.4
-     - 15.4
-     - 6.8
+     - 10.9
+     - 9.1
+     - 13.8
+     - 8.1
    * - codes inside the range, worst of 40 samples (range bench)
      - 4
      -
-     - 8.9
-     - 13.9
+     - 7.7
+     - 12.2
      -
-   * - tank resonance, MHz (range bench, nominal)
+   * - tank resonance at the critical code, MHz (range bench, nominal)
      -
-     - 910.6
-     - 868.8
-     - 869.3
-     - 957.0
+     - 917.1
+     - 917.8
+     - 917.2
+     - 917.5
+   * - trim reach, lowest and highest code, MHz (range bench)
+     - 902, 928
+     - 849.0, 971.2
+     - 804.4, 931.7
+     - 805.4, 933.0
+     - 896.6, 1014
+   * - largest trim step in band, MHz (range bench)
+     - 1.5
+     - 1.17
+     - 1.36
+     - 1.36
+     - 0.99
+   * - bank Q at full setting (range bench)
+     - 40
+     - 84.5
+     - 67.7
+     - 51.1
+     - 160.1
    * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
      - -8
      - -17.8
-     - -17.9
-     - -17.9
-     - -16.8
+     - -17.4
+     - -17.6
+     - -16.3
    * - last lossy tail code (noise bench)
      -
      - 10
-     - 10
-     - 15
-     - 6
+     - 9
+     - 13
+     - 8
    * - total tank noise over the 50 ohm source's share, 902 to 928 MHz, dB (noise bench)
      - 15 (own row)
      - 13.6
-     - 12.9
-     - 14.1
-     - 13.2
+     - 12.8
+     - 14.0
+     - 13.4
+   * - integrator gain, mV per ns above the level (baseband bench)
+     - 7.5 to 12.5 (own row)
+     - 9.92
+     - 8.49
+     - 8.68
+     - 11.44
 
-The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, at codes 27, 27 and 25, and decided 0, 0 and 1 of their 14 quiet windows 1. The receiver with the source noise raised by the 15 dB allowance (``excess_db=15``) is given at every corner in one table under Limits of this release.
+The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, each at code 25, and decided none of their 14 quiet windows 1. Each receiver run took 257,714 to 271,708 time points and 2,154 to 2,315 s of analysis with seven receiver runs and three receiver runs of a recorded target sharing 8 cores, about 1.9 times the previous release's 758 to 830 s in a sign-off run, of which the trim's bank and the integrator's new devices account for about 1.3 to 1.5 times and the rest is the load (paired short runs, see the README). The receiver with the source noise raised by the 15 dB allowance is the previous release's record, under Limits of this release.
 
-With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.016 uV at tt, 0.073 uV at ss_cold, 0.0047 uV at ss_hot and 0.72 uV at ff_cold, against rms noise starts from the source alone of 74, 190, 99 and 44 uV, all referred to the middle of the DAC's turn-on (sign-off run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
+With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.046 uV at tt, 0.12 uV at ss_cold, 0.0012 uV at ss_hot and 1.08 uV at ff_cold, against rms noise starts from the source alone of 73, 188, 97 and 45 uV, all referred to the middle of the DAC's turn-on (clean-clone CI run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
 
 The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same bench on the schematic, before the leaves were extracted, when the total was 13.1 dB):
 
@@ -308,26 +338,28 @@ The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noi
 
 .. figure:: levels.png
 
-   Bit errors of 8 against the carrier level, one pattern a level, extracted core (receiver bench), before this release's detector and injector changes. The -70 dBm points at tt and the source-noise point at ss_hot are that release's sign-off run, the rest are ``make sensitivity``. Made by ``doc/plots.py`` (``make plots``), as are the plots below, which come from this release's sign-off run.
+   Bit errors of 8 against the carrier level, one pattern a level, extracted core (receiver bench), before this release's detector and injector changes. The -70 dBm points at tt and the source-noise point at ss_hot are that release's sign-off run, the rest are ``make sensitivity``. Made by ``doc/plots.py`` (``make plots``), as are the plots below, which come from the clean-clone CI run named in the README.
 
 .. figure:: receiver_tt.png
 
-   Receiver at tt with the extracted core (sign-off run): the transmitted carrier, and INTP minus INTN 1 ns before each strobe. Windows that trigger early end near +60 mV, quiet windows 10 to 80 mV below zero, and a window that holds a carrier edge near zero.
+   Receiver at tt with the extracted core (clean-clone CI run): the transmitted carrier, and INTP minus INTN 1 ns before each strobe after calibration. Windows with the carrier end near +35 mV and quiet windows 25 to 120 mV below zero.
 
 .. figure:: codes.png
 
-   Calibrated code at every corner: the receiver bench on the extracted core (sign-off run), and the model's distribution over 10,000 noise draws from the model bench of the same run.
+   Calibrated code at every corner: the receiver bench on the extracted core (clean-clone CI run), and the model's distribution over 10,000 noise draws from the model bench of the same run.
 
 .. figure:: s11.png
 
-   Worst S11 over every tail code with Q on and off against frequency, extracted core, s11 bench of the sign-off run. The dashed line is the specification's -8 dB.
+   Worst S11 over every tail code with Q on and off against frequency, extracted core, s11 bench of the clean-clone CI run. The dashed line is the specification's -8 dB.
 
 .. figure:: range.png
 
-   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot (extracted core, sign-off run). The critical code is where it falls through zero.
+   Net differential conductance at the tank's resonance against tail code, Q on, from the range bench's first mismatch sample at ss_cold and ss_hot (extracted core, clean-clone CI run). The critical code is where it falls through zero.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
+
+The figures in this section are from the previous release, without the trim, CALM and the integrator's hold, and ``make crossed`` was not run again on this design.
 
 The four corners above pair slow devices with 1.62 V and the high resistor and capacitor corner, and fast devices with 1.98 V, -20 C and the low one. ``make crossed`` runs the range, s11, noise and model benches once at each other combination of ss or ff devices, 1.62 or 1.98 V, -20 or 85 C and low or high passives, at tt devices with each passive corner, and at sf and fs devices at -20 C and 1.98 V and at 85 C and 1.62 V. Every run uses the nominal devices and the extracted core. The receiver bench then ran at four of the crossings, the ones that an earlier run picked for the model's most false windows (tt devices, high passives), its highest and lowest codes, and the most noise. All four received the pattern with no bit error, decided no quiet window 1 and calibrated in 7.54 us, at codes within one of the model's.
 
@@ -347,7 +379,7 @@ Calibration logic
      - Bench
    * - self-checking testbench failures
      - 0
-     - 0 of about 1.13 million checks
+     - 0 of about 1.29 million checks
      - logic
    * - outputs unknown after reset
      - 0
@@ -355,25 +387,25 @@ Calibration logic
      - logic
    * - worst setup slack, slow and fast, 5 % derate, ns
      - 0
-     - 7.58
+     - 7.19
      - flow
    * - worst hold slack, slow and fast, 5 % derate, ns
      - 0
-     - 0.145
+     - 0.149
      - flow
    * - violations after detailed routing
      - 0
      - 0
      - flow
 
-In the sign-off run's flow the routed block holds 371 standard cells with taps (39 registers) on a square die of 92.0 um at 37 % utilisation. A ``make flow`` run made before CALERR's lower bound moved from 12 to 14 gave 6.06 ns of setup and 0.096 ns of hold slack. In the logic testbench's noisy decision model (400 seeded searches a case) the search lands within 0.19 to 0.98 code (standard deviation) of its mean and 0.7 to 1.3 codes under the crossing code, and DONE follows EN by 7.56 us at the most.
+The logic testbench checks CALM at every strobe (high through the search, low after DONE, one fall per enable) and every CALERR cause alone, with the product's back-off and two variants that reach the causes the product's range hides. Its noisy decision model draws each window from a crossing curve whose start amplitude rises 0.25, 0.6 or 1.1 nepers a code, about the slopes of ss_hot, tt and ff_cold, at seven crossing codes (400 seeded searches a case). The search lands 0.63 to 0.82 code under the code where half the windows cross, with a spread (standard deviation) of 0.22 to 0.32 code at 1.1 nepers a code, 0.55 to 0.67 at 0.6 and 1.13 to 1.32 at 0.25, and DONE follows EN by 7.561 us at the most. The table's figures are from the clean-clone CI run named in the README. A ``make flow`` run on the new search with the former back-off gave 6.40 ns of setup and 0.093 ns of hold slack (``signoff sim signoff/pufra.toml flow``), so the slack moves by about a nanosecond between placements.
 
 Model
 -----
 
 ``model/pufra_model.py`` predicts each window from the start amplitude that the carrier, the noise and the turn-on kick leave in the tank, the growth rate at the code, the trigger time at which the integrator's level detector fires, and the accumulator's margin per ns of trigger time. From these it gives the accumulated-output step, the false and missed windows, the bit error rate of the four-window vote, the search's landing with the back-off, and the calibration yield over comparator offset and DAC unit mismatch. ``model/README.md`` gives the equations and where each term comes from.
 
-The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from the model bench of the whole ``signoff run signoff/pufra.toml`` that made the plots, run in the development tree on the committed design. The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
+The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml``) makes every term from block runs at the corner, with the drawn leaves extracted, and then runs the core and baseband at the model's calibrated code with one quiet and two -70 dBm windows. The step is the mean margin in -70 dBm windows less that in windows without the carrier, with the source noise off. The figures below are from the model bench of the clean-clone CI run named in the README, which also made the plots. The sensitivity and yield are model estimates, the sensitivity from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -386,107 +418,137 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
      - ff_cold
    * - model's calibrated code
      -
-     - 24
-     - 40
-     - 53
-     - 15
+     - 23
+     - 31
+     - 42
+     - 17
    * - receiver bench's calibrated code
      -
-     - 25
-     - 42
-     - 54
-     - 16
+     - 23
+     - 31
+     - 44
+     - 19
    * - step, transistors (extracted core), mV
      -
-     - 363.4
-     - 132.1
-     - 170.7
-     - 279.2
+     - 355.8
+     - 160.0
+     - 234.0
+     - 287.9
    * - step, model, mV
      -
-     - 360.5
-     - 133.1
-     - 169.1
-     - 274.3
+     - 350.7
+     - 158.7
+     - 231.2
+     - 276.7
    * - step error, %
      - 20
-     - 0.80
-     - 0.77
-     - 0.94
-     - 1.74
+     - 1.44
+     - 0.76
+     - 1.20
+     - 3.87
    * - growth rate at the code, 1/s
      -
-     - 3.2e8
-     - 6.6e8
-     - 6.4e8
+     - 2.9e8
+     - 5.6e8
+     - 5.5e8
      - 3.0e8
    * - accumulator gain, mV/ns
      - 7.5 to 12.5 (own row)
      - 10.04
-     - 8.51
+     - 8.52
      - 8.80
-     - 11.56
+     - 11.54
    * - trigger time at the comparator's zero, ns after Q
      -
-     - 55.4
-     - 53.0
-     - 55.0
-     - 47.9
-   * - comparator switching point, mean, mV
+     - 55.3
+     - 52.8
+     - 54.8
+     - 49.0
+   * - comparator switching point, mean and sigma, mV
      -
-     - -5.5
-     - -5.0
-     - -6.0
-     - 4.3
-   * - comparator switching point, sigma, mV
+     - -4.75, 2.40
+     - -4.10, 2.25
+     - -3.85, 2.43
+     - -5.66, 2.35
+   * - CALM's shift, mean and sigma, mV
      -
-     - 1.43
-     - 1.40
-     - 1.46
-     - 8.02
+     - 24.9, 1.0
+     - 21.5, 1.0
+     - 22.0, 0.9
+     - 28.8, 1.4
+   * - CALM's shift in trigger time, ns
+     -
+     - 2.48
+     - 2.52
+     - 2.50
+     - 2.49
    * - DAC unit sigma, %
      -
      - 3.2
      - 3.4
      - 2.8
      - 3.7
-   * - false windows at the calibrated code, source noise, %
+   * - landing, mean and spread, code
      -
-     - 0.55
-     - 3.0
-     - 0.88
-     - 7e-19
+     - 23.7, 0.60
+     - 32.4, 0.91
+     - 44.2, 1.01
+     - 17.2, 0.42
+   * - landing share whose code meets both window rows, no mismatch, %
+     -
+     - 99.79
+     - 99.70
+     - 99.83
+     - 99.96
+   * - false windows at the calibrated code, source noise, %
+     - 0.3 (own row)
+     - 3e-8
+     - 4e-26
+     - 1e-25
+     - 2e-9
+   * - missed windows at -70 dBm at the calibrated code, %
+     - 1 (own row)
+     - 0
+     - 0
+     - 0
+     - 0
    * - total noise over the source's share at the calibrated code, dB
      -
      - 14.6
-     - 14.9
-     - 16.3
-     - 14.0
+     - 14.4
+     - 15.8
+     - 14.3
    * - sensitivity at a bit error rate of 1e-3, total noise, dBm (estimate)
      - -85 (stretch)
-     - -69.3
-     - bound
-     - bound
-     - -63.4
+     - -64.8
+     - -66.5
+     - -66.1
+     - -69.0
    * - calibration yield, source noise, % (10,000 draws)
      - 99.9 at ss (stretch)
-     - 79.9
-     - 18.9
-     - 38.6
-     - 90.6
+     - 99.52
+     - 99.91
+     - 99.89
+     - 99.98
+   * - calibration yield, total noise, %
+     -
+     - 0.28
+     - 2.24
+     - 0.00
+     - 2.42
 
-The model puts its threshold at the comparator's switching point, measured on 16 comparators each driven by its own integrator, because the integrator still steers while the latch decides and the decision kicks back onto the integrating capacitors. It then calibrates one to two codes below the receiver bench at every corner, each inside its landing distribution. At ss_cold and ss_hot false windows alone hold the bit error rate at 0.54 % and 0.46 % at any level with the total noise, so the bench prints the top of its search (-20 dBm) as a bound there. At ff_cold the switching points split into two groups, because the resized level detector releases TRIG near the strobe in the comparator deck (``doc/failures.rst``), and the yield there draws from that spread. The yield is lost to false windows, because a 32nd of the tail is one code below code 44 while one code moves the false-window probability by one to two orders of magnitude. ``make sar-sizing`` compares tables of steps and back-offs in the model, and ``model/README.md`` records it.
+The model puts its threshold at the comparator's switching point, measured on 16 comparators each driven by its own integrator, and during the search at that point less CALM's shift, measured on the same 16 comparators with CALM high. With the integrator's hold during the strobe and ENV falling after the strobe in the deck, the switching points form one group at every corner. The model calibrates to the receiver bench's code at tt and ss_cold and two codes below it at ss_hot and ff_cold, each inside its landing distribution. The quiet windows at the calibrated code now lie far under the switching point, so false windows are negligible with the source noise, and the yield is lost only where a draw's landing misses the band of codes that meets both window rows. At ss_hot, where one code is worth about 0.25 neper and the landing spreads over about one code, 99.89 % of the draws land in that band, just under the stretch row's 99.9 %. With the total noise the yield is 0 to 2.4 %, so the narrowband mode is still needed to receive with the device noise. ``make sar-sizing`` compares other search tables and back-offs in the model.
 
 .. figure:: model_step.png
 
-   The model's step against the transistors' at the model's calibrated code, model bench of the sign-off run.
+   The model's step against the transistors' at the model's calibrated code, model bench of the clean-clone CI run.
 
 Layout
 ------
 
 The injector (pufra_inj), the oscillator (pufra_sro), its tank trim (pufra_trim) and its tail DAC (pufra_dac) are drawn by one Magic Tcl script, ``layout/pufra_core.tcl``, which ``make layout`` runs into ``build/layout/``. The devices are the kit's own generators (nfet_01v8 and pfet_01v8 with their guard rings, cap_mim_m3_1, res_high_po), and every wire is drawn by the script.
 
-The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the three leaves from our own extraction, which ``make extraction`` writes into ``build/extraction/`` with ``layout/extract.tcl``. Magic extracts each leaf flat, with capacitance only, and ``ext2spice merge conservative`` folds the parallel fingers of a device into one line with its W and L and an m, so the leaves hold 77 devices where signoff's own extraction has 561. Every wiring capacitor is kept (``cthresh 0``), and the port order is taken from the xschem netlist.
+The benches of ``signoff/pufra.toml`` and ``benches/records.toml`` simulate the four leaves from our own extraction, which ``make extraction`` writes into ``build/extraction/`` with ``layout/extract.tcl``. Magic extracts each leaf flat, with capacitance only, and ``ext2spice merge conservative`` folds the parallel fingers of a device into one line with its W and L and an m, so the injector, the oscillator and the DAC hold 77 devices where signoff's own extraction has 561. Magic does not merge MIMs, so each of the trim's 364 units stays a device of its own with its own mismatch draw, beside its 35 transistors. Every wiring capacitor is kept (``cthresh 0``), and the port order is taken from the xschem netlist.
 
 .. list-table::
    :header-rows: 1
@@ -532,29 +594,11 @@ In pufra_inj the common-source device MCS and its cascode MCP sit left of the ce
      - 488
      - 86
 
-Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the three extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
+Most of RFIN's total is from the bottom plates to the top plates' wiring (139 fF to G and 262 fF to SC), in parallel with CB and CBG. The s11 bench feeds the core's two bias currents from the bench, so ``signoff run signoff/core.toml`` holds its s11_core row on the four extracted leaves alone. The Performance table gives its figures (the same deck in ``signoff/pufra.toml``).
 
 In pufra_sro the eight pair devices (20 fingers of 5 um each) sit in two rows, A B B A over B A A B, where A has its drain on OUTP and its gate on OUTN and B the reverse. Each row ends in a two-finger dummy whose gate, drain and source are shorted to VSS. Every column carries OUTP, OUTN and TAIL on metal3 lines, which meet two side-by-side metal2 bars for OUTP and OUTN above the pair and a TAIL bar below it. The tank MIMs sit above as mirrored halves of 18.71 x 16.96 um with their bottom-plate contacts on the outer sides. The extracted wiring puts 27.3 fF (OUTP) and 25.7 fF (OUTN) to VSS, 95 fF from each to TAIL and 99 fF between them (``make extraction``).
 
-The MIMs are sized on the extracted layout, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have. We simulate the range bench with pufra_inj, pufra_sro and pufra_dac extracted and pufra_bias from its schematic, using a copy of ``signoff/pufra.toml`` without its faults whose ``[[cell]]`` tables give the three leaves their layouts (``layout = "build/layout/pufra_sro.gds"`` and so on). Each figure below is from ``signoff sim CONFIG range --corner CORNER --samples 0`` on that copy:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Resonance, MHz
-     - Critical tail code
-   * - tt
-     - 914.1
-     - 10.4
-   * - ss_hot
-     - 872.5
-     - 15.4
-   * - ff_cold
-     - 960.6
-     - 6.5
-
-At ss_cold the extracted core resonates at 872.1 MHz with a critical code of 10.2 (``signoff sim signoff/pufra.toml range --corner ss_cold --samples 0``). Against the coil's 12 nH and 8.6 ohm, the tt resonance puts the differential tank capacitance at 2.49 pF with parasitics included. The wire loads in ``spice/pufra_core.sp`` stand only for the runs between the leaves (10 fF on OUTP and on OUTN, 15 fF on TAIL), estimated from the leaves' sizes because the core is not drawn as one cell. The schematics alone, with the same wire loads, resonate at 952.8 MHz at tt (``--schematic``), because they lack the leaves' wiring, so every bench takes the three leaves from ``make extraction``.
+The tank MIMs are sized on the extracted layout together with the trim, because the leaves' own wiring adds about 0.2 pF of differential tank capacitance that the schematic does not have, and the bank's wiring adds its own. The trim table under Blocks gives the reach at every corner. The wire loads in ``spice/pufra_core.sp`` stand only for the runs between the leaves (10 fF on OUTP and on OUTN, 15 fF on TAIL), estimated from the leaves' sizes because the core is not drawn as one cell, so every bench takes the four leaves from ``make extraction``.
 
 In pufra_dac the units and the reference form a 20 by 6 array whose outer ring is dummies. Each of the 72 inner places is paired with its point reflection, and a pair always carries one bit, so every bit has its centroid at the array's centre. MU0 and MR share the centre pair, and the two outermost pairs are dummies. The map below gives the bit of each place (B for the base, R for the reference, d for a dummy):
 
@@ -642,14 +686,12 @@ Most of the rest is to the node's own tank side, in parallel with its units (124
 Limits of this release
 ----------------------
 
-The core's own device noise is 12.9 to 14.1 dB above the 50 ohm source's share at the tank at the four corners (noise bench, extracted core), 15.05 dB at the worst crossed corner (slow devices, 85 C, 1.62 V, low passives), and at the model's calibrated code, where the pair runs at its operating tail, 16.3 dB at ss_hot (model bench). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. With the source noise raised by the 15 dB allowance the receiver calibrates 3 to 8 codes lower and loses 8 of 8 bits at tt, ss_hot and ff_cold and 2 at ss_cold, and the model puts the level for a bit error rate of 1e-3 at -69.3 dBm at tt and -63.4 dBm at ff_cold, while at ss_cold and ss_hot its false windows alone hold the bit error rate above 1e-3. The tank trim with a narrowband mode is the route to the specification's -85 dBm stretch goal.
+The core's own device noise is 12.8 to 14.0 dB above the 50 ohm source's share at the tank at the four corners (noise bench with the trim at its 915 MHz code, extracted core, before the bank was redrawn on its extraction), and at the model's calibrated code, where the pair runs at its operating tail, 15.7 dB at ss_hot (model bench of commit fcd8e3e). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. The model puts the calibration yield with the total noise at 0 to 0.5 %, and the level for a bit error rate of 1e-3 with it near -65 dBm, so receiving with the device noise needs the narrowband mode that the trim now makes possible, against the specification's -85 dBm stretch goal.
 
 .. include:: total_noise.rst
 
-The table is ``make total-noise`` of this release (extracted core, one noise realisation a corner).
+The table is ``make total-noise`` of the previous release (extracted core, one noise realisation a corner), before CALM, the new search and the trim. It was not run again on this design, and the stretch row receive_total_noise left CI for that target because of CI's CPU budget.
 
-The search lands where the largest of a decision's windows crosses and backs off by a 32nd of the tail current, which is worth 0.25 to 0.74 neper across the corners. The sign-off run decided 1 of 14 quiet windows 1 at tt and 2 at ss_cold, and the model's calibration yield is 18.9 % at ss_cold and 38.6 % at ss_hot with the source noise alone, against the 99.9 % stretch goal. A back-off in trigger time (CALM) is the planned fix and is not built.
+The search with CALM lands within about one code at the slow corners, where one code is worth only about 0.25 neper, so the calibration yield there stays a few tenths of a percent under the 99.9 % stretch goal. ``make crossed`` was not run again with the trim and the integrator's hold, so the crossed-corner table below the Performance section is the previous release's.
 
-The comparator decides while the integrator still steers, and with the resized level detector TRIG falls near the strobe at ff_cold, so the comparator's switching point there is not one figure (two groups near -4 and +12 mV in the model bench's deck). The receiver at ff_cold decided every window right in the sign-off run.
-
-The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The duty-cycled quench that the specification lists as later work is not built. Each open item stands on ``signoff/pending`` with its reason.
+The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The duty-cycled quench that the specification lists as later work is not built, nor is the narrowband mode. Each open item stands on ``signoff/pending`` with its reason.

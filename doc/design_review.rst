@@ -159,7 +159,7 @@ The model bench put every term of the plan's charge model beside a block run, an
 Third round: the signed-off design read
 ---------------------------------------
 
-The signed-off design was read as landed: its leaf netlists, the receiver's strobe margins in the clean-clone CI run, DC mismatch sweeps and short transients of the detector and the injector, and the model's terms against super-regenerative theory (A). The plan's third version, which adds the trim, the back-off in trigger time, a narrowband mode, listening and a frequency monitor, was then read by hand calculation and small scripts of the slicer and the search (B). This release takes the repairs of the signed-off design. The back-off in trigger time, the trim, the narrowband mode and listening are not built yet, and each finding that waits for them names its row on ``signoff/pending``.
+The signed-off design was read as landed: its leaf netlists, the receiver's strobe margins in the clean-clone CI run, DC mismatch sweeps and short transients of the detector and the injector, and the model's terms against super-regenerative theory (A). The plan's third version, which adds the trim, the back-off in trigger time, a narrowband mode, listening and a frequency monitor, was then read by hand calculation and small scripts of the slicer and the search (B). This release takes the repairs of the signed-off design, the back-off in trigger time (CALM with a majority search) and the tank trim. The narrowband mode and listening are not built yet, and each finding that waits for them names its row on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -183,23 +183,23 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - noise bench; ``make crossed``; supply_current; s11; pending (noise_excess_crossed)
    * - A4. The receive rows rested on one noise realisation and on the votes: at ss_cold and ss_hot the quiet windows ended around the comparator's threshold, against a budget of 1 % false windows.
      - serious
-     - The receiver's post now counts, after DONE, the quiet windows decided 1 and the carrier windows decided 0, read from DEC where the logic samples it. In the sign-off run 1 of 14 quiet windows after DONE was decided 1 at tt, 2 at ss_cold and none at ss_hot and ff_cold, and no carrier window was decided 0. The rows on these counts and on the model's false and missed windows come with the back-off in trigger time, and so do the recorded runs with three noise realisations.
-     - receiver bench (quiet_windows_fired, carrier_windows_missed, printed); pending (decision_statistics)
+     - The receiver's post counts, after DONE, the quiet windows decided 1 and the carrier windows decided 0, read from DEC where the logic samples it, and the row quiet_windows_fired holds the first at 1 or fewer in every receiver run, mismatch samples included. The model bench's rows false_windows (0.3 % or less) and missed_windows at -70 dBm (1 % or less) hold the calibrated code at every corner. With CALM, the majority search and the trim, ``make decision-statistics`` (three noise realisations at ss_cold and ss_hot, commit 74dd7b3) calibrated ss_cold to 31, 32 and 32 with no bit error, no quiet window decided 1 and no carrier window decided 0.
+     - quiet_windows_fired, quiet_windows_fired_mismatch (receiver); false_windows, missed_windows (model); ``make decision-statistics``
    * - A5. README, datasheet and the review table gave different total-noise results.
      - serious
      - ``make total-noise`` runs the four corners in one command and writes ``doc/total_noise.rst`` with ``doc/total_noise.py``, and the README, the datasheet and this table cite that table alone.
      - ``make total-noise``; tests of ``doc/total_noise.py``
    * - A6. A back-off in tail current cannot reach 99.9 % calibration yield, because one code is 0.25 to 0.74 neper across the corners.
      - serious
-     - Not built in this release. CALM's shift of the comparator's zero during the search, and a search that lands where about half the quiet windows fire, replace the back-off.
-     - calibration_yield (stretch); pending (decision_statistics)
+     - During the search CALM sinks about 0.13 uA more from INTN, which moves the comparator's zero 2.5 ns later in trigger time (21.5 to 28.8 mV of margin, sigma 0.9 to 1.4 mV, model bench). The last three decisions take a majority of three windows, so the search lands about 0.7 code under the code where half the windows fire. A shift in trigger time alone fits no two corners, because the growth at the trigger is twice as fast at the slow corners (``doc/failures.rst``), so a back-off of (R - 2) >> 4 codes stays, which is worth most at the low codes of tt and ff_cold. The model's Monte Carlo sized both on the trimmed tank. The yield is within a few tenths of a percent of 99.9 % at the slow corners and stays pending.
+     - calibration_yield (stretch); false_windows, missed_windows; logic_bench (landing); pending (calibration_yield)
    * - A7. The model voted a 2 to 2 tie as 1 only when windows 2 and 3 were both 1, where the slicer takes the third window.
      - minor
      - The model's vote and its probability are the slicer's.
      - tests of the model (ties in both orders)
    * - A8. The model calibrated 1 to 4 codes below the receiver bench and predicted 0.04 % false windows where the transient's quiet windows ended around the threshold.
      - serious
-     - The integrator still steers into INTP while the latch decides, and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV of margin, not at 0. The model bench now measures that switching point on 16 comparators, each on its own integrator, and puts the model's threshold there. Before the baseband's resizing the model then calibrated to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18 (model bench and receiver bench at the four corners, extracted core). With the resized baseband and injector of this release the model calibrates to 24, 40, 53 and 15 against the receiver's 25, 42, 54 and 16 (sign-off run).
+     - The integrator still steers into INTP while the latch decides, and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV of margin, not at 0. The model bench now measures that switching point on 16 comparators, each on its own integrator, and puts the model's threshold there. Before the baseband's resizing the model then calibrated to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18 (model bench and receiver bench at the four corners, extracted core). With the resized baseband and injector the model calibrated to 24, 40, 53 and 15 against the receiver's 25, 42, 54 and 16 (sign-off run of the previous release), and with CALM, the new search and the trim to 23, 31, 42 and 17 against 23, 31, 44 and 19 (clean-clone CI run of commit b01a469).
      - model bench (calibrated_code) against the receiver bench (code)
    * - A9. The level detector's tail and the quench switch had little headroom at ss_cold, DEC was sampled on the edge that drops STROBE, the noise bench worked at a third of the operating tail, and the comparator's offset was given twice, without kickback.
      - minor
@@ -215,7 +215,7 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - pending (narrowband)
    * - B3. A search of 15 windows or more ends after 8 us.
      - serious
-     - The search keeps 14 windows (DONE 7.54 us after EN), and the new search will too.
+     - The new search keeps 14 windows (DONE 7.54 us after EN, 7.561 us at the most in the logic testbench).
      - calibration_time; logic_bench
    * - B4. A narrowband receiver run may pass its CPU budget.
      - serious
@@ -227,17 +227,20 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - pending (duty_cycled_quench)
    * - B6. NB or TRIM changed while EN is high would break the windows' timing or the calibration.
      - minor
-     - Not built; NB and TRIM come with their modes.
-     - pending (tank_trim, narrowband)
+     - TRIM is a pin of pufra_rx that the system changes only while EN is low, which the datasheet states; NB comes with its mode.
+     - datasheet (Pins); pending (narrowband)
    * - B7. A trim span of 0.63 pF reaches only 905 MHz at ff_cold.
      - minor
-     - Not built; the trim's span is about 0.70 pF.
-     - pending (tank_trim)
+     - pufra_trim spans about 0.75 pF at tt, and its drawn, extracted bank reaches 804 to 932 MHz at ss_cold and 897 to 1014 MHz at ff_cold in steps of 1.36 MHz or less (range bench).
+     - trim_low, trim_high, trim_step, trim_q, trim_monotonic (range bench)
 
 Recorded runs
 -------------
 
-These runs are not part of CI. Unless named otherwise they take the three drawn leaves from their extraction, as the sign-off runs do. This release resized the detector and the level detector, gave the injector's replicas matched Vds and narrowed the quench switch. The baseband-mismatch, total-noise and crossed-corner records and one convergence run were made with those circuits, and so were the decision deck runs named below. The kick records and the sensitivity runs were made before them with the present search, and the robustness records and the earlier convergence runs with the earlier binary search (13 windows, 7.04 us), and none of these was run again.
+These runs are not part of CI. Unless named otherwise they take the drawn leaves from their extraction, as the sign-off runs do. This release added CALM, the majority search, the new back-off, the integrator's hold and the tank trim; of the records below only the decision statistics were made on that design, and the others are the previous release's. This release resized the detector and the level detector, gave the injector's replicas matched Vds and narrowed the quench switch. The baseband-mismatch, total-noise and crossed-corner records and one convergence run were made with those circuits, and so were the decision deck runs named below. The kick records and the sensitivity runs were made before them with the present search, and the robustness records and the earlier convergence runs with the earlier binary search (13 windows, 7.04 us), and none of these was run again.
+
+Decision statistics
+   ``make decision-statistics`` runs the receiver at ss_cold and ss_hot with the noise file read from 0, 1.1 and 2.3 us on, three realisations of the source noise a corner, on commit 74dd7b3 (CALM's 2.5 ns, the majority search, the back-off of (R - 2) >> 4 and the trim, with the bank as drawn before it was redrawn on its extraction, so the trim codes differ from this release's). All six received the 8 bits without error and decided none of their 14 quiet windows 1 and none of their 24 carrier windows 0. ss_cold calibrated to 31, 32 and 32 (trim code 3, 914.7 MHz) and ss_hot to 44, 42 and 42 (trim code 3, 916.0 MHz). The runs took 268,280 to 271,674 time points and 2,151 to 2,339 s of analysis each, three side by side with two other receiver runs and, for ss_hot, a clean-clone CI run, so the CPU figures are those of a loaded machine.
 
 Baseband in mismatch
    ``make baseband-mismatch`` runs ``benches/level.sp``, a DC sweep that lifts both tank nodes together and finds the ENV - ENVREF at which TRIG flips less its rest value, in 30 mismatch samples at ff_cold and at ss_cold, and the decision deck at ff_cold and code 14 in 5 samples (schematic baseband, extracted core). The level was 7.24 mV with sigma 1.12 mV at ff_cold (5.0 mV at the least) and 5.28 mV with sigma 1.12 mV at ss_cold (3.0 mV at the least), where the former detector gave 18.8 and 15.8 mV with sigma 4.5 mV. In the decision deck every window fired, between 48 and 70 ns after Q rose, with a saturated envelope of 24.1 to 30.8 mV, and ENV - ENVREF at every Q rise equalled its sample's rest offset (-0.56 to -3.86 mV) within 4 uV. The target took 7 minutes 40 s on two threads.

@@ -27,6 +27,9 @@ Merged fingers drew one finger's mismatch
 A sixteenth of the tail was too much back-off at ss_hot
    With the back-off at (code + 4) / 16, the receiver at ss_hot (schematic) landed at code 51 and backed off to 48, where the -70 dBm windows ended 8.9 to 14 mV above zero before the strobe. The integrator keeps steering its current to INTP during the comparator's decision, so the threshold sits near +9.5 mV there, and the last bit was decided 0. Between the landing and the code where the -70 dBm windows fall through the threshold there were 5.7 codes at tt, 2.9 at ss_hot and 1.5 at ff_cold, and the back-off took 2, 3 and 1. It is now (code + 4) / 32, which takes 1, 2 and 1.
 
+The trim and CALM took the receiver over its CPU budget
+   The clean-clone CI run of commit b01a469 spent 2,154 to 2,315 s of analysis on each receiver run and 305.7 CPU minutes in all, against 20 minutes a run and 200 in all. Three recorded receiver runs shared the machine for its first 40 minutes, which inflates the figures, but short paired runs of the same 3 us deck still put the new design at about 1.3 to 1.5 times the previous release's CPU a time point. The count of time points did not change (about 261,000 at tt). The cost is in the transistors: the trim adds 35 (a switch and four small DC-path devices a bit), the integrator's hold and CALM sink 17, and CALM's kit buffer 6, where the former receiver's leaf netlists held 91 transistor lines. CALM's second comparator run also took the model bench to about 15 minutes a corner. The receive_total_noise stretch row moved to ``make total-noise`` and the integrator fault to the cheap baseband bench, which was not enough. There is no fix in this release: DC paths of the bank with fewer devices and a measure of CALM's shift without the comparators' bisection are the route, and the item stands on ``signoff/pending`` as ci_cpu_budget.
+
 Source noise set a breakpoint every 0.2 ns
    The first receiver deck drew the 50 ohm source's noise from ``trrandom``. Every sample is a breakpoint, and ngspice cuts its step to a tenth of the interval after each one, so the deck took 22.6 time points a nanosecond even while the tank was quiet. The 2 us receiver deck ran 48,622 time points in 243 s, which puts the 28.5 us run near 36 CPU minutes against a budget of 12. The fix draws the same kind of source from a seeded file of Gaussian samples every 0.2 ns (``benches/source_noise.py``), read by XSPICE ``filesource`` with linear interpolation, which sets no breakpoints. The sample spread is 2kTR/ts divided by the interpolation's sinc squared at 915 MHz, and ``make noise-check`` compares its density with ``.noise`` of the source resistor.
 
