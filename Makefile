@@ -103,10 +103,10 @@ records: all
 
 # the decision at fixed codes around each corner's calibrated code
 decision: all
-	signoff sim benches/records.toml decision --corner tt --samples 0 --at code=22,25,28 --out build/decision/tt
-	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=39,42,45 --out build/decision/ss_cold
-	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=51,54,57 --out build/decision/ss_hot
-	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14,16,19 --out build/decision/ff_cold
+	signoff sim benches/records.toml decision --corner tt --samples 0 --at code=20,23,26 --out build/decision/tt
+	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=28,31,34 --out build/decision/ss_cold
+	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=41,44,47 --out build/decision/ss_hot
+	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=16,19,22 --out build/decision/ff_cold
 
 # The level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision at
 # ff_cold's lowest accepted code in 5 mismatch samples
@@ -135,8 +135,8 @@ decision-statistics: all
 	signoff sim benches/records.toml receiver --corner ss_cold,ss_hot --samples 0 --at noise_delay=0,1.1e-6,2.3e-6 \
 		-j 3 --out build/decision_statistics
 
-# kick and noise start at each corner's calibrated code (from the sign-off run's receiver)
-KICK_CODES := tt:25 ss_cold:42 ss_hot:54 ff_cold:16
+# kick and noise start at each corner's calibrated code (the receivers of the clean-clone CI run of b01a469)
+KICK_CODES := tt:23 ss_cold:31 ss_hot:44 ff_cold:19
 kick: all
 	for pair in $(KICK_CODES); do \
 		corner=$${pair%%:*}; code=$${pair##*:}; \
@@ -146,7 +146,7 @@ kick: all
 
 # the kick in 10 mismatch samples at tt's calibrated code
 kick-mismatch: all
-	signoff sim benches/records.toml kick --corner tt --samples 10 --at code=25 --out build/kick_mismatch
+	signoff sim benches/records.toml kick --corner tt --samples 10 --at code=23 --out build/kick_mismatch
 
 # The pattern 141, 266 and 16 ns into a window (391 ns in the sign-off run) and up to four windows later, the
 # carrier at 90 degrees, EN inside the VDD ramp, which moves the first Q rise to 1.13125 us, and the
