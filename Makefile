@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision decision-statistics convergence total-noise robustness sensitivity kick kick-mismatch baseband-mismatch plots logic flow model model-convergence sar-sizing crossed clean
+.PHONY: all netlists rtl noise layout extraction layout-png test check receive noise-check timing sar-spread records decision landing decision-statistics convergence total-noise robustness sensitivity kick kick-mismatch baseband-mismatch plots logic flow model model-convergence sar-sizing crossed clean
 
 all: netlists rtl noise layout extraction
 
@@ -107,6 +107,12 @@ decision: all
 	signoff sim benches/records.toml decision --corner ss_cold --samples 0 --at code=28,31,34 --out build/decision/ss_cold
 	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=41,44,47 --out build/decision/ss_hot
 	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=16,19,22 --out build/decision/ff_cold
+
+# -70 dBm windows at every code where the calibration lands at ff_cold (the landing row of
+# benches/records.toml), and the receiver at ff_cold on a noise realisation that lands on code 17
+landing: all
+	signoff sim benches/records.toml decision --samples 0 -j 4 --out build/landing/decision
+	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at noise_delay=1.1e-6 --out build/landing/receiver
 
 # The level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision at
 # ff_cold's lowest accepted code in 5 mismatch samples

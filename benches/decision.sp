@@ -10,6 +10,7 @@
 .csparam stopc={8 * 500n + 20n}
 .csparam tailc={code}
 .csparam vddc={vdd}
+.csparam halfc={vdd / 2}
 
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
@@ -160,52 +161,40 @@ while bit < 6
 end
 
 set xtrtol=7
-save intp intn xint.trig tx env envref
+save intp intn xint.trig tx env envref dec strobe
 tran 1n $&stopc 0 0.5n
 let difference = v(env) - v(envref)
-
-* margin before each strobe, when the level detector fired, the envelope it saw,
-* and how far ENV stood from ENVREF as the window's Q rose
-let carrier_min_mv = 1e3
-let quiet_max_mv = -1e3
-let envelope_min_mv = 1e3
-let cleared_max_mv = 0
+* Every window's margin as STROBE rises, when the integrator's hold freezes it, the decision that
+* the logic samples one clock later, when the level detector fired (negative where it never did), the
+* envelope it saw, and ENV - ENVREF as the window's Q rose. benches/decision_post.py counts them.
+echo "window carrier margin_mv decided fired_ns envelope_mv cleared_mv" > decision.txt
 let window = 0
 while window < 8
   let opened = 20e-9 + window * 500e-9
-  let sampled = opened + 186.5e-9
+  let before = opened + 180e-9
+  let decided_at = opened + 187.5e-9 + 31.25e-9
   let closed = opened + 300e-9
   let saturated = opened + 110e-9
   let quenched = opened + 124e-9
-  meas tran intp_at find v(intp) at=$&sampled
-  meas tran intn_at find v(intn) at=$&sampled
-  let margin_mv = 1000 * (intp_at - intn_at)
   let middle = opened + 60e-9
+  meas tran strobe_rise when v(strobe)=$&halfc rise=1 from=$&before
+  meas tran intp_at find v(intp) at=$&strobe_rise
+  meas tran intn_at find v(intn) at=$&strobe_rise
+  let margin_mv = 1000 * (intp_at - intn_at)
+  meas tran decision find v(dec) at=$&decided_at
+  let decided = decision gt halfc
   meas tran carrier find v(tx) at=$&middle
-  if carrier > 0.5
-    let carrier_min_mv = min(carrier_min_mv, margin_mv)
-  else
-    let quiet_max_mv = max(quiet_max_mv, margin_mv)
-  end
+  let carrier = carrier gt 0.5
   meas tran envelope avg difference from=$&saturated to=$&quenched
   let envelope_mv = 1000 * envelope
-  let envelope_min_mv = min(envelope_min_mv, envelope_mv)
   meas tran cleared find difference at=$&opened
   let cleared_mv = 1000 * cleared
-  if window > 0
-    let cleared_max_mv = max(cleared_max_mv, abs(cleared_mv))
-  end
-  * a window whose detector never fires keeps fired at zero
   let fired = 0
-  meas tran fired when v(xint.trig)=0.9 rise=1 from=$&opened to=$&closed
+  meas tran fired when v(xint.trig)=$&halfc rise=1 from=$&opened to=$&closed
   let fired_ns = (fired - opened) * 1e9
-  echo "window $&window carrier $&carrier margin_mv $&margin_mv fired_ns $&fired_ns envelope_mv $&envelope_mv cleared_mv $&cleared_mv"
+  echo "$&window $&carrier $&margin_mv $&decided $&fired_ns $&envelope_mv $&cleared_mv" >> decision.txt
   let window = window + 1
 end
-echo "carrier_min_mv = $&carrier_min_mv"
-echo "quiet_max_mv = $&quiet_max_mv"
-echo "envelope_min_mv = $&envelope_min_mv"
-echo "cleared_max_mv = $&cleared_max_mv"
 rusage tranpoints time
 .endc
 .end
