@@ -33,16 +33,14 @@ BASEBAND_STEP = 50e-12
 TAIL_MULTIPLES = (2.0, 2.8, 3.8)
 
 # Each comparator bisects the trigger time at which it switches, between ENV stepping above ENVREF
-# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). The level detector releases 28 to 60 ns after
-# ENV falls back, and a release between the margin's sample and STROBE's rise moves the margin that the
-# latch sees but not the sampled one. ENV therefore falls at 175 ns, so that every detector releases
-# after STROBE has risen and the hold has frozen both capacitors. Falls at 125 and 150 ns split the
-# switching points at tt and at ff_cold.
+# 5 ns and 110 ns after the Q rise, to 0.026 ns (0.26 mV). ENV falls back as Q falls, as in the receiver.
+# The level detector releases 28 to 60 ns later, around the strobe, and the margin still moves until
+# the hold, so every margin is read as STROBE rises.
 COMPARATORS = 16
 COMPARATOR_WINDOWS = 14
 COMPARATOR_EARLY = 5e-9
 COMPARATOR_LATE = 110e-9
-COMPARATOR_FALL = 175e-9
+COMPARATOR_FALL = 125e-9
 COMPARATOR_SWING = 0.1
 COMPARATOR_STOP = 250e-9
 COMPARATOR_STEP = 0.5e-9
@@ -56,6 +54,10 @@ MISS_TARGET = 0.01
 
 # the sensitivity is searched up to this level (dBm)
 SENSITIVITY_TOP = -20.0
+
+# STROBE's source edge after the Q rise. Every margin is read as the buffered STROBE passes half VDD,
+# because from then on the integrator holds its steering, whichever side it last steered to.
+STROBE_RISE = 187.5e-9
 
 # synthetic envelope: it passes the level this long after the Q rise
 SYNTHETIC_LEVEL = 50e-3
@@ -180,12 +182,13 @@ def comparator_job(fine, calm=False):
             "cdec%(i)d dec%(i)d 0 5f",
             "xbr%(i)d reset 0 0 vdd vdd rst%(i)d sky130_fd_sc_hd__buf_2",
             "xbs%(i)d strobe_in 0 0 vdd vdd strobe%(i)d sky130_fd_sc_hd__buf_2")))
-        saves.append("intp%d intn%d dec%d" % (index, index, index))
+        saves.append("intp%d intn%d dec%d strobe%d" % (index, index, index, index))
         columns.append("m%d d%d c%d" % (index, index, index))
         starts.append("let early%d = earlyc\nlet late%d = latec" % (index, index))
         alters.append("alterparam cross%d = $&c%d" % (index, index))
-        measures.append("meas tran p%d find v(intp%d) at=$&samplec" % (index, index))
-        measures.append("meas tran n%d find v(intn%d) at=$&samplec" % (index, index))
+        measures.append("meas tran s%d when v(strobe%d)=$&halfc rise=1 from=$&beforec" % (index, index))
+        measures.append("meas tran p%d find v(intp%d) at=$&s%d" % (index, index, index))
+        measures.append("meas tran n%d find v(intn%d) at=$&s%d" % (index, index, index))
         measures.append("meas tran d%d find v(dec%d) at=$&settledc" % (index, index))
         measures.append("let m%d = p%d - n%d" % (index, index, index))
         values.append("$&m%d $&d%d $&c%d" % (index, index, index))
@@ -221,7 +224,7 @@ def dac_job(vdd):
              "CURRENTS": currents, "LETS": lets})
 
 
-def baseband_job(name, cases, fine, frequency, folder, stop=187e-9):
+def baseband_job(name, cases, fine, frequency, tank_dc, folder, stop=STROBE_RISE + 2e-9):
     """A baseband run over envelope cases; each case is a list of (time, amplitude) after the Q rise."""
     os.makedirs(os.path.join(folder, name), exist_ok=True)
     sources, select, lines = [], [], []
@@ -248,16 +251,18 @@ def baseband_job(name, cases, fine, frequency, folder, stop=187e-9):
         lines.append("if top > halfc")
         lines.append("  meas tran fired when v(xint.trig)=$&halfc rise=1")
         lines.append("end")
-        if stop > 186.5e-9:
-            lines.append("meas tran intp_at find v(intp) at=$&samplec")
-            lines.append("meas tran intn_at find v(intn) at=$&samplec")
+        if stop > STROBE_RISE:
+            lines.append("meas tran strobe_at when v(strobe)=$&halfc rise=1 from=$&beforec")
+            lines.append("meas tran intp_at find v(intp) at=$&strobe_at")
+            lines.append("meas tran intn_at find v(intn) at=$&strobe_at")
         else:
             lines.append("let intp_at = 0")
             lines.append("let intn_at = 0")
         lines.append('echo "%d $&fired $&intp_at $&intn_at" >> baseband.txt' % index)
         lines.append("destroy all")
     parameters = {"first_q": "%gn" % (FIRST_Q * 1e9), "stop": "%gn" % ((FIRST_Q + stop) * 1e9),
-                  "step": "%gp" % (BASEBAND_STEP * 1e12 * fine), "case": 0, "tank_freq": "%.6g" % frequency}
+                  "step": "%gp" % (BASEBAND_STEP * 1e12 * fine), "case": 0, "tank_freq": "%.6g" % frequency,
+                  "tank_dc": "%.6g" % tank_dc}
     return (name, "baseband.sp", parameters,
             {"SOURCES": "\n".join(sources), "SELECT": " + ".join(select), "CASES": "\n".join(lines)})
 
@@ -285,7 +290,7 @@ def real_jobs(code, core, fine, frequency, folder):
     saturated = core["signal_envelope"]
     real = [{"window": name, "envelope": real_envelope(window, saturated)}
             for name, window in core["windows"].items()]
-    return baseband_job("baseband_%d" % code, real, fine, frequency, folder)
+    return baseband_job("baseband_%d" % code, real, fine, frequency, core["tank_dc"], folder)
 
 
 def noise_job(name, code, sweep):
@@ -424,7 +429,8 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     cases = [{"rate": rate, "cross": SYNTHETIC_CROSSING,
               "envelope": synthetic_envelope(SYNTHETIC_LEVEL, rate, SYNTHETIC_CROSSING, times, held)}
              for rate in (rates[0], cores[middle]["rate"], rates[-1])]
-    jobs = [baseband_job("baseband", cases, fine, sweep[middle]["frequency"], folder, REAL_STOP)]
+    jobs = [baseband_job("baseband", cases, fine, sweep[middle]["frequency"], cores[middle]["tank_dc"], folder,
+                         REAL_STOP)]
     jobs += [real_jobs(code, cores[code], fine, sweep[code]["frequency"], folder) for code in codes]
     third = runner.run(jobs)
     rows = blocks.baseband(os.path.join(third[0], "baseband.txt"), cases, FIRST_Q)
@@ -455,19 +461,21 @@ def report(runner, folder, vdd, temperature, corner, fine, sizing):
     receiver, checks = build()
     _, _, chosen, _ = receiver.calibration("source")
 
-    # the transistor run at the model's code, and the core and its windows' baseband there too
-    # and .noise there, with the pair at its operating tail
-    jobs = [transistor_job(chosen, fine), noise_job("noise_calibrated", chosen, sweep)]
-    if chosen not in cores:
-        jobs.append(core_job(chosen, sweep, fine))
-    fifth = runner.run(jobs)
+    # The transistor run at the model's code and .noise there, with the pair at its operating tail.
+    # The core and its windows' baseband are also run at that code and its neighbours, where the
+    # calibration lands, because a term followed from codes further off moved the margins there by
+    # up to a third of a code.
+    near = [code for code in range(chosen - 1, chosen + 2)
+            if code not in cores and 0 <= code <= model.LAST_CODE]
+    fifth = runner.run([transistor_job(chosen, fine), noise_job("noise_calibrated", chosen, sweep)]
+                       + [core_job(code, sweep, fine) for code in near])
     density_calibrated = blocks.noise_density(os.path.join(fifth[1], "noise.txt"))
-    if chosen not in cores:
-        cores[chosen] = blocks.core_windows(os.path.join(fifth[2], "windows.txt"), FIRST_Q,
-                                            sweep[chosen]["frequency"], decay, off_frequency, CARRIER_PEAK, TANK_PEAK)
-        sixth = runner.run([real_jobs(chosen, cores[chosen], fine, sweep[chosen]["frequency"], folder)])
-        baseband[chosen] = blocks.fired_times(os.path.join(sixth[0], "baseband.txt"), list(cores[chosen]["windows"]),
-                                              FIRST_Q)
+    for code, path in zip(near, fifth[2:]):
+        cores[code] = blocks.core_windows(os.path.join(path, "windows.txt"), FIRST_Q, sweep[code]["frequency"],
+                                          decay, off_frequency, CARRIER_PEAK, TANK_PEAK)
+    sixth = runner.run([real_jobs(code, cores[code], fine, sweep[code]["frequency"], folder) for code in near])
+    for code, path in zip(near, sixth):
+        baseband[code] = blocks.fired_times(os.path.join(path, "baseband.txt"), list(cores[code]["windows"]), FIRST_Q)
     receiver, checks = build()
     transistor = blocks.transistor(os.path.join(fifth[0], "transistor.txt"), FIRST_Q, 0.5 * vdd)
 

@@ -15,8 +15,11 @@ LINEAR_TOP = 10e-3
 # the kick window stands in for the free ring only this far above the simulator's floor
 KICK_FLOOR = 1e-8
 
-# the strobe's sample, 1 ns before the comparator decides
-SAMPLE_AFTER_Q = 186.5e-9
+# the margin is read as the buffered STROBE rises, from its source edge on
+STROBE_AFTER_Q = 187.5e-9
+
+# the tank's DC level is taken over this stretch before a Q rise, with the tail off
+TANK_DC_BEFORE = 15e-9
 
 # resolved stretch of every window, from its Q rise
 RESOLVED_FROM = -20e-9
@@ -123,9 +126,13 @@ def _ratio_on_profile(times, amplitude, profile, settled):
 
 def core_windows(path, first_q, frequency, decay, off_frequency, carrier_peak, tank_peak, stop_after_q=8e-9):
     """Growth profile, starts, kick and start kernel from the core's five windows at one code."""
-    table = read_table(path, ["time", "vdiff", "v(xcore.xdac.qs)", "v(window)"])
-    table = {"time": table["time"], "vdiff": table["vdiff"], "qs": table["v(xcore.xdac.qs)"]}
+    table = read_table(path, ["time", "vdiff", "v(xcore.xdac.qs)", "v(window)", "vcommon"])
     quench = [first_q + QUENCH_PERIOD * window for window in range(5)]
+    resting = (table["time"] >= quench[3] - TANK_DC_BEFORE) & (table["time"] <= quench[3] - 1e-9)
+    if numpy.count_nonzero(resting) < 3:
+        raise MeasureError("too few time points before window 3's Q rise for the tank's DC level")
+    tank_dc = float(numpy.mean(table["vcommon"][resting]))
+    table = {"time": table["time"], "vdiff": table["vdiff"], "qs": table["v(xcore.xdac.qs)"]}
     fine = max(longest_step(table["time"], quench[window] + RESOLVED_FROM, quench[window] + RESOLVED_TO)
                for window in range(1, 5))
     turn_on = {window: _turn_on(table, quench[window]) for window in range(1, 5)}
@@ -202,6 +209,7 @@ def core_windows(path, first_q, frequency, decay, off_frequency, carrier_peak, t
         "kernel_time": kernel_time,
         "kernel": kernel,
         "fine_step": fine,
+        "tank_dc": tank_dc,
         "signal_envelope": (numpy.concatenate([signal_time, decay_time]) - quench[1],
                             numpy.abs(numpy.concatenate([signal, decay_envelope]))),
         "signal_relative": (signal_time - turn_on[1], numpy.abs(signal)),
@@ -245,7 +253,7 @@ def saturated_envelope(times, amplitude, quench_high=125e-9):
 
 
 def baseband(path, cases, first_q):
-    """Firing time and margin at the strobe's sample for each synthetic envelope case."""
+    """Firing time and margin as STROBE rises for each synthetic envelope case."""
     table = read_table(path, ["case", "fired", "intp", "intn"])
     if len(table["case"]) != len(cases) or numpy.any(table["case"] != numpy.arange(len(cases))):
         raise MeasureError("%s does not hold one row for each of the %d cases" % (path, len(cases)))
@@ -333,7 +341,7 @@ def comparator_switching(path, instances, vdd):
 
 
 def comparator_offsets(path, instances, vdd):
-    """Margin at the strobe's sample at which every comparator instance switches (V)."""
+    """Margin as STROBE rises at which every comparator instance switches (V)."""
     return comparator_switching(path, instances, vdd)["margin"]
 
 
@@ -387,15 +395,16 @@ def dac_unit_sigma(path, instances):
 
 
 def transistor(path, first_q, half):
-    """Margins at the strobe's sample, firing times and the longest resolved step of the three windows."""
-    table = read_table(path, ["time", "v(intp)", "v(intn)", "v(xint.trig)", "v(window)"])
+    """Margins as STROBE rises, firing times and the longest resolved step of the three windows."""
+    table = read_table(path, ["time", "v(intp)", "v(intn)", "v(xint.trig)", "v(window)", "v(strobe)"])
     time = table["time"]
     result = {"margin": [], "fired": [], "fine_step": 0.0}
     for window in range(1, 4):
         quench = first_q + QUENCH_PERIOD * window
-        sample = quench + SAMPLE_AFTER_Q
-        if time[-1] < sample:
+        if time[-1] < quench + STROBE_AFTER_Q:
             raise MeasureError("the transistor run ends before window %d's strobe" % window)
+        sample = crossing(time, table["v(strobe)"], half, True, quench + STROBE_AFTER_Q - 1e-9,
+                          quench + STROBE_AFTER_Q + 2e-9)
         result["margin"].append(float(numpy.interp(sample, time, table["v(intp)"])
                                       - numpy.interp(sample, time, table["v(intn)"])))
         try:

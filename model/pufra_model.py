@@ -22,11 +22,11 @@ The accumulator turns the trigger time into a margin at the strobe,
     M = G * (T_zero - T),
 
 with G the margin per ns of trigger time and T_zero the trigger time at which
-the margin is zero, both measured at each code. M is read 1 ns before the
-strobe, and the comparator decides 1 when M exceeds its switching point. The
-integrator still steers its current into INTP while the latch decides, and the
-decision kicks back onto the integrating capacitors, so that point lies near
-+10 mV rather than at zero, and the model's threshold is taken there.
+the margin is zero, both measured at each code. M is read as STROBE rises,
+when the integrator's hold freezes its steering, and the comparator decides 1
+when M exceeds its switching point. The decision kicks back onto the
+integrating capacitors, so that point lies a few mV from zero, and the model's
+threshold is taken there.
 
 Noise windows start from a Rayleigh amplitude (Rician around the kick), and
 signal windows from a Rician amplitude around S * A, where S is the start per
@@ -437,7 +437,7 @@ class Receiver:
     def window_terms(self, code, offset=None, noise="source", calm=False):
         """Threshold start, kick, signal start and noise start (V) at a code and comparator offset.
 
-        The offset is the margin at the strobe's sample at which the comparator switches, its
+        The offset is the margin as STROBE rises at which the comparator switches, its
         mean unless given. With calm the search's shift is taken off it, and a given offset is
         then the draw's own switching point less its own shift.
         """
@@ -478,7 +478,7 @@ class Receiver:
         return numpy.where(finite, rician_below(carrier, sigma, level), 1.0)
 
     def margins(self, code, peak=0.0, quantiles=(0.1, 0.5, 0.9), noise="source", draws=20000, seed=20261220):
-        """Quantiles of the margin at the strobe's sample (V) in windows at a code, from drawn starts.
+        """Quantiles of the margin as STROBE rises (V) in windows at a code, from drawn starts.
 
         A start V0 is turned into the margin at which the threshold would be exactly V0, along the
         threshold's slope in the margin, so the figures hold near the comparator's switching point.

@@ -6,7 +6,7 @@
 .csparam stopc={stop}
 .csparam stepc={step}
 .csparam halfc={vdd / 2}
-.csparam samplec={first_q + 186.5n}
+.csparam beforec={first_q + 180n}
 
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
@@ -28,11 +28,14 @@ xbr reset 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbs strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * Tank: each case's envelope comes from its own file, and the case parameter picks one.
-* Each side swings half of it around VDD through 280 ohm, half the tank's parallel resistance.
+* Each side swings half of it through 280 ohm, half the tank's parallel resistance, around the
+* core's own DC level. The injector's current through the coil holds the tank a millivolt or two
+* under VDD, where ENVREF's replica has its gates, and the level detector's release after Q falls
+* follows that offset by several ns.
 @SOURCES@
 benv envelope 0 v = @SELECT@
-bcarp tankp 0 v = {vdd} + 0.5 * v(envelope) * sin(6.283185307 * {tank_freq} * time)
-bcarn tankn 0 v = {vdd} - 0.5 * v(envelope) * sin(6.283185307 * {tank_freq} * time)
+bcarp tankp 0 v = {tank_dc} + 0.5 * v(envelope) * sin(6.283185307 * {tank_freq} * time)
+bcarn tankn 0 v = {tank_dc} - 0.5 * v(envelope) * sin(6.283185307 * {tank_freq} * time)
 rtankp tankp outp 280
 rtankn tankn outn 280
 

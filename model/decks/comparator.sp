@@ -8,7 +8,7 @@
 .option seed=@SEED@
 .csparam stopc={stop}
 .csparam stepc={step}
-.csparam samplec={first_q + 186.5n}
+.csparam beforec={first_q + 180n}
 .csparam settledc={first_q + 247n}
 .csparam halfc={vdd / 2}
 .csparam earlyc={early}

@@ -65,9 +65,10 @@ set xtrtol=7
 save outp outn xcore.xdac.qs window
 tran 1n $&stopc 0 $&coarsec
 let vdiff = v(outp) - v(outn)
+let vcommon = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata windows.txt vdiff v(xcore.xdac.qs) v(window)
+wrdata windows.txt vdiff v(xcore.xdac.qs) v(window) vcommon
 rusage tranpoints time
 .endc
 .end

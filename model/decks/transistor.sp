@@ -56,11 +56,11 @@ cprobecosine probecosine 0 1p
 
 .control
 set xtrtol=7
-save intp intn xint.trig window
+save intp intn xint.trig window strobe
 tran 1n $&stopc 0 $&coarsec
 set wr_singlescale
 set wr_vecnames
-wrdata transistor.txt v(intp) v(intn) v(xint.trig) v(window)
+wrdata transistor.txt v(intp) v(intn) v(xint.trig) v(window) v(strobe)
 rusage tranpoints time
 .endc
 .end
