@@ -108,8 +108,9 @@ decision: all
 	signoff sim benches/records.toml decision --corner ss_hot --samples 0 --at code=41,44,47 --out build/decision/ss_hot
 	signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=16,19,22 --out build/decision/ff_cold
 
-# -70 dBm windows at every code where the calibration lands at ff_cold (the landing row of
-# benches/records.toml), and the receiver at ff_cold on a noise realisation that lands on code 17
+# -70 dBm windows at every code where the calibration lands, each corner at its own codes (the landing rows
+# of benches/records.toml), and the receiver at ff_cold on a noise realisation whose search ends at 18, the
+# lowest result there
 landing: all
 	signoff sim benches/records.toml decision --samples 0 -j 4 --out build/landing/decision
 	signoff sim benches/records.toml receiver --corner ff_cold --samples 0 --at noise_delay=1.1e-6 --out build/landing/receiver

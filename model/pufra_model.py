@@ -50,7 +50,7 @@ and baseband blocks together.
 The calibration mirrors rtl/pufra_cal.sv: trial code 32, eight decisions of
 1, 1, 1, 1, 3, 3, 3 and 1 windows, the three-window ones crossed by a majority,
 steps of 16, 8, 4, 2, 2 and 1 both ways, then two steps of 1 down only, the
-result R the code after the last step, and a back-off of (R - 2) >> 4 clamped
+result R the code after the last step, and a back-off of (R - 4) >> 4 clamped
 to 14..58. During the search CALM adds a fixed margin on the integrator, so a
 search window decides 1 once M exceeds the switching point less that shift.
 Bits are four windows voted as the slicer does: three or four ones give 1,
@@ -69,7 +69,7 @@ FIRST_TRIAL = 32
 SEARCH = ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2),
           (3, 2, 2, 2), (3, 2, 1, 1), (3, 2, 0, 1), (1, 1, 0, 1))
 LAST_CODE = 63
-BACKOFF_BASE = -10
+BACKOFF_BASE = -12
 BACKOFF_SHIFT = 4
 CODE_MIN = 14
 CODE_MAX = 58

@@ -4,17 +4,17 @@
 // clock makes the 2 MHz quench, and each quench period is one window with one
 // comparator decision. After enable we search the tail code with 8 up/down
 // decisions over 14 windows while CALM holds the comparator's zero later, back
-// the result off by one to three codes and raise done. From then on the slicer
+// the result off by up to three codes and raise done. From then on the slicer
 // frames bits of four windows from each start bit and votes each bit.
 module pufra_cal #(
     parameter int CODE_MIN = 14,
     parameter int CODE_MAX = 58,
     // The back-off as a right shift: the code drops by (code + BACKOFF_BASE) /
     // 2^BACKOFF_SHIFT, rounded to nearest with halves up, so by nothing below
-    // code 18, one code up to 33, two up to 49 and three above. A base below
-    // minus half the divisor wraps codes 0 and 1 into an underflow, which
+    // code 20, one code up to 35, two up to 51 and three above. A base below
+    // minus half the divisor wraps codes 0 to 3 into an underflow, which
     // CALERR reports with them anyway.
-    parameter int BACKOFF_BASE = -10,
+    parameter int BACKOFF_BASE = -12,
     parameter int BACKOFF_SHIFT = 4
 ) (
     input  logic       clk,

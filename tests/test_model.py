@@ -273,8 +273,8 @@ def test_a_majority_needs_two_windows_of_three():
 
 @pytest.mark.parametrize("landing, final, error", [
     (28, 27, False), (27, 26, False), (11, 14, True), (13, 14, True), (14, 14, False), (15, 15, False),
-    (17, 17, False), (18, 17, False), (33, 32, False), (34, 32, False), (49, 47, False), (50, 47, False),
-    (61, 58, False), (62, 58, True), (63, 58, True), (1, 14, True), (0, 14, True)])
+    (18, 18, False), (19, 19, False), (20, 19, False), (35, 34, False), (36, 34, False), (51, 49, False),
+    (52, 49, False), (61, 58, False), (62, 58, True), (63, 58, True), (3, 14, True), (1, 14, True), (0, 14, True)])
 def test_back_off(landing, final, error):
     assert model.back_off(landing) == (final, error)
     sampled_final, sampled_error = model.sampled_back_off(numpy.array([landing]))

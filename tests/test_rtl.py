@@ -23,8 +23,8 @@ FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def expected_code(sar):
-    """Back-off by (sar - 10) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
-    margin = max(sar - 2, 0) // 16
+    """Back-off by (sar - 12) / 16 rounded to nearest, then clamp; returns (code, calerr)."""
+    margin = max(sar - 4, 0) // 16
     if margin > sar:
         return CODE_MIN, True
     code = sar - margin
@@ -150,8 +150,9 @@ def check_calibration(figures, sar):
 @pytest.mark.parametrize(
     "sar, code, calerr",
     [(37, 35, False), (28, 27, False), (44, 42, False), (15, 15, False), (14, 14, False), (13, 14, True),
-     (17, 17, False), (18, 17, False), (33, 32, False), (34, 32, False), (50, 47, False), (62, 58, True),
-     (61, 58, False), (63, 58, True), (0, 14, True), (1, 14, True), (58, 55, False), (23, 22, False)],
+     (18, 18, False), (19, 19, False), (20, 19, False), (35, 34, False), (36, 34, False), (52, 49, False),
+     (62, 58, True), (61, 58, False), (63, 58, True), (0, 14, True), (3, 14, True), (58, 55, False),
+     (23, 22, False)],
 )
 def test_expected_code(sar, code, calerr):
     assert expected_code(sar) == (code, calerr)

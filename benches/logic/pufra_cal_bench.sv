@@ -59,7 +59,7 @@ module pufra_cal_bench;
   localparam int VARIANTS = 3;
   int code_min[VARIANTS] = '{14, 0, 0};
   int code_max[VARIANTS] = '{58, 63, 48};
-  int backoff_base[VARIANTS] = '{-10, 0, 40};
+  int backoff_base[VARIANTS] = '{-12, 0, 40};
   int backoff_shift[VARIANTS] = '{4, 4, 3};
   string variant_names[VARIANTS] = '{"product", "open range", "steep"};
 
