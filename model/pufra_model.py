@@ -612,6 +612,9 @@ SEARCHES = {
         "search": ((1, 1, 16, 16), (1, 1, 8, 8), (1, 1, 4, 4), (1, 1, 2, 2), (5, 3, 1, 1), (5, 3, 0, 1))},
     "product, a 32nd back-off": {"search": SEARCH, "shift": 5},
     "product, an 8th back-off": {"search": SEARCH, "shift": 3},
+    "product, back-off (R - 2) >> 4": {"search": SEARCH, "base": -10},
+    "product, back-off (R - 3) >> 4": {"search": SEARCH, "base": -11},
+    "product, back-off (R - 5) >> 4": {"search": SEARCH, "base": -13},
 }
 
 
@@ -647,13 +650,14 @@ def sar_sizing(receiver, draws=10000, crossings=(None, 15.5, 31.5, 47.5)):
                 mean = float(numpy.sum(codes * weights))
                 spread = math.sqrt(float(numpy.sum(weights * (codes - mean) ** 2)))
                 shift = entry.get("shift", BACKOFF_SHIFT)
+                base = entry.get("base", BACKOFF_BASE)
                 passing = 0.0
                 for code, weight in zip(codes, weights):
-                    final, error = back_off(int(code), shift)
+                    final, error = back_off(int(code), shift, base)
                     if (not error and receiver.false_probability(final) < FALSE_LIMIT
                             and receiver.miss_probability(final, peak) < MISS_LIMIT):
                         passing += weight
-                yield_pct, _ = receiver.calibration_yield(draws=draws, search=entry["search"], shift=shift)
+                yield_pct, _ = receiver.calibration_yield(draws=draws, search=entry["search"], shift=shift, base=base)
                 lines.append("sizing: crossing %s, %s (%d windows): landing mean %.2f, sd %.2f, "
                              "nominal pass %.2f %%, yield %.2f %%"
                              % ("%.2f" % (natural if crossing is None else crossing), name,
