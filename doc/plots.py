@@ -11,7 +11,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import pufra_model  # noqa: E402
 import range_post  # noqa: E402
 import receiver_post  # noqa: E402
 import s11_post  # noqa: E402
@@ -112,11 +115,6 @@ def level_plot(groups, output):
     save(figure, output, axis)
 
 
-def backed_off(result):
-    """The logic's back-off and clamp, for the model's landing distribution."""
-    return min(max(result - ((result + 4 + 16) >> 5), 12), 58)
-
-
 def landing_shares(folder):
     """Share of each calibrated code in the model's landing distribution."""
     path = os.path.join(folder, "command.log")
@@ -129,7 +127,7 @@ def landing_shares(folder):
     shares = {}
     for item in lines[0].split(":", 1)[1].split(","):
         result, share = item.split(":")
-        code = backed_off(int(result))
+        code, _ = pufra_model.back_off(int(result))
         shares[code] = shares.get(code, 0.0) + float(share)
     return shares
 
