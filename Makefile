@@ -142,7 +142,7 @@ decision-statistics: all
 	signoff sim benches/records.toml receiver --corner ss_cold,ss_hot --samples 0 --at noise_delay=0,1.1e-6,2.3e-6 \
 		-j 3 --out build/decision_statistics
 
-# kick and noise start at each corner's calibrated code (the receivers of the clean-clone CI run of b01a469)
+# kick and noise start at each corner's calibrated code (the receivers of the clean-clone CI run of fdcefb8)
 KICK_CODES := tt:23 ss_cold:31 ss_hot:44 ff_cold:19
 kick: all
 	for pair in $(KICK_CODES); do \

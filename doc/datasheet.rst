@@ -50,9 +50,9 @@ The logic divides CLK by 16 into the 2 MHz quench. In each quench period Q is hi
 
 Each window measures how early the oscillator triggers. The oscillator grows from whatever the tank holds when Q rises, so a carrier at the input saturates it earlier than the source noise alone. The integrator's level detector compares ENV with ENVREF through a 5:6 pair and fires once the envelope is about 7 mV up (5.2 to 7.3 mV over the corners, ``benches/level.sp``), at least four times under the saturated envelope at every accepted code, and while it fires the whole 5 uA goes to INTN, otherwise to INTP. While STROBE is high the 5 uA goes to VDD instead, so the margin holds while the comparator decides. INTP also loses 1.8 uA throughout, and while CALM is high INTN loses about 0.13 uA more, which moves the comparator's zero about 2.5 ns later in trigger time. At the strobe, INTP minus INTN is therefore positive when the detector fired about 55 ns or less after Q rose, at about 10 mV a nanosecond of trigger time, and it does not depend on how large the saturated envelope is. A window that fires is decided 1. While RST is high the detector pulls ENV and ENVREF down alike, so a saturated window leaves ENV back at its rest offset from ENVREF at the next Q rise.
 
-After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows with CALM high. The trial code starts at 32. The first four decisions take one window each, and the code moves down by 16, 8, 4 and 2 when the window is decided 1 and up by the same step when it is not, within 0 to 63. The next three take three windows each and count as crossed when two or three of them are decided 1, so they land where about half of the quiet windows fire rather than where the largest of a few does. The fifth moves the code by 2 and the sixth by 1 either way, and the seventh and the last, a single window, step down by 1 when crossed and otherwise leave the code. The code after the last step is the result. It lies on average 0.7 codes below the code at which half of the search's windows are decided 1 (logic testbench). CALM falls with the last decision, so every window after it is decided against the unshifted zero, and the result is backed off by (code - 2) >> 4: by nothing below code 18, one code up to 33, two up to 49 and three above. DONE rises about 7.54 us after EN.
+After EN rises and is synchronised, one quench period clears the integrator, and the calibration then searches the tail code in 8 decisions over 14 windows with CALM high. The trial code starts at 32. The first four decisions take one window each, and the code moves down by 16, 8, 4 and 2 when the window is decided 1 and up by the same step when it is not, within 0 to 63. The next three take three windows each and count as crossed when two or three of them are decided 1, so they land where about half of the quiet windows fire rather than where the largest of a few does. The fifth moves the code by 2 and the sixth by 1 either way, and the seventh and the last, a single window, step down by 1 when crossed and otherwise leave the code. The code after the last step is the result. It lies on average 0.7 codes below the code at which half of the search's windows are decided 1 (logic testbench). CALM falls with the last decision, so every window after it is decided against the unshifted zero, and the result is backed off by (code - 4) >> 4: by nothing up to code 19, one code up to 35, two up to 51 and three above. DONE rises about 7.54 us after EN.
 
-The back-off is then partly in trigger time and partly in codes. CALM's 2.5 ns is worth about 1.4 nepers of start amplitude at the slow corners, where the growth at the trigger is near 5.5e8 per second at the calibrated code, and about 0.7 neper at tt and ff_cold. One code is worth more at the low codes of tt and ff_cold than at the high codes of the slow corners, so the two together give every corner a similar distance from the landing to its false and missed windows. The model bench sized both (see Model).
+The back-off is then partly in trigger time and partly in codes. CALM's 2.5 ns is worth about 1.4 nepers of start amplitude at the slow corners, where the growth at the trigger is near 5.5e8 per second at the calibrated code, and about 0.7 neper at tt and ff_cold. One code is worth more at the low codes of tt and ff_cold than at the high codes of the slow corners, so the two together give every corner a similar distance from the landing to its false and missed windows. At ff_cold one code moves the quiet windows by 40 to 50 mV and the -70 dBm windows end only about 140 mV above them, so CALM's shift and the landing under the half-crossing leave no room for a code of back-off there, and the back-off starts at code 20. The model bench sized both (see Model).
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The figures in this table come from block runs on the schematic made while each 
    * - pufra_int
      - level detector of an nfet pair 20/3 um on ENV against 24/3 um on ENVREF with a 12 uA tail and a 12/4 um PMOS mirror load (threshold sigma 1.12 mV in 30 samples at ff_cold and at ss_cold, ``make baseband-mismatch``), an inverter to TRIG, and a steering pair that sends a 5 uA tail to INTN while the detector fires and to INTP otherwise. Each pair gate is driven by a NOR gate with STROBE, so while STROBE is high both are off, the tail flows into VDD through a third nfet of the pair's size, and a TRIG edge during the decision moves neither side. Two 0.98 pF MIMs are cleared to VDD and INTP has a 1.8 uA sink. While CALM is high INTN has one more sink, seven 2/2 um nfets in series on ITH behind a 0.42/0.5 um switch, about a seventh of ITH, which moves the comparator's zero 28.7 mV later at ff_cold and 21.5 mV at ss_cold (2.49 and 2.53 ns at the accumulator's gain), with sigma 1.4 and 1.2 mV in 16 instances (model bench). The shift is about 17.5 ns over the number of nfets in series, and the top one's width trims it. The tail had 180 mV of Vds against 81 mV of Vdsat at ss_cold, and the pair 131 mV against 106 mV at ss_hot, before the hold was added
    * - pufra_cmp
-     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator, which holds its steering while the latch decides, it switches at +12.2 mV of margin 1 ns before the strobe at ff_cold and -3.8 mV at ss_cold and ss_hot, with sigma 2.3 to 2.5 mV in 16 instances (model bench). The margin still moves from that sample to the strobe, by the 5 uA into INTP, or into INTN while the level detector has not yet released, so at tt three instances that released before the sample switch near +11 mV and the rest near -4.7 mV (sigma 6.9 mV)
+     - StrongARM latch with an nfet 8/1 um input pair and output inverters. Driven by its own integrator, which holds its steering while the latch decides, it switches at -0.08, -0.27, -0.07 and +2.20 mV of margin as STROBE rises at tt, ss_cold, ss_hot and ff_cold, with sigma 2.4 to 2.8 mV in 16 instances (model bench)
    * - pufra_bias
      - nfet diode on IREF, PMOS mirrors of L = 2 um sourcing IDAC 20 uA, VBI 14 uA, IDET 4 uA, IINT 2 uA and ITH 1 uA
 
@@ -302,9 +302,9 @@ All figures in this section come from ``signoff run signoff/pufra.toml`` in the 
      - 8.68
      - 11.44
 
-The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, each at code 25, and decided none of their 14 quiet windows 1. Each receiver run took 257,714 to 271,708 time points and 2,154 to 2,315 s of analysis with seven receiver runs and three receiver runs of a recorded target sharing 8 cores, about 1.9 times the previous release's 758 to 830 s in a sign-off run, of which the trim's bank and the integrator's new devices account for about 1.3 to 1.5 times and the rest is the load (paired short runs, see the README). The receiver with the source noise raised by the 15 dB allowance is the previous release's record, under Limits of this release.
+The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, each at code 25, and decided none of their 14 quiet windows 1. Each receiver run took 257,696 to 271,708 time points and 711 to 742 s of analysis, seven of them side by side with the rest of CI on 8 cores. The receiver with the source noise raised by the 15 dB allowance is the previous release's record, under Limits of this release.
 
-With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.046 uV at tt, 0.12 uV at ss_cold, 0.0012 uV at ss_hot and 1.08 uV at ff_cold, against rms noise starts from the source alone of 73, 188, 97 and 45 uV, all referred to the middle of the DAC's turn-on (clean-clone CI run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
+With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.046 uV at tt, 0.11 uV at ss_cold, 0.0012 uV at ss_hot and 1.14 uV at ff_cold, against rms noise starts from the source alone of 73, 176, 102 and 42 uV, all referred to the middle of the DAC's turn-on (clean-clone CI run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
 
 The noise bench finds the highest code whose net conductance at resonance is still lossy, then runs ``.noise`` there with Q on. At tt the total splits as follows, in units of the source's share (per-device contributions of the same bench on the schematic, before the leaves were extracted, when the total was 13.1 dB):
 
@@ -387,11 +387,11 @@ Calibration logic
      - logic
    * - worst setup slack, slow and fast, 5 % derate, ns
      - 0
-     - 7.19
+     - 6.34
      - flow
    * - worst hold slack, slow and fast, 5 % derate, ns
      - 0
-     - 0.149
+     - 0.155
      - flow
    * - violations after detailed routing
      - 0
@@ -399,6 +399,39 @@ Calibration logic
      - flow
 
 The logic testbench checks CALM at every strobe (high through the search, low after DONE, one fall per enable) and every CALERR cause alone, with the product's back-off and two variants that reach the causes the product's range hides. Its noisy decision model draws each window from a crossing curve whose start amplitude rises 0.25, 0.6 or 1.1 nepers a code, about the slopes of ss_hot, tt and ff_cold, at seven crossing codes (400 seeded searches a case). The search lands 0.63 to 0.82 code under the code where half the windows cross, with a spread (standard deviation) of 0.22 to 0.32 code at 1.1 nepers a code, 0.55 to 0.67 at 0.6 and 1.13 to 1.32 at 0.25, and DONE follows EN by 7.561 us at the most. The table's figures are from the clean-clone CI run named in the README. A ``make flow`` run on the new search with the former back-off gave 6.40 ns of setup and 0.093 ns of hold slack (``signoff sim signoff/pufra.toml flow``), so the slack moves by about a nanosecond between placements.
+
+``make landing`` runs the decision deck (``benches/decision.sp``, extracted core, the source's seeded noise) at every code where the calibration lands at each corner, the backed-off codes that the model bench's landing distribution reaches with a share of 0.1 % or more, and counts the -70 dBm windows decided 0 against the landing rows of ``benches/records.toml``. Each run has four -70 dBm windows and four quiet ones, and margins are read as STROBE rises. No -70 dBm window was decided 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - -70 dBm windows decided 0
+     - Lowest -70 dBm margin, mV
+     - Comparator's switching point, mV (model bench)
+   * - tt
+     - 22 to 25
+     - 0 of 16
+     - +8.6 at code 22
+     - -0.08
+   * - ss_cold
+     - 30 to 35
+     - 0 of 24
+     - +9.0 at code 30
+     - -0.27
+   * - ss_hot
+     - 40 to 47
+     - 0 of 32
+     - +6.6 at code 40
+     - -0.07
+   * - ff_cold
+     - 18 and 19
+     - 0 of 8
+     - +19.8 at code 18
+     - +2.20
+
+At the top code of tt, ss_cold and ss_hot one quiet window of four was decided 1, where the model bench puts the false windows at those codes at 3.1, 0.055 and 0.11 %. The 20 runs took 30.8 CPU minutes (56,000 to 58,000 time points each). With the deck's probe at 8 GHz, which halves the fine step, the lowest -70 dBm margins at ff_cold's code 18, tt's code 22 and ss_hot's code 40 moved by 1.0, 2.0 and 0.6 mV, the quiet ones by up to 4.8 mV, and no decision changed (``signoff sim benches/records.toml decision --corner C --samples 0 --at code=N --at probe_freq=8e9``, 103,307 to 104,922 time points and 172 to 185 s each). The target's receiver run at ff_cold, with the noise file read from 1.1 us on, calibrated to 18 and received the 8 bits without error, with no quiet window decided 1 and no carrier window decided 0 (257,116 time points, 652 s).
 
 Model
 -----
@@ -419,9 +452,9 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
    * - model's calibrated code
      -
      - 23
-     - 31
-     - 42
-     - 17
+     - 32
+     - 43
+     - 19
    * - receiver bench's calibrated code
      -
      - 23
@@ -430,82 +463,82 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
      - 19
    * - step, transistors (extracted core), mV
      -
-     - 355.8
-     - 160.0
-     - 234.0
-     - 287.9
+     - 355.0
+     - 152.5
+     - 226.5
+     - 220.0
    * - step, model, mV
      -
-     - 350.7
-     - 158.7
-     - 231.2
-     - 276.7
+     - 351.5
+     - 152.1
+     - 223.9
+     - 221.4
    * - step error, %
      - 20
-     - 1.44
-     - 0.76
-     - 1.20
-     - 3.87
+     - 1.00
+     - 0.25
+     - 1.16
+     - 0.65
    * - growth rate at the code, 1/s
      -
      - 2.9e8
-     - 5.6e8
-     - 5.5e8
-     - 3.0e8
+     - 5.8e8
+     - 5.7e8
+     - 3.7e8
    * - accumulator gain, mV/ns
      - 7.5 to 12.5 (own row)
      - 10.04
-     - 8.52
+     - 8.51
      - 8.80
      - 11.54
    * - trigger time at the comparator's zero, ns after Q
      -
+     - 55.7
+     - 53.2
      - 55.3
-     - 52.8
-     - 54.8
-     - 49.0
-   * - comparator switching point, mean and sigma, mV
+     - 47.0
+   * - comparator switching point as STROBE rises, mean and sigma, mV
      -
-     - -4.75, 2.40
-     - -4.10, 2.25
-     - -3.85, 2.43
-     - -5.66, 2.35
+     - -0.08, 2.76
+     - -0.27, 2.38
+     - -0.07, 2.48
+     - +2.20, 2.41
    * - CALM's shift, mean and sigma, mV
      -
-     - 24.9, 1.0
-     - 21.5, 1.0
-     - 22.0, 0.9
-     - 28.8, 1.4
+     - 24.8, 1.1
+     - 21.4, 1.1
+     - 21.9, 0.8
+     - 28.6, 1.7
    * - CALM's shift in trigger time, ns
      -
-     - 2.48
+     - 2.47
      - 2.52
-     - 2.50
      - 2.49
+     - 2.48
    * - DAC unit sigma, %
      -
      - 3.2
      - 3.4
      - 2.8
      - 3.7
-   * - landing, mean and spread, code
+   * - search result, mean and spread, code
      -
-     - 23.7, 0.60
-     - 32.4, 0.91
-     - 44.2, 1.01
-     - 17.2, 0.42
+     - 24.2, 0.57
+     - 33.2, 0.87
+     - 44.6, 1.11
+     - 19.0, 0.39
    * - landing share whose code meets both window rows, no mismatch, %
      -
-     - 99.79
-     - 99.70
-     - 99.83
+     - 99.02
+     - 99.98
      - 99.96
+     - 99.99
    * - false windows at the calibrated code, source noise, %
      - 0.3 (own row)
-     - 3e-8
-     - 4e-26
-     - 1e-25
-     - 2e-9
+     - 2e-14
+     - 3e-19
+     - 2e-21
+     - 4e-4
    * - missed windows at -70 dBm at the calibrated code, %
      - 1 (own row)
      - 0
@@ -517,27 +550,31 @@ The model bench (``model/bench.py``, the ``model`` bench of ``signoff/pufra.toml
      - 14.6
      - 14.4
      - 15.8
-     - 14.3
+     - 14.4
    * - sensitivity at a bit error rate of 1e-3, total noise, dBm (estimate)
      - -85 (stretch)
-     - -64.8
-     - -66.5
-     - -66.1
-     - -69.0
+     - -67.3
+     - -66.9
+     - -65.2
+     - -65.8
    * - calibration yield, source noise, % (10,000 draws)
      - 99.9 at ss (stretch)
-     - 99.52
-     - 99.91
-     - 99.89
-     - 99.98
+     - 99.21
+     - 99.95
+     - 99.96
+     - 99.95
    * - calibration yield, total noise, %
      -
-     - 0.28
-     - 2.24
+     - 1.66
+     - 1.23
      - 0.00
-     - 2.42
+     - 1.49
 
-The model puts its threshold at the comparator's switching point, measured on 16 comparators each driven by its own integrator, and during the search at that point less CALM's shift, measured on the same 16 comparators with CALM high. With the integrator's hold during the strobe and ENV falling after the strobe in the deck, the switching points form one group at every corner. The model calibrates to the receiver bench's code at tt and ss_cold and two codes below it at ss_hot and ff_cold, each inside its landing distribution. The quiet windows at the calibrated code now lie far under the switching point, so false windows are negligible with the source noise, and the yield is lost only where a draw's landing misses the band of codes that meets both window rows. At ss_hot, where one code is worth about 0.25 neper and the landing spreads over about one code, 99.89 % of the draws land in that band, just under the stretch row's 99.9 %. With the total noise the yield is 0 to 2.4 %, so the narrowband mode is still needed to receive with the device noise. ``make sar-sizing`` compares other search tables and back-offs in the model.
+The model puts its threshold at the comparator's switching point, measured on 16 comparators each driven by its own integrator, and during the search at that point less CALM's shift, measured on the same 16 comparators with CALM high. Every margin, in the model's decks as in the decision deck, is read as STROBE rises, when the integrator's hold freezes it, so the switching points form one group at every corner. The model calibrates to the receiver bench's code at tt and ff_cold, one code above it at ss_cold and one below it at ss_hot, each inside its landing distribution. The yield is lost where a draw's landing misses the band of codes that meets both window rows. At tt the top of the landing, code 25, has 3.1 % false windows, and at the slow corners, where one code is worth about 0.25 neper and the search's results spread over about one code, 99.95 % of the draws land in the band.
+
+At ff_cold the receiver bench's searches, calibration alone with the noise file read from 1.1, 2.3, 3.7 and 5.3 us on, ended at 18, 18, 20 and 18, where the model puts 84 % of the results on 19. With CALM high, 6 of the receiver's 11 search windows at code 19 were decided 1, where the model gives 11 %, while at codes 18 and 20 the two agree (0 of 10 against 0 %, 11 of 17 against 72 %). The decision deck at code 19 with CALM high, and a copy of it that switched from code 20 to 19 after four windows, put their quiet windows where the model does. Results 18 to 20 all back off onto codes 18 and 19, which receive, so the back-off holds either way. The difference stands on ``signoff/pending``.
+
+With the total noise the yield is 0 to 1.7 %, so the narrowband mode is still needed to receive with the device noise. ``make sar-sizing`` compares other search tables and back-offs in the model, among them (R - 2), (R - 3) and (R - 5) >> 4 beside the product's (R - 4) >> 4 (``model/README.md``).
 
 .. figure:: model_step.png
 
@@ -686,12 +723,12 @@ Most of the rest is to the node's own tank side, in parallel with its units (124
 Limits of this release
 ----------------------
 
-The core's own device noise is 12.8 to 14.0 dB above the 50 ohm source's share at the tank at the four corners (noise bench with the trim at its 915 MHz code, extracted core, before the bank was redrawn on its extraction), and at the model's calibrated code, where the pair runs at its operating tail, 15.7 dB at ss_hot (model bench of commit fcd8e3e). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. The model puts the calibration yield with the total noise at 0 to 0.5 %, and the level for a bit error rate of 1e-3 with it near -65 dBm, so receiving with the device noise needs the narrowband mode that the trim now makes possible, against the specification's -85 dBm stretch goal.
+The core's own device noise is 12.8 to 14.0 dB above the 50 ohm source's share at the tank at the four corners (noise bench with the trim at its 915 MHz code, extracted core, before the bank was redrawn on its extraction), and at the model's calibrated code, where the pair runs at its operating tail, 15.8 dB at ss_hot (model bench of the clean-clone CI run). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. The model puts the calibration yield with the total noise at 0 to 1.7 %, and the level for a bit error rate of 1e-3 with it at -65 to -67 dBm, so receiving with the device noise needs the narrowband mode that the trim now makes possible, against the specification's -85 dBm stretch goal.
 
 .. include:: total_noise.rst
 
 The table is ``make total-noise`` of the previous release (extracted core, one noise realisation a corner), before CALM, the new search and the trim. It was not run again on this design, and the stretch row receive_total_noise left CI for that target because of CI's CPU budget.
 
-The search with CALM lands within about one code at the slow corners, where one code is worth only about 0.25 neper, so the calibration yield there stays a few tenths of a percent under the 99.9 % stretch goal. ``make crossed`` was not run again with the trim and the integrator's hold, so the crossed-corner table below the Performance section is the previous release's.
+``make crossed`` was not run again with the trim and the integrator's hold, so the crossed-corner table below the Performance section is the previous release's.
 
 The detector, integrator, comparator and bias are schematics, and the logic is routed on its own and not placed beside the core. The duty-cycled quench that the specification lists as later work is not built, nor is the narrowband mode. Each open item stands on ``signoff/pending`` with its reason.

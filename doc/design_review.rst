@@ -22,7 +22,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - A back-off of a fixed number of codes fits no corner set.
      - serious
      - The code drops by (code + 4 + 16) >> 5, a 32nd of its own tail current with the 4-LSB base, computed by shift and subtract. A sixteenth took the -70 dBm windows at ss_hot onto the threshold (``doc/failures.rst``).
-     - receive at every corner; logic_bench checks the back-off of every search result from 0 to 63; the model's code gain against the yield in ``make sar-sizing`` (a 32nd is one code below code 44, which leaves more than 1 % false windows in a quarter to two thirds of the model's draws); pending (calibration_yield)
+     - receive at every corner; logic_bench checks the back-off of every search result from 0 to 63; the model's code gain against the yield in ``make sar-sizing`` (a 32nd is one code below code 44, which leaves more than 1 % false windows in a quarter to two thirds of the model's draws)
    * - Comparator offset was not calibrated out, because SAR steps and bits weighed it differently.
      - serious
      - Calibration and reception both use one-window decisions, and the integrator is cleared before every window.
@@ -112,7 +112,7 @@ The first cut was run again with the tank resolved, and its device noise was bro
    * - B1. At the detuned cap corners a slow growth rate loses 7 to 13 dB, and a hand Monte Carlo put 11 to 14 % of calibrations outside 1 % false and 1 % missed windows at b = 2.2e8.
      - serious
      - The trigger time is early, so the calibrated growth rate is 3.7 to 4.9e8 per second at every corner (``make kick``). The gap between the landing code and the code where -70 dBm windows fall through the threshold is still only 2.9 codes at ss_hot and 1.5 at ff_cold (5.7 at tt), so the back-off became a 32nd of the tail. The search now has overlapping steps, and the model's Monte Carlo of it puts the calibration yield at 35.5 % (ss_cold) and 70.9 % (ss_hot) with the source noise alone, lost to false windows at one code of back-off.
-     - receive at every corner; logic_bench (landing); calibration_yield; ``make sar-sizing``; pending (calibration_yield)
+     - receive at every corner; logic_bench (landing); calibration_yield; ``make sar-sizing``
    * - B2. Eleven receiver runs of 25 CPU minutes exceed 8 cores for 30 minutes, and breakpoints damp the growing tank.
      - serious
      - CI runs seven receiver runs and the stretch run. The probe sets no breakpoint, the noise is gated to the probe's window, and the coarse step is 1 ns.
@@ -150,7 +150,7 @@ The model bench put every term of the plan's charge model beside a block run, an
    * - C2. A back-off of a 32nd of the tail is one code below code 44, which leaves more than 1 % false windows in a quarter to two thirds of the model's calibrations, and 5.4 % at the model's own code at ss_cold.
      - serious
      - Not fixed. A 16th raised the model's yield to 96.5 % at ss_cold and 89.2 % at ss_hot, but took the -70 dBm windows at ss_hot onto the threshold in the receiver bench with the earlier binary search, and the model calibrates below the receiver bench (C3). The back-off stays a 32nd until both agree.
-     - calibration_yield (stretch); ``make sar-sizing``; pending (calibration_yield)
+     - calibration_yield (stretch); ``make sar-sizing``
    * - C3. The model calibrates 1 to 4 codes below the receiver bench (27 against 28 at tt, 47 against 51 at ss_hot). Its noise start comes from ``.noise`` at the last lossy code and the receiver's from the seeded source, so the two crossing codes need not agree, and the step, compared at the model's own code, does not test it.
      - minor
      - Written down. The datasheet gives the model's yield as a guide to the back-off, not a prediction.
@@ -191,20 +191,24 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - ``make total-noise``; tests of ``doc/total_noise.py``
    * - A6. A back-off in tail current cannot reach 99.9 % calibration yield, because one code is 0.25 to 0.74 neper across the corners.
      - serious
-     - During the search CALM sinks about 0.13 uA more from INTN, which moves the comparator's zero 2.5 ns later in trigger time (21.5 to 28.8 mV of margin, sigma 0.9 to 1.4 mV, model bench). The last three decisions take a majority of three windows, so the search lands about 0.7 code under the code where half the windows fire. A shift in trigger time alone fits no two corners, because the growth at the trigger is twice as fast at the slow corners (``doc/failures.rst``), so a back-off of (R - 2) >> 4 codes stays, which is worth most at the low codes of tt and ff_cold. The model's Monte Carlo sized both on the trimmed tank. The yield is within a few tenths of a percent of 99.9 % at the slow corners and stays pending.
-     - calibration_yield (stretch); false_windows, missed_windows; logic_bench (landing); pending (calibration_yield)
+     - During the search CALM sinks about 0.13 uA more from INTN, which moves the comparator's zero 2.5 ns later in trigger time (21.5 to 28.8 mV of margin, sigma 0.9 to 1.4 mV, model bench). The last three decisions take a majority of three windows, so the search lands about 0.7 code under the code where half the windows fire. A shift in trigger time alone fits no two corners, because the growth at the trigger is twice as fast at the slow corners (``doc/failures.rst``), so a back-off of (R - 4) >> 4 codes stays, which is worth most at tt's low codes and takes none up to code 19, where ff_cold lands. The model's Monte Carlo sized both on the trimmed tank. The model's yield is 99.95 % at ss_cold and 99.96 % at ss_hot, over the stretch row's 99.9 % (clean-clone CI run of commit fdcefb8).
+     - calibration_yield (stretch); false_windows, missed_windows; logic_bench (landing)
    * - A7. The model voted a 2 to 2 tie as 1 only when windows 2 and 3 were both 1, where the slicer takes the third window.
      - minor
      - The model's vote and its probability are the slicer's.
      - tests of the model (ties in both orders)
    * - A8. The model calibrated 1 to 4 codes below the receiver bench and predicted 0.04 % false windows where the transient's quiet windows ended around the threshold.
      - serious
-     - The integrator still steers into INTP while the latch decides, and the decision kicks back onto the integrating capacitors, so the comparator switches near +10 mV of margin, not at 0. The model bench now measures that switching point on 16 comparators, each on its own integrator, and puts the model's threshold there. Before the baseband's resizing the model then calibrated to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18 (model bench and receiver bench at the four corners, extracted core). With the resized baseband and injector the model calibrated to 24, 40, 53 and 15 against the receiver's 25, 42, 54 and 16 (sign-off run of the previous release), and with CALM, the new search and the trim to 23, 31, 42 and 17 against 23, 31, 44 and 19 (clean-clone CI run of commit b01a469).
+     - The model bench measures the comparator's switching point on 16 comparators, each on its own integrator, with every margin read as STROBE rises, when the integrator's hold freezes it, and puts the model's threshold there. Before the baseband's resizing the model then calibrated to 28, 41, 50 and 17 against the receiver's 28, 42, 51 and 18 (model bench and receiver bench at the four corners, extracted core). With the resized baseband and injector the model calibrated to 24, 40, 53 and 15 against the receiver's 25, 42, 54 and 16 (sign-off run of the previous release), and with CALM, the new search and the trim to 23, 31, 42 and 17 against 23, 31, 44 and 19 (clean-clone CI run of commit b01a469). With the margins read as STROBE rises and the back-off of (R - 4) >> 4 it calibrated to 23, 32, 43 and 19 against 23, 31, 44 and 19 (clean-clone CI run of commit fdcefb8).
      - model bench (calibrated_code) against the receiver bench (code)
    * - A9. The level detector's tail and the quench switch had little headroom at ss_cold, DEC was sampled on the edge that drops STROBE, the noise bench worked at a third of the operating tail, and the comparator's offset was given twice, without kickback.
      - minor
      - The level detector's tail has 180 mV of Vds against 81 mV of Vdsat at ss_cold, and its pair 131 against 106 mV at ss_hot, the thinnest left. The quench switch is 96/0.15 um in 16 fingers, with 126 mV against 94 mV at ss_cold and code 42. The logic samples DEC one clock after STROBE rises, and STROBE falls one clock after that. The model bench prints the total noise at its calibrated code too (noise_excess_calibrated_db), and the comparator's one figure is its switching point with kickback.
      - flow_setup, flow_hold; logic_bench; model bench; pending (noise_calibrated_code)
+   * - A10. At ff_cold most calibrations backed off to code 17, where every -70 dBm window was decided 0, and the model predicted none.
+     - serious
+     - Margins read as STROBE rises; back-off (R - 4) >> 4.
+     - ``make landing``; model bench
    * - B1. The envelope's hold node had no reset, so with more gain a saturated window would leave ENV above the level into the next windows.
      - serious
      - While RST is high ENV sinks 8 uA more and ENVREF 16 uA more, twice each node's own current, so both are treated alike and ENV - ENVREF returns to its rest offset. After a saturated window ENV - ENVREF was -1.48 mV at the next Q rise at ff_cold (codes 14 and 58) and -0.93 mV at ss_hot (code 58), and the quiet window after a fired one read -139 mV (decision deck, extracted core, before the injector's replicas were matched). With the present injector it is -1.19 mV at ff_cold and code 14, and the quiet window after a fired one reads -168 mV. The rest offset comes from the injector's current through the coil, which holds the tank 1 to 2 mV under VDD. In mismatch ENV - ENVREF returns to each sample's own rest offset within 4 uV, which reached -3.9 mV in one of 5 samples.
@@ -246,7 +250,7 @@ Baseband in mismatch
    ``make baseband-mismatch`` runs ``benches/level.sp``, a DC sweep that lifts both tank nodes together and finds the ENV - ENVREF at which TRIG flips less its rest value, in 30 mismatch samples at ff_cold and at ss_cold, and the decision deck at ff_cold and code 14 in 5 samples (schematic baseband, extracted core). The level was 7.24 mV with sigma 1.12 mV at ff_cold (5.0 mV at the least) and 5.28 mV with sigma 1.12 mV at ss_cold (3.0 mV at the least), where the former detector gave 18.8 and 15.8 mV with sigma 4.5 mV. In the decision deck every window fired, between 48 and 70 ns after Q rose, with a saturated envelope of 24.1 to 30.8 mV, and ENV - ENVREF at every Q rise equalled its sample's rest offset (-0.56 to -3.86 mV) within 4 uV. The target took 7 minutes 40 s on two threads.
 
 Decision at fixed codes
-   On the resized baseband, before the injector's replicas were matched, the decision deck at ff_cold gave a saturated envelope of 26.0 mV at code 13 and 30.4 mV at code 14 against a level of 7.18 mV, and every window fired at code 14 (carrier windows at about 48 ns, quiet ones at 57 to 59 ns). A fired carrier window followed by a quiet one left ENV - ENVREF at -1.48 mV at the next Q rise, and the quiet window read -139 mV. Near each corner's landing the -70 dBm and quiet windows ended at +17.2 and -1.1 mV (ss_cold, code 39), +2.8 and -13.1 mV (ss_hot, code 47) and +69.5 and +11.1 mV (tt, code 25). With the present injector the deck at ff_cold and code 14 (``signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14``, 56,446 time points, 97 s) gave an envelope of 29.0 mV, ENV - ENVREF of -1.19 mV at every Q rise, -70 dBm windows firing at 49.2 to 49.6 ns and quiet ones at 58.9 to 60.7 ns. With the probe at 8 GHz, which halves the fine step (103,453 time points, 154 s), the margins moved 1.4 mV at the most in the -70 dBm windows and 4.3 mV in the quiet ones, which end 160 mV or more below zero, and the envelope 0.03 mV. The runs below were made on the former baseband.
+   The margins in this record were read 1 ns before the strobe, where the deck now reads them as STROBE rises. On the resized baseband, before the injector's replicas were matched, the decision deck at ff_cold gave a saturated envelope of 26.0 mV at code 13 and 30.4 mV at code 14 against a level of 7.18 mV, and every window fired at code 14 (carrier windows at about 48 ns, quiet ones at 57 to 59 ns). A fired carrier window followed by a quiet one left ENV - ENVREF at -1.48 mV at the next Q rise, and the quiet window read -139 mV. Near each corner's landing the -70 dBm and quiet windows ended at +17.2 and -1.1 mV (ss_cold, code 39), +2.8 and -13.1 mV (ss_hot, code 47) and +69.5 and +11.1 mV (tt, code 25). With the present injector the deck at ff_cold and code 14 (``signoff sim benches/records.toml decision --corner ff_cold --samples 0 --at code=14``, 56,446 time points, 97 s) gave an envelope of 29.0 mV, ENV - ENVREF of -1.19 mV at every Q rise, -70 dBm windows firing at 49.2 to 49.6 ns and quiet ones at 58.9 to 60.7 ns. With the probe at 8 GHz, which halves the fine step (103,453 time points, 154 s), the margins moved 1.4 mV at the most in the -70 dBm windows and 4.3 mV in the quiet ones, which end 160 mV or more below zero, and the envelope 0.03 mV. The runs below were made on the former baseband.
 
    ``make decision`` runs ``benches/decision.sp``: the core, coil, bias, detector, integrator and comparator at a fixed code, with quiet windows and -70 dBm windows of both carrier phases against the kick, the tank resolved as in the receiver bench. It sized the level detector and the trigger time on the schematic before the leaves were drawn. At tt, codes 23, 26 and 29 put the -70 dBm windows at -69, +44 and +101 mV (lowest) and the quiet ones at -156, -17 and +51 mV (highest). The level detector fired 6 to 10 ns earlier in -70 dBm windows than in quiet ones.
 

@@ -28,7 +28,7 @@ A sixteenth of the tail was too much back-off at ss_hot
    With the back-off at (code + 4) / 16, the receiver at ss_hot (schematic) landed at code 51 and backed off to 48, where the -70 dBm windows ended 8.9 to 14 mV above zero before the strobe. The integrator keeps steering its current to INTP during the comparator's decision, so the threshold sits near +9.5 mV there, and the last bit was decided 0. Between the landing and the code where the -70 dBm windows fall through the threshold there were 5.7 codes at tt, 2.9 at ss_hot and 1.5 at ff_cold, and the back-off took 2, 3 and 1. It is now (code + 4) / 32, which takes 1, 2 and 1.
 
 The trim and CALM took the receiver over its CPU budget
-   The clean-clone CI run of commit b01a469 spent 2,154 to 2,315 s of analysis on each receiver run and 305.7 CPU minutes in all, against 20 minutes a run and 200 in all. Three recorded receiver runs shared the machine for its first 40 minutes, which inflates the figures, but short paired runs of the same 3 us deck still put the new design at about 1.3 to 1.5 times the previous release's CPU a time point. The count of time points did not change (about 261,000 at tt). The cost is in the transistors: the trim adds 35 (a switch and four small DC-path devices a bit), the integrator's hold and CALM sink 17, and CALM's kit buffer 6, where the former receiver's leaf netlists held 91 transistor lines. CALM's second comparator run also took the model bench to about 15 minutes a corner. The receive_total_noise stretch row moved to ``make total-noise`` and the integrator fault to the cheap baseband bench, which was not enough. There is no fix in this release: DC paths of the bank with fewer devices and a measure of CALM's shift without the comparators' bisection are the route, and the item stands on ``signoff/pending`` as ci_cpu_budget.
+   The clean-clone CI run of commit b01a469 spent 2,154 to 2,315 s of analysis on each receiver run and 305.7 CPU minutes in all, against 20 minutes a run and 200 in all. Three recorded receiver runs shared the machine for its first 40 minutes, which inflates the figures, but short paired runs of the same 3 us deck still put the new design at about 1.3 to 1.5 times the previous release's CPU a time point. The count of time points did not change (about 261,000 at tt). The cost is in the transistors: the trim adds 35 (a switch and four small DC-path devices a bit), the integrator's hold and CALM sink 17, and CALM's kit buffer 6, where the former receiver's leaf netlists held 91 transistor lines. CALM's second comparator run also took the model bench to about 15 minutes a corner. The receive_total_noise stretch row moved to ``make total-noise`` and the integrator fault to the cheap baseband bench, which was not enough. With nothing else on the machine, the clean-clone CI run of commit fdcefb8 took 149.8 CPU minutes in all and 711 to 742 s of analysis a receiver run, within both budgets, so most of the excess came from the load.
 
 Source noise set a breakpoint every 0.2 ns
    The first receiver deck drew the 50 ohm source's noise from ``trrandom``. Every sample is a breakpoint, and ngspice cuts its step to a tenth of the interval after each one, so the deck took 22.6 time points a nanosecond even while the tank was quiet. The 2 us receiver deck ran 48,622 time points in 243 s, which puts the 28.5 us run near 36 CPU minutes against a budget of 12. The fix draws the same kind of source from a seeded file of Gaussian samples every 0.2 ns (``benches/source_noise.py``), read by XSPICE ``filesource`` with linear interpolation, which sets no breakpoints. The sample spread is 2kTR/ts divided by the interpolation's sinc squared at 915 MHz, and ``make noise-check`` compares its density with ``.noise`` of the source resistor.
@@ -169,7 +169,7 @@ The resized level detector released near the strobe
    With the level at about 7 mV the level detector stays fired about 20 ns longer after Q falls, so TRIG falls within about 10 ns of STROBE's rise at ff_cold, and the integrator's steering moves while the latch decides. The model bench's comparator deck, which steps ENV down after Q would fall, then found the 16 switching points at ff_cold in two groups, near -4 mV and near +12 mV (sigma 8.0 mV), where the other corners gave -5.0 to -6.0 mV with sigma 1.4 to 1.5 mV (model bench of the sign-off run, schematic baseband). At the crossing of sf devices, 85 C and 1.62 V one comparator of the deck did not switch exactly once from 0 to 1 as its margin rose, and the model bench stopped there (``make crossed``). The receiver at ff_cold decided every window right (sign-off run). The integrator now holds its steering while STROBE is high, and the comparator deck's ENV falls earlier (next entry).
 
 The hold alone left the comparator deck split
-   With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group, and those at ss_cold and ss_hot to -3.8 mV with sigma 2.3 and 2.4 mV (model bench). At tt, though, the same three instances now released before the sample and the other 13 after it, and the points split into +10.0 to +12.4 mV and -8.8 to 0 mV (mean -1.7 mV, sigma 6.9 mV, model bench at tt), where the deck with ENV held to 150 ns gave one group at -5.5 mV. The level detector takes 28 to 53 ns to release after ENV falls back at ff_cold (written out) and longer at the other corners, most likely because ENV then lies only the level's 5 to 7 mV under the threshold and the mirror recovers on a small current. Wherever ENV falls, some corner has TRIG falling within a nanosecond or two of the sample. The hold cannot reach the steering before STROBE rises. Reading the margin and the switching point at STROBE's rise, in the model's decks and in the receiver's post alike, would leave no such interval, and the item stays on ``signoff/pending`` as comparator_switching_point.
+   With the integrator holding its steering while STROBE is high, the comparator deck at ff_cold still gave 13 switching points between -9.6 and -1.2 mV and 3 between +10.6 and +12.6 mV (mean -2.3 mV, sigma 7.4 mV, model bench at ff_cold). Written out, the deck's level detectors released TRIG between 178 and 203 ns after RST fell, because the deck held ENV 100 mV above ENVREF until 150 ns. The three that released before the margin is sampled, 1 ns before the strobe, saw the margin fall 9.6 mV until the strobe, and the others saw it rise 4.2 mV while the 5 uA still flowed into INTN. From the strobe on both groups moved alike, so the hold worked and the split came from the last nanosecond before the strobe. In the receiver TRIG falls well before the sample (176.5 ns at ff_cold and code 14 in the decision deck). The deck's ENV now falls at 125 ns, as Q would, and the 16 switching points at ff_cold came to +12.2 mV with sigma 2.5 mV, in one group, and those at ss_cold and ss_hot to -3.8 mV with sigma 2.3 and 2.4 mV (model bench). At tt, though, the same three instances now released before the sample and the other 13 after it, and the points split into +10.0 to +12.4 mV and -8.8 to 0 mV (mean -1.7 mV, sigma 6.9 mV, model bench at tt), where the deck with ENV held to 150 ns gave one group at -5.5 mV. The level detector takes 28 to 53 ns to release after ENV falls back at ff_cold (written out) and longer at the other corners, most likely because ENV then lies only the level's 5 to 7 mV under the threshold and the mirror recovers on a small current. Wherever ENV falls, some corner has TRIG falling within a nanosecond or two of the sample. The hold cannot reach the steering before STROBE rises, so the model's decks now read every margin as STROBE rises (Calibration logic, the back-off at ff_cold).
 
 CALM's shift read through a straight line
    The first reading of CALM's shift took each comparator's switching trigger time with CALM low and high and turned the difference into margin with a straight line fitted through all 14 windows of the instance. With ENV falling at 125 ns the level detector releases sooner after a short pulse than after a long one, so the margin is not straight in the trigger time, and the fitted gains spread from 11.9 to 16.3 mV/ns at ff_cold. The shift then read 33.3 mV with sigma 3.5 mV (model bench at ff_cold). The bench now takes the margin that CALM adds at the two trigger times that both runs share, the bisection's opening windows, and adds the change of the switching point itself. The same tables then give 28.7 mV with sigma 1.4 mV, and 28.7 mV on the deck with ENV held to 150 ns.
@@ -212,6 +212,9 @@ A tie broken by the middle windows
 
 A fixed shift in trigger time fits no two corners
    The plan was to land the search where about half of the quiet windows fire with the comparator's zero moved about 3 ns later, and to receive with no code back-off. The model's terms from the sign-off run (replayed offline for every shift from 0 to 5 ns and many search tables) show that a shift in trigger time is worth twice as many nepers at ss_cold and ss_hot (growth at the trigger near 6.5e8 per second) as at tt and ff_cold (3.0 to 3.2e8). At ss_hot the -70 dBm windows miss once the threshold lies more than about 1.8 nepers over the landing point, while at tt quiet windows fire more than 0.3 % of the time until it lies about 1.1 nepers over it, so any single shift that keeps ss_hot receiving leaves tt with false windows, and the other way round. A back-off in codes is worth more nepers at the low codes of tt and ff_cold (0.6 and 1.1 a code) than at the high codes of the slow corners (0.24 to 0.28), which is the opposite trend, so the two together fit every corner. The search now lands with majority decisions, CALM moves the zero by a small fixed shift and the code backs off by a 16th, sized by the model's Monte Carlo (``doc/datasheet.rst``, Calibration logic).
+
+The back-off took ff_cold under its -70 dBm windows
+   At ff_cold the receiver calibrated to code 17 on three of four noise realisations (the noise file read from 1.1, 2.3 and 5.3 us on, calibration alone, extracted core), each from a search result of 18 backed off by one code, and at code 17 the decision deck decided all four -70 dBm windows 0, with margins of -17 to -19 mV as STROBE rises against a switching point of +2.2 mV. One code moves ff_cold's quiet windows by 40 to 50 mV, and the -70 dBm windows end only about 140 mV above them, so CALM's 28.6 mV, the search's landing about 0.7 code under its half-crossing and one code of back-off together left the carrier short. The model had put code 17's -70 dBm windows at +36.9 mV and missed none, for three reasons. It read its margins 1 ns before the strobe, where the integrator still steers after the level detector releases, and its comparator deck let ENV fall at 175 ns, so its switching point (-5.66 mV) belonged to another steering state than the receiver's, whose search windows put it between +3 and +10 mV on the same reading. Its baseband runs swung the tank around VDD, while the injector's current through the coil holds the core's tank 1.3 mV lower, where ENVREF's replica does not follow, so ENV stood 1.2 mV high and TRIG fell 4 ns late (179.5 against 175.5 ns). And it followed its terms at the landing codes from codes further off. The model's decks now read every margin as STROBE rises, with ENV falling as Q does, the baseband runs swing the tank around the core's own DC level, and the core and baseband also run at the model's code and both neighbours. The model then put 10 % of ff_cold's calibrations on code 17 and their yield at 86 %. The back-off is now (R - 4) >> 4, nothing up to result 19, so ff_cold lands on 18 and 19 (``make sar-sizing`` compares it with (R - 2), (R - 3) and (R - 5) >> 4). ``make landing`` then decided every -70 dBm window 1 at every code where the calibration lands at every corner, and the receiver on the realisation read from 1.1 us on calibrated to 18 and received all 8 bits.
 
 Stale simulation binary
    vvp ran the previous binary after a failed compile. The smoke bench builds into a fresh temporary folder every run.

@@ -17,7 +17,7 @@ Pufra is a 915 MHz super-regenerative wake-up receiver IP for SKY130 (sky130A). 
 
 ## Results
 
-The receiver, range, s11 and noise benches take pufra_inj, pufra_sro, pufra_trim and pufra_dac from their extracted layouts (capacitance only, `make extraction`), with the detector, integrator, comparator and bias as schematics. The receiver bench sets TRIM to the code whose small-signal resonance lies nearest 915 MHz, found by AC sweeps in the deck, then feeds a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable, and it resolves the tank with a step of 0.05 ns or less from 20 ns before each Q rise until the trigger time has passed. Every figure below comes from `signoff run signoff/pufra.toml` in the clean-clone CI run of commit b01a469. A row marked open is on `signoff/pending` with its reason.
+The receiver, range, s11 and noise benches take pufra_inj, pufra_sro, pufra_trim and pufra_dac from their extracted layouts (capacitance only, `make extraction`), with the detector, integrator, comparator and bias as schematics. The receiver bench sets TRIM to the code whose small-signal resonance lies nearest 915 MHz, found by AC sweeps in the deck, then feeds a 9-bit OOK pattern at -70 dBm available from a 50 ohm source with seeded thermal noise, placed off the window grid after a VDD ramp and an enable, and it resolves the tank with a step of 0.05 ns or less from 20 ns before each Q rise until the trigger time has passed. Every figure below comes from `signoff run signoff/pufra.toml` in the clean-clone CI run of commit fdcefb8. A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -28,22 +28,22 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro, pufra_trim
 | code_range | at least 4 codes inside | 7.7 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
 | s11 | at most -8 dB, extracted | -16.3 dB | ff_cold (worst) | met |
 | supply_current | at most 1.1 mA | 0.91 mA | tt | met |
-| model_step | within 20 % | 3.87 % | ff_cold (worst) | met |
-| sensitivity (stretch) | -85 dBm | -69.0 dBm (model estimate from .noise) | ff_cold (best) | missed, printed |
-| calibration_yield (stretch) | 99.9 % | 99.89 % (model, 10,000 draws) | ss_hot (99.91 % at ss_cold) | missed at ss_hot, printed |
+| model_step | within 20 % | 1.16 % | ss_hot (worst) | met |
+| sensitivity (stretch) | -85 dBm | -67.3 dBm (model estimate from .noise) | tt (best) | missed, printed |
+| calibration_yield (stretch) | 99.9 % | 99.95 % (model, 10,000 draws) | ss_cold (99.96 % at ss_hot) | met |
 | logic_bench | 0 failures | 0 | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | 7.19 ns, 0.149 ns, 0 | slow and fast | met |
-| resolved_step (own row) | at most 0.05 ns | 0.0469 ns | all (worst) | met |
+| flow_setup, flow_hold, flow_routing | slack at least 0, 0 violations | 6.34 ns, 0.155 ns, 0 | slow and fast | met |
+| resolved_step (own row) | at most 0.05 ns | 0.0467 ns | all (worst) | met |
 | quiet_windows_fired (own row) | at most 1 of 14 | 0 | all corners and 3 mismatch samples | met |
-| false_windows, missed_windows (own rows, model) | at most 0.3 %, at most 1 % | 3e-8 %, 0 % (worst) | all | met |
+| false_windows, missed_windows (own rows, model) | at most 0.3 %, at most 1 % | 0.0004 %, 0 % (worst) | ff_cold, all | met |
 | trim_low, trim_high (own rows) | at most 902 MHz, at least 928 MHz | 896.6 MHz, 931.7 MHz (worst) | ff_cold, ss_cold | met |
 | trim_step, trim_q (own rows) | at most 1.5 MHz, at least 40 | 1.36 MHz, 51.1 (worst) | ss, ss_hot | met |
 | noise_excess (own row) | at most 15 dB | 14.0 dB | ss_hot (worst) | met |
-| accumulator_gain (own row, model bench) | 7.5 to 12.5 mV/ns | 8.52 to 11.54 | all | met |
+| accumulator_gain (own row, model bench) | 7.5 to 12.5 mV/ns | 8.51 to 11.54 | all | met |
 | integrator_gain (own row, baseband bench) | 7.5 to 12.5 mV/ns | 8.49 to 11.44 | all | met |
 
-The receivers calibrated to codes 23, 31, 44 and 19 at tt, ss_cold, ss_hot and ff_cold (trim codes 51, 13, 14 and 103), and the three mismatch samples at tt each to 25. None of them decided a quiet window 1 or a carrier window 0 after DONE. `make decision-statistics` ran ss_cold and ss_hot with three noise realisations each, on the design before the trim bank was redrawn on its extraction: codes 31, 32, 32 and 44, 42, 42, no bit error, and no wrong window decision (`doc/design_review.rst`).
+The receivers calibrated to codes 23, 31, 44 and 19 at tt, ss_cold, ss_hot and ff_cold (trim codes 51, 13, 14 and 103), and the three mismatch samples at tt each to 25. None of them decided a quiet window 1 or a carrier window 0 after DONE. `make landing` decided every -70 dBm window 1 on the decision deck at every code where the calibration lands at each corner (ff_cold 18 and 19, tt 22 to 25, ss_cold 30 to 35, ss_hot 40 to 47), and its receiver run at ff_cold, whose search ends at 18, calibrated to 18 and received the pattern without error (`make landing` on commit 044b646, datasheet, Calibration logic). `make decision-statistics` ran ss_cold and ss_hot with three noise realisations each, on the design before the trim bank was redrawn on its extraction: codes 31, 32, 32 and 44, 42, 42, no bit error, and no wrong window decision (`doc/design_review.rst`).
 
 The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. `make total-noise` runs every corner and writes `doc/total_noise.rst`, the one table of these runs that the docs cite. Its stretch row left CI for CI's CPU budget, and the table below is the previous release's, before CALM, the new search and the trim; it was not run again:
 
@@ -54,7 +54,7 @@ The locked rows take the source noise alone. The total noise raises it by the 15
 | ss_hot | 46, 8 |
 | ff_cold | 15, 8 |
 
-The model bench of the CI run puts the calibration yield with the total noise at 0 to 2.4 %, so the narrowband mode is still the route to receiving with the device noise.
+The model bench of the CI run puts the calibration yield with the total noise at 0 to 1.7 %, so the narrowband mode is still the route to receiving with the device noise.
 
 `make crossed` was not run again with the trim and CALM. Its previous run gave every figure within its row at 19 crossings of process, supply, temperature and passives but the noise bench's 15.05 dB with slow devices, 85 C, 1.62 V and low passives, over noise_excess's 15 dB, and the model bench stopped at sf devices, 85 C and 1.62 V on the former comparator deck. Both are on `signoff/pending`. `make sensitivity` was last run two releases back (levels.png).
 
@@ -62,7 +62,7 @@ The model bench of the CI run puts the calibration yield with the total noise at
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines (`signoff help`). It judges the benches against the locked limits in `signoff/pufra.limits.toml`, which are copied from the specification's lock and never edited. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. On the clean-clone CI run of commit b01a469 both configurations gave `SIGNOFF PASS`: every locked row is met (27 of 27 spec items), the planted faults are caught (3 of 3), and the stretch rows sensitivity and calibration_yield are printed as missed, which gates nothing. signoff notes that the detector, integrator, comparator and bias are simulated from their schematics, because they are not drawn. The project's own open items stay on `signoff/pending` with their reasons.
+The project needs the `signoff` command, which is installed on the project's machines (`signoff help`). It judges the benches against the locked limits in `signoff/pufra.limits.toml`, which are copied from the specification's lock and never edited. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. On the clean-clone CI run of commit fdcefb8 both configurations gave `SIGNOFF PASS`: every locked row is met (27 of 27 spec items), the planted faults are caught (3 of 3), the stretch row calibration_yield is met and the stretch row sensitivity is printed as missed, which gates nothing. signoff notes that the detector, integrator, comparator and bias are simulated from their schematics, because they are not drawn. The project's own open items stay on `signoff/pending` with their reasons.
 
 ## Getting started
 
@@ -73,13 +73,13 @@ make receive     # builds the netlists, the layout and its extraction, the logic
 make check       # runs the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 3,779 s (63 minutes) of wall time and 305.7 CPU minutes on 8 cores (commit b01a469), over CI's budget of 200 CPU minutes, while three receiver runs of `make decision-statistics` shared the machine for about its first 40 minutes. signoff's spec stage took 3,294 s and its faults 185 s. One receiver run took 261,144 time points and 2,154 s of analysis at tt and up to 2,315 s (a mismatch sample), over the budget of 20 CPU minutes a run. Short paired runs put the trim's bank and the integrator's new devices at about 1.3 to 1.5 times the previous release's CPU a time point (758 s at tt then), and the rest is the loaded machine. The model bench took 880 to 1,036 s a corner, because its comparator deck runs twice, with CALM low and high. Both budgets stand on `signoff/pending` (ci_cpu_budget). On a 2-core machine CI would take well over two hours (an estimate, not a measured run).
+`make check` is the project's test command, and `.ci/run` installs pytest and numpy, builds from a clean tree and runs it. A whole `.ci/run` on a clean clone with an empty HOME took 1,680 s (28 minutes) of wall time and 149.8 CPU minutes (8,862 s user, 124 s system) on 8 cores with nothing else running (commit fdcefb8), within CI's budget of 200 CPU minutes. signoff's spec stage took 1,397 s and its faults 139 s. A receiver run took 257,696 to 271,708 time points and 711 to 742 s of analysis, within the budget of 20 CPU minutes a run, and the model bench 572 to 658 s a corner. The previous release's run of the same benches, 305.7 CPU minutes with 2,154 to 2,315 s a receiver run, shared the machine with three recorded receiver runs. On a 2-core machine CI would take about 75 minutes of simulation plus the serial stages (an estimate, not a measured run).
 
 `make model` runs the model bench at tt (the Model section of `doc/datasheet.rst` and `model/README.md`), `make logic` the logic testbench and reset test, and `make flow` the OpenROAD flow of the logic. `make plots` redraws the datasheet's plots from a whole `signoff run signoff/pufra.toml` and `make sensitivity`.
 
 `make layout` draws the core's leaves into `build/layout/` with Magic, `make extraction` extracts them for the benches with parallel fingers merged, and `make layout-png` redraws `doc/layout.png`. Their DRC, LVS and planted fault are judged by `signoff run signoff/core.toml`.
 
-Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make baseband-mismatch` (the level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision deck at ff_cold's lowest accepted code in 5), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner, the stretch row receive_total_noise, and its table `doc/total_noise.rst`, written by `doc/total_noise.py`), `make decision-statistics` (the receiver at ss_cold and ss_hot with three noise realisations each), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make crossed` (the block benches at the crossed corners of `benches/crossed.toml`, the receiver at four of them, and the datasheet's table `doc/crossed.rst`, written by `doc/crossed.py`), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
+Recorded runs that are not part of CI are make targets, and their results are written down in `doc/design_review.rst`, `doc/datasheet.rst` and `model/README.md`: `make model-convergence` (the model bench with every resolved step halved), `make sar-sizing` (search tables and back-offs compared in the model), `make kick-mismatch` (the kick in 10 mismatch samples), `make convergence` (the receiver at tt with the fine step halved, margins compared strobe by strobe), `make decision` (the baseband chain at fixed codes, quiet and -70 dBm windows), `make landing` (the same deck at every code where the calibration lands at each corner, the landing rows of `benches/records.toml`, and the receiver at ff_cold on a noise realisation whose search ends at 18), `make baseband-mismatch` (the level detector's threshold in 30 mismatch samples at ff_cold and ss_cold, and the decision deck at ff_cold's lowest accepted code in 5), `make robustness` (pattern offsets, carrier phase, EN inside the VDD ramp, the pair offset forced to 3 sigma), `make total-noise` (the receiver with the device-noise allowance at every corner, the stretch row receive_total_noise, and its table `doc/total_noise.rst`, written by `doc/total_noise.py`), `make decision-statistics` (the receiver at ss_cold and ss_hot with three noise realisations each), `make kick` (kick and noise start at each corner's calibrated code), `make sensitivity` (lower input levels), `make crossed` (the block benches at the crossed corners of `benches/crossed.toml`, the receiver at four of them, and the datasheet's table `doc/crossed.rst`, written by `doc/crossed.py`), `make timing`, `make sar-spread`, `make noise-check` and `make records`.
 
 ## Calibration logic
 
