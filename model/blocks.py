@@ -124,14 +124,20 @@ def _ratio_on_profile(times, amplitude, profile, settled):
     return math.exp(numpy.mean(ratios)), float(numpy.ptp(ratios))
 
 
+def resting_level(time, values, quench):
+    """Mean of values from TANK_DC_BEFORE before a Q rise to 1 ns before it, while the tail is off."""
+    time = numpy.asarray(time)
+    resting = (time >= quench - TANK_DC_BEFORE) & (time <= quench - 1e-9)
+    if numpy.count_nonzero(resting) < 3:
+        raise MeasureError("too few time points before the Q rise at %.4g s for the tank's DC level" % quench)
+    return float(numpy.mean(numpy.asarray(values)[resting]))
+
+
 def core_windows(path, first_q, frequency, decay, off_frequency, carrier_peak, tank_peak, stop_after_q=8e-9):
     """Growth profile, starts, kick and start kernel from the core's five windows at one code."""
     table = read_table(path, ["time", "vdiff", "v(xcore.xdac.qs)", "v(window)", "vcommon"])
     quench = [first_q + QUENCH_PERIOD * window for window in range(5)]
-    resting = (table["time"] >= quench[3] - TANK_DC_BEFORE) & (table["time"] <= quench[3] - 1e-9)
-    if numpy.count_nonzero(resting) < 3:
-        raise MeasureError("too few time points before window 3's Q rise for the tank's DC level")
-    tank_dc = float(numpy.mean(table["vcommon"][resting]))
+    tank_dc = resting_level(table["time"], table["vcommon"], quench[3])
     table = {"time": table["time"], "vdiff": table["vdiff"], "qs": table["v(xcore.xdac.qs)"]}
     fine = max(longest_step(table["time"], quench[window] + RESOLVED_FROM, quench[window] + RESOLVED_TO)
                for window in range(1, 5))

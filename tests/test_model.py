@@ -547,3 +547,53 @@ def test_windows_arriving_together_are_averaged():
     with pytest.raises(model.ModelError):
         model.CodeTerms(21, 4e8, 12e-9, profile, 5.0, 5.0, 1e-8, 50e-6, 200e-6, 10e-3,
                         [8.0e-9, 8.2e-9], [18e-9, 19e-9], 10e6, 50e-9)
+
+
+# the tank's DC level: only the stretch before the Q rise counts, not the window after it
+def test_resting_level():
+    time = numpy.arange(0.0, 60e-9, 0.5e-9)
+    common = numpy.where(time < 10e-9, 1.70, numpy.where(time < 40e-9, 1.9786, 1.95))
+    assert blocks.resting_level(time, common, 40e-9) == pytest.approx(1.9786, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.resting_level(time[::40], common[::40], 40e-9)
+
+
+def transistor_table(path, strobe_delay, rising=True):
+    """Three windows after the warm-up; each margin ramps at 10 mV/ns into the strobe and holds after it."""
+    first_q = 20e-9
+    time = numpy.arange(0.0, first_q + 1710e-9, 0.05e-9)
+    intp = numpy.full_like(time, 1.5)
+    intn = numpy.full_like(time, 1.5)
+    strobe = numpy.zeros_like(time)
+    trig = numpy.zeros_like(time)
+    for window, held in ((1, -0.20), (2, 0.03), (3, 0.05)):
+        quench = first_q + 500e-9 * window
+        edge = quench + 187.5e-9 + strobe_delay
+        inside = (time >= quench) & (time < quench + 400e-9)
+        ramp = numpy.clip(held - 0.01e9 * (edge - time), None, held)
+        intp[inside] = 1.5 + ramp[inside]
+        level = (time >= edge) & (time < edge + 60e-9)
+        strobe[level if rising else inside & ~level] = 1.8
+        trig[(time >= quench + 50e-9) & (time < quench + 150e-9)] = 1.8
+    with open(path, "w") as handle:
+        handle.write("time v(intp) v(intn) v(xint.trig) v(window) v(strobe)\n")
+        for row in zip(time, intp, intn, trig, numpy.ones_like(time), strobe):
+            handle.write(" ".join("%.9e" % value for value in row) + "\n")
+    return path
+
+
+# the margin is read where the buffered STROBE rises, here 0.2 ns after its source edge
+def test_transistor_margins_as_strobe_rises(tmp_path):
+    result = blocks.transistor(transistor_table(tmp_path / "transistor.txt", 0.2e-9), 20e-9, 0.9)
+    assert result["margin"] == pytest.approx([-0.20, 0.03, 0.05], abs=0.6e-3)
+    assert result["step"] == pytest.approx(0.24, abs=1e-3)
+
+
+def test_transistor_needs_a_rising_strobe(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        blocks.transistor(transistor_table(tmp_path / "falling.txt", 0.2e-9, rising=False), 20e-9, 0.9)
+    path = tmp_path / "nostrobe.txt"
+    lines = (tmp_path / "falling.txt").read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:5]) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.transistor(path, 20e-9, 0.9)
