@@ -1,44 +1,24 @@
 #!/usr/bin/env python3
 """Window decisions of the decision deck: -70 dBm windows decided 0, quiet windows decided 1, margins."""
-import math
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+from measure import MeasureError, read_table  # noqa: E402
+
 COLUMNS = ["window", "carrier", "margin_mv", "decided", "fired_ns", "envelope_mv", "cleared_mv"]
-
-# ngspice keeps a failed measure's old value, which the deck never leaves this large
-MISSING = 1e30
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_windows(path):
     """One row a window, in window order, with flags of 0 or 1."""
-    if not os.path.isfile(path):
-        raise MeasureError("no window table %s" % path)
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise MeasureError("%s does not begin with the columns %s" % (path, " ".join(COLUMNS)))
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise MeasureError("line %d of %s has %d fields, not %d" % (number, path, len(fields), len(COLUMNS)))
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError("line %d of %s is not numeric" % (number, path))
-        if not all(math.isfinite(value) and abs(value) < MISSING for value in values):
-            raise MeasureError("line %d of %s holds a failed measure" % (number, path))
-        row = dict(zip(COLUMNS, values))
+    table = read_table(path, COLUMNS)
+    rows = [dict(zip(COLUMNS, values)) for values in zip(*(table[name] for name in COLUMNS))]
+    for index, row in enumerate(rows):
         for flag in ("carrier", "decided"):
             if row[flag] not in (0.0, 1.0):
-                raise MeasureError("line %d of %s has %s %g, not 0 or 1" % (number, path, flag, row[flag]))
-        if row["window"] != len(rows):
-            raise MeasureError("line %d of %s is window %g, not %d" % (number, path, row["window"], len(rows)))
-        rows.append(row)
+                raise MeasureError("window %d of %s has %s %g, not 0 or 1" % (index, path, flag, row[flag]))
+        if row["window"] != index:
+            raise MeasureError("row %d of %s is window %g" % (index, path, row["window"]))
     return rows
 
 

@@ -110,7 +110,7 @@ The slicer then waits for a start bit. A frame opens on two consecutive windows 
 Blocks
 ------
 
-The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs. The injector's branch currents come from a transient of the extracted core with its loads and Q low, the level detector's threshold and its mismatch from ``benches/level.sp`` (``make baseband-mismatch``), and the comparator's switching point from the model bench.
+The figures in this table come from block runs on the schematic made while each block was sized, at tt unless a corner is named. Their development decks are not in the tree, so they are design notes rather than recorded runs. The injector's branch currents come from a transient of the extracted core with its loads and Q low, the level detector's threshold and its mismatch from ``benches/level.sp`` (``make baseband-mismatch``), and the comparator's switching point and CALM's shift from the model bench of the clean-clone CI run named in the README (schematic baseband).
 
 .. list-table::
    :header-rows: 1

@@ -55,10 +55,6 @@ MISS_TARGET = 0.01
 # the sensitivity is searched up to this level (dBm)
 SENSITIVITY_TOP = -20.0
 
-# STROBE's source edge after the Q rise. Every margin is read as the buffered STROBE passes half VDD,
-# because from then on the integrator holds its steering, whichever side it last steered to.
-STROBE_RISE = 187.5e-9
-
 # synthetic envelope: it passes the level this long after the Q rise
 SYNTHETIC_LEVEL = 50e-3
 SYNTHETIC_CROSSING = 47e-9
@@ -224,7 +220,7 @@ def dac_job(vdd):
              "CURRENTS": currents, "LETS": lets})
 
 
-def baseband_job(name, cases, fine, frequency, tank_dc, folder, stop=STROBE_RISE + 2e-9):
+def baseband_job(name, cases, fine, frequency, tank_dc, folder, stop=blocks.STROBE_AFTER_Q + 2e-9):
     """A baseband run over envelope cases; each case is a list of (time, amplitude) after the Q rise."""
     os.makedirs(os.path.join(folder, name), exist_ok=True)
     sources, select, lines = [], [], []
@@ -251,7 +247,7 @@ def baseband_job(name, cases, fine, frequency, tank_dc, folder, stop=STROBE_RISE
         lines.append("if top > halfc")
         lines.append("  meas tran fired when v(xint.trig)=$&halfc rise=1")
         lines.append("end")
-        if stop > STROBE_RISE:
+        if stop > blocks.STROBE_AFTER_Q:
             lines.append("meas tran strobe_at when v(strobe)=$&halfc rise=1 from=$&beforec")
             lines.append("meas tran intp_at find v(intp) at=$&strobe_at")
             lines.append("meas tran intn_at find v(intn) at=$&strobe_at")

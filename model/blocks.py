@@ -15,7 +15,8 @@ LINEAR_TOP = 10e-3
 # the kick window stands in for the free ring only this far above the simulator's floor
 KICK_FLOOR = 1e-8
 
-# the margin is read as the buffered STROBE rises, from its source edge on
+# STROBE's source edge after the Q rise. Every margin is read as the buffered STROBE passes half VDD,
+# because from then on the integrator holds its steering, whichever side it last steered to.
 STROBE_AFTER_Q = 187.5e-9
 
 # the tank's DC level is taken over this stretch before a Q rise, with the tail off

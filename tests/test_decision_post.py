@@ -69,7 +69,7 @@ def test_missing_table(tmp_path):
     ("2 1 21.7 1", "2 2 21.7 1"),
     ("6 0 6.9 1 54.4 30.6 -1.19", "6 0 6.9 1 54.4 30.6"),
     ("7 0 -85.3", "8 0 -85.3"),
-    ("5 1 20.4 1 43.7", "5 1 20.4 1 1e99"),
+    ("5 1 20.4 1 43.7", "5 1 20.4 1 nan"),
     ("window carrier", "window quiet"),
 ])
 def test_garbled_table_fails(case, old, new):
