@@ -26,7 +26,7 @@ Pins
      - 32 MHz clock
    * - EN
      - input
-     - enable; must rise only after VDD and IREF are valid. Low holds the logic in reset and parks the DAC off
+     - enable; must rise only after VDD and IREF are valid. Low holds the logic in reset and parks the DAC off. The calibration holds only at the supply and temperature at which EN rose. After either moves, take EN low and high again
    * - DATA, DVALID
      - output
      - received bit, valid while DVALID is high for one quench period (500 ns)
@@ -277,7 +277,7 @@ All figures in this section come from ``signoff run signoff/pufra.toml`` in the 
      - 67.7
      - 51.1
      - 160.1
-   * - worst S11 from 902 to 928 MHz, every code, Q on and off, dB (s11 bench)
+   * - worst S11 at 902, 908.5, 915, 921.5 and 928 MHz, every code, Q on and off, dB (s11 bench); between those frequencies, next to the critical code with Q on, the reflection is higher
      - -8
      - -17.8
      - -17.4
@@ -302,7 +302,7 @@ All figures in this section come from ``signoff run signoff/pufra.toml`` in the 
      - 8.68
      - 11.44
 
-The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, each at code 25, and decided none of their 14 quiet windows 1. Each receiver run took 257,696 to 271,708 time points and 711 to 742 s of analysis, seven of them side by side with the rest of CI on 8 cores. The receiver with the source noise raised by the 15 dB allowance is the previous release's record, under Limits of this release.
+The receiver's accumulated-output step is the mean margin in the pattern's ones windows less that in its zeros windows, with the source noise on, so it is smaller than the model bench's step below, whose quiet windows start from the kick alone. The three mismatch samples at tt received with no error, each at code 25, and decided none of their 14 quiet windows 1. Each receiver run took 257,696 to 271,708 time points and 711 to 742 s of analysis, seven of them side by side with the rest of CI on 8 cores. With the source noise raised by the 15 dB allowance the receiver fails on this design (Limits of this release).
 
 With RFIN silent the model bench puts the turn-on kick at its calibrated code at 0.046 uV at tt, 0.11 uV at ss_cold, 0.0012 uV at ss_hot and 1.14 uV at ff_cold, against rms noise starts from the source alone of 73, 176, 102 and 42 uV, all referred to the middle of the DAC's turn-on (clean-clone CI run). The recorded kick runs (``make kick``, ``make kick-mismatch``) were made before this release's detector, injector and quench-switch changes: 0.013 uV at tt and code 28 on the nominal devices and 0.11 to 1.97 uV in 10 mismatch samples, the largest 13 dB under the median noise start of 8.6 uV in ten windows of ``benches/noise_start.sp``, which measures the start differently. With the narrower quench switch the kick at tt and code 28 is 0.0058 uV (``benches/kick.sp``). At tt a carrier 40 MHz off loses 3.2 dB (``benches/growth.sp``, before this release).
 
@@ -350,7 +350,7 @@ The bench's source noise matches ``.noise`` of 50 ohm within 0.08 dB (``make noi
 
 .. figure:: s11.png
 
-   Worst S11 over every tail code with Q on and off against frequency, extracted core, s11 bench of the clean-clone CI run. The dashed line is the specification's -8 dB.
+   Worst S11 over every tail code with Q on and off at 902, 908.5, 915, 921.5 and 928 MHz, the s11 bench's five frequencies, joined by lines (extracted core, s11 bench of the clean-clone CI run). Between those frequencies, next to the critical code with Q on, the reflection is higher. The dashed line is the specification's -8 dB.
 
 .. figure:: range.png
 
@@ -365,7 +365,7 @@ The four corners above pair slow devices with 1.62 V and the high resistor and c
 
 .. include:: crossed.rst
 
-The tank follows the capacitor corner, about 870 to 874 MHz with high passives and 950 to 956 MHz with low ones, as at the locked corners. S11 stays at -16.2 dB or below, the critical code is at least 7.1 codes inside the range, the model's step is within 1.7 % of the transistors', and the accumulator's gain lies between 8.6 and 11.7 mV/ns. The noise bench gives 15.05 dB with slow devices, 85 C, 1.62 V and low passives, over the 15 dB allowance of noise_excess, and 14.93 dB or less elsewhere. The injector's Vds-matched replicas brought that crossing down from 15.68 dB and the one at -20 C from 15.02 to 13.71 dB. The model bench stopped at sf devices, 85 C and 1.62 V, where one comparator of its deck did not switch exactly once as its margin rose (``doc/failures.rst``). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
+The tank follows the capacitor corner, about 870 to 874 MHz with high passives and 950 to 956 MHz with low ones, as at the locked corners. S11 at the s11 bench's five frequencies stays at -16.2 dB or below, the critical code is at least 7.1 codes inside the range, the model's step is within 1.7 % of the transistors', and the accumulator's gain lies between 8.6 and 11.7 mV/ns. The noise bench gives 15.05 dB with slow devices, 85 C, 1.62 V and low passives, over the 15 dB allowance of noise_excess, and 14.93 dB or less elsewhere. The injector's Vds-matched replicas brought that crossing down from 15.68 dB and the one at -20 C from 15.02 to 13.71 dB. The model bench stopped at sf devices, 85 C and 1.62 V, where one comparator of its deck did not switch exactly once as its margin rose (``doc/failures.rst``). The logic was not run at the crossings, because the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners bound its setup and hold.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~
@@ -725,9 +725,9 @@ Limits of this release
 
 The core's own device noise is 12.8 to 14.0 dB above the 50 ohm source's share at the tank at the four corners (noise bench with the trim at its 915 MHz code, extracted core, before the bank was redrawn on its extraction), and at the model's calibrated code, where the pair runs at its operating tail, 15.8 dB at ss_hot (model bench of the clean-clone CI run). ngspice's transient devices are silent, so the locked receive rows show reception at -70 dBm against the source noise alone. The model puts the calibration yield with the total noise at 0 to 1.7 %, and the level for a bit error rate of 1e-3 with it at -65 to -67 dBm, so receiving with the device noise needs the narrowband mode that the trim now makes possible, against the specification's -85 dBm stretch goal.
 
-.. include:: total_noise.rst
+Reception at -70 dBm with the total noise fails on this design. At tt, with the source noise raised by the 15 dB allowance, the search landed at code 21 against 23 with the source noise alone, and every -70 dBm window after DONE was decided 0 (``signoff sim benches/records.toml receiver --corner tt --samples 0 --at excess_db=15`` on commit 8700d52, extracted core; the other corners were not run on this design). The table below is ``make total-noise`` of the previous release (extracted core, one noise realisation a corner), before CALM, the new search and the trim. The stretch row receive_total_noise left CI for that target because of CI's CPU budget.
 
-The table is ``make total-noise`` of the previous release (extracted core, one noise realisation a corner), before CALM, the new search and the trim. It was not run again on this design, and the stretch row receive_total_noise left CI for that target because of CI's CPU budget.
+.. include:: total_noise.rst
 
 ``make crossed`` was not run again with the trim and the integrator's hold, so the crossed-corner table below the Performance section is the previous release's.
 

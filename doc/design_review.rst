@@ -209,6 +209,10 @@ The signed-off design was read as landed: its leaf netlists, the receiver's stro
      - serious
      - Margins read as STROBE rises; back-off (R - 4) >> 4.
      - ``make landing``; model bench
+   * - A11. A calibration held after the supply or the temperature moves can lose the -70 dBm windows.
+     - serious
+     - Not fixed in the circuit; the Pins table says to take EN low and high again.
+     - datasheet (Pins); no bench
    * - B1. The envelope's hold node had no reset, so with more gain a saturated window would leave ENV above the level into the next windows.
      - serious
      - While RST is high ENV sinks 8 uA more and ENVREF 16 uA more, twice each node's own current, so both are treated alike and ENV - ENVREF returns to its rest offset. After a saturated window ENV - ENVREF was -1.48 mV at the next Q rise at ff_cold (codes 14 and 58) and -0.93 mV at ss_hot (code 58), and the quiet window after a fired one read -139 mV (decision deck, extracted core, before the injector's replicas were matched). With the present injector it is -1.19 mV at ff_cold and code 14, and the quiet window after a fired one reads -168 mV. The rest offset comes from the injector's current through the coil, which holds the tank 1 to 2 mV under VDD. In mismatch ENV - ENVREF returns to each sample's own rest offset within 4 uV, which reached -3.9 mV in one of 5 samples.

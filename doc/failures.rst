@@ -84,6 +84,9 @@ Narrower quench switch turned on earlier
 The INJD sink made noise and no signal
    The first cut's INJD branch was a degenerated sink that matched the injector's DC into OUTN. The noise bench put it and its source resistor at 15 times the source's share at tt, with the whole core 20.7 dB over the source. It became a common-gate branch from RFIN into OUTN with its own DC block and a resistor DC path, which brought the total to 13.1 dB.
 
+S11 was read at five frequencies
+   The s11 bench sweeps each tail code with ``ac lin 5 902e6 928e6``, so its figures hold at 902, 908.5, 915, 921.5 and 928 MHz, and they had been given as the worst from 902 to 928 MHz. Next to the critical code with Q on the reflection peaks between those points, near the tank's resonance. Copies of the s11 deck with 2,601 points over the band, 10 kHz apart, gave -16.9, -17.3, -16.8 and -16.0 dB at tt, ss_cold, ss_hot and ff_cold (tail codes 11, 8, 13 and 8 with Q on, at 917.8 to 919.8 MHz) against -17.8, -17.4, -17.6 and -16.3 dB at the five points (commit 8700d52, extracted core). The -8 dB limit holds. The README and the datasheet name the five frequencies, and the bench still samples five.
+
 Layout
 ------
 
@@ -175,7 +178,7 @@ CALM's shift read through a straight line
    The first reading of CALM's shift took each comparator's switching trigger time with CALM low and high and turned the difference into margin with a straight line fitted through all 14 windows of the instance. With ENV falling at 125 ns the level detector releases sooner after a short pulse than after a long one, so the margin is not straight in the trigger time, and the fitted gains spread from 11.9 to 16.3 mV/ns at ff_cold. The shift then read 33.3 mV with sigma 3.5 mV (model bench at ff_cold). The bench now takes the margin that CALM adds at the two trigger times that both runs share, the bisection's opening windows, and adds the change of the switching point itself. The same tables then give 28.7 mV with sigma 1.4 mV, and 28.7 mV on the deck with ENV held to 150 ns.
 
 The resized baseband lost the total-noise record
-   With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. There is no fix in this release: the back-off in trigger time and the narrowband mode are the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.
+   With the source noise raised by the 15 dB allowance the former detector lost 2, 1, 3 and 8 of 8 bits at tt, ss_cold, ss_hot and ff_cold, and after the detector, level detector and injector of this release ``make total-noise`` lost 8, 2, 8 and 8. At tt the search landed at code 21 against 25 with the source noise alone, and the -70 dBm windows ended 2 to 15 mV under the comparator's zero while the quiet ones ended 40 to 90 mV under it (``margins.txt`` of the run), so the carrier's start, about 11 dB over the total noise's, no longer reaches the zero at that code. The search's landing on the largest of a decision's windows and the back-off in tail current set that code. The back-off in trigger time (CALM with the majority search), the trim and the back-off of (R - 4) >> 4 did not mend it. At tt with the raised noise the search landed at 21 against 23 with the source noise alone, and after DONE the -70 dBm windows ended 0.2 to 31.8 mV under the comparator's zero, 1 ns before the strobe, and the quiet ones 38 to 124 mV under it, so all 24 -70 dBm windows were decided 0 and the 8 bits lost (``signoff sim benches/records.toml receiver --corner tt --samples 0 --at excess_db=15`` on commit 8700d52, extracted core, 259,279 time points, 519 s of analysis). The other corners were not run on this design. The narrowband mode is the route, and the stretch row stands on ``signoff/pending`` as total_noise_reception.
 
 Tank trim
 ---------
@@ -215,6 +218,9 @@ A fixed shift in trigger time fits no two corners
 
 The back-off took ff_cold under its -70 dBm windows
    At ff_cold the receiver calibrated to code 17 on three of four noise realisations (the noise file read from 1.1, 2.3 and 5.3 us on, calibration alone, extracted core), each from a search result of 18 backed off by one code, and at code 17 the decision deck decided all four -70 dBm windows 0, with margins of -17 to -19 mV as STROBE rises against a switching point of +2.2 mV. One code moves ff_cold's quiet windows by 40 to 50 mV, and the -70 dBm windows end only about 140 mV above them, so CALM's 28.6 mV, the search's landing about 0.7 code under its half-crossing and one code of back-off together left the carrier short. The model had put code 17's -70 dBm windows at +36.9 mV and missed none, for three reasons. It read its margins 1 ns before the strobe, where the integrator still steers after the level detector releases, and its comparator deck let ENV fall at 175 ns, so its switching point (-5.66 mV) belonged to another steering state than the receiver's, whose search windows put it between +3 and +10 mV on the same reading. Its baseband runs swung the tank around VDD, while the injector's current through the coil holds the core's tank 1.3 mV lower, where ENVREF's replica does not follow, so ENV stood 1.2 mV high and TRIG fell 4 ns late (179.5 against 175.5 ns). And it followed its terms at the landing codes from codes further off. The model's decks now read every margin as STROBE rises, with ENV falling as Q does, the baseband runs swing the tank around the core's own DC level, and the core and baseband also run at the model's code and both neighbours. The model then put 10 % of ff_cold's calibrations on code 17 and their yield at 86 %. The back-off is now (R - 4) >> 4, nothing up to result 19, so ff_cold lands on 18 and 19 (``make sar-sizing`` compares it with (R - 2), (R - 3) and (R - 5) >> 4). ``make landing`` then decided every -70 dBm window 1 at every code where the calibration lands at every corner, and the receiver on the realisation read from 1.1 us on calibrated to 18 and received all 8 bits.
+
+The calibration holds only where it was made
+   The search sets the tail code against the source noise at the supply and temperature at which EN rose, and the trim is set for the tank at that moment. Both the critical current and the tank's resonance move with supply and temperature (the critical tail code is 8.1 at ff_cold and 13.8 at ss_hot on the range bench of the clean-clone CI run of commit fdcefb8), and one code moves ff_cold's quiet windows by 40 to 50 mV (``make landing``), so a code and TRIM held after either moves can leave the -70 dBm windows under the comparator's zero. Nothing in the circuit follows a drift. The datasheet's Pins table tells the user to take EN low and high again after the supply or the temperature moves. No bench in the tree holds a code and TRIM across a drift, so the loss is not measured here.
 
 Stale simulation binary
    vvp ran the previous binary after a failed compile. The smoke bench builds into a fresh temporary folder every run.

@@ -26,7 +26,7 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro, pufra_trim
 | receive_mismatch | 0 bit errors, 3 samples | 0, 0, 0 | tt | met |
 | calibration_time | at most 8 us | 7.54 us | all | met |
 | code_range | at least 4 codes inside | 7.7 (worst of 80) | ss_cold, ss_hot, 40 samples each | met |
-| s11 | at most -8 dB, extracted | -16.3 dB | ff_cold (worst) | met |
+| s11 | at most -8 dB, extracted | -16.3 dB at 902, 908.5, 915, 921.5 and 928 MHz; between those frequencies, next to the critical code with Q on, the reflection is higher | ff_cold (worst) | met |
 | supply_current | at most 1.1 mA | 0.91 mA | tt | met |
 | model_step | within 20 % | 1.16 % | ss_hot (worst) | met |
 | sensitivity (stretch) | -85 dBm | -67.3 dBm (model estimate from .noise) | tt (best) | missed, printed |
@@ -45,9 +45,9 @@ The receiver, range, s11 and noise benches take pufra_inj, pufra_sro, pufra_trim
 
 The receivers calibrated to codes 23, 31, 44 and 19 at tt, ss_cold, ss_hot and ff_cold (trim codes 51, 13, 14 and 103), and the three mismatch samples at tt each to 25. None of them decided a quiet window 1 or a carrier window 0 after DONE. `make landing` decided every -70 dBm window 1 on the decision deck at every code where the calibration lands at each corner (ff_cold 18 and 19, tt 22 to 25, ss_cold 30 to 35, ss_hot 40 to 47), and its receiver run at ff_cold, whose search ends at 18, calibrated to 18 and received the pattern without error (`make landing` on commit 044b646, datasheet, Calibration logic). `make decision-statistics` ran ss_cold and ss_hot with three noise realisations each, on the design before the trim bank was redrawn on its extraction: codes 31, 32, 32 and 44, 42, 42, no bit error, and no wrong window decision (`doc/design_review.rst`).
 
-The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. `make total-noise` runs every corner and writes `doc/total_noise.rst`, the one table of these runs that the docs cite. Its stretch row left CI for CI's CPU budget, and the table below is the previous release's, before CALM, the new search and the trim; it was not run again:
+The locked rows take the source noise alone. The total noise raises it by the 15 dB allowance of noise_excess, which stands for the device noise that transient devices do not make. Reception at -70 dBm with the total noise fails on this design: at tt the search landed lower than with the source noise alone, and every -70 dBm window after DONE was decided 0 (`signoff/pending`, total_noise_reception). `make total-noise` runs every corner and writes `doc/total_noise.rst`. Its stretch row left CI for CI's CPU budget, and the table below is the previous release's, before CALM, the new search and the trim:
 
-| Corner | Total noise: code, bit errors of 8 |
+| Corner | Previous release, total noise: code, bit errors of 8 |
 |---|---|
 | tt | 21, 8 |
 | ss_cold | 36, 2 |
