@@ -1,7 +1,6 @@
 """Known-answer cases for the baseband bench's measurement."""
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -10,16 +9,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "baseband")
 SCRIPT = os.path.join(ROOT, "benches", "baseband_post.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 import baseband_post  # noqa: E402
+from post_case import rewrite as edit, run_post  # noqa: E402
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post(SCRIPT, folder)
 
 
 @pytest.fixture
@@ -30,10 +26,7 @@ def case(tmp_path):
 
 
 def rewrite(folder, name, old, new):
-    path = folder / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    edit(folder / name, old, new)
 
 
 def test_known_answers():

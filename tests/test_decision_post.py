@@ -1,7 +1,6 @@
 """Known-answer cases for the decision deck's window counts."""
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -10,16 +9,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "decision")
 SCRIPT = os.path.join(ROOT, "benches", "decision_post.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 import decision_post  # noqa: E402
+from post_case import rewrite as edit, run_post  # noqa: E402
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post(SCRIPT, folder)
 
 
 @pytest.fixture
@@ -30,10 +26,7 @@ def case(tmp_path):
 
 
 def rewrite(folder, old, new):
-    path = folder / "decision.txt"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    edit(folder / "decision.txt", old, new)
 
 
 # two -70 dBm windows decided 0 and one quiet window decided 1; window 0's ENV is left out
